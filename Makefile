@@ -1,0 +1,64 @@
+# achene-trim build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+PYTHON ?= python3
+CONFIG := signoff/achene_trim.toml
+
+.PHONY: all netlists rtl cases test logic-test unit-test wake signoff clean
+
+all: netlists rtl cases
+
+# Netlist each leaf cell
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(BUILD)/xschem \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Compile the sequencer for d_cosim
+rtl: $(BUILD)/rtl/achene_logic.vvp $(BUILD)/rtl/achene_logic_short.vvp
+
+$(BUILD)/rtl/achene_logic.vvp: rtl/achene_logic.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+# Short program pulse for the memory bench, see the README
+$(BUILD)/rtl/achene_logic_short.vvp: rtl/achene_logic.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Pachene_logic.PULSE_CYCLES=10 -o $@ $<
+
+# Write the stored and programmed patterns as parameters
+cases: $(BUILD)/cases/stored_pattern.spice $(BUILD)/cases/unblown_pattern.spice
+
+$(BUILD)/cases/stored_pattern.spice: tests/cases/stored_pattern.txt benches/pattern.py
+	@mkdir -p $(BUILD)/cases
+	$(PYTHON) benches/pattern.py params $< $@
+
+$(BUILD)/cases/unblown_pattern.spice: benches/pattern.py
+	@mkdir -p $(BUILD)/cases
+	$(PYTHON) benches/pattern.py unblown $@
+
+# Tests of the project's own code
+test: unit-test logic-test
+
+unit-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+logic-test: rtl
+	bash tests/logic/run_logic.sh
+
+# Main job: one wake of the whole macro at typical
+wake: all
+	signoff sim $(CONFIG) wake --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
