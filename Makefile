@@ -19,22 +19,29 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(BUILD)/xschem \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+# Move each cell's .param defaults onto its .subckt line, because xschem writes no
+# parameters there and ngspice then ignores an instance's own value
+	awk '/^\.subckt /{head=NR} /^\.param / && head{extra[head]=extra[head] " " substr($$0, 8); next} \
+	  {line[NR]=$$0} END{for(i=1;i<=NR;i++) if(i in line) print line[i] extra[i]}' $@ > $@.tmp && mv $@.tmp $@
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # Compile the sequencer for d_cosim
 rtl: $(BUILD)/rtl/achene_logic.vvp $(BUILD)/rtl/achene_logic_short.vvp
 
-$(BUILD)/rtl/achene_logic.vvp: rtl/achene_logic.sv
-	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $<
+$(BUILD)/rtl/achene_logic.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv tests/logic/build_cosim.sh
+	sh tests/logic/build_cosim.sh $@
 
 # Short program pulse for the memory bench, see the README
-$(BUILD)/rtl/achene_logic_short.vvp: rtl/achene_logic.sv
-	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Pachene_logic.PULSE_CYCLES=10 -o $@ $<
+$(BUILD)/rtl/achene_logic_short.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv tests/logic/build_cosim.sh
+	sh tests/logic/build_cosim.sh --pulse 10 $@
 
 # Write the stored and programmed patterns as parameters
-cases: $(BUILD)/cases/stored_pattern.spice $(BUILD)/cases/unblown_pattern.spice
+cases: $(BUILD)/cases/stored_pattern.spice $(BUILD)/cases/unblown_pattern.spice \
+  $(BUILD)/cases/memory_stimulus.spice
+
+$(BUILD)/cases/memory_stimulus.spice: tests/cases/memory_ops.txt benches/stimulus.py
+	@mkdir -p $(BUILD)/cases
+	$(PYTHON) benches/stimulus.py $< $@
 
 $(BUILD)/cases/stored_pattern.spice: tests/cases/stored_pattern.txt benches/pattern.py
 	@mkdir -p $(BUILD)/cases

@@ -6,7 +6,7 @@ ROWS = 16
 COLUMNS = 14
 
 # Drawn link of an unblown fuse, from cells/efuse_cell.sch
-UNBLOWN_OHM = 100.0
+UNBLOWN_OHM = 50.44
 
 # Post-program tail for blown links, weakest accepted first
 BLOWN_OHM = (12e3, 30e3, 100e3, 1e6)

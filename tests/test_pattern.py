@@ -40,7 +40,7 @@ class PatternTest(unittest.TestCase):
         rows[2][7] = 1
         text = pattern.parameter_lines(pattern.link_resistances(rows))
         self.assertIn("rf_2_7=12000", text)
-        self.assertIn("rf_7_2=100", text)
+        self.assertIn("rf_7_2=50.44", text)
 
     def test_short_line_fails(self):
         path = write("1011001001101\n" * 16)

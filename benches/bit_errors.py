@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# Trim bit errors of a wake
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pattern  # noqa: E402
+
+LINE = re.compile(r"^\s*(trim_row\d+|busy|valid|cal_fail|ref_err)\s*=\s*(\S+)\s*$")
+
+
+def read_state(path):
+    """Return the trim words and flags that a wake deck printed."""
+    state = {}
+    with open(path) as handle:
+        for line in handle:
+            match = LINE.match(line)
+            if match:
+                state[match.group(1)] = float(match.group(2))
+    return state
+
+
+def count_errors(state, rows):
+    """Count trim bits that differ from the pattern or are unknown."""
+    missing = [f"trim_row{r}" for r in range(pattern.ROWS) if f"trim_row{r}" not in state]
+    missing += [flag for flag in ("valid",) if flag not in state]
+    if missing:
+        raise ValueError("the run printed no " + ", ".join(missing))
+    errors = 0
+    for r, expected in enumerate(rows):
+        word = state[f"trim_row{r}"]
+        if word != int(word) or not 0 <= word < 1 << pattern.COLUMNS:
+            # An unknown bit makes the word fractional, so every bit of the row is suspect
+            errors += pattern.COLUMNS
+            continue
+        word = int(word)
+        for c, bit in enumerate(expected):
+            if (word >> c) & 1 != bit:
+                errors += 1
+    if state["valid"] != 1:
+        errors = pattern.ROWS * pattern.COLUMNS
+    return errors
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        sys.exit("usage: bit_errors.py PATTERN [LOG]; LOG defaults to $SIGNOFF_DIR/run.log")
+    cases = argv[1]
+    log = argv[2] if len(argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    state = read_state(log)
+    errors = count_errors(state, pattern.read_pattern(cases))
+    print(f"bit_errors: compared {log} with {cases}", file=sys.stderr)
+    print(f"bit_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

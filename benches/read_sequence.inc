@@ -1,0 +1,28 @@
+* Read of row 0 from power-down at core levels, as the sequencer drives it
+* Needs .param vsel_level, tap0_level, tap1_level, tap2_level (0 or 1).
+
+* supplies, VPP tied to the read supply outside program mode
+vddr vddr 0 pwl(0 0 50n {vdd})
+vpp vpp 0 pwl(0 0 50n {vdd})
+vddc vddc 0 pwl(0 0 50n {vcore})
+
+* EN and FAST one cycle ahead of the launch at 400 ns, 1 ns edges through 100 Ohm
+ven en_s 0 pwl(0 0 300n 0 301n {vcore} 700n {vcore} 701n 0)
+ren en_s en_c 100
+vfast fast_s 0 pwl(0 0 300n 0 301n {vcore} 400n {vcore} 401n 0)
+rfast fast_s fast_c 100
+vpcg pcg_s 0 pwl(0 0 400n 0 401n {vcore} 450n {vcore} 451n 0)
+rpcg pcg_s pcg_c 100
+vload load_s 0 pwl(0 0 450n 0 451n {vcore} 600n {vcore} 601n 0)
+rload load_s load_c 100
+vsel0 sel0_s 0 pwl(0 0 400n 0 401n {vcore} 600n {vcore} 601n 0)
+rsel0 sel0_s sel0_c 100
+vsel1 sel1_c 0 0
+vvsel vsel_s 0 {vsel_level*vcore}
+rvsel vsel_s vsel_c 100
+vtap0 tap0_s 0 {tap0_level*vcore}
+rtap0 tap0_s tap0_c 100
+vtap1 tap1_s 0 {tap1_level*vcore}
+rtap1 tap1_s tap1_c 100
+vtap2 tap2_s 0 {tap2_level*vcore}
+rtap2 tap2_s tap2_c 100

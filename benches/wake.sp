@@ -1,0 +1,73 @@
+wake of the whole macro with the stored pattern
+.include $ROOT/build/cases/stored_pattern.spice
+.include $ROOT/build/rtl/achene_logic.inc
+.include $ROOT/benches/macro_logic.inc
+
+* supplies, VPP tied to the read supply outside program mode
+vddr vddr 0 pwl(0 0 100n {vdd})
+vpp vpp 0 pwl(0 0 100n {vdd})
+vddc vddc 0 pwl(0 0 100n {vcore})
+
+* 10 MHz clock through the pad's 50 Ohm
+vclk clk_s 0 pulse(0 {vcore} 199.5n 1n 1n 49n 100n)
+rclk clk_s clk 50
+
+* user inputs, changed just after a clock edge
+vrstn rstn_s 0 pwl(0 0 300n 0 301n {vcore})
+rrstn rstn_s rstn 100
+vwake wake_s 0 pwl(0 0 520n 0 521n {vcore} 1020n {vcore} 1021n 0)
+rwake wake_s wake 100
+vlow user_low 0 0
+rrd user_low rd 100
+rverify user_low verify 100
+rpgm user_low pgm 100
+rdin user_low din 100
+raddr7 user_low addr7 100
+raddr6 user_low addr6 100
+raddr5 user_low addr5 100
+raddr4 user_low addr4 100
+raddr3 user_low addr3 100
+raddr2 user_low addr2 100
+raddr1 user_low addr1 100
+raddr0 user_low addr0 100
+
+.tran 10n 7u
+.control
+set num_threads=1
+save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc)
+run
+
+* Time the wake from WAKE to VALID
+let vhalf = v(vddc)[length(v(vddc)) - 1] / 2
+meas tran t_wake_start when v(wake)=$&vhalf rise=1
+meas tran t_valid when v(valid)=$&vhalf rise=1
+let t_wake_us = (t_valid - t_wake_start) * 1e6
+echo "t_wake_us = $&t_wake_us"
+
+* Average all supplies over the wake
+let isupply = -(i(vddr) + i(vpp) + i(vddc))
+meas tran iboot_mean avg isupply from=t_wake_start to=t_valid
+let iboot_mean_ma = iboot_mean * 1e3
+echo "iboot_mean_ma = $&iboot_mean_ma"
+
+* Print the sequencer's final state for the bit count
+foreach name busy valid cal_fail ref_err
+    let level = xlogic.d_$name
+    let last = level[length(level) - 1]
+    echo "$name = $&last"
+end
+let r = 0
+repeat 16
+    let word = 0
+    let c = 13
+    repeat 14
+        let n = 14 * r + c
+        let level = xlogic.trim$&n
+        let word = 2 * word + level[length(level) - 1]
+        let c = c - 1
+    end
+    echo "trim_row$&r = $&word"
+    let r = r + 1
+end
+.endc
+.end

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan of achene-trim was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported only faults they
+could show. The plan was fixed before the first circuit was drawn, and no limit of the
+specification was eased. A second review of the plan added six cases (R2-1 to R2-6), which
+were taken up with the first whole-macro build.
+
+Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
+"Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - VREF has not settled when a read starts from power-down: a 20 uA string with 5 pF
+       reaches only 20 to 45 percent of its tap voltage by SAEN, so the normal threshold falls
+       to about 3 kOhm.
+     - serious
+     - A ratio-matched copy of the string at a tenth of the resistance (FAST) runs for the
+       first cycle of every read sequence. Every RD starts from power-down.
+     - ``threshold`` (rth_read_kohm, rth_verify_kohm, each read from power-down) and
+       ``access`` at every corner and both temperatures
+   * - 2
+     - Precharge returning in the second cycle of a read clamps the bitlines before taps 4
+       to 7 fire, so REF1 reads 0 and calibration fails.
+     - serious
+     - PCG only in the first high phase of a read; the latches hold until the next precharge.
+     - ``access`` at tap 7 with two back-to-back reads of opposite data
+   * - 3
+     - With fixed link resistances the memory bench cannot see the program path: a wrong SL
+       decode still reads back the intended pattern.
+     - serious
+     - A bit counts as blown only if its link carried 10 to 30 mA for the whole pulse while
+       every other link stayed below 100 uA; the blown links are then set with alterparam and
+       read back by a wake, counted against the intended pattern.
+     - ``memory`` (row function_typical)
+   * - 4
+     - An RSTN during a pulse, a WAKE during PGM, or SL rising with WWLb forward-biases a whole
+       column.
+     - serious
+     - WAKE, RD and PGM only while idle; unselected WWLb rise before SL, SL falls first, and
+       each WWLb driver releases after a delay of its own in the VPP domain.
+     - ``memory`` with an RSTN during one pulse and a WAKE during PGM; logic bench cases
+   * - 5
+     - The cell's vertical NPN, not the SL driver, carries the program current.
+     - serious
+     - The cell holds its npn_05v5 (collector VPP, base SL, emitter N1); the saturated WWLb
+       pull-down sets the link current.
+     - ``program`` (iprog_ma with SL and VPP currents); ``memory`` blow criterion
+   * - 6
+     - A memory bench that programs a full checkerboard overruns CI.
+     - serious
+     - CI programs 16 ones on a wrapped diagonal and 16 DIN = 0 operations with a short
+       pulse; bench minutes come from measured runs.
+     - CPU times in the table below
+   * - 7
+     - A verify tap at 0.25 VDDR gives 18.7 to 19.2 kOhm at ss and 85 C.
+     - moderate
+     - Verify tap at 7/31 of the string (0.226 VDDR).
+     - ``threshold`` rth_verify_kohm at both temperatures
+   * - 8
+     - A floating replica bitline drifts to mid-rail in power-down and its trip detector
+       conducts.
+     - moderate
+     - Bitlines and the replica stay precharged to 0 V while EN is low, except in program mode.
+     - ``powerdown`` case after a full wake
+   * - 9
+     - VALID rises over a failed calibration or a wrong reference bit.
+     - moderate
+     - VALID only after a passing calibration and correct reference bits in every row, else
+       REF_ERR.
+     - logic bench cases with no passing tap and with a wrong reference bit
+   * - 10
+     - With VDDC off an active-low control turns the read domain on.
+     - moderate
+     - Every control that crosses up is active high and 0 V means off.
+     - ``powerdown`` case with VDDC at 0 V

@@ -1,0 +1,109 @@
+* achene-trim macro
+
+.subckt achene_trim CLK EN FAST VSEL PCG LOAD PROG TAP0 TAP1 TAP2 CAP ROW0 ROW1 ROW2 ROW3 ROW4 ROW5
++ ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 WHI0 WHI1 WHI2 WHI3 WHI4 WHI5 WHI6 WHI7
++ WHI8 WHI9 WHI10 WHI11 WHI12 WHI13 WHI14 WHI15 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7
++ SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12
++ DQ13 DQ14 DQ15 VDDR VPP VDDC VSS
+
+* core buffers on every logic output
+xb_en EN VSS VSS VDDC VDDC en_c sky130_fd_sc_hd__buf_1
+xb_fast FAST VSS VSS VDDC VDDC fast_c sky130_fd_sc_hd__buf_1
+xb_vsel VSEL VSS VSS VDDC VDDC vsel_c sky130_fd_sc_hd__buf_1
+xb_pcg PCG VSS VSS VDDC VDDC pcg_c sky130_fd_sc_hd__buf_1
+xb_load LOAD VSS VSS VDDC VDDC load_c sky130_fd_sc_hd__buf_1
+xb_prog PROG VSS VSS VDDC VDDC prog_c sky130_fd_sc_hd__buf_1
+xb_tap0 TAP0 VSS VSS VDDC VDDC tap0_c sky130_fd_sc_hd__buf_1
+xb_tap1 TAP1 VSS VSS VDDC VDDC tap1_c sky130_fd_sc_hd__buf_1
+xb_tap2 TAP2 VSS VSS VDDC VDDC tap2_c sky130_fd_sc_hd__buf_1
+xb_cap CAP VSS VSS VDDC VDDC cap_c sky130_fd_sc_hd__buf_1
+xb_row0 ROW0 VSS VSS VDDC VDDC row0_c sky130_fd_sc_hd__buf_1
+xb_row1 ROW1 VSS VSS VDDC VDDC row1_c sky130_fd_sc_hd__buf_1
+xb_row2 ROW2 VSS VSS VDDC VDDC row2_c sky130_fd_sc_hd__buf_1
+xb_row3 ROW3 VSS VSS VDDC VDDC row3_c sky130_fd_sc_hd__buf_1
+xb_row4 ROW4 VSS VSS VDDC VDDC row4_c sky130_fd_sc_hd__buf_1
+xb_row5 ROW5 VSS VSS VDDC VDDC row5_c sky130_fd_sc_hd__buf_1
+xb_row6 ROW6 VSS VSS VDDC VDDC row6_c sky130_fd_sc_hd__buf_1
+xb_row7 ROW7 VSS VSS VDDC VDDC row7_c sky130_fd_sc_hd__buf_1
+xb_row8 ROW8 VSS VSS VDDC VDDC row8_c sky130_fd_sc_hd__buf_1
+xb_row9 ROW9 VSS VSS VDDC VDDC row9_c sky130_fd_sc_hd__buf_1
+xb_row10 ROW10 VSS VSS VDDC VDDC row10_c sky130_fd_sc_hd__buf_1
+xb_row11 ROW11 VSS VSS VDDC VDDC row11_c sky130_fd_sc_hd__buf_1
+xb_row12 ROW12 VSS VSS VDDC VDDC row12_c sky130_fd_sc_hd__buf_1
+xb_row13 ROW13 VSS VSS VDDC VDDC row13_c sky130_fd_sc_hd__buf_1
+xb_row14 ROW14 VSS VSS VDDC VDDC row14_c sky130_fd_sc_hd__buf_1
+xb_row15 ROW15 VSS VSS VDDC VDDC row15_c sky130_fd_sc_hd__buf_1
+xb_whi0 WHI0 VSS VSS VDDC VDDC whi0_c sky130_fd_sc_hd__buf_1
+xb_whi1 WHI1 VSS VSS VDDC VDDC whi1_c sky130_fd_sc_hd__buf_1
+xb_whi2 WHI2 VSS VSS VDDC VDDC whi2_c sky130_fd_sc_hd__buf_1
+xb_whi3 WHI3 VSS VSS VDDC VDDC whi3_c sky130_fd_sc_hd__buf_1
+xb_whi4 WHI4 VSS VSS VDDC VDDC whi4_c sky130_fd_sc_hd__buf_1
+xb_whi5 WHI5 VSS VSS VDDC VDDC whi5_c sky130_fd_sc_hd__buf_1
+xb_whi6 WHI6 VSS VSS VDDC VDDC whi6_c sky130_fd_sc_hd__buf_1
+xb_whi7 WHI7 VSS VSS VDDC VDDC whi7_c sky130_fd_sc_hd__buf_1
+xb_whi8 WHI8 VSS VSS VDDC VDDC whi8_c sky130_fd_sc_hd__buf_1
+xb_whi9 WHI9 VSS VSS VDDC VDDC whi9_c sky130_fd_sc_hd__buf_1
+xb_whi10 WHI10 VSS VSS VDDC VDDC whi10_c sky130_fd_sc_hd__buf_1
+xb_whi11 WHI11 VSS VSS VDDC VDDC whi11_c sky130_fd_sc_hd__buf_1
+xb_whi12 WHI12 VSS VSS VDDC VDDC whi12_c sky130_fd_sc_hd__buf_1
+xb_whi13 WHI13 VSS VSS VDDC VDDC whi13_c sky130_fd_sc_hd__buf_1
+xb_whi14 WHI14 VSS VSS VDDC VDDC whi14_c sky130_fd_sc_hd__buf_1
+xb_whi15 WHI15 VSS VSS VDDC VDDC whi15_c sky130_fd_sc_hd__buf_1
+xb_slen0 SLEN0 VSS VSS VDDC VDDC slen0_c sky130_fd_sc_hd__buf_1
+xb_slen1 SLEN1 VSS VSS VDDC VDDC slen1_c sky130_fd_sc_hd__buf_1
+xb_slen2 SLEN2 VSS VSS VDDC VDDC slen2_c sky130_fd_sc_hd__buf_1
+xb_slen3 SLEN3 VSS VSS VDDC VDDC slen3_c sky130_fd_sc_hd__buf_1
+xb_slen4 SLEN4 VSS VSS VDDC VDDC slen4_c sky130_fd_sc_hd__buf_1
+xb_slen5 SLEN5 VSS VSS VDDC VDDC slen5_c sky130_fd_sc_hd__buf_1
+xb_slen6 SLEN6 VSS VSS VDDC VDDC slen6_c sky130_fd_sc_hd__buf_1
+xb_slen7 SLEN7 VSS VSS VDDC VDDC slen7_c sky130_fd_sc_hd__buf_1
+xb_slen8 SLEN8 VSS VSS VDDC VDDC slen8_c sky130_fd_sc_hd__buf_1
+xb_slen9 SLEN9 VSS VSS VDDC VDDC slen9_c sky130_fd_sc_hd__buf_1
+xb_slen10 SLEN10 VSS VSS VDDC VDDC slen10_c sky130_fd_sc_hd__buf_1
+xb_slen11 SLEN11 VSS VSS VDDC VDDC slen11_c sky130_fd_sc_hd__buf_1
+xb_slen12 SLEN12 VSS VSS VDDC VDDC slen12_c sky130_fd_sc_hd__buf_1
+xb_slen13 SLEN13 VSS VSS VDDC VDDC slen13_c sky130_fd_sc_hd__buf_1
+
+* shift controls up to the read domain
+xup_en en_c en_h VDDC VDDR VSS ls_up
+xup_fast fast_c fast_h VDDC VDDR VSS ls_up
+xup_vsel vsel_c vsel_h VDDC VDDR VSS ls_up
+xup_pcg pcg_c pcg_h VDDC VDDR VSS ls_up
+xup_load load_c load_h VDDC VDDR VSS ls_up
+xup_prog prog_c prog_h VDDC VDDR VSS ls_up
+xup_tap0 tap0_c tap0_h VDDC VDDR VSS ls_up
+xup_tap1 tap1_c tap1_h VDDC VDDR VSS ls_up
+xup_tap2 tap2_c tap2_h VDDC VDDR VSS ls_up
+
+* array
+xarray row0_c row1_c row2_c row3_c row4_c row5_c row6_c row7_c row8_c row9_c row10_c row11_c row12_c
++ row13_c row14_c row15_c en_c whi0_c whi1_c whi2_c whi3_c whi4_c whi5_c whi6_c whi7_c whi8_c whi9_c
++ whi10_c whi11_c whi12_c whi13_c whi14_c whi15_c slen0_c slen1_c slen2_c slen3_c slen4_c slen5_c
++ slen6_c slen7_c slen8_c slen9_c slen10_c slen11_c slen12_c slen13_c en_h pcg_h load_h prog_h
++ fast_h vsel_h saen trip vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDDR VPP VDDC
++ VSS array
+
+* sense enable timing
+xsaen trip tap0_h tap1_h tap2_h en_h saen VDDR VSS saen_delay
+
+* Gate the capture clock so that the flip-flops only toggle on a capture edge
+xgate CLK cap_c VSS VSS VDDC VDDC clk_g sky130_fd_sc_hd__dlclkp_2
+
+* output flip-flops, one per column
+xff0 clk_g q0 VSS VSS VDDC VDDC DQ0 sky130_fd_sc_hd__dfxtp_1
+xff1 clk_g q1 VSS VSS VDDC VDDC DQ1 sky130_fd_sc_hd__dfxtp_1
+xff2 clk_g q2 VSS VSS VDDC VDDC DQ2 sky130_fd_sc_hd__dfxtp_1
+xff3 clk_g q3 VSS VSS VDDC VDDC DQ3 sky130_fd_sc_hd__dfxtp_1
+xff4 clk_g q4 VSS VSS VDDC VDDC DQ4 sky130_fd_sc_hd__dfxtp_1
+xff5 clk_g q5 VSS VSS VDDC VDDC DQ5 sky130_fd_sc_hd__dfxtp_1
+xff6 clk_g q6 VSS VSS VDDC VDDC DQ6 sky130_fd_sc_hd__dfxtp_1
+xff7 clk_g q7 VSS VSS VDDC VDDC DQ7 sky130_fd_sc_hd__dfxtp_1
+xff8 clk_g q8 VSS VSS VDDC VDDC DQ8 sky130_fd_sc_hd__dfxtp_1
+xff9 clk_g q9 VSS VSS VDDC VDDC DQ9 sky130_fd_sc_hd__dfxtp_1
+xff10 clk_g q10 VSS VSS VDDC VDDC DQ10 sky130_fd_sc_hd__dfxtp_1
+xff11 clk_g q11 VSS VSS VDDC VDDC DQ11 sky130_fd_sc_hd__dfxtp_1
+xff12 clk_g q12 VSS VSS VDDC VDDC DQ12 sky130_fd_sc_hd__dfxtp_1
+xff13 clk_g q13 VSS VSS VDDC VDDC DQ13 sky130_fd_sc_hd__dfxtp_1
+xff14 clk_g q14 VSS VSS VDDC VDDC DQ14 sky130_fd_sc_hd__dfxtp_1
+xff15 clk_g q15 VSS VSS VDDC VDDC DQ15 sky130_fd_sc_hd__dfxtp_1
+.ends achene_trim

@@ -1,0 +1,891 @@
+// achene-trim logic testbench
+`timescale 1ns/1ps
+
+module achene_logic_tb;
+
+    localparam int SHORT_PULSE = 7;
+    localparam int TEST_COUNT  = 17;
+
+    typedef struct packed {
+        logic        en;
+        logic        fast;
+        logic        vsel;
+        logic        pcg;
+        logic        load;
+        logic        cap;
+        logic        prog;
+        logic        busy;
+        logic [2:0]  tap;
+        logic [2:0]  cal_tap;
+        logic [15:0] row;
+        logic [15:0] whi;
+        logic [13:0] slen;
+    } sample_t;
+
+    typedef struct packed {
+        int         cycle;
+        logic [3:0] row;
+        logic [2:0] tap;
+        logic       vsel;
+    } launch_t;
+
+    logic         clk = 1'b0;
+    logic         rstn = 1'b1;
+    logic         wake = 1'b0;
+    logic         rd = 1'b0;
+    logic         verify = 1'b0;
+    logic         pgm = 1'b0;
+    logic [7:0]   addr = 8'h00;
+    logic         din = 1'b0;
+    logic [15:0]  q;
+
+    logic         en, fast, vsel, pcg, load, prog, cap;
+    logic [2:0]   tap;
+    logic [15:0]  row, whi;
+    logic [13:0]  slen;
+    logic         busy, valid, cal_fail, ref_err;
+    logic [2:0]   cal_tap;
+    logic [223:0] trim;
+
+    logic         short_en, short_fast, short_vsel, short_pcg, short_load, short_prog, short_cap;
+    logic [2:0]   short_tap;
+    logic [15:0]  short_row, short_whi;
+    logic [13:0]  short_slen;
+    logic         short_busy, short_valid, short_cal_fail, short_ref_err;
+    logic [2:0]   short_cal_tap;
+    logic [223:0] short_trim;
+
+    int failures = 0;
+    int tests_done = 0;
+    int cycle = 0;
+    int reads_timed = 0;
+    int resets = 0;
+    bit tracing = 1'b0;
+    sample_t trace [0:1023];
+    launch_t launches [0:255];
+    int trace_size = 0;
+    int launch_size = 0;
+
+    logic [13:0] pattern [16];
+    logic [13:0] marginal [16];
+    int pass_low = 2;
+    int pass_high = 7;
+    int bad_ref_row = -1;
+    int settle_reads = 0;
+    int reads_powered = 0;
+    logic [15:0] sensed = '0;
+    logic [15:0] held = '0;
+
+    realtime slen_rise = 0, slen_fall = 0, short_rise = 0, short_fall = 0;
+
+    achene_logic dut (.*);
+
+    achene_logic #(
+        .PULSE_CYCLES(SHORT_PULSE)
+    ) short_dut (
+        .clk, .rstn, .wake, .rd, .verify, .pgm, .addr, .din, .q,
+        .en(short_en), .fast(short_fast), .vsel(short_vsel), .pcg(short_pcg), .load(short_load),
+        .prog(short_prog), .tap(short_tap), .cap(short_cap), .row(short_row), .whi(short_whi),
+        .slen(short_slen), .busy(short_busy), .valid(short_valid), .cal_fail(short_cal_fail),
+        .ref_err(short_ref_err), .cal_tap(short_cal_tap), .trim(short_trim)
+    );
+
+    // Run the 10 MHz clock
+    always #50 clk = ~clk;
+
+    always @(posedge clk)
+        cycle++;
+
+    // Count and report checks
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t ps: %s", $time, message);
+        end
+    endtask
+
+    function automatic int row_index(input logic [15:0] lines);
+        for (int r = 0; r < 16; r++)
+            if (lines === 16'(1) << r)
+                return r;
+        return -1;
+    endfunction
+
+    // Answer a read as the array does
+    // Below the passing window nothing has developed, so REF1 reads 0; above it REF0 reads 1.
+    function automatic logic [15:0] sense(input int r, input int t, input logic verify_tap);
+        logic [15:0] value;
+        if (t < pass_low)
+            value = 16'h0000;
+        else if (t > pass_high)
+            value = {2'b11, pattern[r]};
+        else
+            value = {2'b10, verify_tap ? pattern[r] & ~marginal[r] : pattern[r]};
+        if (r == bad_ref_row)
+            value[14] = 1'b1;
+        return value;
+    endfunction
+
+    // Capture as the output flip-flops do
+    always @(posedge clk)
+        if (cap === 1'b1)
+            held <= #2 sensed;
+
+    assign q = held;
+
+    always @(negedge rstn)
+        resets++;
+
+    always @(posedge en)
+        reads_powered = 0;
+
+    // Follow every read launch
+    always @(posedge pcg) begin : launch_monitor
+        launch_t entry;
+        entry.cycle = cycle;
+        entry.row   = 4'(row_index(row));
+        entry.tap   = tap;
+        entry.vsel  = vsel;
+        if (launch_size < 256)
+            launches[launch_size] = entry;
+        launch_size++;
+        check(row_index(row) >= 0, $sformatf("launch with row %h not one-hot", row));
+        check(load === 1'b0 && cap === 1'b0, "load or cap high at launch");
+        fork
+            follow_read(row, tap, vsel);
+        join_none
+    end
+
+    // Check a read step unless a reset has ended the read
+    task automatic check_read(input int start, input bit condition, input string message);
+        if (resets == start)
+            check(condition, message);
+    endtask
+
+    // The first settle_reads reads after en rises return 0 everywhere, as from an unsettled VREF.
+    task automatic follow_read(input logic [15:0] lines, input logic [2:0] delay_tap,
+                               input logic verify_tap);
+        int r, start, number;
+        r = row_index(lines);
+        start = resets;
+        number = reads_powered;
+        reads_powered++;
+
+        #40;
+        check_read(start, row === lines && tap === delay_tap && vsel === verify_tap,
+                   "row, tap or vsel moved before sensing");
+        check_read(start, en === 1'b1 && fast === 1'b0 && prog === 1'b0,
+                   "read without en, or with fast or prog");
+        if (r >= 0 && en === 1'b1 && fast === 1'b0)
+            sensed = number < settle_reads ? '0 : sense(r, delay_tap, verify_tap);
+        else
+            sensed = 'x;
+
+        #9;
+        check_read(start, pcg === 1'b1 && load === 1'b0 && cap === 1'b0,
+                   "pcg low or load high before t0+50");
+        #2;
+        check_read(start, pcg === 1'b0 && load === 1'b1 && cap === 1'b0,
+                   "pcg or load wrong after t0+50");
+        #48;
+        check_read(start, pcg === 1'b0 && load === 1'b1 && cap === 1'b0, "cap high before t0+100");
+        #2;
+        check_read(start, pcg === 1'b0 && load === 1'b1 && cap === 1'b1, "cap low after t0+100");
+        #98;
+        check_read(start, load === 1'b1 && cap === 1'b1 && row === lines && tap === delay_tap
+                          && en === 1'b1, "read ended before t0+200");
+        #2;
+        check_read(start, load === 1'b0 && cap === 1'b0, "load or cap still high after t0+200");
+        reads_timed++;
+    endtask
+
+    // Time the program pulses
+    always @(slen)
+        if (slen !== '0)
+            slen_rise = $realtime;
+        else
+            slen_fall = $realtime;
+
+    always @(short_slen)
+        if (short_slen !== '0)
+            short_rise = $realtime;
+        else
+            short_fall = $realtime;
+
+    // Record one sample a cycle
+    always @(posedge clk) begin
+        #25;
+        if (tracing && trace_size < 1024) begin
+            trace[trace_size] = {en, fast, vsel, pcg, load, cap, prog, busy, tap, cal_tap, row, whi, slen};
+            trace_size++;
+        end
+    end
+
+    // Hold the invariants in every cycle
+    always @(posedge clk) begin
+        #25;
+        check_invariants();
+        #50;
+        check_invariants();
+    end
+
+    task automatic check_invariants();
+        if (rstn !== 1'b1)
+            return;
+        check((^{en, fast, vsel, pcg, load, prog, tap, cap, row, whi, slen, busy}) !== 1'bx,
+              "unknown output");
+        check($countones(row) <= 1, $sformatf("row %h has more than one line", row));
+        check(row === '0 || (en === 1'b1 && prog === 1'b0), "row high without en or with prog");
+        check(!(fast === 1'b1 && en !== 1'b1), "fast without en");
+        check(!(vsel === 1'b1 && en !== 1'b1), "vsel without en");
+        check(!((pcg | load | cap) === 1'b1 && en !== 1'b1), "read strobe without en");
+        check(!(prog === 1'b1 && (en | fast | pcg | load | cap) !== 1'b0), "read controls during program");
+        check(whi === '0 || prog === 1'b1, "whi without prog");
+        check(slen === '0 || (prog === 1'b1 && $countones(slen) == 1 && $countones(whi) == 15),
+              $sformatf("slen %h with whi %h", slen, whi));
+        check(busy === 1'b1 || (en | fast | prog | vsel) === 1'b0, "idle but not powered down");
+    endtask
+
+    // Move to the middle of a low phase
+    task automatic quiet();
+        @(negedge clk);
+        #10;
+    endtask
+
+    task automatic ticks(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Check the reset state at once
+    task automatic check_reset_state(input string where);
+        check({en, fast, vsel, pcg, load, prog, tap, cap, row, whi, slen} === '0,
+              {where, ": an analog control is not 0"});
+        check(busy === 1'b0 && valid === 1'b0 && cal_fail === 1'b0 && ref_err === 1'b0,
+              {where, ": busy or a flag is not 0"});
+        check(cal_tap === 3'd7, {where, ": cal_tap is not 7"});
+        check(trim === '0, {where, ": trim is not 0"});
+    endtask
+
+    task automatic reset_macro();
+        quiet();
+        rstn = 1'b0;
+        #0.001;
+        check_reset_state("reset");
+        ticks(3);
+        quiet();
+        rstn = 1'b1;
+    endtask
+
+    localparam int REQUEST_WAKE = 0;
+    localparam int REQUEST_RD   = 1;
+    localparam int REQUEST_PGM  = 2;
+
+    task automatic drive(input int request, input logic level);
+        case (request)
+            REQUEST_WAKE: wake = level;
+            REQUEST_RD:   rd = level;
+            default:      pgm = level;
+        endcase
+    endtask
+
+    // Start a trace
+    task automatic start_trace();
+        quiet();
+        trace_size = 0;
+        launch_size = 0;
+        tracing = 1'b1;
+    endtask
+
+    // Raise a request and run it to idle
+    task automatic run_request(input int request, input int limit, output int cycles);
+        start_trace();
+        drive(request, 1'b1);
+        @(posedge clk);
+        #25;
+        check(busy === 1'b1, "request not accepted");
+        cycles = 0;
+        while (busy === 1'b1 && cycles < limit) begin
+            @(posedge clk);
+            #25;
+            cycles++;
+        end
+        check(busy === 1'b0, $sformatf("still busy after %0d cycles", limit));
+        ticks(3);
+        tracing = 1'b0;
+        quiet();
+        drive(request, 1'b0);
+    endtask
+
+    // Count the fast-start cycles before the first launch
+    task automatic check_fast_start(input int expected);
+        int index;
+        sample_t s;
+        index = 0;
+        s = trace[0];
+        while (index < trace_size && s.en && s.fast && !s.pcg) begin
+            index++;
+            s = trace[index];
+        end
+        check(index == expected, $sformatf("fast start of %0d cycles, expected %0d", index, expected));
+        check(index < trace_size && s.pcg && !s.fast && s.en, "no launch right after the fast start");
+        for (int i = index; i < trace_size; i++) begin
+            s = trace[i];
+            check(!s.fast, "fast high during reads");
+        end
+    endtask
+
+    // Check that en stays high without a gap and falls at the end
+    task automatic check_power(input int expected_reads);
+        int last;
+        sample_t s;
+        last = -1;
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            if (s.en)
+                last = i;
+        end
+        for (int i = 0; i <= last; i++) begin
+            s = trace[i];
+            check(s.en, "en dropped inside a sequence");
+        end
+        s = trace[trace_size - 1];
+        check(last >= 0 && last + 1 < trace_size && !s.en, "en did not fall at the end");
+        check(launch_size == expected_reads,
+              $sformatf("%0d reads, expected %0d", launch_size, expected_reads));
+    endtask
+
+    // Work out what a wake should give
+    task automatic expect_wake(output logic [2:0] tap_out, output logic fail_out,
+                               output logic error_out, output logic [223:0] trim_out);
+        int first_pass, cal_reads;
+        logic [15:0] value;
+        first_pass = -1;
+        for (int t = 0; t < 8 && first_pass < 0; t++) begin
+            value = t < settle_reads ? '0 : sense(0, t, 1'b0);
+            if (value[15:14] == 2'b10)
+                first_pass = t;
+        end
+        fail_out = first_pass < 0;
+        tap_out = fail_out ? 3'd7 : (first_pass == 7 ? 3'd7 : 3'(first_pass + 1));
+        cal_reads = fail_out || first_pass > 5 ? 8 : first_pass + 2;
+        error_out = 1'b0;
+        for (int r = 0; r < 16; r++) begin
+            value = cal_reads + r < settle_reads ? '0 : sense(r, tap_out, 1'b0);
+            trim_out[14*r +: 14] = value[13:0];
+            if (value[15:14] != 2'b10)
+                error_out = 1'b1;
+        end
+    endtask
+
+    // Run one wake and check it against the model
+    task automatic wake_and_check(input string name, output int cycles);
+        logic [2:0] expected_tap;
+        logic expected_fail, expected_error;
+        logic [223:0] expected_trim;
+        logic [2:0] previous_tap;
+        int boot_first;
+        sample_t s;
+        launch_t entry, prior;
+
+        expect_wake(expected_tap, expected_fail, expected_error, expected_trim);
+        previous_tap = cal_tap;
+        run_request(REQUEST_WAKE, 400, cycles);
+        $display("  %s: %0d cycles, cal_tap %0d, valid %b, cal_fail %b, ref_err %b",
+                 name, cycles, cal_tap, valid, cal_fail, ref_err);
+
+        check(cycles < 200, $sformatf("%s: wake took %0d cycles", name, cycles));
+        s = trace[0];
+        check(trace_size > 0 && s.cal_tap === previous_tap,
+              $sformatf("%s: cal_tap changed before calibration finished", name));
+        check_fast_start(2);
+        check_power(launch_size);
+        check(cal_tap === expected_tap, $sformatf("%s: cal_tap %0d, expected %0d", name, cal_tap,
+                                                  expected_tap));
+        check(cal_fail === expected_fail, $sformatf("%s: cal_fail %b", name, cal_fail));
+        check(ref_err === expected_error, $sformatf("%s: ref_err %b", name, ref_err));
+        check(valid === (!expected_fail && !expected_error), $sformatf("%s: valid %b", name, valid));
+        check(trim === expected_trim, $sformatf("%s: trim differs from the stored pattern", name));
+
+        // Calibration reads row 0 at rising taps, then boot-load reads every row at cal_tap
+        boot_first = launch_size - 16;
+        check(boot_first >= 1, $sformatf("%s: no calibration reads", name));
+        for (int i = 0; i < boot_first && i < 256; i++) begin
+            entry = launches[i];
+            check(entry.row == 0 && entry.tap == 3'(i) && !entry.vsel,
+                  $sformatf("%s: calibration read %0d at row %0d tap %0d", name, i, entry.row,
+                            entry.tap));
+        end
+        for (int r = 0; r < 16; r++) begin
+            if (boot_first + r < 1 || boot_first + r >= launch_size || boot_first + r >= 256)
+                continue;
+            entry = launches[boot_first + r];
+            prior = launches[boot_first + r - 1];
+            check(entry.row == 4'(r) && entry.tap == expected_tap && !entry.vsel,
+                  $sformatf("%s: boot read %0d at row %0d tap %0d", name, r, entry.row, entry.tap));
+            if (r > 0)
+                check(entry.cycle - prior.cycle == 2,
+                      $sformatf("%s: boot reads %0d and %0d not two cycles apart", name, r - 1, r));
+        end
+        check(launch_size >= 16, $sformatf("%s: only %0d reads", name, launch_size));
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            check(!s.vsel && !s.prog, $sformatf("%s: vsel or prog during wake", name));
+        end
+    endtask
+
+    // Run one RD and check DOUT
+    task automatic read_and_check(input string name, input logic [7:0] address,
+                                  input logic with_verify, input logic [2:0] expected_tap);
+        int cycles;
+        logic [15:0] expected;
+        int r;
+        sample_t s;
+        launch_t entry;
+        r = address[7:4];
+        expected = sense(r, expected_tap, with_verify);
+        quiet();
+        addr = address;
+        verify = with_verify;
+        run_request(REQUEST_RD, 20, cycles);
+        verify = 1'b0;
+        check_fast_start(1);
+        check_power(1);
+        entry = launches[0];
+        check(launch_size == 1 && entry.row == 4'(r) && entry.tap == expected_tap
+              && entry.vsel == with_verify,
+              $sformatf("%s: %0d reads, row %0d tap %0d vsel %b", name, launch_size, entry.row,
+                        entry.tap, entry.vsel));
+        check(q[13:0] === expected[13:0], $sformatf("%s: DOUT %h, expected %h", name, q[13:0],
+                                                    expected[13:0]));
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            check(s.vsel == (with_verify && s.busy), $sformatf("%s: vsel %b in cycle %0d", name, s.vsel, i));
+        end
+        $display("  %s: row %0d tap %0d, DOUT %h", name, r, expected_tap, q[13:0]);
+    endtask
+
+    // Run one program operation and check its lines
+    task automatic program_and_check(input string name, input logic [7:0] address, input logic data,
+                                     input logic [7:0] late_address, input logic late_data);
+        int cycles, first_slen, slen_cycles, whi_after, r, c;
+        logic [15:0] others;
+        logic expect_slen;
+        sample_t s, prior;
+        r = address[7:4];
+        c = address[3:0];
+        others = ~(16'(1) << r);
+        expect_slen = data && c < 14;
+
+        start_trace();
+        addr = address;
+        din = data;
+        pgm = 1'b1;
+        @(posedge clk);
+        #25;
+        check(busy === 1'b1 && prog === 1'b1, {name, ": program not started"});
+        addr = late_address;
+        din = late_data;
+        cycles = 0;
+        while (busy === 1'b1 && cycles < 400) begin
+            @(posedge clk);
+            #25;
+            cycles++;
+        end
+        check(busy === 1'b0, {name, ": program did not finish"});
+        ticks(2);
+        tracing = 1'b0;
+        quiet();
+        pgm = 1'b0;
+        addr = 8'h00;
+        din = 1'b0;
+
+        first_slen = -1;
+        slen_cycles = 0;
+        whi_after = 0;
+        prior = '0;
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            if (s.busy)
+                check(s.prog && !s.en && s.row == '0,
+                      $sformatf("%s: prog low or en high in cycle %0d", name, i));
+            if (s.slen != '0) begin
+                if (first_slen < 0)
+                    first_slen = i;
+                slen_cycles++;
+                check(s.slen == 14'(1) << c, $sformatf("%s: slen %h", name, s.slen));
+            end
+            if (s.whi != '0)
+                check(s.whi == others, $sformatf("%s: whi %h, expected %h", name, s.whi, others));
+            if (first_slen >= 0 && s.slen == '0 && s.whi != '0)
+                whi_after++;
+            if (s.whi == '0 && prior.whi != '0)
+                check(s.prog || !s.busy, {name, ": prog fell before whi"});
+            prior = s;
+        end
+        s = trace[0];
+        check(trace_size > 0 && s.whi == others && s.slen == '0,
+              {name, ": whi not raised at once, or slen with it"});
+
+        if (expect_slen) begin
+            check(first_slen == 2, $sformatf("%s: slen rose %0d cycles after whi", name, first_slen));
+            check(slen_cycles == dut.PULSE_CYCLES,
+                  $sformatf("%s: slen high %0d cycles", name, slen_cycles));
+            check(slen_fall - slen_rise == 100.0 * dut.PULSE_CYCLES,
+                  $sformatf("%s: pulse of %0.1f ns", name, slen_fall - slen_rise));
+            check(whi_after >= 5, $sformatf("%s: whi held %0d cycles after slen", name, whi_after));
+            check(short_fall - short_rise == 100.0 * SHORT_PULSE,
+                  $sformatf("%s: short pulse of %0.1f ns", name, short_fall - short_rise));
+        end else begin
+            check(first_slen < 0, $sformatf("%s: slen rose", name));
+        end
+        check(cycles == 2 + dut.PULSE_CYCLES + 5 + 1,
+              $sformatf("%s: program took %0d cycles", name, cycles));
+        $display("  %s: row %0d column %0d din %b, %0d cycles, slen %0d cycles, whi %0d after",
+                 name, r, c, data, cycles, slen_cycles, whi_after);
+    endtask
+
+    // Hold a request high through reset release
+    task automatic hold_through_reset(input int request, input string name);
+        sample_t s;
+        quiet();
+        rstn = 1'b0;
+        drive(request, 1'b1);
+        ticks(2);
+        quiet();
+        rstn = 1'b1;
+        start_trace();
+        ticks(10);
+        tracing = 1'b0;
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            check(!s.busy && !s.en && !s.prog, {name, " held through reset started a sequence"});
+        end
+        check(launch_size == 0, {name, " held through reset started a read"});
+        quiet();
+        drive(request, 1'b0);
+        ticks(2);
+        quiet();
+        drive(request, 1'b1);
+        @(posedge clk);
+        #25;
+        check(busy === 1'b1, {name, " raised again after reset not accepted"});
+        quiet();
+        drive(request, 1'b0);
+        reset_macro();
+    endtask
+
+    task automatic test_done(input string name);
+        tests_done++;
+        $display("done %s, failures so far %0d", name, failures);
+    endtask
+
+    // Fill the stored pattern
+    task automatic load_pattern();
+        for (int r = 0; r < 16; r++) begin
+            pattern[r] = 14'((32'h9E37_79B9 * (r + 3)) >> 9);
+            marginal[r] = pattern[r] & 14'(14'h0411 << (r % 4));
+        end
+    endtask
+
+    task automatic report();
+        if (tests_done != TEST_COUNT) begin
+            $display("FAIL %0d of %0d tests did not run", TEST_COUNT - tests_done, TEST_COUNT);
+            failures += TEST_COUNT - tests_done;
+        end
+        if (reads_timed == 0) begin
+            $display("FAIL no read was timed");
+            failures++;
+        end
+        $display("reads timed = %0d", reads_timed);
+        $display("failures = %0d", failures);
+    endtask
+
+    // Stop a hung run
+    initial begin
+        #20ms;
+        $display("FAIL watchdog stopped the run");
+        failures++;
+        report();
+        $finish;
+    end
+
+    initial begin
+        int cycles;
+        sample_t s;
+        launch_t entry;
+        load_pattern();
+        check((pattern[5] & marginal[5]) != '0, "pattern row 5 has no marginal bit");
+
+        // Test reset values
+        $display("test reset_state");
+        #10;
+        rstn = 1'b0;
+        #0.001;
+        check_reset_state("power-up reset");
+        ticks(3);
+        quiet();
+        rstn = 1'b1;
+        ticks(2);
+        check_reset_state("after release");
+        test_done("reset_state");
+
+        // Test an RD straight after reset
+        $display("test rd_after_reset");
+        read_and_check("rd_after_reset", 8'h70, 1'b0, 3'd7);
+        test_done("rd_after_reset");
+
+        // Test a wake on the stored pattern
+        $display("test wake_pattern");
+        wake_and_check("wake_pattern", cycles);
+        check(cal_tap === 3'd3 && valid === 1'b1 && cal_fail === 1'b0 && ref_err === 1'b0,
+              "wake_pattern: expected cal_tap 3 and valid");
+        test_done("wake_pattern");
+
+        // Test the tap search limits
+        $display("test wake_taps");
+        pass_low = 0;
+        wake_and_check("wake_tap0", cycles);
+        check(cal_tap === 3'd1 && valid === 1'b1, "wake_tap0: expected cal_tap 1");
+        pass_low = 6;
+        wake_and_check("wake_tap6", cycles);
+        check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap6: expected cal_tap 7");
+        pass_low = 7;
+        wake_and_check("wake_tap7", cycles);
+        check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap7: expected cal_tap 7");
+        pass_low = 2;
+        test_done("wake_taps");
+
+        // Test a wake with no passing tap
+        $display("test wake_no_pass");
+        wake_and_check("wake_pattern_again", cycles);
+        check(cal_tap === 3'd3, "wake_pattern_again: expected cal_tap 3");
+        pass_low = 8;
+        wake_and_check("wake_no_pass", cycles);
+        check(cal_fail === 1'b1 && cal_tap === 3'd7 && valid === 1'b0,
+              "wake_no_pass: expected cal_fail, cal_tap 7 and no valid");
+        pass_low = 2;
+        test_done("wake_no_pass");
+
+        // Test a wrong reference bit
+        $display("test wake_bad_ref");
+        bad_ref_row = 9;
+        wake_and_check("wake_bad_ref", cycles);
+        check(ref_err === 1'b1 && valid === 1'b0 && cal_fail === 1'b0,
+              "wake_bad_ref: expected ref_err and no valid");
+        bad_ref_row = -1;
+        wake_and_check("wake_recovered", cycles);
+        check(ref_err === 1'b0 && valid === 1'b1, "wake_recovered: flags not cleared by WAKE");
+        test_done("wake_bad_ref");
+
+        // Test a calibration that fails while the boot-load reads right
+        $display("test wake_slow_start");
+        settle_reads = 8;
+        wake_and_check("wake_slow_start", cycles);
+        check(cal_fail === 1'b1 && cal_tap === 3'd7 && ref_err === 1'b0 && valid === 1'b0,
+              "wake_slow_start: expected cal_fail, cal_tap 7, no ref_err and no valid");
+
+        // Raise WAKE again during the boot-load, which must not clear CAL_FAIL
+        quiet();
+        wake = 1'b1;
+        ticks(30);
+        quiet();
+        wake = 1'b0;
+        ticks(2);
+        quiet();
+        wake = 1'b1;
+        wait (busy === 1'b0);
+        quiet();
+        wake = 1'b0;
+        check(cal_fail === 1'b1 && valid === 1'b0, "wake_slow_start: second WAKE cleared cal_fail");
+        settle_reads = 0;
+        wake_and_check("wake_settled", cycles);
+        check(cal_tap === 3'd3 && valid === 1'b1, "wake_settled: expected cal_tap 3 and valid");
+        test_done("wake_slow_start");
+
+        // Test RD of a row, with and without VERIFY
+        $display("test rd_rows");
+        read_and_check("rd_row5", 8'h5A, 1'b0, 3'd3);
+        read_and_check("rd_row5_verify", 8'h53, 1'b1, 3'd3);
+        check(q[13:0] === (pattern[5] & ~marginal[5]), "rd_row5_verify: verify tap not applied");
+        read_and_check("rd_row12", 8'hC0, 1'b0, 3'd3);
+        test_done("rd_rows");
+
+        // Test inputs changed while busy
+        $display("test busy_inputs");
+        start_trace();
+        addr = 8'h50;
+        verify = 1'b0;
+        rd = 1'b1;
+        @(posedge clk);
+        #25;
+        addr = 8'h90;
+        verify = 1'b1;
+        ticks(6);
+        tracing = 1'b0;
+        quiet();
+        rd = 1'b0;
+        verify = 1'b0;
+        entry = launches[0];
+        check(launch_size == 1 && entry.row == 4'd5 && !entry.vsel,
+              "busy_inputs: ADDR or VERIFY taken during RD");
+        check(q[13:0] === pattern[5], "busy_inputs: DOUT not row 5");
+        program_and_check("pgm_late_inputs", 8'h34, 1'b1, 8'hA7, 1'b0);
+        program_and_check("pgm_late_din", 8'h34, 1'b0, 8'h34, 1'b1);
+        test_done("busy_inputs");
+
+        // Test the program pulse and its lines
+        $display("test pgm_pulse");
+        check(dut.PULSE_CYCLES == 200, "shipped PULSE_CYCLES is not 200");
+        program_and_check("pgm_r0_c0", 8'h00, 1'b1, 8'h00, 1'b1);
+        program_and_check("pgm_r15_c13", 8'hFD, 1'b1, 8'hFD, 1'b1);
+        program_and_check("pgm_r7_c9", 8'h79, 1'b1, 8'h79, 1'b1);
+        test_done("pgm_pulse");
+
+        // Test the operations that raise no SL
+        $display("test pgm_no_sl");
+        program_and_check("pgm_din0", 8'h62, 1'b0, 8'h62, 1'b0);
+        program_and_check("pgm_c14", 8'h2E, 1'b1, 8'h2E, 1'b1);
+        program_and_check("pgm_c15", 8'h2F, 1'b1, 8'h2F, 1'b1);
+        test_done("pgm_no_sl");
+
+        // Test RSTN during a pulse
+        $display("test pgm_reset");
+        quiet();
+        addr = 8'h62;
+        din = 1'b1;
+        pgm = 1'b1;
+        wait (slen !== '0);
+        ticks(40);
+        #30;
+        check(slen !== '0 && whi !== '0, "pgm_reset: no pulse to interrupt");
+        rstn = 1'b0;
+        #0.001;
+        check(slen === '0 && whi === '0 && prog === 1'b0, "pgm_reset: slen or whi still high");
+        check_reset_state("pgm_reset");
+        check(short_slen === '0 && short_whi === '0, "pgm_reset: short instance lines still high");
+        pgm = 1'b0;
+        din = 1'b0;
+        addr = 8'h00;
+        ticks(2);
+        quiet();
+        rstn = 1'b1;
+        ticks(2);
+        test_done("pgm_reset");
+
+        // Test requests held high through reset
+        $display("test held_through_reset");
+        hold_through_reset(REQUEST_PGM, "PGM");
+        hold_through_reset(REQUEST_RD, "RD");
+        hold_through_reset(REQUEST_WAKE, "WAKE");
+        test_done("held_through_reset");
+
+        // Test WAKE and RD while PGM is high
+        $display("test pgm_blocks");
+        start_trace();
+        addr = 8'h41;
+        din = 1'b1;
+        pgm = 1'b1;
+        wake = 1'b1;
+        ticks(30);
+        check(prog === 1'b1 && slen === 14'(1) << 1, "pgm_blocks: PGM raised with WAKE did not program");
+        quiet();
+        wake = 1'b0;
+        ticks(2);
+        quiet();
+        rd = 1'b1;
+        verify = 1'b1;
+        ticks(2);
+        quiet();
+        rd = 1'b0;
+        wake = 1'b1;
+        ticks(2);
+        quiet();
+        wake = 1'b0;
+        wait (busy === 1'b0);
+        ticks(3);
+        quiet();
+        wake = 1'b1;
+        ticks(4);
+        quiet();
+        wake = 1'b0;
+        rd = 1'b1;
+        ticks(4);
+        quiet();
+        rd = 1'b0;
+        ticks(4);
+        tracing = 1'b0;
+        check(launch_size == 0, "pgm_blocks: a read ran while PGM was high");
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            check(!s.en && !s.vsel, "pgm_blocks: en or vsel while PGM was high");
+        end
+        quiet();
+        pgm = 1'b0;
+        verify = 1'b0;
+        din = 1'b0;
+        ticks(2);
+        read_and_check("rd_after_pgm", 8'h41, 1'b0, 3'd7);
+        test_done("pgm_blocks");
+
+        // Test requests while a sequence runs
+        $display("test busy_requests");
+        wake_and_check("wake_before_busy", cycles);
+        start_trace();
+        addr = 8'h5F;
+        din = 1'b1;
+        verify = 1'b1;
+        wake = 1'b1;
+        ticks(5);
+        quiet();
+        wake = 1'b0;
+        rd = 1'b1;
+        pgm = 1'b1;
+        ticks(3);
+        quiet();
+        rd = 1'b0;
+        pgm = 1'b0;
+        wake = 1'b1;
+        ticks(3);
+        quiet();
+        wake = 1'b0;
+        wait (busy === 1'b0);
+        ticks(6);
+        tracing = 1'b0;
+        quiet();
+        addr = 8'h00;
+        din = 1'b0;
+        verify = 1'b0;
+        entry = launches[launch_size - 1];
+        check(launch_size == 20 && entry.row == 4'd15,
+              $sformatf("busy_requests: %0d reads, expected 4 calibration and 16 boot", launch_size));
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            check(!s.prog && !s.vsel, "busy_requests: PGM, RD or VERIFY taken during a wake");
+        end
+        check(valid === 1'b1, "busy_requests: wake not valid");
+        test_done("busy_requests");
+
+        // Test that a wake clears VALID at once
+        $display("test wake_clears");
+        quiet();
+        wake = 1'b1;
+        @(posedge clk);
+        #1;
+        check(valid === 1'b0 && busy === 1'b1, "wake_clears: valid not cleared at acceptance");
+        wait (busy === 1'b0);
+        quiet();
+        wake = 1'b0;
+        check(valid === 1'b1, "wake_clears: valid not set again");
+        test_done("wake_clears");
+
+        // Test the read timing over every read so far
+        $display("test read_timing");
+        ticks(4);
+        check(reads_timed > 100, $sformatf("read_timing: only %0d reads timed", reads_timed));
+        test_done("read_timing");
+
+        report();
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,187 @@
+// achene-trim logic reset test
+`timescale 1ns/1ps
+
+module reset_tb;
+
+    localparam int OUTPUT_COUNT = 17;
+    localparam int RUN_CYCLES   = 700;
+
+    logic         clk = 1'b0;
+    logic         rstn = 1'b1;
+    logic         wake = 1'b0;
+    logic         rd = 1'b0;
+    logic         verify = 1'b0;
+    logic         pgm = 1'b0;
+    logic [7:0]   addr = 8'h00;
+    logic         din = 1'b0;
+    logic [15:0]  q = 16'h8000;
+
+    logic         en, fast, vsel, pcg, load, prog, cap;
+    logic [2:0]   tap;
+    logic [15:0]  row, whi;
+    logic [13:0]  slen;
+    logic         busy, valid, cal_fail, ref_err;
+    logic [2:0]   cal_tap;
+    logic [223:0] trim;
+
+    bit [OUTPUT_COUNT-1:0] unknown_seen = '0;
+    bit checking = 1'b0;
+    int samples = 0;
+    int cycles = 0;
+
+    achene_logic dut (.*);
+
+    // Run the 10 MHz clock
+    always #50 clk = ~clk;
+
+    function automatic string output_name(input int index);
+        case (index)
+            0:  return "en";
+            1:  return "fast";
+            2:  return "vsel";
+            3:  return "pcg";
+            4:  return "load";
+            5:  return "prog";
+            6:  return "tap";
+            7:  return "cap";
+            8:  return "row";
+            9:  return "whi";
+            10: return "slen";
+            11: return "busy";
+            12: return "valid";
+            13: return "cal_fail";
+            14: return "ref_err";
+            15: return "cal_tap";
+            16: return "trim";
+            default: return "?";
+        endcase
+    endfunction
+
+    // Mark an output whose bits hold an X or a Z
+    // The parity of a vector is X when any bit is X or Z, which avoids $isunknown on wide
+    // concatenations of port nets.
+    task automatic mark(input int index, input logic parity);
+        if (parity === 1'bx && !unknown_seen[index]) begin
+            unknown_seen[index] = 1'b1;
+            $display("FAIL at %0t ps: %s is unknown", $time, output_name(index));
+        end
+    endtask
+
+    task automatic sample_outputs();
+        mark(0, ^en);
+        mark(1, ^fast);
+        mark(2, ^vsel);
+        mark(3, ^pcg);
+        mark(4, ^load);
+        mark(5, ^prog);
+        mark(6, ^tap);
+        mark(7, ^cap);
+        mark(8, ^row);
+        mark(9, ^whi);
+        mark(10, ^slen);
+        mark(11, ^busy);
+        mark(12, ^valid);
+        mark(13, ^cal_fail);
+        mark(14, ^ref_err);
+        mark(15, ^cal_tap);
+        mark(16, ^trim);
+        samples++;
+    endtask
+
+    // Sample twice a cycle once reset has been asserted
+    always @(posedge clk) begin
+        cycles++;
+        #25;
+        if (checking)
+            sample_outputs();
+        #50;
+        if (checking)
+            sample_outputs();
+    end
+
+    // Drive a request for a few cycles between clock edges
+    task automatic pulse(input int which, input int length);
+        @(negedge clk);
+        #10;
+        case (which)
+            0: wake = 1'b1;
+            1: rd = 1'b1;
+            default: pgm = 1'b1;
+        endcase
+        repeat (length) @(posedge clk);
+        @(negedge clk);
+        #10;
+        {wake, rd, pgm} = 3'b000;
+    endtask
+
+    initial begin
+        int count;
+
+        // Assert reset from power-up
+        $display("asserting reset");
+        #5;
+        rstn = 1'b0;
+        #0.001;
+        checking = 1'b1;
+        sample_outputs();
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        rstn = 1'b1;
+
+        // Run each sequence with legal inputs
+        $display("running WAKE");
+        repeat (5) @(posedge clk);
+        pulse(0, 3);
+        wait (busy === 1'b0);
+        $display("running RD with VERIFY");
+        addr = 8'h35;
+        verify = 1'b1;
+        pulse(1, 2);
+        wait (busy === 1'b0);
+        verify = 1'b0;
+        $display("running PGM");
+        din = 1'b1;
+        pulse(2, 3);
+        wait (busy === 1'b0);
+        din = 1'b0;
+        $display("running WAKE cut by reset");
+        pulse(0, 3);
+        repeat (10) @(posedge clk);
+        @(negedge clk);
+        #10;
+        rstn = 1'b0;
+        #0.001;
+        sample_outputs();
+        repeat (2) @(posedge clk);
+        @(negedge clk);
+        rstn = 1'b1;
+        $display("running WAKE after reset");
+        pulse(0, 3);
+        wait (busy === 1'b0);
+        while (cycles < RUN_CYCLES)
+            @(posedge clk);
+        #80;
+
+        // Report the outputs that were ever unknown
+        count = 0;
+        for (int i = 0; i < OUTPUT_COUNT; i++)
+            if (unknown_seen[i])
+                count++;
+        if (samples < 2 * (RUN_CYCLES - 10)) begin
+            $display("FAIL only %0d samples taken", samples);
+            count = OUTPUT_COUNT;
+        end
+        $display("samples = %0d over %0d cycles", samples, cycles);
+        $display("reset_unknown_outputs = %0d", count);
+        $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #1ms;
+        $display("FAIL watchdog stopped the run");
+        $display("reset_unknown_outputs = %0d", OUTPUT_COUNT);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,87 @@
+# Tests of the trim bit error count
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import bit_errors  # noqa: E402
+import pattern  # noqa: E402
+
+STORED = os.path.join(os.path.dirname(__file__), "cases", "stored_pattern.txt")
+
+
+def words(rows):
+    return {f"trim_row{r}": float(sum(bit << c for c, bit in enumerate(row))) for r, row in enumerate(rows)}
+
+
+def write_log(state, extra=""):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
+    handle.write("Circuit: wake\n")
+    for name, value in state.items():
+        handle.write(f"{name} = {value:g}\n")
+    handle.write(extra)
+    handle.close()
+    return handle.name
+
+
+class BitErrorTest(unittest.TestCase):
+    def setUp(self):
+        self.rows = pattern.read_pattern(STORED)
+
+    def test_exact_pattern_has_no_error(self):
+        state = words(self.rows)
+        state["valid"] = 1
+        self.assertEqual(bit_errors.count_errors(state, self.rows), 0)
+
+    def test_column_zero_is_bit_zero(self):
+        # Row 0 starts 1011, so its word ends in binary 1101
+        state = words(self.rows)
+        self.assertEqual(int(state["trim_row0"]) & 0xF, 0b1101)
+
+    def test_two_flipped_bits_count_two(self):
+        rows = [list(row) for row in self.rows]
+        rows[3][0] ^= 1
+        rows[15][13] ^= 1
+        state = words(rows)
+        state["valid"] = 1
+        self.assertEqual(bit_errors.count_errors(state, self.rows), 2)
+
+    def test_mirrored_columns_count_as_errors(self):
+        rows = [list(reversed(row)) for row in self.rows]
+        state = words(rows)
+        state["valid"] = 1
+        self.assertGreater(bit_errors.count_errors(state, self.rows), 20)
+
+    def test_unknown_bit_fails_its_row(self):
+        state = words(self.rows)
+        state["valid"] = 1
+        state["trim_row4"] += 0.5
+        self.assertEqual(bit_errors.count_errors(state, self.rows), 14)
+
+    def test_no_valid_fails_every_bit(self):
+        state = words(self.rows)
+        state["valid"] = 0
+        self.assertEqual(bit_errors.count_errors(state, self.rows), 224)
+
+    def test_missing_row_fails(self):
+        state = words(self.rows)
+        state["valid"] = 1
+        del state["trim_row7"]
+        with self.assertRaises(ValueError):
+            bit_errors.count_errors(state, self.rows)
+
+    def test_log_is_read_back(self):
+        state = words(self.rows)
+        state["valid"] = 1
+        path = write_log(state, "trim_row99 garbled\n")
+        self.assertEqual(bit_errors.count_errors(bit_errors.read_state(path), self.rows), 0)
+
+    def test_garbled_log_fails(self):
+        path = write_log({"valid": 1}, "trim_row0 = \n")
+        with self.assertRaises(ValueError):
+            bit_errors.count_errors(bit_errors.read_state(path), self.rows)
+
+
+if __name__ == "__main__":
+    unittest.main()
