@@ -8,9 +8,9 @@ program a pattern, then wake and read it back
 .include $ROOT/benches/macro_logic.inc
 .include $ROOT/build/cases/memory_stimulus.spice
 
-* supplies: VPP at the program supply throughout
+* supplies: VPP at the program supply while programming, then back to the read supply
 vddr vddr 0 pwl(0 0 100n {vdd})
-vpp vpp 0 pwl(0 0 100n {vpp})
+vpp vpp 0 pwl(0 0 100n {vpp} {t_program_end} {vpp} {t_program_end + 1u} {vdd})
 vddc vddc 0 pwl(0 0 100n {vcore})
 
 * 10 MHz clock through the pad's 50 Ohm, first edge once the supplies are up

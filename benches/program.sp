@@ -105,11 +105,14 @@ cwwlb13 wwlb13 0 100f
 cwwlb14 wwlb14 0 100f
 cwwlb15 wwlb15 0 100f
 
+* simulate the pulse and its release
 .tran 1n 3u
 
 .control
 set num_threads=1
 * keep the link currents, read from the link resistors themselves
+* The drawn part of the link follows the res corner and temperature, so V over rfuse
+* would be off by up to 20 percent away from tt at 27 C.
 save v(sl) i(vpp_array) i(vpp_sl)
 save @r.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -129,7 +132,7 @@ save @r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
 run
 
-* preset every measure so that a failed one is seen
+* preset every measure, since a failed one keeps its old value
 let run_end = -1e30
 let ilink_mid = -1e30
 let isl_mid = -1e30
@@ -142,7 +145,7 @@ meas tran isl_mid find i(vpp_sl) at=1.25u
 meas tran ivpp_mid find i(vpp_array) at=1.25u
 
 * find the largest link current of the unselected rows over the run
-let other = vector(15)
+let other = vector(15) * 0 - 1
 let other[0] = vecmax(abs(@r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[1] = vecmax(abs(@r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[2] = vecmax(abs(@r.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]))
@@ -173,8 +176,10 @@ if run_end > -1e29
     let ivpp_ma = -ivpp_mid * 1e3
     echo "ivpp_ma = $&ivpp_ma"
   end
-  let ilink_other_max_ua = vecmax(other) * 1e6
-  echo "ilink_other_max_ua = $&ilink_other_max_ua"
+  if vecmin(other) >= 0
+    let ilink_other_max_ua = vecmax(other) * 1e6
+    echo "ilink_other_max_ua = $&ilink_other_max_ua"
+  end
 end
 .endc
 .end

@@ -4,9 +4,10 @@ import sys
 
 PERIOD_NS = 100.0
 EDGE_NS = 1.0
-SLOT_CYCLES = 24
+SLOT_CYCLES = 28
 START_NS = 500.0
 WAKE_CYCLES = 70
+SETTLE_CYCLES = 20
 
 PINS = ["rstn", "wake", "pgm", "din"] + [f"addr{bit}" for bit in range(8)]
 
@@ -67,9 +68,11 @@ def schedule(operations):
         else:
             drive("pgm", start + 3 * PERIOD_NS, 0)
 
+    # Wake once VPP is back at the read supply
     end = START_NS + len(operations) * SLOT_CYCLES * PERIOD_NS
-    drive("wake", end + 0.5, 1)
-    drive("wake", end + 5 * PERIOD_NS + 0.5, 0)
+    wake = end + SETTLE_CYCLES * PERIOD_NS + 0.5
+    drive("wake", wake, 1)
+    drive("wake", wake + 5 * PERIOD_NS, 0)
     return changes, end
 
 
@@ -88,8 +91,9 @@ def pwl(points, high):
 
 
 def deck_lines(changes, end):
+    stop = end + (SETTLE_CYCLES + WAKE_CYCLES) * PERIOD_NS
     lines = ["* Written by benches/stimulus.py", f".csparam t_program_end={end * 1e-9:g}",
-             f".param t_stop={(end + WAKE_CYCLES * PERIOD_NS) * 1e-9:g}"]
+             f".param t_program_end={end * 1e-9:g} t_stop={stop * 1e-9:g}"]
     for pin in PINS:
         lines.append(f"v{pin} {pin}_s 0 pwl({pwl(changes[pin], '{vcore}')})")
         lines.append(f"r{pin} {pin}_s {pin} 100")

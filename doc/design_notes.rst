@@ -44,7 +44,11 @@ program phase of the memory bench is cheap to simulate.
 The co-simulated sequencer ran ahead of the analog solution
 -----------------------------------------------------------
 
-With 0.1 ns bridge delays the whole-macro wake printed ``time reversal`` errors from the Icarus
-interface: the analog solver backed up past a time that the sequencer had already reached. The
-sequencer's own delay is now 1 ps, its input bridges wait 1 ns and its output bridges have 0.5 ns
-edges, and the clock starts once the supplies are up.
+With a 0.1 ns output delay the whole-macro wake printed ``time reversal`` errors from the Icarus
+interface. d_cosim advances the Verilog only at the end of an accepted analog step, so an output
+that answers an input within that step is scheduled before the step's end, and ngspice backs up
+past a time that the sequencer has already reached. A delay of 1 ps gave fewer errors but not
+none. The sequencer's output delay is now 1 ns, longer than the first step after an input event,
+its input bridges wait 1 ns and its output bridges have 0.5 ns edges, and the clock starts once
+the supplies are up. The tt wake then ran past 1.2 us with no error, where the 1 ps version had
+failed at 0.6 and 0.9 us.

@@ -86,3 +86,59 @@ Findings of the first review
      - moderate
      - Every control that crosses up is active high and 0 V means off.
      - ``powerdown`` case with VDDC at 0 V
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - VDDC decays slowly during a program pulse. Each WWLb and SL driver has its own
+       up-shifter, so a row's WWLb can release while SL of the selected column is still high,
+       and that row's pull-down then draws program current through an unselected link.
+     - serious
+     - Each WWLb driver holds its line at VPP for a delay of its own in the VPP domain after
+       its input falls or VDDC collapses. Holding every WWLb until all SL lines are sensed low
+       is not built.
+     - Open: ``vddc_loss`` in ``signoff/pending``; the driver work ran VDDC collapses during a
+       pulse outside CI (see the design notes)
+   * - R2-2
+     - ADDR and DIN decoded live during a pulse would blow a second fuse when the user sets up
+       the next address while BUSY is high.
+     - serious
+     - ADDR, DIN and VERIFY are registered at the edge that accepts PGM or RD and ignored until
+       BUSY falls.
+     - logic bench (changes during BUSY); ``memory`` changes ADDR and DIN during every operation
+   * - R2-3
+     - PGM held high through a reset release, or at power-up, starts a second pulse.
+     - serious
+     - After reset each of PGM, RD and WAKE must be sampled low before a rise is accepted.
+     - logic bench (each held high through release); ``memory`` holds PGM high through the
+       release of its mid-pulse reset
+   * - R2-4
+     - Sixteen read currents share one WWLb pull-down, which adds 0.5 to 1.6 kOhm in series
+       with each link and can push the normal threshold under 5 kOhm.
+     - moderate
+     - Each WWLb driver has a wide read pull-down gated by the row's own RWL, off in program
+       mode.
+     - ``threshold`` with the fifteen neighbours of the row unblown and then open, both held to
+       the read-threshold limits
+   * - R2-5
+     - The program pulse had no length, and the memory bench counted any current as a blow.
+     - serious
+     - The pulse is a sequencer parameter, 200 cycles (20 us) as shipped; the memory bench runs
+       a 10-cycle build and counts a link as blown only if it carried 10 to 30 mA for the whole
+       pulse with every other link below 100 uA.
+     - logic bench (pulse width and shipped value); ``memory``
+   * - R2-6
+     - An RD after reset and before any WAKE would use tap 0 and could read a blown fuse as 0.
+     - moderate
+     - CAL_TAP resets to 7 and keeps it until a calibration finishes.
+     - logic bench (RD right after reset); ``access`` reads at the reset tap

@@ -36,11 +36,15 @@ module achene_logic #(
 
     localparam int LEAD_CYCLES = 2;
     localparam int HOLD_CYCLES = 5;
+
+    // Each WWLb driver releases up to 0.6 us after whi falls, so BUSY covers that delay.
+    localparam int RELEASE_CYCLES = 8;
     localparam int COUNT_BITS  = PULSE_CYCLES > 8 ? $clog2(PULSE_CYCLES + 1) : 4;
 
     localparam logic [COUNT_BITS-1:0] LEAD_LOAD  = COUNT_BITS'(LEAD_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] PULSE_LOAD = COUNT_BITS'(PULSE_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] HOLD_LOAD  = COUNT_BITS'(HOLD_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] RELEASE_LOAD = COUNT_BITS'(RELEASE_CYCLES - 1);
 
     typedef enum logic [3:0] {
         IDLE,
@@ -373,14 +377,19 @@ module achene_logic #(
                         count <= count - 1'b1;
                     end else begin
                         whi   <= '0;
+                        count <= RELEASE_LOAD;
                         state <= RELEASE;
                     end
                 end
 
                 RELEASE: begin
-                    prog  <= 1'b0;
-                    busy  <= 1'b0;
-                    state <= IDLE;
+                    if (count != '0) begin
+                        count <= count - 1'b1;
+                    end else begin
+                        prog  <= 1'b0;
+                        busy  <= 1'b0;
+                        state <= IDLE;
+                    end
                 end
 
                 default: state <= IDLE;

@@ -538,7 +538,7 @@ module achene_logic_tb;
         end else begin
             check(first_slen < 0, $sformatf("%s: slen rose", name));
         end
-        check(cycles == 2 + dut.PULSE_CYCLES + 5 + 1,
+        check(cycles == 2 + dut.PULSE_CYCLES + 5 + dut.RELEASE_CYCLES,
               $sformatf("%s: program took %0d cycles", name, cycles));
         $display("  %s: row %0d column %0d din %b, %0d cycles, slen %0d cycles, whi %0d after",
                  name, r, c, data, cycles, slen_cycles, whi_after);

@@ -27,6 +27,6 @@ iverilog -g2012 -Wall -s achene_cosim ${pulse:+-Pachene_cosim.PULSE_CYCLES=$puls
 echo "writing $model"
 cat > "$model" <<MODEL
 * d_cosim model of the logic
-.model achene_cosim d_cosim simulation="ivlng" delay=1p irreversible=1
+.model achene_cosim d_cosim simulation="ivlng" delay=1n irreversible=1
 + sim_args=["$image"]
 MODEL

@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {.param rfuse=50.44}
+E {}
+T {eFuse cell} -300 -500 0 0 0.5 0.5 {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=RWL}
+C {iopin.sym} -600 -370 0 0 {name=p2 lab=WWLB}
+C {iopin.sym} -600 -340 0 0 {name=p3 lab=BL}
+C {iopin.sym} -600 -310 0 0 {name=p4 lab=SL}
+C {iopin.sym} -600 -280 0 0 {name=p5 lab=VPP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
+W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=1.16 as=2 pd=8.58 ps=9 nrd=0.0725 nrs=0.125 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=BL}
+C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=SL}
+T {4/0.5: channel 0.96 kOhm at ss, 85 C, VGS 2.3 V; source 0.5 um long for the link contacts} 70 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/npn_05v5.sym} 0 300 0 0 {name=Q1
+model=npn_05v5_w1p00l2p00 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l10 sig_type=std_logic lab=VPP}
+C {lab_pin.sym} -20 300 0 0 {name=l11 sig_type=std_logic lab=SL}
+C {lab_pin.sym} 20 330 0 1 {name=l12 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=VPP}
+T {1 x 2 um emitter model matches the 4 x 0.5 um drawn source; off in read with SL at 0 V} 70 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=R1
+W=0.4 L=0.36 model=res_generic_po spiceprefix=X mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
+r="'rfuse-50.44'"}
+C {lab_pin.sym} 300 -30 0 1 {name=l14 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 300 30 0 1 {name=l15 sig_type=std_logic lab=WWLB}
+T {0.4/0.36: 50.44 Ohm unblown, 1.5 V at 30 mA; r adds the programmed part} 370 -45 0 0 0.2 0.2 {}

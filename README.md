@@ -1,0 +1,121 @@
+# achene-trim
+
+achene-trim is a 16 x 16 NMOS-diode eFuse one-time-programmable macro on SKY130. It holds the
+224 trim bits of a power-management chip, reloads them at every wake from duty-cycled sleep, and
+then returns to a power-down state that draws almost nothing. Each cell is an isolated
+`nfet_g5v0d10v5` in deep n-well with a `res_generic_po` link. Programming forces current through
+the cell's n+/p-well junction, which with the deep n-well forms a vertical NPN, and reading uses
+the channel, so no diode drop sits in the read path. Two reference columns hold an unblown fuse
+and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blown fuse.
+
+```
+           VDDC (1.62-1.98 V)              |  VDDR (3.0-3.6 V), VPP (3.9 V in program)
+                                           |
+ WAKE RD VERIFY PGM ADDR DIN --> sequencer --> kit buffers --> up-shifters --> RWL drivers (16)
+ CLK RSTN                        (rtl/)    |                               --> WWLb drivers (16)
+                                           |                               --> SL drivers (14)
+ TRIM[223:0] VALID CAL_FAIL <------+       |                                        |
+ REF_ERR CAL_TAP BUSY              |       |      VREF divider --+          16 x 16 fuse array
+                                   |       |      (FAST start)   |    14 data, REF0, REF1 columns
+ DOUT[13:0] <-- 16 flip-flops <-- down-shifters <-- 16 StrongARM latches <-- bitline front ends
+                 (gated clock)             |                     ^
+                                           |      replica bitline --> SAEN delay (8 taps)
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/achene_trim.toml` (schematic netlists of the
+leaf cells, since no block is drawn yet) unless the row says otherwise. Only `SIGNOFF PASS` is
+signed off. The run in CI currently ends `SIGNOFF OPEN`, and `signoff/pending` lists what is not
+met or not built.
+
+RESULTS_TABLE
+
+## Getting started
+
+achene-trim needs the sign-off tool `signoff` (the project's sign-off, installed on the
+development machines), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem and the
+sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means the
+macro is signed off.
+
+Run the main job, one wake of the whole macro at the typical corner:
+
+    make wake
+
+Run the tests of the project's own code (pattern and bit-count scripts, the sequencer's
+self-checking bench and its reset test):
+
+    make test
+
+`make signoff` runs every bench at every corner, as CI does. `.ci/run` builds everything, runs
+the tests and the whole sign-off, and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| CLK | in | core | 10 MHz clock |
+| RSTN | in | core | asynchronous reset, active low, holds the macro in power-down |
+| WAKE | in | core | a rising edge starts calibration and boot-load |
+| RD | in | core | a rising edge reads row ADDR[7:4] into DOUT |
+| VERIFY | in | core | selects the program-verify tap for RD |
+| PGM | in | core | a rising edge starts one program pulse |
+| ADDR[7:0] | in | core | row ADDR[7:4], data column ADDR[3:0] (0 to 13) |
+| DIN | in | core | 1 blows the addressed fuse |
+| DOUT[13:0] | out | core | data of the last row read |
+| TRIM[223:0] | out | core | trim register, row r and column c at bit 14 r + c |
+| VALID | out | core | TRIM holds data read with a passing calibration and correct reference bits |
+| CAL_FAIL | out | core | no delay tap passed |
+| REF_ERR | out | core | a reference bit read wrong during boot-load |
+| CAL_TAP[2:0] | out | core | tap in use (7 after reset) |
+| BUSY | out | core | a sequence or program pulse is running |
+| VDDR, VPP, VDDC, VSS | supply | | read, program, core and ground |
+
+WAKE, RD and PGM are accepted on a rising edge only while BUSY is low, and each must be seen low
+after reset before a rise counts. ADDR, DIN and VERIFY are registered at the edge that accepts
+PGM or RD. WAKE, RD and VERIFY are ignored while PGM is high. Outside program mode, tie VPP to
+VDDR.
+
+## Operation
+
+A wake raises the read domain with the VREF divider's fast copy for two cycles, reads row 0 at
+taps 0 to 7 until REF0 reads 0 and REF1 reads 1, keeps the first passing tap plus one (at most 7),
+reads the 16 rows into TRIM, checks every row's reference bits and returns to power-down. It takes
+about 50 cycles. A read launches on a rising edge: PCG precharges the bitlines for the first half
+cycle, LOAD then connects the 52 kOhm `res_high_po` loads, the replica bitline trips, the selected
+tap fires SAEN, and the latches hold until the next precharge. The output flip-flops capture two
+edges after the launch through a gated clock.
+
+A program operation raises WWLb on the 15 unselected rows, drives SL of the addressed column for
+`PULSE_CYCLES` cycles when DIN is 1, drops SL first and releases WWLb later. The shipped pulse is
+200 cycles (20 us at 10 MHz), the program time given in Table 5 of "Design of an NMOS-Diode eFuse
+OTP Memory IP for CMOS Image Sensors" (Lee, Ha and Kim, Journal of the Korea Institute of
+Information and Communication Engineering, 2016). The memory bench uses a build of the sequencer
+with a 10-cycle pulse (`build/rtl/achene_logic_short.vvp`) and counts a bit as blown only if its
+link carried 10 to 30 mA for that whole pulse while every other link stayed below 100 uA.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics, netlisted by `make netlists` |
+| `spice/` | bit column, sense column, array and macro in SPICE |
+| `rtl/` | the sequencer in SystemVerilog |
+| `benches/` | ngspice testbenches, their fixtures and the measurement scripts |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the project's own scripts, the sequencer's benches, and test inputs in `tests/cases/` |
+| `doc/` | the design review table and the design notes |
+
+## Benches
+
+| Bench | Figures | Circuit |
+|---|---|---|
+| `column_read` | iread_unblown_ua | sense column with rows 0 and 1 driven and the other columns as loads, read of an unblown cell |
+| `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open |
+| `access` | t_row_to_dout_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data |
+| `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
+| `wake` | t_wake_us, iboot_mean_ma, bit_errors | whole macro and sequencer with `tests/cases/stored_pattern.txt` |
+| `memory` | bit_errors, blown_links, disturbed_links | whole macro programs `tests/cases/memory_ops.txt`, then wakes |
+| `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
+| `program` | iprog_ma | program path of one cell with its NPN, drivers and 15 unselected cells |
+| `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
