@@ -22,6 +22,10 @@ vlow user_low 0 0
 rrd user_low rd 100
 rverify user_low verify 100
 
+* Keep the analog step tolerance at its usual value: with XSPICE devices present ngspice would
+* cut it to 1, which doubles the run time of the long program phase.
+.options xtrtol=7
+
 .tran 10n {t_stop}
 .control
 set num_threads=1
@@ -118,37 +122,37 @@ let runblown = 50.44
 let nhot = 0 * time
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
-        if c eq 0
-            let vn1 = v(xdut.xarray.xsense.xbits.xcell$r.n1)
+        if $c eq 0
+            let vn1 = v(xdut.xarray.xsense.xbits.xcell{$r}.n1)
         else
-            let vn1 = v(xdut.xarray.xcol$c.xcell$r.n1)
+            let vn1 = v(xdut.xarray.xcol{$c}.xcell{$r}.n1)
         end
         let ilink = abs(vn1 - v(xdut.xarray.wwlb$r)) / runblown
         let nhot = nhot + (ilink gt 100u)
     end
 end
 
-* Blow each link that carried 10 to 30 mA alone for a whole pulse
+* Blow each link that carried 10 to 30 mA alone for a whole pulse, less 5 percent for its edges
 let blown_links = 0
 let disturbed_links = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
-        if c eq 0
-            let vn1 = v(xdut.xarray.xsense.xbits.xcell$r.n1)
+        if $c eq 0
+            let vn1 = v(xdut.xarray.xsense.xbits.xcell{$r}.n1)
         else
-            let vn1 = v(xdut.xarray.xcol$c.xcell$r.n1)
+            let vn1 = v(xdut.xarray.xcol{$c}.xcell{$r}.n1)
         end
         let ilink = abs(vn1 - v(xdut.xarray.wwlb$r)) / runblown
         let alone = (ilink ge 10m) * (ilink le 30m) * (nhot le 1)
         let on_time = integ(alone)
         let blown_time = on_time[length(on_time) - 1]
         let peak = maximum(ilink)
-        if blown_time ge 0.98 * pulse
+        if blown_time ge 0.95 * pulse
             let blown_links = blown_links + 1
-            if c eq 0
-                alter @r.xdut.xarray.xsense.xbits.xcell$r.xr1.rsky130_fd_pr__res_generic_po[resistance] = 12000
+            if $c eq 0
+                alter @r.xdut.xarray.xsense.xbits.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[resistance] = 12000
             else
-                alter @r.xdut.xarray.xcol$c.xcell$r.xr1.rsky130_fd_pr__res_generic_po[resistance] = 12000
+                alter @r.xdut.xarray.xcol{$c}.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[resistance] = 12000
             end
             echo "memory: row $r column $c blown, $&blown_time s in range"
         else

@@ -44,7 +44,7 @@ let vhigh = v(vddr)[length(v(vddr)) - 1] / 2
 let read_errors = 0
 let margin_mv = 1e3
 foreach read 0 1
-    if read eq 0
+    if $read eq 0
         let t_check = 590n
         meas tran t_saen when v(saen)=$&vhigh rise=1 from=450n
     else
@@ -53,7 +53,7 @@ foreach read 0 1
     end
     meas tran vref_at find v(vref) at=$&t_saen
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        if column eq 0
+        if $column eq 0
             meas tran bl_at find v(xsc.bl) at=$&t_saen
             meas tran q_at find v(xsc.xbits.latchq) at=$&t_check
         else
@@ -61,11 +61,11 @@ foreach read 0 1
             meas tran q_at find v(lq$column) at=$&t_check
         end
         let decided = q_at gt vhigh
-        if decided ne read
+        if decided ne $read
             let read_errors = read_errors + 1
         end
         let margin = (bl_at - vref_at) * 1e3
-        if read eq 0
+        if $read eq 0
             let margin = -margin
         end
         if margin lt margin_mv

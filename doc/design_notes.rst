@@ -52,3 +52,74 @@ none. The sequencer's output delay is now 1 ns, longer than the first step after
 its input bridges wait 1 ns and its output bridges have 0.5 ns edges, and the clock starts once
 the supplies are up. The tt wake then ran past 1.2 us with no error, where the 1 ps version had
 failed at 0.6 and 0.9 us.
+
+A verify read could start before WWLb was released
+--------------------------------------------------
+
+Each WWLb driver holds its line at VPP for 160 to 380 ns after its input falls (187 to 603 ns
+with VPP at the read supply), so that SL always falls first. The sequencer dropped BUSY one cycle
+after it lowered the WWLb inputs, so an RD of another row could launch while that row's WWLb was
+still high and read its cell as blown. The sequencer now waits eight cycles (0.8 us) after
+lowering WWLb before it clears PROG and BUSY, and the logic bench checks the new operation length.
+
+The cell's NPN is too small to carry the program current
+--------------------------------------------------------
+
+The fuse cell holds one ``npn_05v5`` of 1 x 2 um. At 15 to 19 mA it runs in high injection with a
+current gain of about 0.5 to 2, so the SL driver supplies 8 to 13 mA of base current and the deep
+n-well only 5.6 to 8.2 mA (``program`` bench, all corners at -40 and 85 C, run outside CI with the
+driver cells). The WWLb pull-down sits at the knee of saturation with 0.8 to 1.1 V across it, so
+the cell and the pull-down share control of the current. The program current is still within
+15.2 to 18.7 mA at every corner, against the stretch limit of 10 to 30 mA. A larger emitter
+would let the pull-down set the current as planned, and is left for the cell's layout.
+
+The link current read from its voltage moves with the resistor corner
+---------------------------------------------------------------------
+
+The memory bench takes each link's current as its voltage over the drawn 50.44 Ohm. The drawn
+value moves with the resistor corner and temperature, so this reads 13.6 mA for a true 17.5 mA at
+ff and -40 C, and 19.3 mA for 16.6 mA at ss and -40 C. The memory bench runs at tt and 27 C only,
+where the drawn value holds. The ``program`` bench reads the current from the link resistor itself.
+
+Loop variables read as vectors in the bench control blocks
+----------------------------------------------------------
+
+In ngspice's control language a ``foreach`` variable is a shell variable, so ``if column eq 0``
+looks for a vector named ``column``, finds none and takes the other branch. The first mismatch
+run therefore probed nodes that do not exist and compared decisions with nothing, and the memory
+bench would have done the same for column 0. The decks now write ``$column``, ``$read`` and
+``$c``. After the fix a nominal mismatch run at ss reads both rows of all sixteen columns
+correctly with 148 mV of bitline margin at SAEN (``signoff sim ... mismatch --corner ss
+--samples 0``). The threshold search keeps its state in shell variables for the same reason, since
+every ``run`` opens a new plot and hides the vectors of the last one.
+
+The normal threshold falls below 5 kOhm at tt and 85 C
+------------------------------------------------------
+
+Attempt 1. With the fifteen neighbours of the read row unblown, the search at tap 1 from
+power-down gives 3.66 kOhm at tt and 85 C, against 6.75 kOhm with the neighbours open. Every other
+corner and temperature gives 5.58 to 8.00 kOhm with either neighbour state (``threshold`` bench,
+signoff run of commit d7c9b2c). The likely causes, not yet separated by a run, are the
+neighbours' current through the row's shared WWLb pull-downs and a bitline that has not settled
+by SAEN at tap 1. The row stays open in ``signoff/pending`` with this figure. The next
+attempts are a read tap chosen for settling rather than the first passing tap, and a lower
+read pull-down resistance.
+
+XSPICE devices cut the step tolerance
+-------------------------------------
+
+With any XSPICE device in a deck, ngspice sets ``trtol`` to 1 in place of 7, which makes the
+whole-macro runs take about 2 to 4 minutes per microsecond. A wake at tt with
+``.options xtrtol=7`` ran about twice as fast with no time reversal (run in a scratch folder from
+the signoff deck of commit d7c9b2c). The memory bench, whose 23 us program phase would otherwise
+not fit CI's time, sets it. The other whole-macro benches keep the default, with which all five
+wake corners read the stored pattern without error.
+
+Memory bench flow
+-----------------
+
+A short memory run of three operations found that ``$r.n1`` in a vector name is read as a
+variable named ``r.n1``. The deck now writes ``{$r}`` and ``{$c}``. The same run showed that the
+``stop``, ``alter`` and ``resume`` sequence works with the co-simulated sequencer: the run paused
+at the end of programming, the loops ran, and the transient resumed into the wake. The fixed deck
+has not yet been run to its end.

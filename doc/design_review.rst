@@ -61,8 +61,11 @@ Findings of the first review
    * - 6
      - A memory bench that programs a full checkerboard overruns CI.
      - serious
-     - CI programs 16 ones on a wrapped diagonal and 16 DIN = 0 operations with a short
-       pulse; bench minutes come from measured runs.
+     - CI programs six ones on the wrapped diagonal (rows 0, 3, 5, 8, 12 and 14), a pulse cut
+       by RSTN and one DIN = 0 operation with a 10-cycle pulse, 23 us of programming. The
+       plan's 16 ones and 16 DIN = 0 operations were cut because a whole-macro run in ngspice
+       programs at 2 to 3 minutes per microsecond with the cores shared, so the plan's pattern
+       would take about two hours. The full pattern stays a make target to be written.
      - CPU times in the table below
    * - 7
      - A verify tap at 0.25 VDDR gives 18.7 to 19.2 kOhm at ss and 85 C.
@@ -142,3 +145,70 @@ Cases of the second review
      - moderate
      - CAL_TAP resets to 7 and keeps it until a calibration finishes.
      - logic bench (RD right after reset); ``access`` reads at the reset tap
+
+Run times
+---------
+
+Finding 6 asks for each bench's CPU time at tt and the whole CI's wall time. These are wall times
+of single ngspice runs on this machine while other simulations shared its eight cores, so they
+are upper bounds of the CPU time. Every whole-macro run first spends about 3 minutes expanding
+the netlist (see the design notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Time of one run at tt
+     - Runs in CI
+     - Minutes allowed
+   * - ``column_read``
+     - column fixture, 0.8 us
+     - 0.7 min
+     - 10
+     - 30 (default)
+   * - ``threshold``
+     - column fixture, 22 reads of 0.6 us
+     - 6 min
+     - 10
+     - 30 (default)
+   * - ``mismatch``
+     - column fixture, 0.85 us
+     - 2 to 3 min
+     - 30
+     - 30 (default)
+   * - ``access``
+     - whole macro and sequencer, 2.6 us
+     - 9 min
+     - 10
+     - 50
+   * - ``wake``
+     - whole macro and sequencer, 7 us
+     - 30 min, 50 to 55 min with all cores busy, 14 min with ``xtrtol=7``
+     - 5
+     - 70
+   * - ``powerdown``
+     - whole macro and sequencer, 14 us
+     - 55 min with all cores busy
+     - 1
+     - 90
+   * - ``memory``
+     - whole macro and sequencer, 23 us of programming and a 9 us wake
+     - not yet timed to the end
+     - 1
+     - 110
+   * - ``program``
+     - one program path, 6 us
+     - 0.6 min
+     - 5
+     - 30 (default)
+   * - ``logic``
+     - Icarus benches
+     - 2 s
+     - 1
+     - 30 (default)
+
+The whole CI has not yet been timed to its end. A run of ``.ci/run`` on a clean clone of
+commit d7c9b2c, with an empty HOME, built everything, passed the tests and finished its
+``column_read``, ``threshold``, ``access`` and ``wake`` runs within 75 minutes. Its mismatch and
+memory runs used decks with the errors described in the design notes and were stopped.

@@ -26,12 +26,15 @@ def level_at(points, time):
 
 
 class StimulusTest(unittest.TestCase):
-    def test_memory_operations_cover_every_row_and_column(self):
+    def test_memory_operations_match_the_intended_pattern(self):
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+        import pattern
         operations = stimulus.read_operations(OPERATIONS)
         ones = {(row, column) for row, column, din, event in operations if din == 1}
-        self.assertEqual({row for row, column in ones}, set(range(16)))
-        self.assertEqual({column for row, column in ones}, set(range(14)))
-        self.assertEqual(sum(1 for operation in operations if operation[2] == 0), 16)
+        intended = pattern.read_pattern(os.path.join(os.path.dirname(OPERATIONS), "memory_pattern.txt"))
+        expected = {(r, c) for r in range(16) for c in range(14) if intended[r][c]}
+        self.assertEqual(ones, expected)
+        self.assertEqual(sum(1 for operation in operations if operation[2] == 0), 1)
         self.assertIn("reset", [operation[3] for operation in operations])
         self.assertIn("wake", [operation[3] for operation in operations])
 

@@ -29,7 +29,25 @@ leaf cells, since no block is drawn yet) unless the row says otherwise. Only `SI
 signed off. The run in CI currently ends `SIGNOFF OPEN`, and `signoff/pending` lists what is not
 met or not built.
 
-RESULTS_TABLE
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| read_current | at most 100 uA, every corner, -40 and 85 C | 62.9 to 76.6 uA, met (schematic) | `column_read`, signoff run of commit d7c9b2c |
+| read_threshold | 5 to 10 kOhm, every corner, -40 and 85 C | 5.58 to 8.00 kOhm, but 3.66 kOhm at tt and 85 C with the neighbours unblown: unmet, pending (schematic) | `threshold`, same run |
+| access_time | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met (schematic) | `access`, same run |
+| wake_time | at most 20 us, every corner | 3.98 us at every corner, met (schematic) | `wake`, signoff run of commit d7c9b2c |
+| boot_current | at most 2 mA at tt | 0.63 mA at tt, met (0.54 to 0.76 mA over the corners) (schematic) | same run |
+| function_corners | no bit error, every corner | 0 errors at every corner, met (schematic) | same run |
+| mismatch_read | no read error, 30 samples at ss | 0 errors and 148 mV margin at the nominal ss point (schematic) | `signoff sim ... mismatch --corner ss --samples 0` |
+| powerdown_current | at most 1 uA at ff, 85 C | 0.36 uA worst of the three cases (0.36 after the VDDR ramp in reset, 0.11 after a wake, 0.10 with VDDC at 0 V), met (schematic) | `signoff sim ... powerdown --corner ff` on commit d7c9b2c |
+| function_typical | no bit error at tt | not yet run to its end; a three-operation run found two deck errors, now mended | `memory` |
+| model_agreement | at most 10 % | not built, pending | |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | `logic`, signoff run of commit d7c9b2c |
+| flow rows | slack at least 0, no violation | not built, pending | |
+| verify_threshold (stretch) | 12 to 18 kOhm | 9.57 to 15.15 kOhm; below 12 kOhm at ff and fs, 85 C (schematic) | `threshold`, signoff run of commit d7c9b2c |
+| program_current (stretch) | 10 to 30 mA at 3.9 V | 17.3 mA at tt (schematic) | `signoff sim ... program --corner tt` |
+
+Every figure is from schematic netlists of the leaf cells, simulated with the kit's models through
+`signoff`. No block is drawn or extracted yet, so no figure is an extracted one.
 
 ## Getting started
 
@@ -115,7 +133,7 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `access` | t_row_to_dout_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
 | `wake` | t_wake_us, iboot_mean_ma, bit_errors | whole macro and sequencer with `tests/cases/stored_pattern.txt` |
-| `memory` | bit_errors, blown_links, disturbed_links | whole macro programs `tests/cases/memory_ops.txt`, then wakes |
+| `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
 | `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
 | `program` | iprog_ma | program path of one cell with its NPN, drivers and 15 unselected cells |
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
