@@ -210,5 +210,5 @@ the netlist (see the design notes).
 
 The whole CI has not yet been timed to its end. A run of ``.ci/run`` on a clean clone of
 commit d7c9b2c, with an empty HOME, built everything, passed the tests and finished its
-``column_read``, ``threshold``, ``access`` and ``wake`` runs within 75 minutes. Its mismatch and
+``column_read``, ``threshold``, ``access`` and ``wake`` runs within 85 minutes. Its mismatch and
 memory runs used decks with the errors described in the design notes and were stopped.
