@@ -10,7 +10,7 @@ program a pattern, then wake and read it back
 
 * supplies: VPP at the program supply while programming, then back to the read supply
 vddr vddr 0 pwl(0 0 100n {vdd})
-vpp vpp 0 pwl(0 0 100n {vpp} {t_program_end} {vpp} {t_program_end + 1u} {vdd})
+vpp vpp 0 pwl(0 0 100n {vpp} {t_program_end} {vpp} {t_program_end + 1e-6} {vdd})
 vddc vddc 0 pwl(0 0 100n {vcore})
 
 * 10 MHz clock through the pad's 50 Ohm, first edge once the supplies are up
