@@ -2,6 +2,11 @@
 * Needs .param rf_row0 rf_row1 (column 0), nb_row0 nb_row1 (columns 1 to 15), and the core-level
 * controls en_c fast_c vsel_c pcg_c load_c tap0_c tap1_c tap2_c sel0_c sel1_c as nodes.
 
+* Gear integration. With trapezoidal steps of up to 5 ns, SAEN rang by 0.2 V and a latch's output
+* SR stage jumped to the wrong stable state within one 0.5 ns step (mismatch bench, ss, seed 20);
+* the same sample read correctly with 0.05 ns steps, with steps of at most 0.2 ns, and with gear.
+.option method=gear
+
 .include $ROOT/spice/bit_column.spice
 .include $ROOT/spice/sense_column.spice
 

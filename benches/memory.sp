@@ -150,9 +150,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         if blown_time ge 0.95 * pulse
             let blown_links = blown_links + 1
             if $c eq 0
-                alter @r.xdut.xarray.xsense.xbits.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[resistance] = 12000
+                alter @r.xdut.xarray.xsense.xbits.xcell{$r}.rgap[resistance] = 11949.56
             else
-                alter @r.xdut.xarray.xcol{$c}.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[resistance] = 12000
+                alter @r.xdut.xarray.xcol{$c}.xcell{$r}.rgap[resistance] = 11949.56
             end
             echo "memory: row $r column $c blown, $&blown_time s in range"
         else

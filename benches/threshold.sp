@@ -28,12 +28,12 @@ foreach search 0 1 2
         set low = 2000
         set high = 30000
     end
-    set neighbour = 50.44
+    set neighbour = 0.001
     if $search eq 1
         set neighbour = 1e6
     end
     foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        alter @r.xn{$c}r0.xr1.rsky130_fd_pr__res_generic_po[resistance] = $neighbour
+        alter @r.xn{$c}r0.rgap[resistance] = $neighbour
     end
 
     * Bisect on a log scale; both outcomes must have been seen
@@ -42,7 +42,8 @@ foreach search 0 1 2
     repeat 7
         let trial = sqrt($low * $high)
         set trial = $&trial
-        alter @r.xsc.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[resistance] = $trial
+        let gap = $trial - 50.44
+        alter @r.xsc.xbits.xcell0.rgap[resistance] = $&gap
         run
         meas tran q_read find v(q0) at=590n
         if q_read gt $vhalf

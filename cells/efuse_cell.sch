@@ -28,7 +28,11 @@ T {1 x 2 um emitter model matches the 4 x 0.5 um drawn source; off in read with 
 C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=R1
 W=0.4 L=0.36 model=res_generic_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
-r="'rfuse-50.44'"}
-C {lab_pin.sym} 300 -30 0 1 {name=l14 sig_type=std_logic lab=N1}
+r=0}
+C {lab_pin.sym} 300 -30 0 1 {name=l14 sig_type=std_logic lab=NL}
 C {lab_pin.sym} 300 30 0 1 {name=l15 sig_type=std_logic lab=WWLB}
-T {0.4/0.36: 50.44 Ohm unblown, 1.5 V at 30 mA; r adds the programmed part} 370 -45 0 0 0.2 0.2 {}
+T {0.4/0.36: the drawn link, 50.44 Ohm unblown, 1.5 V at 30 mA; keeps the kit mismatch of its own area} 370 -45 0 0 0.2 0.2 {}
+C {res.sym} 300 300 0 0 {name=RGAP value="'max(rfuse-50.44, 1m)'" m=1}
+C {lab_pin.sym} 300 270 0 1 {name=l16 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 300 330 0 1 {name=l17 sig_type=std_logic lab=NL}
+T {programmed part of the link: a state set by the bench (rfuse), not a drawn device, so no area mismatch} 370 255 0 0 0.2 0.2 {}

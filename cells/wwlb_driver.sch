@@ -107,8 +107,8 @@ C {lab_pin.sym} 2020 200 0 1 {name=l62 lab=VSS}
 T {2/0.5: discharges CDL in about 1 ns so WWLB rises at once} 2060 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 450 0 0 {name=CDL W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2000 420 0 1 {name=l63 lab=DL}
-C {lab_pin.sym} 2000 480 0 1 {name=l64 lab=VSS}
-T {16 x 16 um: 0.5 pF, with MPDL 160 to 380 ns at VPP 3.9 V} 2040 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 480 0 1 {name=l64 lab=VPP}
+T {16 x 16 um: 0.5 pF, with MPDL 160 to 380 ns at VPP 3.9 V; to VPP so DL rises with VPP at power-up and no slow edge reaches E} 2040 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MPE W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l65 lab=VPP}
 C {lab_pin.sym} 2580 0 0 0 {name=l66 lab=DL}

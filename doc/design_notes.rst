@@ -101,9 +101,16 @@ power-down gives 3.66 kOhm at tt and 85 C, against 6.75 kOhm with the neighbours
 corner and temperature gives 5.58 to 8.00 kOhm with either neighbour state (``threshold`` bench,
 signoff run of commit d7c9b2c). The likely causes, not yet separated by a run, are the
 neighbours' current through the row's shared WWLb pull-downs and a bitline that has not settled
-by SAEN at tap 1. The row stays open in ``signoff/pending`` with this figure. The next
-attempts are a read tap chosen for settling rather than the first passing tap, and a lower
-read pull-down resistance.
+by SAEN at tap 1. The row stayed open in ``signoff/pending`` with this figure.
+
+Attempt 2 found the cause in the WWLb driver. Its release delay charges the capacitor CDL on node
+DL through a long PMOS, and DL low keeps the driver's pull-up MPW on, as it must after a program
+pulse. CDL's lower plate was on VSS, so at power-up DL started at 0 V and took 0.5 to 1.5 us to
+charge. During that time MPW held every WWLb line up against the row's read pull-down, and the
+reads of the threshold search, which start from power-down, saw a raised WWLb. CDL now sits between DL and VPP, so DL rises with VPP
+and MPW stays off at power-up. A single run at tt and 85 C then gave 6.34 to 7.19 kOhm and a
+verify threshold of 12.68 kOhm (``signoff sim ... threshold --corner tt --at temp=85``, before
+the two changes below). The figures at every corner are in the README and name their run.
 
 XSPICE devices cut the step tolerance
 -------------------------------------
@@ -123,3 +130,32 @@ variable named ``r.n1``. The deck now writes ``{$r}`` and ``{$c}``. The same run
 ``stop``, ``alter`` and ``resume`` sequence works with the co-simulated sequencer: the run paused
 at the end of programming, the loops ran, and the transient resumed into the wake. The fixed deck
 has not yet been run to its end.
+
+The kit's mismatch was applied to the programmed part of each link
+------------------------------------------------------------------
+
+The link was one ``res_generic_po`` of 0.4 x 0.36 um whose parameter ``r`` added the programmed
+resistance. The kit scales the whole value of that device, ``r`` included, by its area mismatch of
+about 32 percent sigma at this size, so in the mismatch run the 12 kOhm links drew values from
+about 2 to 15 kOhm, where the specification sets the fuses at 500 Ohm and 12 kOhm. The drawn link
+keeps its mismatch; the programmed part is now a plain resistor ``RGAP`` in series, a state set
+by the bench and not a drawn device. After the change the 30 samples at ss had 164.8 to
+172.4 mV of bitline margin and no step failure, where sample 15 had stopped with ``Timestep too
+small`` at a WWLb driver in the CI run of commit a44750b (``signoff sim ... mismatch --corner
+ss``, working tree of commit a44750b with this change and the one above).
+
+Trapezoidal steps flipped a latch in the mismatch run
+-----------------------------------------------------
+
+The same mismatch run still gave read errors in three samples (2, 5 and 1 bits), all on the
+12 kOhm row. In sample 20, column 5 showed the latch resolving correctly (OUTB 0.7 V, OUTA 0.26 V)
+and then, within one accepted step of 0.5 ns, its other output stage jumped to the set state
+while the input that sets it stayed below 0.26 V; SAEN rang by 0.2 V around its edge, the mark of
+trapezoidal integration on a fast edge. The same sample read every bit correctly with the step
+held to 0.05 ns, with the step held to 0.2 ns, with ``trtol=1``, with ``reltol=1e-4`` and with
+gear integration. The latch decides with 1.9 V on OUTB before its self-timed reset, so the
+circuit was not at fault. The column fixture, which serves ``column_read``, ``threshold`` and
+``mismatch``, now selects gear integration, the cheapest of the five (36 s against 24 s for the
+sample). The 30 samples at ss then read every bit correctly with 161.6 to 167.7 mV of margin
+(``signoff sim ... mismatch --corner ss``, same tree). The whole-macro benches keep trapezoidal
+integration; their runs have read every bit correctly so far.
