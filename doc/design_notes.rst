@@ -159,3 +159,21 @@ circuit was not at fault. The column fixture, which serves ``column_read``, ``th
 sample). The 30 samples at ss then read every bit correctly with 161.6 to 167.7 mV of margin
 (``signoff sim ... mismatch --corner ss``, same tree). The whole-macro benches keep trapezoidal
 integration; their runs have read every bit correctly so far.
+
+VDDC lost during a program pulse
+--------------------------------
+
+The second review asked whether a row's WWLb can release while SL is still high when VDDC decays
+slowly during a pulse (case R2-1). The ``vddc_loss`` bench holds a pulse on row 0 of one column,
+with the fifteen other rows raised, and lets VDDC fall to 0 V over 1 us, 10 us or 1 ms. The SL
+driver and its enable buffer see VDDC 50 mV later than the row drivers, so that the SL driver
+trips late, as the review's 30 mV mismatch would make it. Over the whole run no unselected link
+carried more than 26.7 uA at any corner; from the start of the loss on, no more than 17.0 uA with
+the 1 us fall and 1.6 uA with the 1 ms fall (``signoff sim ... vddc_loss --samples 0``, every
+corner and all three fall times, commit 543faff with the bench added). The design needs no
+change for this case. The SL driver's VDDC monitor turns SL off at a VDDC of 0.97 to 1.18 V,
+while the row drivers release WWLb only below 0.44 to 0.79 V, at least 0.36 V lower at every
+corner with the 1 ms fall. Over 30 mismatch samples at tt with the 1 ms fall the two levels were
+1.04 to 1.12 V and 0.64 to 0.70 V, with sigmas of 16 and 15 mV (same tree, ``--samples 30``). The
+order is set by the two trip levels, not by the release delay. The bench checks one column; the
+other columns' cells on the raised rows have their SL at 0 V and no path for current.

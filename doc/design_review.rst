@@ -107,11 +107,14 @@ Cases of the second review
        up-shifter, so a row's WWLb can release while SL of the selected column is still high,
        and that row's pull-down then draws program current through an unselected link.
      - serious
-     - Each WWLb driver holds its line at VPP for a delay of its own in the VPP domain after
-       its input falls or VDDC collapses. Holding every WWLb until all SL lines are sensed low
-       is not built.
-     - Open: ``vddc_loss`` in ``signoff/pending``; the driver work ran VDDC collapses during a
-       pulse outside CI (see the design notes)
+     - Held for the design as built. Each SL driver has a VDDC monitor in the VPP domain that
+       turns SL off while VDDC is still at 0.97 to 1.18 V, and a row driver releases WWLb only
+       once VDDC is below 0.44 to 0.79 V (every corner, 1 ms fall), so SL falls first by VDDC
+       level, not by a delay. Holding every WWLb until all SL lines are sensed low is not
+       built: the gap is at least 0.36 V against a sigma of about 16 mV for each trip level.
+     - ``vddc_loss`` rows ``vddc_loss_disturb`` (VDDC falls over 1 us, 10 us and 1 ms during a
+       pulse, with the SL driver 50 mV late, every corner) and ``vddc_loss_mismatch`` (30
+       samples at tt, 1 ms)
    * - R2-2
      - ADDR and DIN decoded live during a pulse would blow a second fuse when the user sets up
        the next address while BUSY is high.
@@ -130,7 +133,8 @@ Cases of the second review
        with each link and can push the normal threshold under 5 kOhm.
      - moderate
      - Each WWLb driver has a wide read pull-down gated by the row's own RWL, off in program
-       mode.
+       mode. The 3.66 kOhm seen at tt and 85 C came from the WWLb driver's pull-up, held on at
+       power-up by its release delay; its capacitor now returns to VPP (see the design notes).
      - ``threshold`` with the fifteen neighbours of the row unblown and then open, both held to
        the read-threshold limits
    * - R2-5
