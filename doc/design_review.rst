@@ -173,12 +173,12 @@ the netlist (see the design notes).
      - 30 (default)
    * - ``threshold``
      - column fixture, 22 reads of 0.6 us
-     - 6 min
+     - 7.5 min with gear integration
      - 10
      - 30 (default)
    * - ``mismatch``
      - column fixture, 0.85 us
-     - 2 to 3 min
+     - 0.6 min with gear integration
      - 30
      - 30 (default)
    * - ``access``
@@ -198,7 +198,7 @@ the netlist (see the design notes).
      - 90
    * - ``memory``
      - whole macro and sequencer, 23 us of programming and a 9 us wake
-     - not yet timed to the end
+     - 30 min with four other runs sharing the cores
      - 1
      - 110
    * - ``program``
@@ -206,13 +206,19 @@ the netlist (see the design notes).
      - 0.6 min
      - 5
      - 30 (default)
+   * - ``vddc_loss``
+     - one program path, VDDC falling over 1 us to 1 ms
+     - 0.5 to 1 min
+     - 15 and 30 samples
+     - 30 (default)
    * - ``logic``
      - Icarus benches
      - 2 s
      - 1
      - 30 (default)
 
-The whole CI has not yet been timed to its end. A run of ``.ci/run`` on a clean clone of
-commit d7c9b2c, with an empty HOME, built everything, passed the tests and finished its
-``column_read``, ``threshold``, ``access`` and ``wake`` runs within 85 minutes. Its mismatch and
-memory runs used decks with the errors described in the design notes and were stopped.
+The CI run of commit a44750b on a clean clone, with an empty HOME, took 3851 s in all, of which
+``signoff run`` took 3850 s. It ended ``SIGNOFF FAIL`` on the mismatch row (see the design notes);
+every other row that failed was on the pending list. The times above for ``threshold``,
+``mismatch`` and ``vddc_loss`` are mean CPU times per run from ``signoff sim`` runs of commits 543faff
+and 70d654a, with four to six runs at a time.
