@@ -110,7 +110,10 @@ charge. During that time MPW held every WWLb line up against the row's read pull
 reads of the threshold search, which start from power-down, saw a raised WWLb. CDL now sits between DL and VPP, so DL rises with VPP
 and MPW stays off at power-up. A single run at tt and 85 C then gave 6.34 to 7.19 kOhm and a
 verify threshold of 12.68 kOhm (``signoff sim ... threshold --corner tt --at temp=85``, before
-the two changes below). The figures at every corner are in the README and name their run.
+the two changes below), and the CI run of commit 89ca488 gave 5.82 to 7.66 kOhm at every corner
+and both temperatures. The same CI run measured 0.11 uA of power-down current after the VDDR
+ramp in reset, where the run of commit d7c9b2c had 0.36 uA; the charge of DL through MPDL after
+power-up is the likely difference, which no run has separated.
 
 XSPICE devices cut the step tolerance
 -------------------------------------
@@ -158,7 +161,7 @@ circuit was not at fault. The column fixture, which serves ``column_read``, ``th
 ``mismatch``, now selects gear integration, the cheapest of the five (36 s against 24 s for the
 sample). The 30 samples at ss then read every bit correctly with 161.6 to 167.7 mV of margin
 (``signoff sim ... mismatch --corner ss``, same tree). The whole-macro benches keep trapezoidal
-integration; their runs have read every bit correctly so far.
+integration; in the CI run of commit 89ca488 they read every bit correctly at every corner.
 
 VDDC lost during a program pulse
 --------------------------------

@@ -217,8 +217,8 @@ the netlist (see the design notes).
      - 1
      - 30 (default)
 
-The CI run of commit a44750b on a clean clone, with an empty HOME, took 3851 s in all, of which
-``signoff run`` took 3850 s. It ended ``SIGNOFF FAIL`` on the mismatch row (see the design notes);
-every other row that failed was on the pending list. The times above for ``threshold``,
-``mismatch`` and ``vddc_loss`` are mean CPU times per run from ``signoff sim`` runs of commits 543faff
-and 70d654a, with four to six runs at a time.
+The CI run of commit 89ca488 on a clean clone, with an empty HOME, took 4117 s (68.6 minutes) in
+all, of which ``signoff run`` took 4115 s, and ended ``SIGNOFF OPEN``. The one before it, of
+commit a44750b, took 3851 s and ended ``SIGNOFF FAIL`` on the mismatch row (see the design
+notes). The times above for ``threshold``, ``mismatch`` and ``vddc_loss`` are mean CPU times per
+run from ``signoff sim`` runs of commits 543faff and 70d654a, with four to six runs at a time.

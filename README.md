@@ -24,30 +24,32 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run signoff/achene_trim.toml` is signed off. The run in CI ends
-`SIGNOFF OPEN` at best for now, and `signoff/pending` lists what is not met or not built. Every
-figure below is from schematic netlists of the leaf cells, simulated with the kit's models
-through `signoff`; no block is drawn or extracted yet, so no figure is an extracted one. Each
-row names its run: `signoff sim` runs one bench while designing, and CI runs `signoff run`.
+Only `SIGNOFF PASS` from `signoff run signoff/achene_trim.toml` is signed off. The CI run of
+commit 89ca488 (a clean clone with an empty HOME, 68.6 minutes in all) ended `SIGNOFF OPEN`:
+every row that it measured was met, and `signoff/pending` lists what is not built yet. Every
+figure below is from that run, on schematic netlists of the leaf cells simulated with the kit's
+models; no block is drawn or extracted yet, so no figure is an extracted one.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| read_current | at most 100 uA, every corner, -40 and 85 C | 71.3 to 90.0 uA, met | `signoff sim ... column_read`, every corner, commit 543faff |
-| read_threshold | 5 to 10 kOhm, every corner, -40 and 85 C | 5.82 to 7.66 kOhm with the neighbours unblown and open, met | `signoff sim ... threshold`, every corner, commit 543faff |
-| access_time | at most 500 ns, every corner, -40 and 85 C | 400.1 ns at tt, met | `signoff sim ... access --corner tt`, commit 543faff |
-| wake_time | at most 20 us, every corner | 3.98 us at tt, met | `signoff sim ... wake --corner tt`, commit 543faff |
-| boot_current | at most 2 mA at tt | 0.62 mA, met | same run |
-| function_corners | no bit error, every corner | 0 errors at tt, met | same run |
-| mismatch_read | no read error, 30 samples at ss | 0 errors, 161.6 to 167.7 mV of bitline margin, met | `signoff sim ... mismatch --corner ss`, commit 543faff |
-| powerdown_current | at most 1 uA at ff, 85 C | 0.36 uA worst of three cases, met | `signoff sim ... powerdown --corner ff`, commit d7c9b2c, before the WWLb driver change |
-| function_typical | no bit error at tt | 0 errors after six blown links, no other link disturbed, met | `signoff sim ... memory --corner tt`, commit 543faff |
-| model_agreement | at most 10 % | not built, pending | |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs, met | `logic`, CI run of commit a44750b |
-| flow rows | slack at least 0, no violation | not built, pending | |
-| vddc_loss_disturb (own row) | at most 100 uA in an unselected link | 19.1 to 26.7 uA, met | `signoff sim ... vddc_loss --samples 0`, every corner, commit 70d654a |
-| vddc_loss_mismatch (own row) | the same over 30 samples at tt | 17.9 to 23.9 uA, met | `signoff sim ... vddc_loss --samples 30`, commit 70d654a |
-| verify_threshold (stretch) | 12 to 18 kOhm | 11.60 to 14.28 kOhm; below 12 kOhm at ff, -40 and 85 C | `signoff sim ... threshold`, every corner, commit 543faff |
-| program_current (stretch) | 10 to 30 mA at 3.9 V | 17.3 mA at tt | `signoff sim ... program --corner tt`, commit 543faff |
+| Row | Limit | Result (CI run of commit 89ca488, schematic) |
+|---|---|---|
+| read_current | at most 100 uA, every corner, -40 and 85 C | 71.3 to 90.0 uA, worst at sf and -40 C, met |
+| read_threshold | 5 to 10 kOhm, every corner, -40 and 85 C | 5.82 to 7.66 kOhm with the neighbours unblown and open, met |
+| access_time | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met |
+| wake_time | at most 20 us, every corner | 3.98 us at every corner, met |
+| boot_current | at most 2 mA at tt | 0.62 mA, met (0.52 to 0.75 mA over the corners) |
+| function_corners | no bit error, every corner | 0 errors at every corner, met |
+| mismatch_read | no read error, 30 samples at ss | 0 errors in every sample, 161.6 to 167.7 mV of bitline margin, met |
+| powerdown_current | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
+| function_typical | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
+| model_agreement | at most 10 % | not built, pending |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs, met |
+| flow rows | slack at least 0, no violation | not built, pending |
+| vddc_loss_disturb (own row) | at most 100 uA in an unselected link | 19.1 to 26.7 uA, met |
+| vddc_loss_mismatch (own row) | the same over 30 samples at tt | 17.9 to 23.9 uA, met |
+| verify_threshold (stretch) | 12 to 18 kOhm | 11.60 to 14.28 kOhm; below 12 kOhm at ff, -40 and 85 C |
+| program_current (stretch) | 10 to 30 mA at 3.9 V | 15.8 to 18.7 mA, met |
+
+Both planted faults were caught in the same run.
 
 ## Getting started
 
