@@ -149,6 +149,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         let peak = maximum(ilink)
         if blown_time ge 0.95 * pulse
             let blown_links = blown_links + 1
+            * 12 kOhm in all: the programmed part RGAP is 12 kOhm less the drawn 50.44 Ohm
             if $c eq 0
                 alter @r.xdut.xarray.xsense.xbits.xcell{$r}.rgap[resistance] = 11949.56
             else
