@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while building achene-trim, its cause and the fix. Figures name
-the run that made them.
+the run that made them. Every figure is from schematic netlists of the leaf cells; no block
+is drawn or extracted yet.
 
 Cell parameters were ignored in the array
 -----------------------------------------
@@ -170,13 +171,21 @@ The second review asked whether a row's WWLb can release while SL is still high 
 slowly during a pulse (case R2-1). The ``vddc_loss`` bench holds a pulse on row 0 of one column,
 with the fifteen other rows raised, and lets VDDC fall to 0 V over 1 us, 10 us or 1 ms. The SL
 driver and its enable buffer see VDDC 50 mV later than the row drivers, so that the SL driver
-trips late, as the review's 30 mV mismatch would make it. Over the whole run no unselected link
-carried more than 26.7 uA at any corner; from the start of the loss on, no more than 17.0 uA with
-the 1 us fall and 1.6 uA with the 1 ms fall (``signoff sim ... vddc_loss --samples 0``, every
-corner and all three fall times, commit 543faff with the bench added). The design needs no
-change for this case. The SL driver's VDDC monitor turns SL off at a VDDC of 0.97 to 1.18 V,
-while the row drivers release WWLb only below 0.44 to 0.79 V, at least 0.36 V lower at every
-corner with the 1 ms fall. Over 30 mismatch samples at tt with the 1 ms fall the two levels were
-1.04 to 1.12 V and 0.64 to 0.70 V, with sigmas of 16 and 15 mV (same tree, ``--samples 30``). The
-order is set by the two trip levels, not by the release delay. The bench checks one column; the
-other columns' cells on the raised rows have their SL at 0 V and no path for current.
+trips late, as the review's 30 mV mismatch would make it. In the CI run of commit 89ca488 no
+unselected link carried more than 26.7 uA over the whole run at any corner; from the start of
+the loss on, no more than 17.0 uA with the 1 us fall and 1.6 uA with the 1 ms fall, and no more
+than 19.5 uA in the 30 mismatch samples at tt with the 1 ms fall. The design needs no change for
+this case. The SL driver's VDDC monitor turns SL off at a VDDC of 0.97 to 1.18 V, while the row
+drivers release WWLb only below 0.44 to 0.79 V, at least 0.36 V lower at every corner with the
+1 ms fall. Over the 30 samples the two levels were 1.04 to 1.12 V and 0.64 to 0.70 V, each with a
+sigma of about 15 mV (same run). The order is set by the two trip levels, not by the release
+delay. The bench checks one column; the other columns' cells on the raised rows have their SL at
+0 V and no path for current.
+
+Deck parameters do not reach the control block
+----------------------------------------------
+
+The first ``vddc_loss`` deck wrote ``{vpp}`` and ``{t_loss}`` in its measures. Braces are
+expanded only in the netlist, so the measures failed and took the run with them. The control
+block now takes half of the largest SL voltage from the waveform and writes the loss time as
+1 us, with a comment that ties it to ``t_loss``.

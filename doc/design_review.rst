@@ -9,6 +9,8 @@ were taken up with the first whole-macro build.
 
 Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
 "Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
+Every figure in this document is from schematic netlists of the leaf cells; no block is drawn or
+extracted yet.
 
 Findings of the first review
 ----------------------------
@@ -109,8 +111,8 @@ Cases of the second review
      - serious
      - Held for the design as built. Each SL driver has a VDDC monitor in the VPP domain that
        turns SL off while VDDC is still at 0.97 to 1.18 V, and a row driver releases WWLb only
-       once VDDC is below 0.44 to 0.79 V (every corner, 1 ms fall), so SL falls first by VDDC
-       level, not by a delay. Holding every WWLb until all SL lines are sensed low is not
+       once VDDC is below 0.44 to 0.79 V (every corner, 1 ms fall; ``vddc_loss`` in the CI run
+       of commit 89ca488, schematic), so SL falls first by VDDC level, not by a delay. Holding every WWLb until all SL lines are sensed low is not
        built: the gap is at least 0.36 V against a sigma of about 16 mV for each trip level.
      - ``vddc_loss`` rows ``vddc_loss_disturb`` (VDDC falls over 1 us, 10 us and 1 ms during a
        pulse, with the SL driver 50 mV late, every corner) and ``vddc_loss_mismatch`` (30
@@ -153,72 +155,73 @@ Cases of the second review
 Run times
 ---------
 
-Finding 6 asks for each bench's CPU time at tt and the whole CI's wall time. These are wall times
-of single ngspice runs on this machine while other simulations shared its eight cores, so they
-are upper bounds of the CPU time. Every whole-macro run first spends about 3 minutes expanding
-the netlist (see the design notes).
+Finding 6 asks for each bench's CPU time at tt and the whole CI's wall time. The table gives the
+wall time of each single ngspice run in the CI run of commit 89ca488, taken from the times at
+which each run folder's deck and log were written, with up to eight runs sharing the eight
+cores, so they are upper bounds of the CPU time. The range covers every corner (and sample) that
+CI runs. Every whole-macro run first spends about 3 minutes expanding the netlist (see the design
+notes). The logic benches are not timed by that run; ``make test`` runs them in seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Circuit
-     - Time of one run at tt
+     - Time of one run in CI
      - Runs in CI
      - Minutes allowed
    * - ``column_read``
      - column fixture, 0.8 us
-     - 0.7 min
+     - 0.5 to 0.6 min
      - 10
      - 30 (default)
    * - ``threshold``
-     - column fixture, 22 reads of 0.6 us
-     - 7.5 min with gear integration
+     - column fixture, 22 reads of 0.6 us, gear integration
+     - 5.9 to 7.5 min
      - 10
      - 30 (default)
    * - ``mismatch``
-     - column fixture, 0.85 us
-     - 0.6 min with gear integration
+     - column fixture, 0.85 us, gear integration
+     - 0.5 to 1.0 min
      - 30
      - 30 (default)
    * - ``access``
      - whole macro and sequencer, 2.6 us
-     - 9 min
+     - 7.3 to 9.0 min
      - 10
      - 50
    * - ``wake``
      - whole macro and sequencer, 7 us
-     - 30 min, 50 to 55 min with all cores busy, 14 min with ``xtrtol=7``
+     - 30.5 to 35.9 min
      - 5
      - 70
    * - ``powerdown``
      - whole macro and sequencer, 14 us
-     - 55 min with all cores busy
+     - 38.3 min
      - 1
      - 90
    * - ``memory``
      - whole macro and sequencer, 23 us of programming and a 9 us wake
-     - 30 min with four other runs sharing the cores
+     - 28.1 min
      - 1
-     - 110
+     - 100
    * - ``program``
      - one program path, 6 us
-     - 0.6 min
+     - 0.4 to 0.6 min
      - 5
      - 30 (default)
    * - ``vddc_loss``
-     - one program path, VDDC falling over 1 us to 1 ms
-     - 0.5 to 1 min
-     - 15 and 30 samples
+     - one program path, VDDC falling over 1 us, 10 us or 1 ms
+     - 0.3 to 1.7 min
+     - 15, and 30 samples
      - 30 (default)
    * - ``logic``
      - Icarus benches
-     - 2 s
+     - seconds
      - 1
      - 30 (default)
 
 The CI run of commit 89ca488 on a clean clone, with an empty HOME, took 4117 s (68.6 minutes) in
 all, of which ``signoff run`` took 4115 s, and ended ``SIGNOFF OPEN``. The one before it, of
 commit a44750b, took 3851 s and ended ``SIGNOFF FAIL`` on the mismatch row (see the design
-notes). The times above for ``threshold``, ``mismatch`` and ``vddc_loss`` are mean CPU times per
-run from ``signoff sim`` runs of commits 543faff and 70d654a, with four to six runs at a time.
+notes).
