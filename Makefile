@@ -8,9 +8,18 @@ NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 CONFIG := signoff/achene_trim.toml
 
-.PHONY: all netlists rtl cases test logic-test unit-test wake signoff clean
+.PHONY: all netlists rtl cases column crossings test logic-test unit-test wake signoff clean
 
-all: netlists rtl cases
+all: netlists rtl cases column layout
+
+# Collect the sense column's schematic, the drawn block, in one file
+COLUMN_CELLS := efuse_cell bl_frontend sa_latch ls_down vref_divider replica_bl
+column: $(BUILD)/sense_column/sense_column.spice
+
+$(BUILD)/sense_column/sense_column.spice: $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(COLUMN_CELLS))) \
+  spice/bit_column.spice spice/sense_column.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
 
 # Netlist each leaf cell
 netlists: $(NETLISTS)
@@ -66,6 +75,13 @@ wake: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/sense_column.toml
+
+# Crossing corners of the specification's ranges, outside CI
+crossings: all
+	signoff run crossings/achene_trim_crossings.toml | tee $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)
+
+include layout/layout.mk

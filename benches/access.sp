@@ -38,7 +38,8 @@ raddr0 user_low addr0 100
 .tran 5n 2600n
 .control
 set num_threads=1
-save vddc addr4 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13
+save vddc xdut.clk_g xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7 xdut.q8
++ xdut.q9 xdut.q10 xdut.q11 xdut.q12 xdut.q13 xdut.q14 xdut.q15 addr4 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13
 run
 let vhalf = v(vddc)[length(v(vddc)) - 1] / 2
 
@@ -63,6 +64,31 @@ foreach edge fall rise
 end
 if missing eq 0
     echo "t_row_to_dout_ns = $&t_row_to_dout_ns"
+end
+
+* Hold margin: from each capture edge of the gated clock to the first change of any latch
+* output after it, over the three reads. Bits that do not change after a capture give no time.
+let t_hold_ns = 1e6
+let changes = 0
+foreach capture 1 2 3
+    meas tran t_cap when v(xdut.clk_g)=$&vhalf rise=$capture
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let t_change = -1
+        meas tran t_change when v(xdut.q$bit)=$&vhalf cross=1 from=$&t_cap
+        if t_change gt t_cap
+            let changes = changes + 1
+            let hold_ns = (t_change - t_cap) * 1e9
+            if hold_ns lt t_hold_ns
+                let t_hold_ns = hold_ns
+            end
+        end
+    end
+end
+if changes gt 0
+    echo "access: $&changes latch output changes after the three capture edges"
+    echo "t_hold_ns = $&t_hold_ns"
+else
+    echo "access: no latch output changed after a capture edge, so no hold figure"
 end
 .endc
 .end

@@ -1,11 +1,11 @@
-* Sense column with rows 0 and 1 driven and the other columns as loads
+* Sense column with every row driven and the other columns as loads
 * Needs .param rf_row0 rf_row1 (column 0), nb_row0 nb_row1 (columns 1 to 15), and the core-level
 * controls en_c fast_c vsel_c pcg_c load_c tap0_c tap1_c tap2_c sel0_c sel1_c as nodes.
 
 * Gear integration. With trapezoidal steps of up to 5 ns, SAEN rang by 0.2 V and a latch's output
 * SR stage jumped to the wrong stable state within one 0.5 ns step (mismatch bench, ss, seed 20);
 * the same sample read correctly with 0.05 ns steps, with steps of at most 0.2 ns, and with gear.
-.option method=gear
+.options klu method=gear
 
 .include $ROOT/spice/bit_column.spice
 .include $ROOT/spice/sense_column.spice
@@ -30,104 +30,246 @@ xup_tap2 tap2_b tap2_h vddc vddr 0 ls_up
 xb_sel0 sel0_c 0 0 vddc vddc sel0_b sky130_fd_sc_hd__buf_2
 xb_sel1 sel1_c 0 0 vddc vddc sel1_b sky130_fd_sc_hd__buf_2
 
-* rows 0 and 1 with their drivers
+* Every row has its own drivers. Rows 2 to 15 stay unselected, as in a read of row 0 or 1.
+xb_rest 0 0 0 vddc vddc rest_b sky130_fd_sc_hd__buf_2
 xrwl0 sel0_b en_b rwl0 vddc vddr 0 rwl_driver
 xrwl1 sel1_b en_b rwl1 vddc vddr 0 rwl_driver
+xrwl2 rest_b en_b rwl2 vddc vddr 0 rwl_driver
+xrwl3 rest_b en_b rwl3 vddc vddr 0 rwl_driver
+xrwl4 rest_b en_b rwl4 vddc vddr 0 rwl_driver
+xrwl5 rest_b en_b rwl5 vddc vddr 0 rwl_driver
+xrwl6 rest_b en_b rwl6 vddc vddr 0 rwl_driver
+xrwl7 rest_b en_b rwl7 vddc vddr 0 rwl_driver
+xrwl8 rest_b en_b rwl8 vddc vddr 0 rwl_driver
+xrwl9 rest_b en_b rwl9 vddc vddr 0 rwl_driver
+xrwl10 rest_b en_b rwl10 vddc vddr 0 rwl_driver
+xrwl11 rest_b en_b rwl11 vddc vddr 0 rwl_driver
+xrwl12 rest_b en_b rwl12 vddc vddr 0 rwl_driver
+xrwl13 rest_b en_b rwl13 vddc vddr 0 rwl_driver
+xrwl14 rest_b en_b rwl14 vddc vddr 0 rwl_driver
+xrwl15 rest_b en_b rwl15 vddc vddr 0 rwl_driver
 xwwlb0 0 rwl0 wwlb0 vddc vpp 0 wwlb_driver
 xwwlb1 0 rwl1 wwlb1 vddc vpp 0 wwlb_driver
+xwwlb2 0 rwl2 wwlb2 vddc vpp 0 wwlb_driver
+xwwlb3 0 rwl3 wwlb3 vddc vpp 0 wwlb_driver
+xwwlb4 0 rwl4 wwlb4 vddc vpp 0 wwlb_driver
+xwwlb5 0 rwl5 wwlb5 vddc vpp 0 wwlb_driver
+xwwlb6 0 rwl6 wwlb6 vddc vpp 0 wwlb_driver
+xwwlb7 0 rwl7 wwlb7 vddc vpp 0 wwlb_driver
+xwwlb8 0 rwl8 wwlb8 vddc vpp 0 wwlb_driver
+xwwlb9 0 rwl9 wwlb9 vddc vpp 0 wwlb_driver
+xwwlb10 0 rwl10 wwlb10 vddc vpp 0 wwlb_driver
+xwwlb11 0 rwl11 wwlb11 vddc vpp 0 wwlb_driver
+xwwlb12 0 rwl12 wwlb12 vddc vpp 0 wwlb_driver
+xwwlb13 0 rwl13 wwlb13 vddc vpp 0 wwlb_driver
+xwwlb14 0 rwl14 wwlb14 vddc vpp 0 wwlb_driver
+xwwlb15 0 rwl15 wwlb15 vddc vpp 0 wwlb_driver
+
+* Row wires, estimated
 crwl0 rwl0 0 25f
-crwl1 rwl1 0 25f
 cwwlb0 wwlb0 0 25f
+crwl1 rwl1 0 25f
 cwwlb1 wwlb1 0 25f
+crwl2 rwl2 0 25f
+cwwlb2 wwlb2 0 25f
+crwl3 rwl3 0 25f
+cwwlb3 wwlb3 0 25f
+crwl4 rwl4 0 25f
+cwwlb4 wwlb4 0 25f
+crwl5 rwl5 0 25f
+cwwlb5 wwlb5 0 25f
+crwl6 rwl6 0 25f
+cwwlb6 wwlb6 0 25f
+crwl7 rwl7 0 25f
+cwwlb7 wwlb7 0 25f
+crwl8 rwl8 0 25f
+cwwlb8 wwlb8 0 25f
+crwl9 rwl9 0 25f
+cwwlb9 wwlb9 0 25f
+crwl10 rwl10 0 25f
+cwwlb10 wwlb10 0 25f
+crwl11 rwl11 0 25f
+cwwlb11 wwlb11 0 25f
+crwl12 rwl12 0 25f
+cwwlb12 wwlb12 0 25f
+crwl13 rwl13 0 25f
+cwwlb13 wwlb13 0 25f
+crwl14 rwl14 0 25f
+cwwlb14 wwlb14 0 25f
+crwl15 rwl15 0 25f
+cwwlb15 wwlb15 0 25f
 
-* Rows 2 to 15 are held in read as their own drivers would hold them: RWL and WWLb low.
-vrest row_rest 0 0
+* Sense column, data column 0, with its SL driver held off. The programmed part of each of its
+* links is rgap0 to rgap15, between the link end and the row's WWLb line.
+xsc bl0 rbl sl0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ link0 link1 link2 link3 link4 link5 link6 link7 link8 link9 link10 link11 link12 link13 link14 link15
++ pcg_h load_h en_h 0 fast_h vsel_h saen vref trip q0 vddr vpp vddc 0 sense_column
 
-* sense column, data column 0, with its SL driver held off
-xsc sl0 rwl0 rwl1 row_rest row_rest row_rest row_rest row_rest row_rest row_rest row_rest
-+ row_rest row_rest row_rest row_rest row_rest row_rest wwlb0 wwlb1 row_rest row_rest row_rest
-+ row_rest row_rest row_rest row_rest row_rest row_rest row_rest row_rest row_rest row_rest
-+ row_rest pcg_h load_h en_h 0 fast_h vsel_h saen vref trip q0 vddr vpp vddc 0 sense_column
-+ rf0={rf_row0} rf1={rf_row1}
+* Bitline and replica wires, estimated
+cbl0 bl0 0 20f
+crbl rbl 0 20f
+
+rgap0 link0 wwlb0 'max(rf_row0 - 50.44, 1m)'
+rgap1 link1 wwlb1 'max(rf_row1 - 50.44, 1m)'
+rgap2 link2 wwlb2 1m
+rgap3 link3 wwlb3 1m
+rgap4 link4 wwlb4 1m
+rgap5 link5 wwlb5 1m
+rgap6 link6 wwlb6 1m
+rgap7 link7 wwlb7 1m
+rgap8 link8 wwlb8 1m
+rgap9 link9 wwlb9 1m
+rgap10 link10 wwlb10 1m
+rgap11 link11 wwlb11 1m
+rgap12 link12 wwlb12 1m
+rgap13 link13 wwlb13 1m
+rgap14 link14 wwlb14 1m
+rgap15 link15 wwlb15 1m
 xsl0 0 sl0 vddc vpp 0 sl_driver
 csl0 sl0 0 15f
 
 * sense timing
 xsaen trip tap0_h tap1_h tap2_h en_h saen vddr 0 saen_delay
 
-* columns 1 to 15 as loads: rows 0 and 1, front end and latch on the shared VREF and SAEN
-xn1r0 rwl0 wwlb0 bl1 0 vpp efuse_cell rfuse={nb_row0}
-xn1r1 rwl1 wwlb1 bl1 0 vpp efuse_cell rfuse={nb_row1}
+* Output flip-flops of every column, clock held low as between captures
+vclkff clkff_s 0 0
+rclkff clkff_s clkff 100
+xff0 clkff q0 0 0 vddc vddc dq0 sky130_fd_sc_hd__dfxtp_1
+
+* columns 1 to 15 as loads: rows 0 and 1, front end, latch on the shared VREF and SAEN,
+* down-shifter and flip-flop
+xn1r0 rwl0 ln1r0 bl1 0 vpp 0 efuse_cell
+rgn1r0 ln1r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn1r1 rwl1 ln1r1 bl1 0 vpp 0 efuse_cell
+rgn1r1 ln1r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl1 bl1 0 50f
 xnf1 bl1 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl1 bl1 vref saen lq1 lqb1 vddr 0 sa_latch
-xn2r0 rwl0 wwlb0 bl2 0 vpp efuse_cell rfuse={nb_row0}
-xn2r1 rwl1 wwlb1 bl2 0 vpp efuse_cell rfuse={nb_row1}
+xns1 lq1 nq1 vddc 0 ls_down
+xnff1 clkff nq1 0 0 vddc vddc ndq1 sky130_fd_sc_hd__dfxtp_1
+xn2r0 rwl0 ln2r0 bl2 0 vpp 0 efuse_cell
+rgn2r0 ln2r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn2r1 rwl1 ln2r1 bl2 0 vpp 0 efuse_cell
+rgn2r1 ln2r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl2 bl2 0 50f
 xnf2 bl2 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl2 bl2 vref saen lq2 lqb2 vddr 0 sa_latch
-xn3r0 rwl0 wwlb0 bl3 0 vpp efuse_cell rfuse={nb_row0}
-xn3r1 rwl1 wwlb1 bl3 0 vpp efuse_cell rfuse={nb_row1}
+xns2 lq2 nq2 vddc 0 ls_down
+xnff2 clkff nq2 0 0 vddc vddc ndq2 sky130_fd_sc_hd__dfxtp_1
+xn3r0 rwl0 ln3r0 bl3 0 vpp 0 efuse_cell
+rgn3r0 ln3r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn3r1 rwl1 ln3r1 bl3 0 vpp 0 efuse_cell
+rgn3r1 ln3r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl3 bl3 0 50f
 xnf3 bl3 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl3 bl3 vref saen lq3 lqb3 vddr 0 sa_latch
-xn4r0 rwl0 wwlb0 bl4 0 vpp efuse_cell rfuse={nb_row0}
-xn4r1 rwl1 wwlb1 bl4 0 vpp efuse_cell rfuse={nb_row1}
+xns3 lq3 nq3 vddc 0 ls_down
+xnff3 clkff nq3 0 0 vddc vddc ndq3 sky130_fd_sc_hd__dfxtp_1
+xn4r0 rwl0 ln4r0 bl4 0 vpp 0 efuse_cell
+rgn4r0 ln4r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn4r1 rwl1 ln4r1 bl4 0 vpp 0 efuse_cell
+rgn4r1 ln4r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl4 bl4 0 50f
 xnf4 bl4 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl4 bl4 vref saen lq4 lqb4 vddr 0 sa_latch
-xn5r0 rwl0 wwlb0 bl5 0 vpp efuse_cell rfuse={nb_row0}
-xn5r1 rwl1 wwlb1 bl5 0 vpp efuse_cell rfuse={nb_row1}
+xns4 lq4 nq4 vddc 0 ls_down
+xnff4 clkff nq4 0 0 vddc vddc ndq4 sky130_fd_sc_hd__dfxtp_1
+xn5r0 rwl0 ln5r0 bl5 0 vpp 0 efuse_cell
+rgn5r0 ln5r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn5r1 rwl1 ln5r1 bl5 0 vpp 0 efuse_cell
+rgn5r1 ln5r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl5 bl5 0 50f
 xnf5 bl5 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl5 bl5 vref saen lq5 lqb5 vddr 0 sa_latch
-xn6r0 rwl0 wwlb0 bl6 0 vpp efuse_cell rfuse={nb_row0}
-xn6r1 rwl1 wwlb1 bl6 0 vpp efuse_cell rfuse={nb_row1}
+xns5 lq5 nq5 vddc 0 ls_down
+xnff5 clkff nq5 0 0 vddc vddc ndq5 sky130_fd_sc_hd__dfxtp_1
+xn6r0 rwl0 ln6r0 bl6 0 vpp 0 efuse_cell
+rgn6r0 ln6r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn6r1 rwl1 ln6r1 bl6 0 vpp 0 efuse_cell
+rgn6r1 ln6r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl6 bl6 0 50f
 xnf6 bl6 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl6 bl6 vref saen lq6 lqb6 vddr 0 sa_latch
-xn7r0 rwl0 wwlb0 bl7 0 vpp efuse_cell rfuse={nb_row0}
-xn7r1 rwl1 wwlb1 bl7 0 vpp efuse_cell rfuse={nb_row1}
+xns6 lq6 nq6 vddc 0 ls_down
+xnff6 clkff nq6 0 0 vddc vddc ndq6 sky130_fd_sc_hd__dfxtp_1
+xn7r0 rwl0 ln7r0 bl7 0 vpp 0 efuse_cell
+rgn7r0 ln7r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn7r1 rwl1 ln7r1 bl7 0 vpp 0 efuse_cell
+rgn7r1 ln7r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl7 bl7 0 50f
 xnf7 bl7 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl7 bl7 vref saen lq7 lqb7 vddr 0 sa_latch
-xn8r0 rwl0 wwlb0 bl8 0 vpp efuse_cell rfuse={nb_row0}
-xn8r1 rwl1 wwlb1 bl8 0 vpp efuse_cell rfuse={nb_row1}
+xns7 lq7 nq7 vddc 0 ls_down
+xnff7 clkff nq7 0 0 vddc vddc ndq7 sky130_fd_sc_hd__dfxtp_1
+xn8r0 rwl0 ln8r0 bl8 0 vpp 0 efuse_cell
+rgn8r0 ln8r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn8r1 rwl1 ln8r1 bl8 0 vpp 0 efuse_cell
+rgn8r1 ln8r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl8 bl8 0 50f
 xnf8 bl8 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl8 bl8 vref saen lq8 lqb8 vddr 0 sa_latch
-xn9r0 rwl0 wwlb0 bl9 0 vpp efuse_cell rfuse={nb_row0}
-xn9r1 rwl1 wwlb1 bl9 0 vpp efuse_cell rfuse={nb_row1}
+xns8 lq8 nq8 vddc 0 ls_down
+xnff8 clkff nq8 0 0 vddc vddc ndq8 sky130_fd_sc_hd__dfxtp_1
+xn9r0 rwl0 ln9r0 bl9 0 vpp 0 efuse_cell
+rgn9r0 ln9r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn9r1 rwl1 ln9r1 bl9 0 vpp 0 efuse_cell
+rgn9r1 ln9r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl9 bl9 0 50f
 xnf9 bl9 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl9 bl9 vref saen lq9 lqb9 vddr 0 sa_latch
-xn10r0 rwl0 wwlb0 bl10 0 vpp efuse_cell rfuse={nb_row0}
-xn10r1 rwl1 wwlb1 bl10 0 vpp efuse_cell rfuse={nb_row1}
+xns9 lq9 nq9 vddc 0 ls_down
+xnff9 clkff nq9 0 0 vddc vddc ndq9 sky130_fd_sc_hd__dfxtp_1
+xn10r0 rwl0 ln10r0 bl10 0 vpp 0 efuse_cell
+rgn10r0 ln10r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn10r1 rwl1 ln10r1 bl10 0 vpp 0 efuse_cell
+rgn10r1 ln10r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl10 bl10 0 50f
 xnf10 bl10 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl10 bl10 vref saen lq10 lqb10 vddr 0 sa_latch
-xn11r0 rwl0 wwlb0 bl11 0 vpp efuse_cell rfuse={nb_row0}
-xn11r1 rwl1 wwlb1 bl11 0 vpp efuse_cell rfuse={nb_row1}
+xns10 lq10 nq10 vddc 0 ls_down
+xnff10 clkff nq10 0 0 vddc vddc ndq10 sky130_fd_sc_hd__dfxtp_1
+xn11r0 rwl0 ln11r0 bl11 0 vpp 0 efuse_cell
+rgn11r0 ln11r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn11r1 rwl1 ln11r1 bl11 0 vpp 0 efuse_cell
+rgn11r1 ln11r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl11 bl11 0 50f
 xnf11 bl11 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl11 bl11 vref saen lq11 lqb11 vddr 0 sa_latch
-xn12r0 rwl0 wwlb0 bl12 0 vpp efuse_cell rfuse={nb_row0}
-xn12r1 rwl1 wwlb1 bl12 0 vpp efuse_cell rfuse={nb_row1}
+xns11 lq11 nq11 vddc 0 ls_down
+xnff11 clkff nq11 0 0 vddc vddc ndq11 sky130_fd_sc_hd__dfxtp_1
+xn12r0 rwl0 ln12r0 bl12 0 vpp 0 efuse_cell
+rgn12r0 ln12r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn12r1 rwl1 ln12r1 bl12 0 vpp 0 efuse_cell
+rgn12r1 ln12r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl12 bl12 0 50f
 xnf12 bl12 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl12 bl12 vref saen lq12 lqb12 vddr 0 sa_latch
-xn13r0 rwl0 wwlb0 bl13 0 vpp efuse_cell rfuse={nb_row0}
-xn13r1 rwl1 wwlb1 bl13 0 vpp efuse_cell rfuse={nb_row1}
+xns12 lq12 nq12 vddc 0 ls_down
+xnff12 clkff nq12 0 0 vddc vddc ndq12 sky130_fd_sc_hd__dfxtp_1
+xn13r0 rwl0 ln13r0 bl13 0 vpp 0 efuse_cell
+rgn13r0 ln13r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn13r1 rwl1 ln13r1 bl13 0 vpp 0 efuse_cell
+rgn13r1 ln13r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl13 bl13 0 50f
 xnf13 bl13 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl13 bl13 vref saen lq13 lqb13 vddr 0 sa_latch
-xn14r0 rwl0 wwlb0 bl14 0 vpp efuse_cell rfuse={nb_row0}
-xn14r1 rwl1 wwlb1 bl14 0 vpp efuse_cell rfuse={nb_row1}
+xns13 lq13 nq13 vddc 0 ls_down
+xnff13 clkff nq13 0 0 vddc vddc ndq13 sky130_fd_sc_hd__dfxtp_1
+xn14r0 rwl0 ln14r0 bl14 0 vpp 0 efuse_cell
+rgn14r0 ln14r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn14r1 rwl1 ln14r1 bl14 0 vpp 0 efuse_cell
+rgn14r1 ln14r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl14 bl14 0 50f
 xnf14 bl14 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl14 bl14 vref saen lq14 lqb14 vddr 0 sa_latch
-xn15r0 rwl0 wwlb0 bl15 0 vpp efuse_cell rfuse={nb_row0}
-xn15r1 rwl1 wwlb1 bl15 0 vpp efuse_cell rfuse={nb_row1}
+xns14 lq14 nq14 vddc 0 ls_down
+xnff14 clkff nq14 0 0 vddc vddc ndq14 sky130_fd_sc_hd__dfxtp_1
+xn15r0 rwl0 ln15r0 bl15 0 vpp 0 efuse_cell
+rgn15r0 ln15r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xn15r1 rwl1 ln15r1 bl15 0 vpp 0 efuse_cell
+rgn15r1 ln15r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
 cbl15 bl15 0 50f
 xnf15 bl15 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl15 bl15 vref saen lq15 lqb15 vddr 0 sa_latch
+xns15 lq15 nq15 vddc 0 ls_down
+xnff15 clkff nq15 0 0 vddc vddc ndq15 sky130_fd_sc_hd__dfxtp_1

@@ -7,15 +7,18 @@ column read of an unblown cell
 .tran 5n 800n
 .control
 set num_threads=1
-save v(xsc.xbits.xcell0.N1) v(wwlb0) v(xsc.bl) v(q0) v(saen) v(vref)
+save @r.xsc.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[i] v(bl0) v(q0) v(saen)
 run
 
-* Link current of row 0 while the load is on
-let ilink = (v(xsc.xbits.xcell0.N1) - v(wwlb0)) / 50.44
-meas tran ilink_max max ilink from=450n to=600n
-meas tran vbl_end find v(xsc.bl) at=590n
-meas tran vwwlb_end find v(wwlb0) at=590n
+* Peak current of the row 0 link device over the whole read, EN high from 300 to 700 ns,
+* latch kickback at SAEN included
+let ilink = abs(@r.xsc.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[i])
+meas tran ilink_max max ilink from=300n to=750n
+meas tran ilink_before_saen max ilink from=300n to=470n
+meas tran t_saen when v(saen)=1.5 rise=1 from=450n
 let iread_unblown_ua = ilink_max * 1e6
+let ibefore_ua = ilink_before_saen * 1e6
+echo "column_read: SAEN at $&t_saen s, link current before 470 ns $&ibefore_ua uA"
 echo "iread_unblown_ua = $&iread_unblown_ua"
 .endc
 .end

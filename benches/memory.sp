@@ -22,94 +22,236 @@ vlow user_low 0 0
 rrd user_low rd 100
 rverify user_low verify 100
 
-* Keep the analog step tolerance at its usual value: with XSPICE devices present ngspice would
-* cut it to 1, which doubles the run time of the long program phase.
-.options xtrtol=7
-
 .tran 10n {t_stop}
 .control
 set num_threads=1
 
-save vddc valid busy xdut.xarray.wwlb0 xdut.xarray.wwlb1 xdut.xarray.wwlb2 xdut.xarray.wwlb3
-+ xdut.xarray.wwlb4 xdut.xarray.wwlb5 xdut.xarray.wwlb6 xdut.xarray.wwlb7 xdut.xarray.wwlb8
-+ xdut.xarray.wwlb9 xdut.xarray.wwlb10 xdut.xarray.wwlb11 xdut.xarray.wwlb12 xdut.xarray.wwlb13
-+ xdut.xarray.wwlb14 xdut.xarray.wwlb15 xdut.xarray.xsense.xbits.xcell0.n1
-+ xdut.xarray.xcol1.xcell0.n1 xdut.xarray.xcol2.xcell0.n1 xdut.xarray.xcol3.xcell0.n1
-+ xdut.xarray.xcol4.xcell0.n1 xdut.xarray.xcol5.xcell0.n1 xdut.xarray.xcol6.xcell0.n1
-+ xdut.xarray.xcol7.xcell0.n1 xdut.xarray.xcol8.xcell0.n1 xdut.xarray.xcol9.xcell0.n1
-+ xdut.xarray.xcol10.xcell0.n1 xdut.xarray.xcol11.xcell0.n1 xdut.xarray.xcol12.xcell0.n1
-+ xdut.xarray.xcol13.xcell0.n1 xdut.xarray.xsense.xbits.xcell1.n1 xdut.xarray.xcol1.xcell1.n1
-+ xdut.xarray.xcol2.xcell1.n1 xdut.xarray.xcol3.xcell1.n1 xdut.xarray.xcol4.xcell1.n1
-+ xdut.xarray.xcol5.xcell1.n1 xdut.xarray.xcol6.xcell1.n1 xdut.xarray.xcol7.xcell1.n1
-+ xdut.xarray.xcol8.xcell1.n1 xdut.xarray.xcol9.xcell1.n1 xdut.xarray.xcol10.xcell1.n1
-+ xdut.xarray.xcol11.xcell1.n1 xdut.xarray.xcol12.xcell1.n1 xdut.xarray.xcol13.xcell1.n1
-+ xdut.xarray.xsense.xbits.xcell2.n1 xdut.xarray.xcol1.xcell2.n1 xdut.xarray.xcol2.xcell2.n1
-+ xdut.xarray.xcol3.xcell2.n1 xdut.xarray.xcol4.xcell2.n1 xdut.xarray.xcol5.xcell2.n1
-+ xdut.xarray.xcol6.xcell2.n1 xdut.xarray.xcol7.xcell2.n1 xdut.xarray.xcol8.xcell2.n1
-+ xdut.xarray.xcol9.xcell2.n1 xdut.xarray.xcol10.xcell2.n1 xdut.xarray.xcol11.xcell2.n1
-+ xdut.xarray.xcol12.xcell2.n1 xdut.xarray.xcol13.xcell2.n1 xdut.xarray.xsense.xbits.xcell3.n1
-+ xdut.xarray.xcol1.xcell3.n1 xdut.xarray.xcol2.xcell3.n1 xdut.xarray.xcol3.xcell3.n1
-+ xdut.xarray.xcol4.xcell3.n1 xdut.xarray.xcol5.xcell3.n1 xdut.xarray.xcol6.xcell3.n1
-+ xdut.xarray.xcol7.xcell3.n1 xdut.xarray.xcol8.xcell3.n1 xdut.xarray.xcol9.xcell3.n1
-+ xdut.xarray.xcol10.xcell3.n1 xdut.xarray.xcol11.xcell3.n1 xdut.xarray.xcol12.xcell3.n1
-+ xdut.xarray.xcol13.xcell3.n1 xdut.xarray.xsense.xbits.xcell4.n1 xdut.xarray.xcol1.xcell4.n1
-+ xdut.xarray.xcol2.xcell4.n1 xdut.xarray.xcol3.xcell4.n1 xdut.xarray.xcol4.xcell4.n1
-+ xdut.xarray.xcol5.xcell4.n1 xdut.xarray.xcol6.xcell4.n1 xdut.xarray.xcol7.xcell4.n1
-+ xdut.xarray.xcol8.xcell4.n1 xdut.xarray.xcol9.xcell4.n1 xdut.xarray.xcol10.xcell4.n1
-+ xdut.xarray.xcol11.xcell4.n1 xdut.xarray.xcol12.xcell4.n1 xdut.xarray.xcol13.xcell4.n1
-+ xdut.xarray.xsense.xbits.xcell5.n1 xdut.xarray.xcol1.xcell5.n1 xdut.xarray.xcol2.xcell5.n1
-+ xdut.xarray.xcol3.xcell5.n1 xdut.xarray.xcol4.xcell5.n1 xdut.xarray.xcol5.xcell5.n1
-+ xdut.xarray.xcol6.xcell5.n1 xdut.xarray.xcol7.xcell5.n1 xdut.xarray.xcol8.xcell5.n1
-+ xdut.xarray.xcol9.xcell5.n1 xdut.xarray.xcol10.xcell5.n1 xdut.xarray.xcol11.xcell5.n1
-+ xdut.xarray.xcol12.xcell5.n1 xdut.xarray.xcol13.xcell5.n1 xdut.xarray.xsense.xbits.xcell6.n1
-+ xdut.xarray.xcol1.xcell6.n1 xdut.xarray.xcol2.xcell6.n1 xdut.xarray.xcol3.xcell6.n1
-+ xdut.xarray.xcol4.xcell6.n1 xdut.xarray.xcol5.xcell6.n1 xdut.xarray.xcol6.xcell6.n1
-+ xdut.xarray.xcol7.xcell6.n1 xdut.xarray.xcol8.xcell6.n1 xdut.xarray.xcol9.xcell6.n1
-+ xdut.xarray.xcol10.xcell6.n1 xdut.xarray.xcol11.xcell6.n1 xdut.xarray.xcol12.xcell6.n1
-+ xdut.xarray.xcol13.xcell6.n1 xdut.xarray.xsense.xbits.xcell7.n1 xdut.xarray.xcol1.xcell7.n1
-+ xdut.xarray.xcol2.xcell7.n1 xdut.xarray.xcol3.xcell7.n1 xdut.xarray.xcol4.xcell7.n1
-+ xdut.xarray.xcol5.xcell7.n1 xdut.xarray.xcol6.xcell7.n1 xdut.xarray.xcol7.xcell7.n1
-+ xdut.xarray.xcol8.xcell7.n1 xdut.xarray.xcol9.xcell7.n1 xdut.xarray.xcol10.xcell7.n1
-+ xdut.xarray.xcol11.xcell7.n1 xdut.xarray.xcol12.xcell7.n1 xdut.xarray.xcol13.xcell7.n1
-+ xdut.xarray.xsense.xbits.xcell8.n1 xdut.xarray.xcol1.xcell8.n1 xdut.xarray.xcol2.xcell8.n1
-+ xdut.xarray.xcol3.xcell8.n1 xdut.xarray.xcol4.xcell8.n1 xdut.xarray.xcol5.xcell8.n1
-+ xdut.xarray.xcol6.xcell8.n1 xdut.xarray.xcol7.xcell8.n1 xdut.xarray.xcol8.xcell8.n1
-+ xdut.xarray.xcol9.xcell8.n1 xdut.xarray.xcol10.xcell8.n1 xdut.xarray.xcol11.xcell8.n1
-+ xdut.xarray.xcol12.xcell8.n1 xdut.xarray.xcol13.xcell8.n1 xdut.xarray.xsense.xbits.xcell9.n1
-+ xdut.xarray.xcol1.xcell9.n1 xdut.xarray.xcol2.xcell9.n1 xdut.xarray.xcol3.xcell9.n1
-+ xdut.xarray.xcol4.xcell9.n1 xdut.xarray.xcol5.xcell9.n1 xdut.xarray.xcol6.xcell9.n1
-+ xdut.xarray.xcol7.xcell9.n1 xdut.xarray.xcol8.xcell9.n1 xdut.xarray.xcol9.xcell9.n1
-+ xdut.xarray.xcol10.xcell9.n1 xdut.xarray.xcol11.xcell9.n1 xdut.xarray.xcol12.xcell9.n1
-+ xdut.xarray.xcol13.xcell9.n1 xdut.xarray.xsense.xbits.xcell10.n1 xdut.xarray.xcol1.xcell10.n1
-+ xdut.xarray.xcol2.xcell10.n1 xdut.xarray.xcol3.xcell10.n1 xdut.xarray.xcol4.xcell10.n1
-+ xdut.xarray.xcol5.xcell10.n1 xdut.xarray.xcol6.xcell10.n1 xdut.xarray.xcol7.xcell10.n1
-+ xdut.xarray.xcol8.xcell10.n1 xdut.xarray.xcol9.xcell10.n1 xdut.xarray.xcol10.xcell10.n1
-+ xdut.xarray.xcol11.xcell10.n1 xdut.xarray.xcol12.xcell10.n1 xdut.xarray.xcol13.xcell10.n1
-+ xdut.xarray.xsense.xbits.xcell11.n1 xdut.xarray.xcol1.xcell11.n1 xdut.xarray.xcol2.xcell11.n1
-+ xdut.xarray.xcol3.xcell11.n1 xdut.xarray.xcol4.xcell11.n1 xdut.xarray.xcol5.xcell11.n1
-+ xdut.xarray.xcol6.xcell11.n1 xdut.xarray.xcol7.xcell11.n1 xdut.xarray.xcol8.xcell11.n1
-+ xdut.xarray.xcol9.xcell11.n1 xdut.xarray.xcol10.xcell11.n1 xdut.xarray.xcol11.xcell11.n1
-+ xdut.xarray.xcol12.xcell11.n1 xdut.xarray.xcol13.xcell11.n1
-+ xdut.xarray.xsense.xbits.xcell12.n1 xdut.xarray.xcol1.xcell12.n1 xdut.xarray.xcol2.xcell12.n1
-+ xdut.xarray.xcol3.xcell12.n1 xdut.xarray.xcol4.xcell12.n1 xdut.xarray.xcol5.xcell12.n1
-+ xdut.xarray.xcol6.xcell12.n1 xdut.xarray.xcol7.xcell12.n1 xdut.xarray.xcol8.xcell12.n1
-+ xdut.xarray.xcol9.xcell12.n1 xdut.xarray.xcol10.xcell12.n1 xdut.xarray.xcol11.xcell12.n1
-+ xdut.xarray.xcol12.xcell12.n1 xdut.xarray.xcol13.xcell12.n1
-+ xdut.xarray.xsense.xbits.xcell13.n1 xdut.xarray.xcol1.xcell13.n1 xdut.xarray.xcol2.xcell13.n1
-+ xdut.xarray.xcol3.xcell13.n1 xdut.xarray.xcol4.xcell13.n1 xdut.xarray.xcol5.xcell13.n1
-+ xdut.xarray.xcol6.xcell13.n1 xdut.xarray.xcol7.xcell13.n1 xdut.xarray.xcol8.xcell13.n1
-+ xdut.xarray.xcol9.xcell13.n1 xdut.xarray.xcol10.xcell13.n1 xdut.xarray.xcol11.xcell13.n1
-+ xdut.xarray.xcol12.xcell13.n1 xdut.xarray.xcol13.xcell13.n1
-+ xdut.xarray.xsense.xbits.xcell14.n1 xdut.xarray.xcol1.xcell14.n1 xdut.xarray.xcol2.xcell14.n1
-+ xdut.xarray.xcol3.xcell14.n1 xdut.xarray.xcol4.xcell14.n1 xdut.xarray.xcol5.xcell14.n1
-+ xdut.xarray.xcol6.xcell14.n1 xdut.xarray.xcol7.xcell14.n1 xdut.xarray.xcol8.xcell14.n1
-+ xdut.xarray.xcol9.xcell14.n1 xdut.xarray.xcol10.xcell14.n1 xdut.xarray.xcol11.xcell14.n1
-+ xdut.xarray.xcol12.xcell14.n1 xdut.xarray.xcol13.xcell14.n1
-+ xdut.xarray.xsense.xbits.xcell15.n1 xdut.xarray.xcol1.xcell15.n1 xdut.xarray.xcol2.xcell15.n1
-+ xdut.xarray.xcol3.xcell15.n1 xdut.xarray.xcol4.xcell15.n1 xdut.xarray.xcol5.xcell15.n1
-+ xdut.xarray.xcol6.xcell15.n1 xdut.xarray.xcol7.xcell15.n1 xdut.xarray.xcol8.xcell15.n1
-+ xdut.xarray.xcol9.xcell15.n1 xdut.xarray.xcol10.xcell15.n1 xdut.xarray.xcol11.xcell15.n1
-+ xdut.xarray.xcol12.xcell15.n1 xdut.xarray.xcol13.xcell15.n1
+* Save the current of every link device
+save vddc valid busy
+save @r.xdut.xarray.xsense.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xsense.xbits.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol1.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol2.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol3.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol4.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol5.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol6.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol7.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol8.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol9.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol10.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol11.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol12.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.xcol13.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
 
 * Stop once programming ends
 stop when time > $&t_program_end
@@ -118,16 +260,14 @@ run
 * Count, at each time point, the links that carry more than 100 uA
 * The short image of the sequencer drives each pulse for 10 cycles of 100 ns.
 let pulse = 10 * 100n
-let runblown = 50.44
 let nhot = 0 * time
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
         if $c eq 0
-            let vn1 = v(xdut.xarray.xsense.xbits.xcell{$r}.n1)
+            let ilink = abs(@r.xdut.xarray.xsense.xbits.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
         else
-            let vn1 = v(xdut.xarray.xcol{$c}.xcell{$r}.n1)
+            let ilink = abs(@r.xdut.xarray.xcol{$c}.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
         end
-        let ilink = abs(vn1 - v(xdut.xarray.wwlb$r)) / runblown
         let nhot = nhot + (ilink gt 100u)
     end
 end
@@ -138,23 +278,18 @@ let disturbed_links = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
         if $c eq 0
-            let vn1 = v(xdut.xarray.xsense.xbits.xcell{$r}.n1)
+            let ilink = abs(@r.xdut.xarray.xsense.xbits.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
         else
-            let vn1 = v(xdut.xarray.xcol{$c}.xcell{$r}.n1)
+            let ilink = abs(@r.xdut.xarray.xcol{$c}.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
         end
-        let ilink = abs(vn1 - v(xdut.xarray.wwlb$r)) / runblown
         let alone = (ilink ge 10m) * (ilink le 30m) * (nhot le 1)
         let on_time = integ(alone)
         let blown_time = on_time[length(on_time) - 1]
         let peak = maximum(ilink)
         if blown_time ge 0.95 * pulse
             let blown_links = blown_links + 1
-            * 12 kOhm in all: the programmed part RGAP is 12 kOhm less the drawn 50.44 Ohm
-            if $c eq 0
-                alter @r.xdut.xarray.xsense.xbits.xcell{$r}.rgap[resistance] = 11949.56
-            else
-                alter @r.xdut.xarray.xcol{$c}.xcell{$r}.rgap[resistance] = 11949.56
-            end
+            * 12 kOhm in all: the programmed part rgap_r_c is 12 kOhm less the drawn 50.44 Ohm
+            alter @r.xdut.xarray.rgap_{$r}_{$c}[resistance] = 11949.56
             echo "memory: row $r column $c blown, $&blown_time s in range"
         else
             if peak gt 100u

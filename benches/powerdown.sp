@@ -59,6 +59,12 @@ end
 if ipd_core_off_ua gt ipd_read_ua
     let ipd_read_ua = ipd_core_off_ua
 end
-echo "ipd_read_ua = $&ipd_read_ua"
+
+* The after-wake case needs the wake over, and the macro idle, before its window at 10 us
+if t_valid lt 9.5u
+    echo "ipd_read_ua = $&ipd_read_ua"
+else
+    echo "powerdown: VALID rose at $&t_valid s, too late for the window after the wake"
+end
 .endc
 .end

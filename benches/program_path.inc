@@ -60,23 +60,62 @@ xwwlb15 hi15 rwl15 wwlb15 vddc vpp_row 0 wwlb_driver
 * column SL driver
 xsl sl_enable sl vddc_sl vpp_sl 0 sl_driver
 
+* Program path wires, estimated from the kit's sheet resistances (metal 0.125 Ohm/sq, deep n-well
+* 2.2 kOhm/sq): each WWLb line 130 um of 1 um metal 2 across the sixteen columns, with the
+* selected cell at its far end; SL 80 um of 1 um metal 1 down the column; the VPP feed 3 Ohm; and
+* for each cell 0.1 square of deep n-well to the column's n-well ring, beyond the NPN's own rc.
+rsl sl sl_column 10
+rvpp vpp_array vpp_ring 3
+rwwlb0 wwlb0 link0 16
+rwwlb1 wwlb1 link1 16
+rwwlb2 wwlb2 link2 16
+rwwlb3 wwlb3 link3 16
+rwwlb4 wwlb4 link4 16
+rwwlb5 wwlb5 link5 16
+rwwlb6 wwlb6 link6 16
+rwwlb7 wwlb7 link7 16
+rwwlb8 wwlb8 link8 16
+rwwlb9 wwlb9 link9 16
+rwwlb10 wwlb10 link10 16
+rwwlb11 wwlb11 link11 16
+rwwlb12 wwlb12 link12 16
+rwwlb13 wwlb13 link13 16
+rwwlb14 wwlb14 link14 16
+rwwlb15 wwlb15 link15 16
+rdnw0 vpp_ring dnw0 220
+rdnw1 vpp_ring dnw1 220
+rdnw2 vpp_ring dnw2 220
+rdnw3 vpp_ring dnw3 220
+rdnw4 vpp_ring dnw4 220
+rdnw5 vpp_ring dnw5 220
+rdnw6 vpp_ring dnw6 220
+rdnw7 vpp_ring dnw7 220
+rdnw8 vpp_ring dnw8 220
+rdnw9 vpp_ring dnw9 220
+rdnw10 vpp_ring dnw10 220
+rdnw11 vpp_ring dnw11 220
+rdnw12 vpp_ring dnw12 220
+rdnw13 vpp_ring dnw13 220
+rdnw14 vpp_ring dnw14 220
+rdnw15 vpp_ring dnw15 220
+
 * one column of unblown cells, the bitline left floating
-xcell0 rwl0 wwlb0 bl sl vpp_array efuse_cell rfuse=50.44
-xcell1 rwl1 wwlb1 bl sl vpp_array efuse_cell rfuse=50.44
-xcell2 rwl2 wwlb2 bl sl vpp_array efuse_cell rfuse=50.44
-xcell3 rwl3 wwlb3 bl sl vpp_array efuse_cell rfuse=50.44
-xcell4 rwl4 wwlb4 bl sl vpp_array efuse_cell rfuse=50.44
-xcell5 rwl5 wwlb5 bl sl vpp_array efuse_cell rfuse=50.44
-xcell6 rwl6 wwlb6 bl sl vpp_array efuse_cell rfuse=50.44
-xcell7 rwl7 wwlb7 bl sl vpp_array efuse_cell rfuse=50.44
-xcell8 rwl8 wwlb8 bl sl vpp_array efuse_cell rfuse=50.44
-xcell9 rwl9 wwlb9 bl sl vpp_array efuse_cell rfuse=50.44
-xcell10 rwl10 wwlb10 bl sl vpp_array efuse_cell rfuse=50.44
-xcell11 rwl11 wwlb11 bl sl vpp_array efuse_cell rfuse=50.44
-xcell12 rwl12 wwlb12 bl sl vpp_array efuse_cell rfuse=50.44
-xcell13 rwl13 wwlb13 bl sl vpp_array efuse_cell rfuse=50.44
-xcell14 rwl14 wwlb14 bl sl vpp_array efuse_cell rfuse=50.44
-xcell15 rwl15 wwlb15 bl sl vpp_array efuse_cell rfuse=50.44
+xcell0 rwl0 link0 bl sl_column dnw0 0 efuse_cell
+xcell1 rwl1 link1 bl sl_column dnw1 0 efuse_cell
+xcell2 rwl2 link2 bl sl_column dnw2 0 efuse_cell
+xcell3 rwl3 link3 bl sl_column dnw3 0 efuse_cell
+xcell4 rwl4 link4 bl sl_column dnw4 0 efuse_cell
+xcell5 rwl5 link5 bl sl_column dnw5 0 efuse_cell
+xcell6 rwl6 link6 bl sl_column dnw6 0 efuse_cell
+xcell7 rwl7 link7 bl sl_column dnw7 0 efuse_cell
+xcell8 rwl8 link8 bl sl_column dnw8 0 efuse_cell
+xcell9 rwl9 link9 bl sl_column dnw9 0 efuse_cell
+xcell10 rwl10 link10 bl sl_column dnw10 0 efuse_cell
+xcell11 rwl11 link11 bl sl_column dnw11 0 efuse_cell
+xcell12 rwl12 link12 bl sl_column dnw12 0 efuse_cell
+xcell13 rwl13 link13 bl sl_column dnw13 0 efuse_cell
+xcell14 rwl14 link14 bl sl_column dnw14 0 efuse_cell
+xcell15 rwl15 link15 bl sl_column dnw15 0 efuse_cell
 
 * wire estimates, WWLb lines also carry the other columns' links
 csl sl 0 60f

@@ -6,7 +6,7 @@ PERIOD_NS = 100.0
 EDGE_NS = 1.0
 SLOT_CYCLES = 28
 START_NS = 500.0
-WAKE_CYCLES = 70
+WAKE_CYCLES = 80
 SETTLE_CYCLES = 20
 
 PINS = ["rstn", "wake", "pgm", "din"] + [f"addr{bit}" for bit in range(8)]

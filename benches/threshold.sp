@@ -33,7 +33,7 @@ foreach search 0 1 2
         set neighbour = 1e6
     end
     foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        alter @r.xn{$c}r0.rgap[resistance] = $neighbour
+        alter @rgn{$c}r0[resistance] = $neighbour
     end
 
     * Bisect on a log scale; both outcomes must have been seen
@@ -43,7 +43,7 @@ foreach search 0 1 2
         let trial = sqrt($low * $high)
         set trial = $&trial
         let gap = $trial - 50.44
-        alter @r.xsc.xbits.xcell0.rgap[resistance] = $&gap
+        alter @rgap0[resistance] = $&gap
         run
         meas tran q_read find v(q0) at=590n
         if q_read gt $vhalf

@@ -31,7 +31,7 @@ raddr2 user_low addr2 100
 raddr1 user_low addr1 100
 raddr0 user_low addr0 100
 
-.tran 10n 7u
+.tran 10n 7.5u
 .control
 set num_threads=1
 save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc)

@@ -2,14 +2,15 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
-S {.param rfuse=50.44}
+S {}
 E {}
 T {eFuse cell} -300 -500 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=RWL}
-C {iopin.sym} -600 -370 0 0 {name=p2 lab=WWLB}
+C {iopin.sym} -600 -370 0 0 {name=p2 lab=LINK}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=BL}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=SL}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=VPP}
+C {iopin.sym} -600 -250 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad=1.16 as=2 pd=8.58 ps=9 nrd=0.0725 nrs=0.125 sa=0 sb=0 sd=0}
@@ -23,16 +24,13 @@ model=npn_05v5_w1p00l2p00 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l10 sig_type=std_logic lab=VPP}
 C {lab_pin.sym} -20 300 0 0 {name=l11 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 20 330 0 1 {name=l12 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=VPP}
-T {1 x 2 um emitter model matches the 4 x 0.5 um drawn source; off in read with SL at 0 V} 70 255 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {1 x 2 um emitter model matches the 4 x 0.5 um drawn source; off in read with SL at 0 V; substrate on VSS} 70 255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=R1
 W=0.4 L=0.36 model=res_generic_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
 r=0}
-C {lab_pin.sym} 300 -30 0 1 {name=l14 sig_type=std_logic lab=NL}
-C {lab_pin.sym} 300 30 0 1 {name=l15 sig_type=std_logic lab=WWLB}
+C {lab_pin.sym} 300 -30 0 1 {name=l14 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 300 30 0 1 {name=l15 sig_type=std_logic lab=LINK}
 T {0.4/0.36: the drawn link, 50.44 Ohm unblown, 1.5 V at 30 mA; keeps the kit mismatch of its own area} 370 -45 0 0 0.2 0.2 {}
-C {res.sym} 300 300 0 0 {name=RGAP value="'max(rfuse-50.44, 1m)'" m=1}
-C {lab_pin.sym} 300 270 0 1 {name=l16 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 300 330 0 1 {name=l17 sig_type=std_logic lab=NL}
-T {programmed part of the link: a state set by the bench (rfuse), not a drawn device, so no area mismatch} 370 255 0 0 0.2 0.2 {}
+T {The programmed part of the link sits in the level above, between LINK and the row line, so the cell holds kit devices only} -300 -460 0 0 0.2 0.2 {}

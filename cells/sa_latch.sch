@@ -88,7 +88,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -120 0 0 {name=MP6
 W=4 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -150 0 1 {name=l44 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -20 -120 0 0 {name=l45 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -20 -120 0 0 {name=l45 sig_type=std_logic lab=INPF}
 C {lab_pin.sym} 20 -90 0 1 {name=l46 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 20 -120 0 1 {name=l47 sig_type=std_logic lab=VDDR}
 T {4/1.5: 6 um2 per side, offset sigma 7 mV with the latch pairs} 70 -165 0 0 0.2 0.2 {}
@@ -169,7 +169,7 @@ W=0.69 L=12.685 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 450 0 1 {name=l84 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 0 510 0 1 {name=l85 sig_type=std_logic lab=INNF}
 C {lab_pin.sym} -20 480 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {0.69/12.685: one 6.5 kOhm string unit, near the bitline source resistance at threshold} 70 435 0 0 0.2 0.2 {}
+T {0.69/12.685: one 6.5 kOhm string unit; INP has the same filter, so both inputs see one RC} 70 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=C1
 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 450 0 1 {name=l87 sig_type=std_logic lab=INNF}
@@ -303,3 +303,14 @@ C {lab_pin.sym} 1780 580 0 0 {name=l150 sig_type=std_logic lab=QBN}
 C {lab_pin.sym} 1820 610 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 580 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {2/0.5: logic} 1870 535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R2
+W=0.69 L=12.685 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 650 0 1 {name=l89 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 710 0 1 {name=l90 sig_type=std_logic lab=INPF}
+C {lab_pin.sym} -20 680 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {same unit as R1: keeps the kickback of the input pair at SAEN off the bitline, which would raise the link current} 70 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 680 0 0 {name=C2
+W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 650 0 1 {name=l92 sig_type=std_logic lab=INPF}
+C {lab_pin.sym} 400 710 0 1 {name=l93 sig_type=std_logic lab=VSS}
+T {7 x 7 um, as C1: takes the kickback charge} 470 635 0 0 0.2 0.2 {}

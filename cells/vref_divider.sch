@@ -374,10 +374,10 @@ C {lab_pin.sym} 2780 980 0 0 {name=l226 sel=true lab=FAST}
 C {lab_pin.sym} 2820 1010 0 1 {name=l227 sel=true lab=f4}
 C {lab_pin.sym} 2820 980 0 1 {name=l228 sel=true lab=VSS}
 T {fast tap switch, well under the 2 kOhm copy tap} 2860 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1120 0 0 {name=MFT7 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2820 1090 0 1 {name=l229 sel=true lab=m7}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1120 0 0 {name=MFT8 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 1090 0 1 {name=l229 sel=true lab=m8}
 C {lab_pin.sym} 2780 1120 0 0 {name=l230 sel=true lab=FAST}
-C {lab_pin.sym} 2820 1150 0 1 {name=l231 sel=true lab=f7}
+C {lab_pin.sym} 2820 1150 0 1 {name=l231 sel=true lab=f8}
 C {lab_pin.sym} 2820 1120 0 1 {name=l232 sel=true lab=VSS}
 T {fast tap switch, well under the 2 kOhm copy tap} 2860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 0 0 0 {name=MSELN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -389,9 +389,9 @@ T {normal tap 4/31, about 0.13 VDDR} 3260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 140 0 0 {name=MSELV W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 110 0 1 {name=l237 sel=true lab=VREF}
 C {lab_pin.sym} 3180 140 0 0 {name=l238 sel=true lab=VERIFY}
-C {lab_pin.sym} 3220 170 0 1 {name=l239 sel=true lab=m7}
+C {lab_pin.sym} 3220 170 0 1 {name=l239 sel=true lab=m8}
 C {lab_pin.sym} 3220 140 0 1 {name=l240 sel=true lab=VSS}
-T {verify tap 7/31, about 0.23 VDDR} 3260 120 0 0 0.2 0.2 {}
+T {verify tap 8/31, about 0.26 VDDR: centres 12 to 18 kOhm over the corners, where 7/31 gave 11.6 kOhm at ff} 3260 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 280 0 0 {name=C1 W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3200 250 0 1 {name=l241 sel=true lab=VREF}
 C {lab_pin.sym} 3200 310 0 1 {name=l242 sel=true lab=VSS}

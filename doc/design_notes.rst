@@ -3,7 +3,8 @@ Design notes
 
 Each note records a failure met while building achene-trim, its cause and the fix. Figures name
 the run that made them. Every figure is from schematic netlists of the leaf cells; no block
-is drawn or extracted yet.
+is drawn or extracted yet. Runs named ``signoff sim`` without a commit were made on the working
+tree that became the commit after 0d61b83.
 
 Cell parameters were ignored in the array
 -----------------------------------------
@@ -189,3 +190,197 @@ The first ``vddc_loss`` deck wrote ``{vpp}`` and ``{t_loss}`` in its measures. B
 expanded only in the netlist, so the measures failed and took the run with them. The control
 block now takes half of the largest SL voltage from the waveform and writes the loss time as
 1 us, with a comment that ties it to ``t_loss``.
+
+The latch kicked its input pair's charge onto the bitline
+--------------------------------------------------------
+
+``column_read`` took the link current as the link's voltage over the nominal 50.44 Ohm. The
+drawn link is about 39 Ohm at ff and -40 C, and the link device itself carried 111.4 uA at that
+corner, 0.3 ns after SAEN rose, against a limit of 100 uA. Before SAEN it carried at most
+81 uA. When SAEN fires, the tail of the PMOS input pair rises and couples through the gate of
+the INP device straight onto the bitline, whose only path to ground is the selected cell, so
+the charge flows through the link. INN had an RC filter and INP had none.
+
+INP now has the same filter as INN, one 6.5 kOhm string unit and a 7 x 7 um MIM capacitor, so
+the kickback charge goes into the capacitor and reaches the bitline spread over about 0.8 ns.
+With the figure taken as the peak current of the link device over the whole read, ff and -40 C
+gave 89.6 uA, 80.3 uA of it before SAEN (``signoff sim ... column_read --corner ff --at
+temp=-40``, 111.4 uA with the same deck before the filter). Both latch inputs now see one RC,
+which also suits the matched layout of the pair.
+
+Trapezoidal steps flipped a reference latch in a wake
+-----------------------------------------------------
+
+With XSPICE devices in a deck, ngspice cuts the step tolerance to 1, and the whole-macro
+benches ran with trapezoidal integration at that tolerance. Raising it to 7 halves the run
+time, but a tt wake then read REF0's unblown fuse as 1 in one boot read and ended with REF_ERR
+set. Three wakes at tt, each run in a scratch copy of commit 0d61b83 with only the options line
+changed, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Result
+     - Time of the run
+   * - KLU, trapezoidal, ``xtrtol=7``
+     - REF_ERR set, VALID low
+     - 6.0 min
+   * - KLU, gear, ``xtrtol=7``
+     - VALID, every bit right, 3.9819 us, 0.6250 mA
+     - 9.9 min
+   * - KLU, gear, trtol=1
+     - VALID, every bit right, 3.9818 us, 0.6243 mA
+     - 17.3 min
+
+Gear with ``xtrtol=7`` keeps the decisions and figures of the tighter step, so every
+whole-macro bench now uses it (``benches/macro_logic.inc``), and the column fixture uses KLU
+and gear at the default tolerance. The memory bench, which set ``xtrtol=7`` with trapezoidal
+steps on its own, now takes the common setting. Each run held 1.8 GB.
+
+Reads of a sequence start three cycles apart
+--------------------------------------------
+
+The output flip-flops capture two edges after a read's launch. In READ and DRAIN the same edge
+lowered EN, and within a wake it launched the next read, whose precharge resets the latches. At
+tt a reference latch output fell 4.8 ns after the last capture of a wake, most of it logic and
+co-simulation delay. A read now keeps EN, VSEL, its tap and its row line through the capture,
+and the next read launches one edge later, so the latches hold for a whole cycle after the
+capture. A wake with tap 0 passing takes 57 cycles in place of 39. The tt wake gave 5.68 us,
+0.446 mA of mean boot current and every bit right (``signoff sim ... wake --corner tt``), and
+``access`` at ff gave a hold margin of 104.5 ns with 399.9 ns of access time (``signoff sim ...
+access --corner ff``).
+
+The program path has estimated wire resistance
+----------------------------------------------
+
+The program and ``vddc_loss`` benches carry 15 to 19 mA through the row line, SL, the VPP feed
+and the deep n-well, and had capacitors only. Resistances estimated from the kit's sheet values
+(0.125 Ohm/sq for metal 1 and 2, 2.2 kOhm/sq for the deep n-well) are now in the path: 16 Ohm on
+each WWLb line, 10 Ohm on SL, 3 Ohm on the VPP feed and 220 Ohm from each cell's deep n-well to
+the column's n-well ring, beyond the NPN model's own 62 Ohm collector resistance. The tt program
+current is 15.3 mA, of which 9.5 mA comes from SL (``signoff sim ... program --corner tt``).
+The deep n-well resistance is the largest of these and the least certain, and it will be taken
+from the drawn column once that is extracted.
+
+The verify threshold was below 12 kOhm at ff
+--------------------------------------------
+
+The verify tap sat at 7/31 of the divider string, 0.226 VDDR, which the plan's estimate put at
+12.5 to 17.4 kOhm. The CI run of commit 89ca488 gave 11.60 to 14.28 kOhm, below the stretch
+limit of 12 kOhm at ff at both temperatures. The plan's estimate of 18.7 kOhm at ss and 85 C for
+a tap near 0.25 VDDR was higher than the simulated thresholds, which move by about 1.23 from the
+lowest corner to the highest, inside the limits' ratio of 1.5. The tap, and the fast copy's
+matching switch, moved one unit up to 8/31 (0.258 VDDR), which raises every verify threshold by
+about 19 percent. At ff it gave 14.28 kOhm at -40 and 85 C (``signoff sim ... threshold --corner
+ff``), with the normal threshold at 5.70 to 6.07 kOhm. The other corners are in the CI run
+below.
+
+The drawn sense column
+----------------------
+
+``layout/sense_column.tcl`` draws the sense column with the kit's Magic device procedures and
+straight wires: the sixteen fuse cells and their bitline, the replica bitline with its sixteen
+cells, both front ends with their loads, the latch and its down-shifter, and the divider. The
+bitline loads are eight unit resistors interleaved ABBA with the replica's, with a dummy at each
+end. The latch's input pair is four fingers a side in one diffusion (AABBBBAA) with dummies,
+and its input filters have dummy resistors too. The divider's 31 units carry a dummy at each
+end, and the sections below the normal and verify taps sit symmetric about the string's centre.
+The block is 175.3 x 279.7 um. ``signoff run signoff/sense_column.toml`` passes KLayout's and
+Magic's DRC and LVS, and the extracted column's read threshold is 6.51 and 6.72 kOhm at tt,
+7.39 and 7.46 kOhm at ss and 5.61 and 5.79 kOhm at ff (-40 and 85 C), at the tap that its own
+calibration chose, tap 1 at every corner.
+
+Each column has two deep n-wells, not one. With the kit's ``npn_05v5`` in the same deep n-well as
+the cell transistors, the GDS that Magic writes marks the whole well as the NPN's, the shared
+p-well becomes the NPN's base on read-back, and the sixteen channel transistors extract with
+their body on VSS. The sixteen NPNs therefore sit in a second deep n-well on VPP, 6.3 um away,
+with each base wired to SL and each emitter to its cell's link end.
+
+The first drawn latch read 9.0 to 10.8 kOhm, over the limit at ss and 85 C. The extracted
+netlist showed 6.6 fF from INNF to OUTB with almost none from INPF to OUTA, and 6.5 fF from
+LATCHQ to OUTA, so the regenerating outputs fed back into one filtered input: with a 7 kOhm
+link the bitline was 19 mV above VREF at SAEN and the latch still read 0. INPF, INNF, OUTA, OUTB,
+X1 and X2 now run between VSS shield tracks, and the mirrored couplings agree within 0.8 fF.
+The threshold then came within 3 percent of the schematic's.
+
+The extracted bitline carries 124 fF of wiring and the replica 95 fF, where the array's
+schematic columns still carry the 20 fF estimate. Those estimates, and the drawn column itself,
+go into the macro's benches in the next step, so ``read_current``, ``read_threshold`` and
+``access_time`` are still schematic figures (``signoff/pending``).
+
+Crossing corners
+----------------
+
+``make crossings`` runs the shortest bench of each block at seven crossings of the
+specification's ranges (``crossings/achene_trim_crossings.toml``). The figures are from its run
+on the working tree that became the commit after 0d61b83, on schematics, at each corner's own
+temperature. It took 17 minutes on eight cores and ended ``SIGNOFF PASS`` on its own rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read current (uA)
+     - Read threshold (kOhm)
+     - Verify threshold (kOhm)
+     - Access (ns)
+     - Hold (ns)
+     - Program (mA)
+   * - ss, 3.6 V, 1.98 V core, -40 C
+     - 68.0
+     - 7.50 to 7.66
+     - 17.57
+     - 400.1
+     - 104.4
+     - 15.4
+   * - ss, 3.0 V, 1.62 V core, 85 C
+     - 52.1
+     - 7.19 to 7.50
+     - 16.56
+     - 400.3
+     - 105.5
+     - 13.4
+   * - ff, 3.0 V, 1.62 V core, 85 C
+     - 68.1
+     - 5.70 to 5.95
+     - 14.07
+     - 400.1
+     - 104.9
+     - 15.0
+   * - ss transistors, low resistors, 3.0 V, -40 C
+     - 74.0
+     - 5.35 to 5.70
+     - 13.26
+     - 400.5
+     - 105.0
+     - 15.8
+   * - ff transistors, high resistors, 3.6 V, 85 C
+     - 62.4
+     - 7.83 to 8.17
+     - 18.10
+     - 399.9
+     - 104.6
+     - 14.3
+   * - sf, 3.0 V, 1.62 V core, -40 C
+     - 62.8
+     - 6.61 to 6.90
+     - 15.84
+     - 400.3
+     - 104.8
+     - 16.5
+   * - fs, 3.6 V, 1.98 V core, 85 C
+     - 71.9
+     - 6.61 to 6.90
+     - 15.84
+     - 400.0
+     - 104.7
+     - 14.1
+
+Every binding limit holds at every crossing. The lowest read threshold, 5.35 kOhm, comes with
+ss transistors and low resistors, where the channel is at its highest and the load at its
+lowest. The stretch verify threshold reaches 18.10 kOhm with ff transistors and high resistors,
+just over its 18 kOhm limit. The 7/31 tap gave 11.60 kOhm at ff (CI run of commit 89ca488) and would
+give about 11.1 kOhm at the ss low-resistor crossing, so no single tap of this string holds all nine corners inside 12 to
+18 kOhm, and the row stays a stretch row. The threshold search steps by about 2 percent, which
+is why some corners print the same value.

@@ -5,12 +5,14 @@ The plan of achene-trim was reviewed before any design work by reviewers who had
 specification and the plan. They worked concrete cases by hand and reported only faults they
 could show. The plan was fixed before the first circuit was drawn, and no limit of the
 specification was eased. A second review of the plan added six cases (R2-1 to R2-6), which
-were taken up with the first whole-macro build.
+were taken up with the first whole-macro build. A review of that build (commit 0d61b83) added
+seven more (R3-1 to R3-7).
 
 Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
 "Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
 Every figure in this document is from schematic netlists of the leaf cells; no block is drawn or
-extracted yet.
+extracted yet. Runs named ``signoff sim`` were made on the working tree that became the commit
+after 0d61b83, with the bench and corner given.
 
 Findings of the first review
 ----------------------------
@@ -72,7 +74,9 @@ Findings of the first review
    * - 7
      - A verify tap at 0.25 VDDR gives 18.7 to 19.2 kOhm at ss and 85 C.
      - moderate
-     - Verify tap at 7/31 of the string (0.226 VDDR).
+     - Verify tap at 7/31 of the string (0.226 VDDR). The simulated thresholds came out lower
+       than this estimate (11.60 to 14.28 kOhm in the CI run of commit 89ca488), so the tap is
+       now 8/31 (0.258 VDDR); see the design notes.
      - ``threshold`` rth_verify_kohm at both temperatures
    * - 8
      - A floating replica bitline drifts to mid-rail in power-down and its trip detector
@@ -151,6 +155,90 @@ Cases of the second review
      - moderate
      - CAL_TAP resets to 7 and keeps it until a calibration finishes.
      - logic bench (RD right after reset); ``access`` reads at the reset tap
+
+Findings of the review of the first whole-macro build
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - ``read_current`` divided the link voltage by the nominal 50.44 Ohm, but the drawn link
+       is about 39 Ohm at ff and -40 C. The link device itself carried 111.4 uA there, 0.3 ns
+       after SAEN, where the row printed 86.3 uA. The peak is the kickback of the latch's input
+       pair onto the bitline, since only INN had an RC filter.
+     - serious
+     - The figure is now the peak current of the selected link device over the whole read, and
+       the memory bench takes every link current from its device. INP has the same filter as
+       INN (one 6.5 kOhm string unit and a 0.1 pF MIM capacitor), so the kickback charge goes
+       into the filter capacitor. At ff and -40 C the peak fell from 111.4 to 89.6 uA, with
+       80.3 uA before SAEN (``signoff sim ... column_read --corner ff --at temp=-40``, before
+       and after the change).
+     - ``column_read`` (read_current, every corner, -40 and 85 C); ``memory``
+   * - R3-2
+     - DOUT was captured on the edge that also lowered EN in READ and DRAIN and launched the
+       next read's precharge in a wake. The latch outputs held through the capture only by
+       about 2.5 ns of analog and logic delay at tt.
+     - serious
+     - Reads of a sequence now start three cycles apart. EN, VSEL, the tap and the row line
+       stay unchanged through the capture edge and change one edge later, where the next
+       precharge also starts. The logic bench fails any change of these, or a launch, between
+       a capture edge and the next edge. ``access`` prints the hold margin, 104.5 ns at ff and
+       85 C (``signoff sim ... access --corner ff``). A wake takes 57 cycles when tap 0
+       passes, 5.68 us at tt, against 3.98 us before.
+     - ``logic`` (logic_bench); ``access`` (own row capture_hold, at least 50 ns, every corner,
+       -40 and 85 C)
+   * - R3-3
+     - The programmed resistance of each fuse was a plain resistor inside ``efuse_cell``,
+       which LVS refuses and extraction loses.
+     - serious
+     - ``efuse_cell`` holds kit devices only. The programmed part of each link is one named
+       resistor a row, ``rgap_r_c`` in the array (``rgap0`` to ``rgap15`` in the column
+       fixture), between the cell's link end LINK and the row's WWLb line. The sense column
+       brings every link end out as a port, so a drawn column keeps the fuse state as a bench
+       parameter. The move keeps the same elements in series between the same nodes. No run
+       isolates it, because the latch filter and the fixture's loads changed in the same tree;
+       with all three, ``threshold`` at tt gave 6.61 to 6.90 kOhm (normal) and 13.46 kOhm
+       (verify, at the 7/31 tap) at -40 and 85 C (``signoff sim ... threshold --corner tt``).
+     - ``threshold``, ``sense_read``
+   * - R3-4
+     - The cell's ``npn_05v5`` had its substrate terminal on VPP.
+     - moderate
+     - The substrate is on VSS in ``efuse_cell`` and ``ref12k_cell``, which gained a VSS port.
+     - LVS of the drawn column, once drawn
+   * - R3-5
+     - The column fixture left the neighbours' latches without down-shifters, q0 without a
+       flip-flop, and held rows 2 to 15 with an ideal 0 V source.
+     - moderate
+     - Every row has its own RWL and WWLb driver, every column's latch drives a down-shifter
+       and a ``dfxtp_1`` flip-flop, and the sense column's wire estimates sit on its BL and RBL
+       ports. A read in the fixture now takes 1.3 GB and about 1.5 times longer.
+     - ``column_read``, ``threshold``, ``mismatch``
+   * - R3-6
+     - The program path carried 15 to 19 mA through WWLb, SL, VPP and the deep n-well with no
+       wire resistance.
+     - moderate
+     - Estimated from the kit's sheet resistances: 16 Ohm on each WWLb line (130 um of 1 um
+       metal 2 with the selected cell at its far end), 10 Ohm on SL, 3 Ohm on the VPP feed and
+       220 Ohm of deep n-well from each cell to the column's n-well ring. At tt the program
+       current is 15.3 mA with 9.5 mA from SL and 5.7 mA from VPP (``signoff sim ... program
+       --corner tt``).
+     - ``program`` (program_current), ``vddc_loss``
+   * - R3-7
+     - A tt wake with KLU and ``xtrtol=7`` read REF0's unblown fuse as 1 within one step after
+       SAEN, set REF_ERR and left VALID low, while the same wake with trtol=1 was correct.
+     - serious
+     - Every bench that decides bits uses gear integration with KLU. The whole-macro benches
+       keep the step tolerance at 7. On commit 0d61b83 the tt wake with trapezoidal steps and
+       ``xtrtol=7`` again ended with REF_ERR set, while gear with ``xtrtol=7`` and gear with
+       trtol=1 both read every bit and gave 3.982 us and 0.625 mA, in 9.9 and 17.3 minutes.
+     - ``wake`` at tt with trtol=1 against the shipped setting, in the design notes
 
 Run times
 ---------

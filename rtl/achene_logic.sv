@@ -76,6 +76,7 @@ module achene_logic #(
     logic accept_wake, accept_rd, accept_pgm;
 
     logic first, second, pending, half;
+    logic sensing;
     kind_t first_kind, second_kind, pending_kind;
     logic [3:0] first_index, second_index, pending_index;
 
@@ -115,6 +116,11 @@ module achene_logic #(
     assign next_tap     = cal_next[2:0];
     assign cal_launched = cal_next[3];
 
+    // Hold launches until the capture edge
+    // A new read's PCG resets the latches that the output flip-flops take, so a read launches
+    // only once the previous one has passed its capture edge.
+    assign sensing = first || second;
+
     // Choose the next read launch
     always_comb begin
         launch       = 1'b0;
@@ -137,10 +143,10 @@ module achene_logic #(
             end
 
             CALIBRATE: begin
-                if (!first && calibrated) begin
+                if (!sensing && calibrated) begin
                     launch      = 1'b1;
                     launch_kind = KIND_BOOT;
-                end else if (!first && !cal_launched) begin
+                end else if (!sensing && !cal_launched) begin
                     launch       = 1'b1;
                     launch_kind  = KIND_CAL;
                     launch_index = cal_next;
@@ -149,7 +155,7 @@ module achene_logic #(
             end
 
             BOOT: begin
-                if (!first) begin
+                if (!sensing) begin
                     launch       = 1'b1;
                     launch_kind  = KIND_BOOT;
                     launch_index = boot_next;
@@ -162,6 +168,9 @@ module achene_logic #(
     end
 
     // Track reads in flight
+    // A read launched at edge k is first, second and pending in the three cycles that follow.
+    // Its output flip-flops capture at edge k + 2, so en, vsel, tap and row change no earlier
+    // than edge k + 3, where pending ends.
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
             first         <= 1'b0;
@@ -187,7 +196,7 @@ module achene_logic #(
 
             if (launch)
                 row <= 16'(1) << launch_row;
-            else if (!first)
+            else if (!sensing)
                 row <= '0;
         end
     end
@@ -329,7 +338,7 @@ module achene_logic #(
                 end
 
                 DRAIN: begin
-                    if (second) begin
+                    if (pending) begin
                         en    <= 1'b0;
                         tap   <= '0;
                         state <= FINISH;
@@ -342,7 +351,7 @@ module achene_logic #(
                 end
 
                 READ: begin
-                    if (second) begin
+                    if (pending) begin
                         en    <= 1'b0;
                         vsel  <= 1'b0;
                         tap   <= '0;

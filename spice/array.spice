@@ -6,92 +6,300 @@
 + TRIP VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDR VPP VDDC VSS
 
 * sense column, data column 0
-xsense SL0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG FAST VSEL SAEN VREF TRIP Q0 VDDR VPP VDDC VSS sense_column rf0={rf_0_0}
-+ rf1={rf_1_0} rf2={rf_2_0} rf3={rf_3_0} rf4={rf_4_0} rf5={rf_5_0} rf6={rf_6_0} rf7={rf_7_0}
-+ rf8={rf_8_0} rf9={rf_9_0} rf10={rf_10_0} rf11={rf_11_0} rf12={rf_12_0} rf13={rf_13_0}
-+ rf14={rf_14_0} rf15={rf_15_0}
+xsense BL0 RBL SL0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ LINK0_0 LINK1_0 LINK2_0 LINK3_0 LINK4_0 LINK5_0 LINK6_0 LINK7_0 LINK8_0 LINK9_0 LINK10_0 LINK11_0
++ LINK12_0 LINK13_0 LINK14_0 LINK15_0 PCG LOAD EN PROG FAST VSEL SAEN VREF TRIP Q0 VDDR VPP VDDC VSS
++ sense_column
 
 * data columns 1 to 13
 xcol1 BL1 SL1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q1 VDDR VPP VDDC VSS bit_column rf0={rf_0_1} rf1={rf_1_1}
-+ rf2={rf_2_1} rf3={rf_3_1} rf4={rf_4_1} rf5={rf_5_1} rf6={rf_6_1} rf7={rf_7_1} rf8={rf_8_1}
-+ rf9={rf_9_1} rf10={rf_10_1} rf11={rf_11_1} rf12={rf_12_1} rf13={rf_13_1} rf14={rf_14_1}
-+ rf15={rf_15_1}
++ LINK0_1 LINK1_1 LINK2_1 LINK3_1 LINK4_1 LINK5_1 LINK6_1 LINK7_1 LINK8_1 LINK9_1 LINK10_1 LINK11_1
++ LINK12_1 LINK13_1 LINK14_1 LINK15_1 PCG LOAD EN PROG SAEN VREF Q1 VDDR VPP VDDC VSS bit_column
 xcol2 BL2 SL2 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q2 VDDR VPP VDDC VSS bit_column rf0={rf_0_2} rf1={rf_1_2}
-+ rf2={rf_2_2} rf3={rf_3_2} rf4={rf_4_2} rf5={rf_5_2} rf6={rf_6_2} rf7={rf_7_2} rf8={rf_8_2}
-+ rf9={rf_9_2} rf10={rf_10_2} rf11={rf_11_2} rf12={rf_12_2} rf13={rf_13_2} rf14={rf_14_2}
-+ rf15={rf_15_2}
++ LINK0_2 LINK1_2 LINK2_2 LINK3_2 LINK4_2 LINK5_2 LINK6_2 LINK7_2 LINK8_2 LINK9_2 LINK10_2 LINK11_2
++ LINK12_2 LINK13_2 LINK14_2 LINK15_2 PCG LOAD EN PROG SAEN VREF Q2 VDDR VPP VDDC VSS bit_column
 xcol3 BL3 SL3 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q3 VDDR VPP VDDC VSS bit_column rf0={rf_0_3} rf1={rf_1_3}
-+ rf2={rf_2_3} rf3={rf_3_3} rf4={rf_4_3} rf5={rf_5_3} rf6={rf_6_3} rf7={rf_7_3} rf8={rf_8_3}
-+ rf9={rf_9_3} rf10={rf_10_3} rf11={rf_11_3} rf12={rf_12_3} rf13={rf_13_3} rf14={rf_14_3}
-+ rf15={rf_15_3}
++ LINK0_3 LINK1_3 LINK2_3 LINK3_3 LINK4_3 LINK5_3 LINK6_3 LINK7_3 LINK8_3 LINK9_3 LINK10_3 LINK11_3
++ LINK12_3 LINK13_3 LINK14_3 LINK15_3 PCG LOAD EN PROG SAEN VREF Q3 VDDR VPP VDDC VSS bit_column
 xcol4 BL4 SL4 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q4 VDDR VPP VDDC VSS bit_column rf0={rf_0_4} rf1={rf_1_4}
-+ rf2={rf_2_4} rf3={rf_3_4} rf4={rf_4_4} rf5={rf_5_4} rf6={rf_6_4} rf7={rf_7_4} rf8={rf_8_4}
-+ rf9={rf_9_4} rf10={rf_10_4} rf11={rf_11_4} rf12={rf_12_4} rf13={rf_13_4} rf14={rf_14_4}
-+ rf15={rf_15_4}
++ LINK0_4 LINK1_4 LINK2_4 LINK3_4 LINK4_4 LINK5_4 LINK6_4 LINK7_4 LINK8_4 LINK9_4 LINK10_4 LINK11_4
++ LINK12_4 LINK13_4 LINK14_4 LINK15_4 PCG LOAD EN PROG SAEN VREF Q4 VDDR VPP VDDC VSS bit_column
 xcol5 BL5 SL5 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q5 VDDR VPP VDDC VSS bit_column rf0={rf_0_5} rf1={rf_1_5}
-+ rf2={rf_2_5} rf3={rf_3_5} rf4={rf_4_5} rf5={rf_5_5} rf6={rf_6_5} rf7={rf_7_5} rf8={rf_8_5}
-+ rf9={rf_9_5} rf10={rf_10_5} rf11={rf_11_5} rf12={rf_12_5} rf13={rf_13_5} rf14={rf_14_5}
-+ rf15={rf_15_5}
++ LINK0_5 LINK1_5 LINK2_5 LINK3_5 LINK4_5 LINK5_5 LINK6_5 LINK7_5 LINK8_5 LINK9_5 LINK10_5 LINK11_5
++ LINK12_5 LINK13_5 LINK14_5 LINK15_5 PCG LOAD EN PROG SAEN VREF Q5 VDDR VPP VDDC VSS bit_column
 xcol6 BL6 SL6 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q6 VDDR VPP VDDC VSS bit_column rf0={rf_0_6} rf1={rf_1_6}
-+ rf2={rf_2_6} rf3={rf_3_6} rf4={rf_4_6} rf5={rf_5_6} rf6={rf_6_6} rf7={rf_7_6} rf8={rf_8_6}
-+ rf9={rf_9_6} rf10={rf_10_6} rf11={rf_11_6} rf12={rf_12_6} rf13={rf_13_6} rf14={rf_14_6}
-+ rf15={rf_15_6}
++ LINK0_6 LINK1_6 LINK2_6 LINK3_6 LINK4_6 LINK5_6 LINK6_6 LINK7_6 LINK8_6 LINK9_6 LINK10_6 LINK11_6
++ LINK12_6 LINK13_6 LINK14_6 LINK15_6 PCG LOAD EN PROG SAEN VREF Q6 VDDR VPP VDDC VSS bit_column
 xcol7 BL7 SL7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q7 VDDR VPP VDDC VSS bit_column rf0={rf_0_7} rf1={rf_1_7}
-+ rf2={rf_2_7} rf3={rf_3_7} rf4={rf_4_7} rf5={rf_5_7} rf6={rf_6_7} rf7={rf_7_7} rf8={rf_8_7}
-+ rf9={rf_9_7} rf10={rf_10_7} rf11={rf_11_7} rf12={rf_12_7} rf13={rf_13_7} rf14={rf_14_7}
-+ rf15={rf_15_7}
++ LINK0_7 LINK1_7 LINK2_7 LINK3_7 LINK4_7 LINK5_7 LINK6_7 LINK7_7 LINK8_7 LINK9_7 LINK10_7 LINK11_7
++ LINK12_7 LINK13_7 LINK14_7 LINK15_7 PCG LOAD EN PROG SAEN VREF Q7 VDDR VPP VDDC VSS bit_column
 xcol8 BL8 SL8 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q8 VDDR VPP VDDC VSS bit_column rf0={rf_0_8} rf1={rf_1_8}
-+ rf2={rf_2_8} rf3={rf_3_8} rf4={rf_4_8} rf5={rf_5_8} rf6={rf_6_8} rf7={rf_7_8} rf8={rf_8_8}
-+ rf9={rf_9_8} rf10={rf_10_8} rf11={rf_11_8} rf12={rf_12_8} rf13={rf_13_8} rf14={rf_14_8}
-+ rf15={rf_15_8}
++ LINK0_8 LINK1_8 LINK2_8 LINK3_8 LINK4_8 LINK5_8 LINK6_8 LINK7_8 LINK8_8 LINK9_8 LINK10_8 LINK11_8
++ LINK12_8 LINK13_8 LINK14_8 LINK15_8 PCG LOAD EN PROG SAEN VREF Q8 VDDR VPP VDDC VSS bit_column
 xcol9 BL9 SL9 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q9 VDDR VPP VDDC VSS bit_column rf0={rf_0_9} rf1={rf_1_9}
-+ rf2={rf_2_9} rf3={rf_3_9} rf4={rf_4_9} rf5={rf_5_9} rf6={rf_6_9} rf7={rf_7_9} rf8={rf_8_9}
-+ rf9={rf_9_9} rf10={rf_10_9} rf11={rf_11_9} rf12={rf_12_9} rf13={rf_13_9} rf14={rf_14_9}
-+ rf15={rf_15_9}
++ LINK0_9 LINK1_9 LINK2_9 LINK3_9 LINK4_9 LINK5_9 LINK6_9 LINK7_9 LINK8_9 LINK9_9 LINK10_9 LINK11_9
++ LINK12_9 LINK13_9 LINK14_9 LINK15_9 PCG LOAD EN PROG SAEN VREF Q9 VDDR VPP VDDC VSS bit_column
 xcol10 BL10 SL10 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13
-+ WWLB14 WWLB15 PCG LOAD EN PROG SAEN VREF Q10 VDDR VPP VDDC VSS bit_column rf0={rf_0_10}
-+ rf1={rf_1_10} rf2={rf_2_10} rf3={rf_3_10} rf4={rf_4_10} rf5={rf_5_10} rf6={rf_6_10} rf7={rf_7_10}
-+ rf8={rf_8_10} rf9={rf_9_10} rf10={rf_10_10} rf11={rf_11_10} rf12={rf_12_10} rf13={rf_13_10}
-+ rf14={rf_14_10} rf15={rf_15_10}
++ RWL15 LINK0_10 LINK1_10 LINK2_10 LINK3_10 LINK4_10 LINK5_10 LINK6_10 LINK7_10 LINK8_10 LINK9_10
++ LINK10_10 LINK11_10 LINK12_10 LINK13_10 LINK14_10 LINK15_10 PCG LOAD EN PROG SAEN VREF Q10 VDDR
++ VPP VDDC VSS bit_column
 xcol11 BL11 SL11 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13
-+ WWLB14 WWLB15 PCG LOAD EN PROG SAEN VREF Q11 VDDR VPP VDDC VSS bit_column rf0={rf_0_11}
-+ rf1={rf_1_11} rf2={rf_2_11} rf3={rf_3_11} rf4={rf_4_11} rf5={rf_5_11} rf6={rf_6_11} rf7={rf_7_11}
-+ rf8={rf_8_11} rf9={rf_9_11} rf10={rf_10_11} rf11={rf_11_11} rf12={rf_12_11} rf13={rf_13_11}
-+ rf14={rf_14_11} rf15={rf_15_11}
++ RWL15 LINK0_11 LINK1_11 LINK2_11 LINK3_11 LINK4_11 LINK5_11 LINK6_11 LINK7_11 LINK8_11 LINK9_11
++ LINK10_11 LINK11_11 LINK12_11 LINK13_11 LINK14_11 LINK15_11 PCG LOAD EN PROG SAEN VREF Q11 VDDR
++ VPP VDDC VSS bit_column
 xcol12 BL12 SL12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13
-+ WWLB14 WWLB15 PCG LOAD EN PROG SAEN VREF Q12 VDDR VPP VDDC VSS bit_column rf0={rf_0_12}
-+ rf1={rf_1_12} rf2={rf_2_12} rf3={rf_3_12} rf4={rf_4_12} rf5={rf_5_12} rf6={rf_6_12} rf7={rf_7_12}
-+ rf8={rf_8_12} rf9={rf_9_12} rf10={rf_10_12} rf11={rf_11_12} rf12={rf_12_12} rf13={rf_13_12}
-+ rf14={rf_14_12} rf15={rf_15_12}
++ RWL15 LINK0_12 LINK1_12 LINK2_12 LINK3_12 LINK4_12 LINK5_12 LINK6_12 LINK7_12 LINK8_12 LINK9_12
++ LINK10_12 LINK11_12 LINK12_12 LINK13_12 LINK14_12 LINK15_12 PCG LOAD EN PROG SAEN VREF Q12 VDDR
++ VPP VDDC VSS bit_column
 xcol13 BL13 SL13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13
-+ WWLB14 WWLB15 PCG LOAD EN PROG SAEN VREF Q13 VDDR VPP VDDC VSS bit_column rf0={rf_0_13}
-+ rf1={rf_1_13} rf2={rf_2_13} rf3={rf_3_13} rf4={rf_4_13} rf5={rf_5_13} rf6={rf_6_13} rf7={rf_7_13}
-+ rf8={rf_8_13} rf9={rf_9_13} rf10={rf_10_13} rf11={rf_11_13} rf12={rf_12_13} rf13={rf_13_13}
-+ rf14={rf_14_13} rf15={rf_15_13}
++ RWL15 LINK0_13 LINK1_13 LINK2_13 LINK3_13 LINK4_13 LINK5_13 LINK6_13 LINK7_13 LINK8_13 LINK9_13
++ LINK10_13 LINK11_13 LINK12_13 LINK13_13 LINK14_13 LINK15_13 PCG LOAD EN PROG SAEN VREF Q13 VDDR
++ VPP VDDC VSS bit_column
+
+* Bitline wires of the sense and data columns, estimated as 1 fF for each of 16 cell pitches
+* plus 4 fF for the run to the latch; the cell drains come from the cells' junction areas
+cwire_rbl RBL VSS 20f
+cwire0 BL0 VSS 20f
+cwire1 BL1 VSS 20f
+cwire2 BL2 VSS 20f
+cwire3 BL3 VSS 20f
+cwire4 BL4 VSS 20f
+cwire5 BL5 VSS 20f
+cwire6 BL6 VSS 20f
+cwire7 BL7 VSS 20f
+cwire8 BL8 VSS 20f
+cwire9 BL9 VSS 20f
+cwire10 BL10 VSS 20f
+cwire11 BL11 VSS 20f
+cwire12 BL12 VSS 20f
+cwire13 BL13 VSS 20f
+
+* Programmed part of each link, row r and column c, between the link end and WWLb. It is a state
+* that a deck sets (rf_r_c, or alter on rgap_r_c), so it stays outside the drawn cells.
+rgap_0_0 LINK0_0 WWLB0 'max(rf_0_0 - 50.44, 1m)'
+rgap_0_1 LINK0_1 WWLB0 'max(rf_0_1 - 50.44, 1m)'
+rgap_0_2 LINK0_2 WWLB0 'max(rf_0_2 - 50.44, 1m)'
+rgap_0_3 LINK0_3 WWLB0 'max(rf_0_3 - 50.44, 1m)'
+rgap_0_4 LINK0_4 WWLB0 'max(rf_0_4 - 50.44, 1m)'
+rgap_0_5 LINK0_5 WWLB0 'max(rf_0_5 - 50.44, 1m)'
+rgap_0_6 LINK0_6 WWLB0 'max(rf_0_6 - 50.44, 1m)'
+rgap_0_7 LINK0_7 WWLB0 'max(rf_0_7 - 50.44, 1m)'
+rgap_0_8 LINK0_8 WWLB0 'max(rf_0_8 - 50.44, 1m)'
+rgap_0_9 LINK0_9 WWLB0 'max(rf_0_9 - 50.44, 1m)'
+rgap_0_10 LINK0_10 WWLB0 'max(rf_0_10 - 50.44, 1m)'
+rgap_0_11 LINK0_11 WWLB0 'max(rf_0_11 - 50.44, 1m)'
+rgap_0_12 LINK0_12 WWLB0 'max(rf_0_12 - 50.44, 1m)'
+rgap_0_13 LINK0_13 WWLB0 'max(rf_0_13 - 50.44, 1m)'
+rgap_1_0 LINK1_0 WWLB1 'max(rf_1_0 - 50.44, 1m)'
+rgap_1_1 LINK1_1 WWLB1 'max(rf_1_1 - 50.44, 1m)'
+rgap_1_2 LINK1_2 WWLB1 'max(rf_1_2 - 50.44, 1m)'
+rgap_1_3 LINK1_3 WWLB1 'max(rf_1_3 - 50.44, 1m)'
+rgap_1_4 LINK1_4 WWLB1 'max(rf_1_4 - 50.44, 1m)'
+rgap_1_5 LINK1_5 WWLB1 'max(rf_1_5 - 50.44, 1m)'
+rgap_1_6 LINK1_6 WWLB1 'max(rf_1_6 - 50.44, 1m)'
+rgap_1_7 LINK1_7 WWLB1 'max(rf_1_7 - 50.44, 1m)'
+rgap_1_8 LINK1_8 WWLB1 'max(rf_1_8 - 50.44, 1m)'
+rgap_1_9 LINK1_9 WWLB1 'max(rf_1_9 - 50.44, 1m)'
+rgap_1_10 LINK1_10 WWLB1 'max(rf_1_10 - 50.44, 1m)'
+rgap_1_11 LINK1_11 WWLB1 'max(rf_1_11 - 50.44, 1m)'
+rgap_1_12 LINK1_12 WWLB1 'max(rf_1_12 - 50.44, 1m)'
+rgap_1_13 LINK1_13 WWLB1 'max(rf_1_13 - 50.44, 1m)'
+rgap_2_0 LINK2_0 WWLB2 'max(rf_2_0 - 50.44, 1m)'
+rgap_2_1 LINK2_1 WWLB2 'max(rf_2_1 - 50.44, 1m)'
+rgap_2_2 LINK2_2 WWLB2 'max(rf_2_2 - 50.44, 1m)'
+rgap_2_3 LINK2_3 WWLB2 'max(rf_2_3 - 50.44, 1m)'
+rgap_2_4 LINK2_4 WWLB2 'max(rf_2_4 - 50.44, 1m)'
+rgap_2_5 LINK2_5 WWLB2 'max(rf_2_5 - 50.44, 1m)'
+rgap_2_6 LINK2_6 WWLB2 'max(rf_2_6 - 50.44, 1m)'
+rgap_2_7 LINK2_7 WWLB2 'max(rf_2_7 - 50.44, 1m)'
+rgap_2_8 LINK2_8 WWLB2 'max(rf_2_8 - 50.44, 1m)'
+rgap_2_9 LINK2_9 WWLB2 'max(rf_2_9 - 50.44, 1m)'
+rgap_2_10 LINK2_10 WWLB2 'max(rf_2_10 - 50.44, 1m)'
+rgap_2_11 LINK2_11 WWLB2 'max(rf_2_11 - 50.44, 1m)'
+rgap_2_12 LINK2_12 WWLB2 'max(rf_2_12 - 50.44, 1m)'
+rgap_2_13 LINK2_13 WWLB2 'max(rf_2_13 - 50.44, 1m)'
+rgap_3_0 LINK3_0 WWLB3 'max(rf_3_0 - 50.44, 1m)'
+rgap_3_1 LINK3_1 WWLB3 'max(rf_3_1 - 50.44, 1m)'
+rgap_3_2 LINK3_2 WWLB3 'max(rf_3_2 - 50.44, 1m)'
+rgap_3_3 LINK3_3 WWLB3 'max(rf_3_3 - 50.44, 1m)'
+rgap_3_4 LINK3_4 WWLB3 'max(rf_3_4 - 50.44, 1m)'
+rgap_3_5 LINK3_5 WWLB3 'max(rf_3_5 - 50.44, 1m)'
+rgap_3_6 LINK3_6 WWLB3 'max(rf_3_6 - 50.44, 1m)'
+rgap_3_7 LINK3_7 WWLB3 'max(rf_3_7 - 50.44, 1m)'
+rgap_3_8 LINK3_8 WWLB3 'max(rf_3_8 - 50.44, 1m)'
+rgap_3_9 LINK3_9 WWLB3 'max(rf_3_9 - 50.44, 1m)'
+rgap_3_10 LINK3_10 WWLB3 'max(rf_3_10 - 50.44, 1m)'
+rgap_3_11 LINK3_11 WWLB3 'max(rf_3_11 - 50.44, 1m)'
+rgap_3_12 LINK3_12 WWLB3 'max(rf_3_12 - 50.44, 1m)'
+rgap_3_13 LINK3_13 WWLB3 'max(rf_3_13 - 50.44, 1m)'
+rgap_4_0 LINK4_0 WWLB4 'max(rf_4_0 - 50.44, 1m)'
+rgap_4_1 LINK4_1 WWLB4 'max(rf_4_1 - 50.44, 1m)'
+rgap_4_2 LINK4_2 WWLB4 'max(rf_4_2 - 50.44, 1m)'
+rgap_4_3 LINK4_3 WWLB4 'max(rf_4_3 - 50.44, 1m)'
+rgap_4_4 LINK4_4 WWLB4 'max(rf_4_4 - 50.44, 1m)'
+rgap_4_5 LINK4_5 WWLB4 'max(rf_4_5 - 50.44, 1m)'
+rgap_4_6 LINK4_6 WWLB4 'max(rf_4_6 - 50.44, 1m)'
+rgap_4_7 LINK4_7 WWLB4 'max(rf_4_7 - 50.44, 1m)'
+rgap_4_8 LINK4_8 WWLB4 'max(rf_4_8 - 50.44, 1m)'
+rgap_4_9 LINK4_9 WWLB4 'max(rf_4_9 - 50.44, 1m)'
+rgap_4_10 LINK4_10 WWLB4 'max(rf_4_10 - 50.44, 1m)'
+rgap_4_11 LINK4_11 WWLB4 'max(rf_4_11 - 50.44, 1m)'
+rgap_4_12 LINK4_12 WWLB4 'max(rf_4_12 - 50.44, 1m)'
+rgap_4_13 LINK4_13 WWLB4 'max(rf_4_13 - 50.44, 1m)'
+rgap_5_0 LINK5_0 WWLB5 'max(rf_5_0 - 50.44, 1m)'
+rgap_5_1 LINK5_1 WWLB5 'max(rf_5_1 - 50.44, 1m)'
+rgap_5_2 LINK5_2 WWLB5 'max(rf_5_2 - 50.44, 1m)'
+rgap_5_3 LINK5_3 WWLB5 'max(rf_5_3 - 50.44, 1m)'
+rgap_5_4 LINK5_4 WWLB5 'max(rf_5_4 - 50.44, 1m)'
+rgap_5_5 LINK5_5 WWLB5 'max(rf_5_5 - 50.44, 1m)'
+rgap_5_6 LINK5_6 WWLB5 'max(rf_5_6 - 50.44, 1m)'
+rgap_5_7 LINK5_7 WWLB5 'max(rf_5_7 - 50.44, 1m)'
+rgap_5_8 LINK5_8 WWLB5 'max(rf_5_8 - 50.44, 1m)'
+rgap_5_9 LINK5_9 WWLB5 'max(rf_5_9 - 50.44, 1m)'
+rgap_5_10 LINK5_10 WWLB5 'max(rf_5_10 - 50.44, 1m)'
+rgap_5_11 LINK5_11 WWLB5 'max(rf_5_11 - 50.44, 1m)'
+rgap_5_12 LINK5_12 WWLB5 'max(rf_5_12 - 50.44, 1m)'
+rgap_5_13 LINK5_13 WWLB5 'max(rf_5_13 - 50.44, 1m)'
+rgap_6_0 LINK6_0 WWLB6 'max(rf_6_0 - 50.44, 1m)'
+rgap_6_1 LINK6_1 WWLB6 'max(rf_6_1 - 50.44, 1m)'
+rgap_6_2 LINK6_2 WWLB6 'max(rf_6_2 - 50.44, 1m)'
+rgap_6_3 LINK6_3 WWLB6 'max(rf_6_3 - 50.44, 1m)'
+rgap_6_4 LINK6_4 WWLB6 'max(rf_6_4 - 50.44, 1m)'
+rgap_6_5 LINK6_5 WWLB6 'max(rf_6_5 - 50.44, 1m)'
+rgap_6_6 LINK6_6 WWLB6 'max(rf_6_6 - 50.44, 1m)'
+rgap_6_7 LINK6_7 WWLB6 'max(rf_6_7 - 50.44, 1m)'
+rgap_6_8 LINK6_8 WWLB6 'max(rf_6_8 - 50.44, 1m)'
+rgap_6_9 LINK6_9 WWLB6 'max(rf_6_9 - 50.44, 1m)'
+rgap_6_10 LINK6_10 WWLB6 'max(rf_6_10 - 50.44, 1m)'
+rgap_6_11 LINK6_11 WWLB6 'max(rf_6_11 - 50.44, 1m)'
+rgap_6_12 LINK6_12 WWLB6 'max(rf_6_12 - 50.44, 1m)'
+rgap_6_13 LINK6_13 WWLB6 'max(rf_6_13 - 50.44, 1m)'
+rgap_7_0 LINK7_0 WWLB7 'max(rf_7_0 - 50.44, 1m)'
+rgap_7_1 LINK7_1 WWLB7 'max(rf_7_1 - 50.44, 1m)'
+rgap_7_2 LINK7_2 WWLB7 'max(rf_7_2 - 50.44, 1m)'
+rgap_7_3 LINK7_3 WWLB7 'max(rf_7_3 - 50.44, 1m)'
+rgap_7_4 LINK7_4 WWLB7 'max(rf_7_4 - 50.44, 1m)'
+rgap_7_5 LINK7_5 WWLB7 'max(rf_7_5 - 50.44, 1m)'
+rgap_7_6 LINK7_6 WWLB7 'max(rf_7_6 - 50.44, 1m)'
+rgap_7_7 LINK7_7 WWLB7 'max(rf_7_7 - 50.44, 1m)'
+rgap_7_8 LINK7_8 WWLB7 'max(rf_7_8 - 50.44, 1m)'
+rgap_7_9 LINK7_9 WWLB7 'max(rf_7_9 - 50.44, 1m)'
+rgap_7_10 LINK7_10 WWLB7 'max(rf_7_10 - 50.44, 1m)'
+rgap_7_11 LINK7_11 WWLB7 'max(rf_7_11 - 50.44, 1m)'
+rgap_7_12 LINK7_12 WWLB7 'max(rf_7_12 - 50.44, 1m)'
+rgap_7_13 LINK7_13 WWLB7 'max(rf_7_13 - 50.44, 1m)'
+rgap_8_0 LINK8_0 WWLB8 'max(rf_8_0 - 50.44, 1m)'
+rgap_8_1 LINK8_1 WWLB8 'max(rf_8_1 - 50.44, 1m)'
+rgap_8_2 LINK8_2 WWLB8 'max(rf_8_2 - 50.44, 1m)'
+rgap_8_3 LINK8_3 WWLB8 'max(rf_8_3 - 50.44, 1m)'
+rgap_8_4 LINK8_4 WWLB8 'max(rf_8_4 - 50.44, 1m)'
+rgap_8_5 LINK8_5 WWLB8 'max(rf_8_5 - 50.44, 1m)'
+rgap_8_6 LINK8_6 WWLB8 'max(rf_8_6 - 50.44, 1m)'
+rgap_8_7 LINK8_7 WWLB8 'max(rf_8_7 - 50.44, 1m)'
+rgap_8_8 LINK8_8 WWLB8 'max(rf_8_8 - 50.44, 1m)'
+rgap_8_9 LINK8_9 WWLB8 'max(rf_8_9 - 50.44, 1m)'
+rgap_8_10 LINK8_10 WWLB8 'max(rf_8_10 - 50.44, 1m)'
+rgap_8_11 LINK8_11 WWLB8 'max(rf_8_11 - 50.44, 1m)'
+rgap_8_12 LINK8_12 WWLB8 'max(rf_8_12 - 50.44, 1m)'
+rgap_8_13 LINK8_13 WWLB8 'max(rf_8_13 - 50.44, 1m)'
+rgap_9_0 LINK9_0 WWLB9 'max(rf_9_0 - 50.44, 1m)'
+rgap_9_1 LINK9_1 WWLB9 'max(rf_9_1 - 50.44, 1m)'
+rgap_9_2 LINK9_2 WWLB9 'max(rf_9_2 - 50.44, 1m)'
+rgap_9_3 LINK9_3 WWLB9 'max(rf_9_3 - 50.44, 1m)'
+rgap_9_4 LINK9_4 WWLB9 'max(rf_9_4 - 50.44, 1m)'
+rgap_9_5 LINK9_5 WWLB9 'max(rf_9_5 - 50.44, 1m)'
+rgap_9_6 LINK9_6 WWLB9 'max(rf_9_6 - 50.44, 1m)'
+rgap_9_7 LINK9_7 WWLB9 'max(rf_9_7 - 50.44, 1m)'
+rgap_9_8 LINK9_8 WWLB9 'max(rf_9_8 - 50.44, 1m)'
+rgap_9_9 LINK9_9 WWLB9 'max(rf_9_9 - 50.44, 1m)'
+rgap_9_10 LINK9_10 WWLB9 'max(rf_9_10 - 50.44, 1m)'
+rgap_9_11 LINK9_11 WWLB9 'max(rf_9_11 - 50.44, 1m)'
+rgap_9_12 LINK9_12 WWLB9 'max(rf_9_12 - 50.44, 1m)'
+rgap_9_13 LINK9_13 WWLB9 'max(rf_9_13 - 50.44, 1m)'
+rgap_10_0 LINK10_0 WWLB10 'max(rf_10_0 - 50.44, 1m)'
+rgap_10_1 LINK10_1 WWLB10 'max(rf_10_1 - 50.44, 1m)'
+rgap_10_2 LINK10_2 WWLB10 'max(rf_10_2 - 50.44, 1m)'
+rgap_10_3 LINK10_3 WWLB10 'max(rf_10_3 - 50.44, 1m)'
+rgap_10_4 LINK10_4 WWLB10 'max(rf_10_4 - 50.44, 1m)'
+rgap_10_5 LINK10_5 WWLB10 'max(rf_10_5 - 50.44, 1m)'
+rgap_10_6 LINK10_6 WWLB10 'max(rf_10_6 - 50.44, 1m)'
+rgap_10_7 LINK10_7 WWLB10 'max(rf_10_7 - 50.44, 1m)'
+rgap_10_8 LINK10_8 WWLB10 'max(rf_10_8 - 50.44, 1m)'
+rgap_10_9 LINK10_9 WWLB10 'max(rf_10_9 - 50.44, 1m)'
+rgap_10_10 LINK10_10 WWLB10 'max(rf_10_10 - 50.44, 1m)'
+rgap_10_11 LINK10_11 WWLB10 'max(rf_10_11 - 50.44, 1m)'
+rgap_10_12 LINK10_12 WWLB10 'max(rf_10_12 - 50.44, 1m)'
+rgap_10_13 LINK10_13 WWLB10 'max(rf_10_13 - 50.44, 1m)'
+rgap_11_0 LINK11_0 WWLB11 'max(rf_11_0 - 50.44, 1m)'
+rgap_11_1 LINK11_1 WWLB11 'max(rf_11_1 - 50.44, 1m)'
+rgap_11_2 LINK11_2 WWLB11 'max(rf_11_2 - 50.44, 1m)'
+rgap_11_3 LINK11_3 WWLB11 'max(rf_11_3 - 50.44, 1m)'
+rgap_11_4 LINK11_4 WWLB11 'max(rf_11_4 - 50.44, 1m)'
+rgap_11_5 LINK11_5 WWLB11 'max(rf_11_5 - 50.44, 1m)'
+rgap_11_6 LINK11_6 WWLB11 'max(rf_11_6 - 50.44, 1m)'
+rgap_11_7 LINK11_7 WWLB11 'max(rf_11_7 - 50.44, 1m)'
+rgap_11_8 LINK11_8 WWLB11 'max(rf_11_8 - 50.44, 1m)'
+rgap_11_9 LINK11_9 WWLB11 'max(rf_11_9 - 50.44, 1m)'
+rgap_11_10 LINK11_10 WWLB11 'max(rf_11_10 - 50.44, 1m)'
+rgap_11_11 LINK11_11 WWLB11 'max(rf_11_11 - 50.44, 1m)'
+rgap_11_12 LINK11_12 WWLB11 'max(rf_11_12 - 50.44, 1m)'
+rgap_11_13 LINK11_13 WWLB11 'max(rf_11_13 - 50.44, 1m)'
+rgap_12_0 LINK12_0 WWLB12 'max(rf_12_0 - 50.44, 1m)'
+rgap_12_1 LINK12_1 WWLB12 'max(rf_12_1 - 50.44, 1m)'
+rgap_12_2 LINK12_2 WWLB12 'max(rf_12_2 - 50.44, 1m)'
+rgap_12_3 LINK12_3 WWLB12 'max(rf_12_3 - 50.44, 1m)'
+rgap_12_4 LINK12_4 WWLB12 'max(rf_12_4 - 50.44, 1m)'
+rgap_12_5 LINK12_5 WWLB12 'max(rf_12_5 - 50.44, 1m)'
+rgap_12_6 LINK12_6 WWLB12 'max(rf_12_6 - 50.44, 1m)'
+rgap_12_7 LINK12_7 WWLB12 'max(rf_12_7 - 50.44, 1m)'
+rgap_12_8 LINK12_8 WWLB12 'max(rf_12_8 - 50.44, 1m)'
+rgap_12_9 LINK12_9 WWLB12 'max(rf_12_9 - 50.44, 1m)'
+rgap_12_10 LINK12_10 WWLB12 'max(rf_12_10 - 50.44, 1m)'
+rgap_12_11 LINK12_11 WWLB12 'max(rf_12_11 - 50.44, 1m)'
+rgap_12_12 LINK12_12 WWLB12 'max(rf_12_12 - 50.44, 1m)'
+rgap_12_13 LINK12_13 WWLB12 'max(rf_12_13 - 50.44, 1m)'
+rgap_13_0 LINK13_0 WWLB13 'max(rf_13_0 - 50.44, 1m)'
+rgap_13_1 LINK13_1 WWLB13 'max(rf_13_1 - 50.44, 1m)'
+rgap_13_2 LINK13_2 WWLB13 'max(rf_13_2 - 50.44, 1m)'
+rgap_13_3 LINK13_3 WWLB13 'max(rf_13_3 - 50.44, 1m)'
+rgap_13_4 LINK13_4 WWLB13 'max(rf_13_4 - 50.44, 1m)'
+rgap_13_5 LINK13_5 WWLB13 'max(rf_13_5 - 50.44, 1m)'
+rgap_13_6 LINK13_6 WWLB13 'max(rf_13_6 - 50.44, 1m)'
+rgap_13_7 LINK13_7 WWLB13 'max(rf_13_7 - 50.44, 1m)'
+rgap_13_8 LINK13_8 WWLB13 'max(rf_13_8 - 50.44, 1m)'
+rgap_13_9 LINK13_9 WWLB13 'max(rf_13_9 - 50.44, 1m)'
+rgap_13_10 LINK13_10 WWLB13 'max(rf_13_10 - 50.44, 1m)'
+rgap_13_11 LINK13_11 WWLB13 'max(rf_13_11 - 50.44, 1m)'
+rgap_13_12 LINK13_12 WWLB13 'max(rf_13_12 - 50.44, 1m)'
+rgap_13_13 LINK13_13 WWLB13 'max(rf_13_13 - 50.44, 1m)'
+rgap_14_0 LINK14_0 WWLB14 'max(rf_14_0 - 50.44, 1m)'
+rgap_14_1 LINK14_1 WWLB14 'max(rf_14_1 - 50.44, 1m)'
+rgap_14_2 LINK14_2 WWLB14 'max(rf_14_2 - 50.44, 1m)'
+rgap_14_3 LINK14_3 WWLB14 'max(rf_14_3 - 50.44, 1m)'
+rgap_14_4 LINK14_4 WWLB14 'max(rf_14_4 - 50.44, 1m)'
+rgap_14_5 LINK14_5 WWLB14 'max(rf_14_5 - 50.44, 1m)'
+rgap_14_6 LINK14_6 WWLB14 'max(rf_14_6 - 50.44, 1m)'
+rgap_14_7 LINK14_7 WWLB14 'max(rf_14_7 - 50.44, 1m)'
+rgap_14_8 LINK14_8 WWLB14 'max(rf_14_8 - 50.44, 1m)'
+rgap_14_9 LINK14_9 WWLB14 'max(rf_14_9 - 50.44, 1m)'
+rgap_14_10 LINK14_10 WWLB14 'max(rf_14_10 - 50.44, 1m)'
+rgap_14_11 LINK14_11 WWLB14 'max(rf_14_11 - 50.44, 1m)'
+rgap_14_12 LINK14_12 WWLB14 'max(rf_14_12 - 50.44, 1m)'
+rgap_14_13 LINK14_13 WWLB14 'max(rf_14_13 - 50.44, 1m)'
+rgap_15_0 LINK15_0 WWLB15 'max(rf_15_0 - 50.44, 1m)'
+rgap_15_1 LINK15_1 WWLB15 'max(rf_15_1 - 50.44, 1m)'
+rgap_15_2 LINK15_2 WWLB15 'max(rf_15_2 - 50.44, 1m)'
+rgap_15_3 LINK15_3 WWLB15 'max(rf_15_3 - 50.44, 1m)'
+rgap_15_4 LINK15_4 WWLB15 'max(rf_15_4 - 50.44, 1m)'
+rgap_15_5 LINK15_5 WWLB15 'max(rf_15_5 - 50.44, 1m)'
+rgap_15_6 LINK15_6 WWLB15 'max(rf_15_6 - 50.44, 1m)'
+rgap_15_7 LINK15_7 WWLB15 'max(rf_15_7 - 50.44, 1m)'
+rgap_15_8 LINK15_8 WWLB15 'max(rf_15_8 - 50.44, 1m)'
+rgap_15_9 LINK15_9 WWLB15 'max(rf_15_9 - 50.44, 1m)'
+rgap_15_10 LINK15_10 WWLB15 'max(rf_15_10 - 50.44, 1m)'
+rgap_15_11 LINK15_11 WWLB15 'max(rf_15_11 - 50.44, 1m)'
+rgap_15_12 LINK15_12 WWLB15 'max(rf_15_12 - 50.44, 1m)'
+rgap_15_13 LINK15_13 WWLB15 'max(rf_15_13 - 50.44, 1m)'
 
 * reference columns
 xref0 BL14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15

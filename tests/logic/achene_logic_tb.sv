@@ -5,6 +5,7 @@ module achene_logic_tb;
 
     localparam int SHORT_PULSE = 7;
     localparam int TEST_COUNT  = 17;
+    localparam int READ_CYCLES = 3;
 
     typedef struct packed {
         logic        en;
@@ -59,6 +60,7 @@ module achene_logic_tb;
     int tests_done = 0;
     int cycle = 0;
     int reads_timed = 0;
+    int captures_held = 0;
     int resets = 0;
     bit tracing = 1'b0;
     sample_t trace [0:1023];
@@ -75,6 +77,10 @@ module achene_logic_tb;
     int reads_powered = 0;
     logic [15:0] sensed = '0;
     logic [15:0] held = '0;
+    bit cap_seen = 1'b0;
+    bit capture_hold = 1'b0;
+    bit hold_moved = 1'b0;
+    logic [21:0] hold_controls = '0;
 
     realtime slen_rise = 0, slen_fall = 0, short_rise = 0, short_fall = 0;
 
@@ -133,6 +139,32 @@ module achene_logic_tb;
 
     assign q = held;
 
+    // Hold the read controls through every capture
+    // The capture edge is the rising edge after a cycle with cap high. From it to the next rising
+    // edge the latches must see the same read, so en, vsel, tap, row and pcg may not move. The
+    // controls are taken at the edge before the design's own updates of that edge, and each
+    // capture reports at most one move.
+    always @(negedge clk)
+        cap_seen = cap === 1'b1;
+
+    always @(posedge clk) begin
+        if (capture_hold && !hold_moved && rstn === 1'b1)
+            captures_held++;
+        capture_hold = cap_seen && rstn === 1'b1;
+        hold_moved = 1'b0;
+        hold_controls = {en, vsel, tap, row, pcg};
+    end
+
+    always @(en or vsel or tap or row or pcg)
+        if (capture_hold && !hold_moved && rstn === 1'b1
+                && {en, vsel, tap, row, pcg} !== hold_controls) begin
+            hold_moved = 1'b1;
+            check(1'b0, $sformatf({"en %b vsel %b tap %0d row %h pcg %b moved to ",
+                                   "%b %b %0d %h %b after the capture edge"},
+                                  hold_controls[21], hold_controls[20], hold_controls[19:17],
+                                  hold_controls[16:1], hold_controls[0], en, vsel, tap, row, pcg));
+        end
+
     always @(negedge rstn)
         resets++;
 
@@ -151,6 +183,7 @@ module achene_logic_tb;
         launch_size++;
         check(row_index(row) >= 0, $sformatf("launch with row %h not one-hot", row));
         check(load === 1'b0 && cap === 1'b0, "load or cap high at launch");
+        check(!capture_hold, "launch on a capture edge");
         fork
             follow_read(row, tap, vsel);
         join_none
@@ -196,6 +229,12 @@ module achene_logic_tb;
                           && en === 1'b1, "read ended before t0+200");
         #2;
         check_read(start, load === 1'b0 && cap === 1'b0, "load or cap still high after t0+200");
+
+        // Check the read holds past its capture edge
+        #96;
+        check_read(start, row === lines && tap === delay_tap && vsel === verify_tap && en === 1'b1,
+                   "row, tap, vsel or en moved before t0+300");
+        check_read(start, pcg === 1'b0, "next read launched before t0+300");
         reads_timed++;
     endtask
 
@@ -356,8 +395,9 @@ module achene_logic_tb;
 
     // Work out what a wake should give
     task automatic expect_wake(output logic [2:0] tap_out, output logic fail_out,
-                               output logic error_out, output logic [223:0] trim_out);
-        int first_pass, cal_reads;
+                               output logic error_out, output logic [223:0] trim_out,
+                               output int cal_reads, output int boot_wait);
+        int first_pass;
         logic [15:0] value;
         first_pass = -1;
         for (int t = 0; t < 8 && first_pass < 0; t++) begin
@@ -368,6 +408,12 @@ module achene_logic_tb;
         fail_out = first_pass < 0;
         tap_out = fail_out ? 3'd7 : (first_pass == 7 ? 3'd7 : 3'(first_pass + 1));
         cal_reads = fail_out || first_pass > 5 ? 8 : first_pass + 2;
+
+        // Wait one more cycle for the tap 7 result
+        // When the tap 7 read decides, no later calibration read covers the wait for its result,
+        // so the boot-load starts one cycle later.
+        boot_wait = fail_out || first_pass == 7 ? 1 : 0;
+
         error_out = 1'b0;
         for (int r = 0; r < 16; r++) begin
             value = cal_reads + r < settle_reads ? '0 : sense(r, tap_out, 1'b0);
@@ -383,17 +429,26 @@ module achene_logic_tb;
         logic expected_fail, expected_error;
         logic [223:0] expected_trim;
         logic [2:0] previous_tap;
-        int boot_first;
+        int boot_first, cal_reads, boot_wait, expected_cycles;
         sample_t s;
         launch_t entry, prior;
 
-        expect_wake(expected_tap, expected_fail, expected_error, expected_trim);
+        expect_wake(expected_tap, expected_fail, expected_error, expected_trim, cal_reads,
+                    boot_wait);
         previous_tap = cal_tap;
         run_request(REQUEST_WAKE, 400, cycles);
         $display("  %s: %0d cycles, cal_tap %0d, valid %b, cal_fail %b, ref_err %b",
                  name, cycles, cal_tap, valid, cal_fail, ref_err);
 
         check(cycles < 200, $sformatf("%s: wake took %0d cycles", name, cycles));
+
+        // Expect the fast start, every read in turn and the finish cycle
+        expected_cycles = 2 + READ_CYCLES * (cal_reads + 16) + boot_wait + 1;
+        check(cycles == expected_cycles,
+              $sformatf("%s: wake took %0d cycles, expected %0d", name, cycles, expected_cycles));
+        check(launch_size == cal_reads + 16,
+              $sformatf("%s: %0d reads, expected %0d calibration and 16 boot", name, launch_size,
+                        cal_reads));
         s = trace[0];
         check(trace_size > 0 && s.cal_tap === previous_tap,
               $sformatf("%s: cal_tap changed before calibration finished", name));
@@ -414,6 +469,12 @@ module achene_logic_tb;
             check(entry.row == 0 && entry.tap == 3'(i) && !entry.vsel,
                   $sformatf("%s: calibration read %0d at row %0d tap %0d", name, i, entry.row,
                             entry.tap));
+            if (i > 0) begin
+                prior = launches[i - 1];
+                check(entry.cycle - prior.cycle == READ_CYCLES,
+                      $sformatf("%s: calibration reads %0d and %0d %0d cycles apart", name, i - 1,
+                                i, entry.cycle - prior.cycle));
+            end
         end
         for (int r = 0; r < 16; r++) begin
             if (boot_first + r < 1 || boot_first + r >= launch_size || boot_first + r >= 256)
@@ -422,9 +483,9 @@ module achene_logic_tb;
             prior = launches[boot_first + r - 1];
             check(entry.row == 4'(r) && entry.tap == expected_tap && !entry.vsel,
                   $sformatf("%s: boot read %0d at row %0d tap %0d", name, r, entry.row, entry.tap));
-            if (r > 0)
-                check(entry.cycle - prior.cycle == 2,
-                      $sformatf("%s: boot reads %0d and %0d not two cycles apart", name, r - 1, r));
+            check(entry.cycle - prior.cycle == READ_CYCLES + (r == 0 ? boot_wait : 0),
+                  $sformatf("%s: boot read %0d %0d cycles after the read before", name, r,
+                            entry.cycle - prior.cycle));
         end
         check(launch_size >= 16, $sformatf("%s: only %0d reads", name, launch_size));
         for (int i = 0; i < trace_size; i++) begin
@@ -448,6 +509,8 @@ module achene_logic_tb;
         verify = with_verify;
         run_request(REQUEST_RD, 20, cycles);
         verify = 1'b0;
+        check(cycles == 1 + READ_CYCLES,
+              $sformatf("%s: RD took %0d cycles, expected %0d", name, cycles, 1 + READ_CYCLES));
         check_fast_start(1);
         check_power(1);
         entry = launches[0];
@@ -597,6 +660,7 @@ module achene_logic_tb;
             failures++;
         end
         $display("reads timed = %0d", reads_timed);
+        $display("captures held = %0d", captures_held);
         $display("failures = %0d", failures);
     endtask
 
@@ -882,6 +946,8 @@ module achene_logic_tb;
         $display("test read_timing");
         ticks(4);
         check(reads_timed > 100, $sformatf("read_timing: only %0d reads timed", reads_timed));
+        check(captures_held > 100, $sformatf("read_timing: only %0d captures held", captures_held));
+        $display("  read_timing: %0d reads timed, %0d captures held", reads_timed, captures_held);
         test_done("read_timing");
 
         report();

@@ -72,11 +72,12 @@ the tests and the whole sign-off, and prints `signoff/pending`.
 
 ## Planted faults
 
-`signoff run` applies each patch in `tests/faults/` to a copy of the project and expects a row to
-fail: `half_bitline_load.patch` (a wiring slip that halves the bitline load) must fail
-read_current, and `no_margin_tap.patch` (calibration keeps the first passing tap without its
-margin tap) must fail logic_bench. The patches are deliberate test bugs and are never part of the
-macro.
+`signoff run` applies each patch in `tests/faults/` to a copy of the project and expects a check
+to fail: `half_bitline_load.patch` (a wiring slip that halves the bitline load) must fail
+read_current, `no_margin_tap.patch` (calibration keeps the first passing tap without its margin
+tap) must fail logic_bench, and `tap_one_unit_off.patch` (the layout script draws the divider's
+normal-read tap switch one unit up the string) must fail the sense column's LVS. The patches are
+deliberate test bugs and are never part of the macro.
 
 ## Ports
 
@@ -109,10 +110,13 @@ VDDR.
 A wake raises the read domain with the VREF divider's fast copy for two cycles, reads row 0 at
 taps 0 to 7 until REF0 reads 0 and REF1 reads 1, keeps the first passing tap plus one (at most 7),
 reads the 16 rows into TRIM, checks every row's reference bits and returns to power-down. It takes
-about 50 cycles. A read launches on a rising edge: PCG precharges the bitlines for the first half
-cycle, LOAD then connects the 52 kOhm `res_high_po` loads, the replica bitline trips, the selected
-tap fires SAEN, and the latches hold until the next precharge. The output flip-flops capture two
-edges after the launch through a gated clock.
+57 cycles when tap 0 passes and 76 when only tap 7 does. A read launches on a rising edge: PCG
+precharges the bitlines for the first half cycle, LOAD then connects the 52 kOhm `res_high_po`
+loads, the replica bitline trips, the selected tap fires SAEN, and the latches hold until the
+next precharge. The output flip-flops capture two edges after the launch through a gated clock.
+EN, VSEL, the tap and the row line change only one edge after that capture, where the next read
+of a sequence launches, so reads start three cycles apart and the latches hold for a cycle
+after each capture. An RD keeps BUSY high for four cycles.
 
 A program operation raises WWLb on the 15 unselected rows, drives SL of the addressed column for
 `PULSE_CYCLES` cycles when DIN is 1, drops SL first and releases WWLb later. The shipped pulse is
@@ -130,7 +134,8 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `spice/` | bit column, sense column, array and macro in SPICE |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, their fixtures and the measurement scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro, and the sense column as the drawn block), the locked limits and the pending list |
+| `crossings/` | a configuration of the crossing corners, run outside CI by `make crossings` |
 | `tests/` | tests of the project's own scripts, the sequencer's benches, and test inputs in `tests/cases/` |
 | `doc/` | the design review table and the design notes |
 
@@ -138,13 +143,17 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 
 | Bench | Figures | Circuit |
 |---|---|---|
-| `column_read` | iread_unblown_ua | sense column with rows 0 and 1 driven and the other columns as loads, read of an unblown cell |
+| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and flip-flop, read of an unblown cell; the figure is the peak current of the row 0 link device over the whole read |
 | `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open |
-| `access` | t_row_to_dout_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data |
+| `access` | t_row_to_dout_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; the hold margin runs from each capture edge of the gated clock to the first change of a latch output |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
 | `wake` | t_wake_us, iboot_mean_ma, bit_errors | whole macro and sequencer with `tests/cases/stored_pattern.txt` |
 | `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
 | `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
-| `program` | iprog_ma | program path of one cell with its NPN, drivers and 15 unselected cells |
+| `program` | iprog_ma | program path of one cell with its NPN, drivers, 15 unselected cells and estimated wire resistance |
 | `vddc_loss` | ilink_other_max_ua, ilink_loss_max_ua, sl_off_vddc_v, wwlb_off_vddc_v | the same program path with VDDC falling to 0 V over 1 us, 10 us or 1 ms during the pulse, the SL driver 50 mV late |
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
+| `sense_read` | rth_read_kohm | the sense column alone (configuration `signoff/sense_column.toml`), controls through 1 kOhm with 2 ns edges, SAEN from the delay line at tap 1, bisection on row 0's programmed part, each read from power-down |
+
+Every bench that decides bits integrates with gear and the KLU solver. The whole-macro benches
+share `benches/macro_logic.inc`, which holds the step tolerance at 7 (see the design notes).
