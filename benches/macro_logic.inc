@@ -1,11 +1,6 @@
 * Whole macro with its sequencer through d_cosim
 * Needs .param vpp_level, and the user inputs clk rstn wake rd verify pgm addr7..addr0 din as nodes.
 
-* KLU, gear integration and the usual step tolerance (XSPICE devices would cut trtol to 1). With
-* trapezoidal steps and trtol=7 a latch flipped within one step after SAEN in a tt wake; gear with
-* trtol=7 gave the same decisions and figures as gear with trtol=1, in 0.57 of its time.
-.options klu method=gear xtrtol=7
-
 .include $ROOT/spice/bit_column.spice
 .include $ROOT/spice/sense_column.spice
 .include $ROOT/spice/array.spice

@@ -22,6 +22,11 @@ vlow user_low 0 0
 rrd user_low rd 100
 rverify user_low verify 100
 
+* KLU and gear integration, step tolerance held at 7 (XSPICE devices would cut trtol to 1).
+* With trapezoidal steps and trtol=7 a latch flipped within one step after SAEN in a tt wake;
+* gear gave the same decisions and figures at trtol 7 and 1 (design notes).
+.options klu method=gear xtrtol=7
+
 .tran 10n {t_stop}
 .control
 set num_threads=1

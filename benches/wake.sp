@@ -31,6 +31,10 @@ raddr2 user_low addr2 100
 raddr1 user_low addr1 100
 raddr0 user_low addr0 100
 
+* KLU and gear integration at the step tolerance of 1 that XSPICE devices set. With trtol=7 the
+* sf wake stopped on a time reversal in the co-simulated sequencer (design notes).
+.options klu method=gear
+
 .tran 10n 7.5u
 .control
 set num_threads=1

@@ -233,9 +233,19 @@ changed, gave:
      - VALID, every bit right, 3.9818 us, 0.6243 mA
      - 17.3 min
 
-Gear with ``xtrtol=7`` keeps the decisions and figures of the tighter step, so every
-whole-macro bench now uses it (``benches/macro_logic.inc``), and the column fixture uses KLU
-and gear at the default tolerance. The memory bench, which set ``xtrtol=7`` with trapezoidal
+Gear with ``xtrtol=7`` keeps the decisions and figures of the tighter step, so the access,
+powerdown and memory benches use it, and the column fixture uses KLU and gear at the default
+tolerance. On the finished tree (the commit after 0d61b83) the tt wake gave 5.6821 us and
+0.4461 mA with gear at 7 and 5.6818 us and 0.4457 mA with gear at 1, every bit right in both,
+in 12 and 26 minutes with other runs sharing the cores.
+
+In the CI run of commit 6e820f8 the sf wake at 7 stopped reporting after ten ``time reversal``
+errors from the co-simulated sequencer between 2.6 and 6.2 us, and ended with REF_ERR set and
+VALID low while every TRIM row was right. The step control had rejected steps that the
+sequencer had already run past, so the read results it took no longer matched the analog
+solution. The other four wake corners, all ten access runs, the powerdown run and the memory
+run at 7 finished with no such error. The wake bench now runs at the step tolerance of 1 that
+XSPICE sets, with gear and KLU. The memory bench, which set ``xtrtol=7`` with trapezoidal
 steps on its own, now takes the common setting. Each run held 1.8 GB.
 
 Reads of a sequence start three cycles apart

@@ -238,17 +238,19 @@ Findings of the review of the first whole-macro build
        keep the step tolerance at 7. On commit 0d61b83 the tt wake with trapezoidal steps and
        ``xtrtol=7`` again ended with REF_ERR set, while gear with ``xtrtol=7`` and gear with
        trtol=1 both read every bit and gave 3.982 us and 0.625 mA, in 9.9 and 17.3 minutes.
-     - ``wake`` at tt with trtol=1 against the shipped setting, in the design notes
+     - ``wake`` at tt with trtol=1 against the shipped setting, in the design notes. The wake
+       bench itself now runs at trtol=1, because the sf wake stopped on a co-simulation time
+       reversal at 7 in the CI run of commit 6e820f8
 
 Run times
 ---------
 
-Finding 6 asks for each bench's CPU time at tt and the whole CI's wall time. The table gives the
-wall time of each single ngspice run in the CI run of commit 89ca488, taken from the times at
-which each run folder's deck and log were written, with up to eight runs sharing the eight
-cores, so they are upper bounds of the CPU time. The range covers every corner (and sample) that
-CI runs. Every whole-macro run first spends about 3 minutes expanding the netlist (see the design
-notes). The logic benches are not timed by that run; ``make test`` runs them in seconds.
+Finding 6 asks for each bench's CPU time and the whole CI's wall time. The table gives the wall
+time of each single ngspice run in the CI run of commit 6e820f8, taken from the times at which
+each run folder's deck and log were written, with up to eight runs sharing the eight cores, so
+they are upper bounds of the CPU time. Peak memory is the largest resident size of one run, from
+``/usr/bin/time -v`` on the ``signoff sim`` runs of the same tree. Every whole-macro run first
+spends about 3 minutes expanding the netlist (see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -257,59 +259,66 @@ notes). The logic benches are not timed by that run; ``make test`` runs them in 
      - Circuit
      - Time of one run in CI
      - Runs in CI
-     - Minutes allowed
+     - Peak memory of a run
    * - ``column_read``
      - column fixture, 0.8 us
-     - 0.5 to 0.6 min
-     - 10
-     - 30 (default)
+     - 0.6 to 0.8 min
+     - 10, and 10 more for the planted load fault
+     - 1.3 GB
    * - ``threshold``
-     - column fixture, 22 reads of 0.6 us, gear integration
-     - 5.9 to 7.5 min
+     - column fixture, 22 reads of 0.6 us
+     - 9.2 to 11.1 min
      - 10
-     - 30 (default)
+     - 1.3 GB
    * - ``mismatch``
-     - column fixture, 0.85 us, gear integration
-     - 0.5 to 1.0 min
+     - column fixture, 0.85 us
+     - 0.8 to 1.3 min
      - 30
-     - 30 (default)
+     - 1.3 GB
    * - ``access``
      - whole macro and sequencer, 2.6 us
-     - 7.3 to 9.0 min
+     - 2.8 to 3.8 min
      - 10
-     - 50
+     - 1.8 GB
    * - ``wake``
-     - whole macro and sequencer, 7 us
-     - 30.5 to 35.9 min
+     - whole macro and sequencer, 7.5 us
+     - 12.8 to 15.2 min (step tolerance 7; sf stopped on a time reversal)
      - 5
-     - 70
+     - 1.8 GB
    * - ``powerdown``
      - whole macro and sequencer, 14 us
-     - 38.3 min
+     - 13.7 min
      - 1
-     - 90
+     - 1.8 GB
    * - ``memory``
      - whole macro and sequencer, 23 us of programming and a 9 us wake
-     - 28.1 min
+     - 24.0 min
      - 1
-     - 100
+     - 1.8 GB
    * - ``program``
-     - one program path, 6 us
-     - 0.4 to 0.6 min
+     - one program path, 3 us
+     - 0.4 to 0.5 min
      - 5
-     - 30 (default)
+     - under 0.3 GB
    * - ``vddc_loss``
      - one program path, VDDC falling over 1 us, 10 us or 1 ms
      - 0.3 to 1.7 min
      - 15, and 30 samples
-     - 30 (default)
+     - under 0.3 GB
+   * - ``sense_read``
+     - extracted sense column, calibration and bisection
+     - seconds
+     - 6
+     - under 0.3 GB
    * - ``logic``
      - Icarus benches
      - seconds
-     - 1
-     - 30 (default)
+     - 1, and 1 for the planted logic fault
+     - small
 
-The CI run of commit 89ca488 on a clean clone, with an empty HOME, took 4117 s (68.6 minutes) in
-all, of which ``signoff run`` took 4115 s, and ended ``SIGNOFF OPEN``. The one before it, of
-commit a44750b, took 3851 s and ended ``SIGNOFF FAIL`` on the mismatch row (see the design
-notes).
+The CI run of commit 6e820f8 on a clean clone, with an empty HOME, took 55.5 minutes: 55.1 for
+``signoff/achene_trim.toml`` and 25 s for ``signoff/sense_column.toml``. It is over the
+45-minute aim. The threshold search (about 100 minutes of CPU in ten runs) and the five wakes
+are the largest items. The wake now runs at a step tolerance of 1, which took 17 to 26 minutes a
+run at tt in scratch runs, so the next CI will take longer still. Bringing CI under 45 minutes
+without cutting any bench is left open.

@@ -24,32 +24,47 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run signoff/achene_trim.toml` is signed off. The CI run of
-commit 89ca488 (a clean clone with an empty HOME, 68.6 minutes in all) ended `SIGNOFF OPEN`:
-every row that it measured was met, and `signoff/pending` lists what is not built yet. Every
-figure below is from that run, on schematic netlists of the leaf cells simulated with the kit's
-models; no block is drawn or extracted yet, so no figure is an extracted one.
+Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
+`signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
+the drawn sense column on its own.
 
-| Row | Limit | Result (CI run of commit 89ca488, schematic) |
+The drawn sense column ended `SIGNOFF PASS` in the CI run of commit 6e820f8 (a clean clone with
+an empty HOME): zero DRC errors in KLayout's and Magic's rules, an LVS match, and its normal-read
+threshold on the extracted netlist, the only extracted figure so far.
+
+| Row (sense column) | Limit | Result (CI run of commit 6e820f8, extracted) |
 |---|---|---|
-| read_current | at most 100 uA, every corner, -40 and 85 C | 71.3 to 90.0 uA, worst at sf and -40 C, met |
-| read_threshold | 5 to 10 kOhm, every corner, -40 and 85 C | 5.82 to 7.66 kOhm with the neighbours unblown and open, met |
+| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.61 to 7.46 kOhm, met |
+
+The macro's rows still run on schematic netlists of the leaf cells: the drawn column is not yet
+put in place of its schematic there (`signoff/pending`). In the same CI run
+`signoff/achene_trim.toml` ended `SIGNOFF FAIL`, because the sf wake stopped on a time reversal
+of the co-simulated sequencer; the wake bench has since moved to a tighter step (design notes),
+and its figures below come from `signoff sim ... wake` on the commit after 6e820f8, which
+changed only the wake deck's options and the documents. Every other figure is from the CI run
+of commit 6e820f8.
+
+| Row | Limit | Result (schematic) |
+|---|---|---|
+| read_current | at most 100 uA, every corner, -40 and 85 C | 52.1 to 89.6 uA, peak of the link device over the whole read, worst at ff and -40 C, met |
+| read_threshold | 5 to 10 kOhm, every corner, -40 and 85 C | 5.70 to 7.50 kOhm with the neighbours unblown and open, met |
 | access_time | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met |
-| wake_time | at most 20 us, every corner | 3.98 us at every corner, met |
-| boot_current | at most 2 mA at tt | 0.62 mA, met (0.52 to 0.75 mA over the corners) |
-| function_corners | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read | no read error, 30 samples at ss | 0 errors in every sample, 161.6 to 167.7 mV of bitline margin, met |
+| wake_time | at most 20 us, every corner | 5.68 us at tt, ss, ff and fs in the CI run of commit 6e820f8; sf stopped on a time reversal there; not yet run to its end at step tolerance 1 |
+| boot_current | at most 2 mA at tt | 0.446 mA, met (0.37 to 0.54 mA over the other corners) |
+| function_corners | no bit error, every corner | 0 errors at tt, ss, ff and fs; sf as above |
+| mismatch_read | no read error, 30 samples at ss | 0 errors in every sample, 160.8 to 167.9 mV of bitline margin, met |
 | powerdown_current | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
 | function_typical | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
 | model_agreement | at most 10 % | not built, pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs, met |
 | flow rows | slack at least 0, no violation | not built, pending |
-| vddc_loss_disturb (own row) | at most 100 uA in an unselected link | 19.1 to 26.7 uA, met |
-| vddc_loss_mismatch (own row) | the same over 30 samples at tt | 17.9 to 23.9 uA, met |
-| verify_threshold (stretch) | 12 to 18 kOhm | 11.60 to 14.28 kOhm; below 12 kOhm at ff, -40 and 85 C |
-| program_current (stretch) | 10 to 30 mA at 3.9 V | 15.8 to 18.7 mA, met |
+| capture_hold (own row) | at least 50 ns, every corner, -40 and 85 C | 104.1 to 105.5 ns, met |
+| vddc_loss_disturb (own row) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
+| vddc_loss_mismatch (own row) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
+| verify_threshold (stretch) | 12 to 18 kOhm | 14.28 to 17.06 kOhm, met |
+| program_current (stretch) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
 
-Both planted faults were caught in the same run.
+All three planted faults were caught in the same run.
 
 ## Getting started
 
