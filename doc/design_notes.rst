@@ -247,7 +247,7 @@ solution. The other four wake corners, all ten access runs, the powerdown run an
 run at 7 finished with no such error. The wake bench now runs at the step tolerance of 1 that
 XSPICE sets, with gear and KLU. ``signoff sim ... wake`` on the commit after 6e820f8 then read
 every bit at all five corners with VALID set and no time reversal, 5.6818 us at every corner
-and 0.37 to 0.54 mA of mean boot current, in 28 minutes for the five runs side by side. The memory bench, which set ``xtrtol=7`` with trapezoidal
+and 0.37 to 0.54 mA of mean boot current, in 20 minutes for the five runs side by side. The memory bench, which set ``xtrtol=7`` with trapezoidal
 steps on its own, now takes the common setting. Each run held 1.8 GB.
 
 Reads of a sequence start three cycles apart
