@@ -396,3 +396,13 @@ just over its 18 kOhm limit. The 7/31 tap gave 11.60 kOhm at ff (CI run of commi
 give about 11.1 kOhm at the ss low-resistor crossing, so no single tap of this string holds all nine corners inside 12 to
 18 kOhm, and the row stays a stretch row. The threshold search steps by about 2 percent, which
 is why some corners print the same value.
+
+The column's calibration compared a vector of an earlier plot
+------------------------------------------------------------
+
+The first ``sense_read`` deck measured the unblown read, ran the 12 kOhm read and then compared
+both measures. Every ``run`` opens a new plot, so the first measure was no longer visible, the
+comparison failed at every tap, and the deck fell back to tap 7 (``signoff sim ...
+sense_read --corner ss`` on the extracted column). The deck now keeps the first result in a
+shell variable, as the threshold search does, and the same run calibrated to tap 1 at every
+corner.
