@@ -7,12 +7,14 @@ column read of an unblown cell
 .tran 5n 800n
 .control
 set num_threads=1
-save @r.xsc.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[i] v(bl0) v(q0) v(saen)
+save @rgap0[i] v(bl0) v(q0) v(saen)
 run
 
-* Peak current of the row 0 link device over the whole read, EN high from 300 to 700 ns,
-* latch kickback at SAEN included
-let ilink = abs(@r.xsc.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[i])
+* Peak current of the row 0 link over the whole read, EN high from 300 to 700 ns, latch kickback
+* at SAEN included. It is taken from rgap0, the link's programmed part in series with it, because
+* the drawn column's devices are renumbered by extraction; the link end between them carries only
+* its wiring capacitance.
+let ilink = abs(@rgap0[i])
 meas tran ilink_max max ilink from=300n to=750n
 meas tran ilink_before_saen max ilink from=300n to=470n
 meas tran t_saen when v(saen)=1.5 rise=1 from=450n

@@ -31,9 +31,11 @@ rverify user_low verify 100
 .control
 set num_threads=1
 
-* Save the current of every link device
+* Save the current of every link device. Column 0 is the drawn sense column, whose devices
+* extraction renumbers: its links' currents are taken from their programmed parts rgap_r_0, in
+* series with each link, whose shared node carries only wiring capacitance.
 save vddc valid busy
-save @r.xdut.xarray.xsense.xbits.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_0_0[i]
 save @r.xdut.xarray.xcol1.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -47,7 +49,7 @@ save @r.xdut.xarray.xcol10.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_1_0[i]
 save @r.xdut.xarray.xcol1.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -61,7 +63,7 @@ save @r.xdut.xarray.xcol10.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_2_0[i]
 save @r.xdut.xarray.xcol1.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -75,7 +77,7 @@ save @r.xdut.xarray.xcol10.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_3_0[i]
 save @r.xdut.xarray.xcol1.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -89,7 +91,7 @@ save @r.xdut.xarray.xcol10.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_4_0[i]
 save @r.xdut.xarray.xcol1.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -103,7 +105,7 @@ save @r.xdut.xarray.xcol10.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_5_0[i]
 save @r.xdut.xarray.xcol1.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -117,7 +119,7 @@ save @r.xdut.xarray.xcol10.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_6_0[i]
 save @r.xdut.xarray.xcol1.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -131,7 +133,7 @@ save @r.xdut.xarray.xcol10.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_7_0[i]
 save @r.xdut.xarray.xcol1.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -145,7 +147,7 @@ save @r.xdut.xarray.xcol10.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_8_0[i]
 save @r.xdut.xarray.xcol1.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -159,7 +161,7 @@ save @r.xdut.xarray.xcol10.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_9_0[i]
 save @r.xdut.xarray.xcol1.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -173,7 +175,7 @@ save @r.xdut.xarray.xcol10.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_10_0[i]
 save @r.xdut.xarray.xcol1.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -187,7 +189,7 @@ save @r.xdut.xarray.xcol10.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_11_0[i]
 save @r.xdut.xarray.xcol1.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -201,7 +203,7 @@ save @r.xdut.xarray.xcol10.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_12_0[i]
 save @r.xdut.xarray.xcol1.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -215,7 +217,7 @@ save @r.xdut.xarray.xcol10.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_13_0[i]
 save @r.xdut.xarray.xcol1.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -229,7 +231,7 @@ save @r.xdut.xarray.xcol10.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_14_0[i]
 save @r.xdut.xarray.xcol1.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -243,7 +245,7 @@ save @r.xdut.xarray.xcol10.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol11.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol12.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
-save @r.xdut.xarray.xsense.xbits.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xdut.xarray.rgap_15_0[i]
 save @r.xdut.xarray.xcol1.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol3.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -269,7 +271,7 @@ let nhot = 0 * time
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
         if $c eq 0
-            let ilink = abs(@r.xdut.xarray.xsense.xbits.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
+            let ilink = abs(@r.xdut.xarray.rgap_{$r}_0[i])
         else
             let ilink = abs(@r.xdut.xarray.xcol{$c}.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
         end
@@ -283,7 +285,7 @@ let disturbed_links = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
         if $c eq 0
-            let ilink = abs(@r.xdut.xarray.xsense.xbits.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
+            let ilink = abs(@r.xdut.xarray.rgap_{$r}_0[i])
         else
             let ilink = abs(@r.xdut.xarray.xcol{$c}.xcell{$r}.xr1.rsky130_fd_pr__res_generic_po[i])
         end

@@ -35,10 +35,12 @@ rtap2 tap2_s tap2_c 100
 .tran 5n 850n
 .control
 set num_threads=1
-save vddr vref saen bl0 xsc.xbits.latchq bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
+save vddr vddc vref saen bl0 q0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + lq1 lq2 lq3 lq4 lq5 lq6 lq7 lq8 lq9 lq10 lq11 lq12 lq13 lq14 lq15
 run
 let vhigh = v(vddr)[length(v(vddr)) - 1] / 2
+* column 0 is the drawn sense column: its latch is read at its port Q, after the down-shifter
+let vhigh_core = v(vddc)[length(v(vddc)) - 1] / 2
 
 * Check each latch before the next precharge, and the bitline margin at SAEN
 let read_errors = 0
@@ -55,7 +57,8 @@ foreach read 0 1
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         if $column eq 0
             meas tran bl_at find v(bl0) at=$&t_saen
-            meas tran q_at find v(xsc.xbits.latchq) at=$&t_check
+            meas tran q_at find v(q0) at=$&t_check
+            let q_at = q_at * vhigh / vhigh_core
         else
             meas tran bl_at find v(bl$column) at=$&t_saen
             meas tran q_at find v(lq$column) at=$&t_check

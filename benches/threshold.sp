@@ -11,22 +11,39 @@ read and verify thresholds of a cell read from power-down
 .control
 set num_threads=1
 save v(q0) v(vddc)
-run
-let vh = v(vddc)[length(v(vddc)) - 1] / 2
-set vhalf = $&vh
 
 * Each run makes a new plot, so the search keeps its state in variables, not vectors.
-* Searches: 0 read with unblown neighbours, 1 read with open neighbours, 2 verify
+* Searches: 0 read with unblown neighbours, 1 read with open neighbours, 2 verify.
+* Search 0 bisects 2 to 30 kOhm in 7 trials (last bracket 2.1 %). The others start from its
+* result: open neighbours moved it by 2 % at tt, so search 1 takes 0.8 to 1.25 times it in
+* 5 trials (1.4 %); verify over read was 2.2 to 2.5 at every corner (CI run of 6e820f8), so
+* search 2 takes 1.6 to 3.6 times it in 6 trials (1.3 %). A search that never sees both
+* outcomes prints no figure, so its row fails.
+set vhalf = 0
+set th0 = 0
 foreach search 0 1 2
-    if $search eq 2
-        let level = 2 * $vhalf
-        alter @vvsel[dc] = $&level
-        set low = 6000
-        set high = 40000
-    else
+    set trials = 7
+    if $search eq 0
         alter @vvsel[dc] = 0
         set low = 2000
         set high = 30000
+    end
+    if $search eq 1
+        alter @vvsel[dc] = 0
+        let bound = $th0 / 1.25
+        set low = $&bound
+        let bound = $th0 * 1.25
+        set high = $&bound
+        set trials = 5
+    end
+    if $search eq 2
+        let level = 2 * $vhalf
+        alter @vvsel[dc] = $&level
+        let bound = $th0 * 1.6
+        set low = $&bound
+        let bound = $th0 * 3.6
+        set high = $&bound
+        set trials = 6
     end
     set neighbour = 0.001
     if $search eq 1
@@ -39,24 +56,36 @@ foreach search 0 1 2
     * Bisect on a log scale; both outcomes must have been seen
     set ones = 0
     set zeros = 0
+    * repeat takes a literal count, so trials beyond this search's count are skipped
+    set done = 0
     repeat 7
-        let trial = sqrt($low * $high)
-        set trial = $&trial
-        let gap = $trial - 50.44
-        alter @rgap0[resistance] = $&gap
-        run
-        meas tran q_read find v(q0) at=590n
-        if q_read gt $vhalf
-            set high = $trial
-            let count = $ones + 1
-            set ones = $&count
-        else
-            set low = $trial
-            let count = $zeros + 1
-            set zeros = $&count
+        if $done lt $trials
+            let trial = sqrt($low * $high)
+            set trial = $&trial
+            let gap = $trial - 50.44
+            alter @rgap0[resistance] = $&gap
+            run
+            let vh = v(vddc)[length(v(vddc)) - 1] / 2
+            set vhalf = $&vh
+            meas tran q_read find v(q0) at=590n
+            if q_read gt $vhalf
+                set high = $trial
+                let count = $ones + 1
+                set ones = $&count
+            else
+                set low = $trial
+                let count = $zeros + 1
+                set zeros = $&count
+            end
+            let count = $done + 1
+            set done = $&count
         end
     end
-    let threshold_kohm = sqrt($low * $high) / 1000
+    let threshold = sqrt($low * $high)
+    let threshold_kohm = threshold / 1000
+    if $search eq 0
+        set th0 = $&threshold
+    end
     echo "threshold: search $search ended between $low and $high Ohm"
     if $ones eq 0 | $zeros eq 0
         echo "threshold: search $search never changed its decision, so no figure"

@@ -39,6 +39,9 @@ raddr0 user_low addr0 100
 .control
 set num_threads=1
 save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc)
+* Nothing is measured after VALID, so the run ends once VALID is high at the lowest core supply
+* (1.4 V is above half of the highest); a wake that never sets VALID runs to 7.5 us and fails.
+stop when v(valid) > 1.4
 run
 
 * Time the wake from WAKE to VALID

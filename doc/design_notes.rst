@@ -250,6 +250,44 @@ every bit at all five corners with VALID set and no time reversal, 5.6818 us at 
 and 0.37 to 0.54 mA of mean boot current, in 20 minutes for the five runs side by side. The memory bench, which set ``xtrtol=7`` with trapezoidal
 steps on its own, now takes the common setting. Each run held 1.8 GB.
 
+The wake costs more than CI and the main job can give
+-----------------------------------------------------
+
+Every run below is ``signoff sim ... wake`` on the working tree with the drawn column in place,
+in scratch copies where an option was changed; the times are the runs' CPU times from
+``/usr/bin/time``, with two or three wakes sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - CPU time
+   * - 1. Gear at trtol=1 (the landed setting), run ended once VALID is high
+     - tt: 5.6818 us, 0.461 mA, every bit right
+     - 31.5 min
+   * - 2. Gear with ``xtrtol=7``
+     - tt: 5.6821 us, every bit right. sf: eight ``time reversal`` errors at 2.6, 3.2, 5.6
+       and 6.2 us, each 0.76 ns before the sequencer's own time
+     - 15.8 min (tt)
+   * - 3. Gear with ``xtrtol=7``, the d_cosim output delay 3 ns in place of 1 ns
+     - tt: 5.6841 us, every bit right. sf: no time reversal, but REF_ERR set and VALID low
+     - 17.7 min (tt), 22.2 min (sf)
+   * - 3b. As 3, and the input bridges' delay 0.1 ns in place of 1 ns
+     - sf: no time reversal, REF_ERR set and VALID low
+     - 21.7 min (sf)
+
+The reversals of attempt 2 come from d_cosim itself: when the sequencer answers a clock edge
+more than its output delay (1 ns) before the end of the accepted step, d_cosim moves the step's
+end back to that answer, after the sequencer has already run to the step's end. A 3 ns output
+delay removes that case, as attempt 3 shows, but the sf wake at ``xtrtol=7`` then misreads a
+reference bit with no co-simulation error at all, as the trapezoidal tt wake did: at sf the step
+tolerance still decides a latch. The wake therefore stays at trtol=1, and only the stop at VALID
+(about 1.3 us of 7.5 us) is kept. The drawn column's 1,095 coupling capacitors between signal
+nets made each whole-macro run slower (the tt wake at trtol=1 took 26 minutes on the tree
+before it), so ``make wake`` takes about 30 minutes, over its 15-minute aim, and the five wakes
+are about 150 of CI's CPU minutes.
+
 Reads of a sequence start three cycles apart
 --------------------------------------------
 
@@ -317,9 +355,39 @@ X1 and X2 now run between VSS shield tracks, and the mirrored couplings agree wi
 The threshold then came within 3 percent of the schematic's.
 
 The extracted bitline carries 124 fF of wiring and the replica 95 fF, where the array's
-schematic columns still carry the 20 fF estimate. Those estimates, and the drawn column itself,
-go into the macro's benches in the next step, so ``read_current``, ``read_threshold`` and
-``access_time`` are still schematic figures (``signoff/pending``).
+schematic columns carried a 20 fF estimate.
+
+The drawn column in the macro's benches
+---------------------------------------
+
+``signoff/achene_trim.toml`` lists the sense column as a cell with its layout, so every bench
+that holds it (the column fixture and the whole macro) simulates its extracted netlist, and
+``read_current``, ``read_threshold`` and ``access_time`` are extracted figures. The sense
+column's own wire estimates (20 fF on BL0 and on RBL) are gone. The thirteen schematic data
+columns of the array now carry the drawn column's extracted bitline wiring, 124 fF each, and
+the fixture's fifteen neighbour columns, which hold only rows 0 and 1, carry 154 fF: the same
+wiring and the drains of the fourteen cells left out.
+
+Extraction renumbers the drawn column's devices, so no bench probes inside it:
+
+- ``column_read`` takes the link current from ``rgap0``, the link's programmed part in series
+  with it; the node between them holds only wiring capacitance.
+- ``memory`` takes column 0's link currents from ``rgap_r_0`` in the same way.
+- ``mismatch`` reads column 0's latch at the column's port Q, after its down-shifter, against
+  half the core supply.
+
+The planted load fault was a slip in the ``bl_frontend`` schematic. With the column drawn, a
+schematic slip alone no longer reaches the simulated column, so the patch now makes the same
+slip in both views, the schematic and the layout script's load strings (data and replica), and
+the two still match. ``signoff extract`` on the patched copy matched, and ``signoff sim ...
+column_read --corner tt`` there read 150.8 and 137.4 uA at -40 and 85 C, so read_current
+fails as it should.
+
+Figures of single benches at tt on the working tree (``signoff sim``), before the CI run:
+read current 83.2 and 74.6 uA at -40 and 85 C; read threshold 6.47 to 6.84 kOhm with the
+neighbours unblown and open; verify threshold 15.43 and 15.56 kOhm; the wake 5.68 us, 0.461 mA
+and no bit error. ``mismatch`` at ss without mismatch read every column with 164.6 mV of
+bitline margin.
 
 Crossing corners
 ----------------
