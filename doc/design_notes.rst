@@ -250,6 +250,41 @@ every bit at all five corners with VALID set and no time reversal, 5.6818 us at 
 and 0.37 to 0.54 mA of mean boot current, in 20 minutes for the five runs side by side. The memory bench, which set ``xtrtol=7`` with trapezoidal
 steps on its own, now takes the common setting. Each run held 1.8 GB.
 
+The extracted read current is over 100 uA at ff
+-----------------------------------------------
+
+With the drawn column, ``column_read`` peaks at 104.51 uA at ff and -40 C (CI run of commit
+333cecb). At tt and -40 C the same deck gives 83.2 uA on the extracted column and 70.1 uA with
+the schematic column put back (ngspice alone, in a scratch folder). The peak comes
+about 8 ns after LOAD turns on, before SAEN, so it is not the latch's kickback. Runs of the CI
+run's ff, -40 C deck (ngspice alone, the extracted netlist edited in a scratch folder, nothing
+of it in the project) with one coupling capacitance of the extracted column removed at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance removed
+     - Peak link current
+   * - none
+     - 104.51 uA
+   * - every capacitance from BL to a net other than VSS
+     - 81.80 uA
+   * - BL to TRIP (4.9 fF)
+     - 89.71 uA
+   * - BL to RBL (19.3 fF)
+     - 102.41 uA
+   * - between the data load's and the replica load's interleaved units (16 capacitances)
+     - 104.47 uA
+   * - BL to VREF, SL, VDDC, the front end's PRE or LOADB, or the latch's QBN, each alone
+     - 104.5 to 105.3 uA
+
+The replica's TRIP output swings the whole read supply when the replica bitline trips, and its
+wire runs beside BL for 4.9 fF; that edge alone adds about 15 uA through the unblown cell. The
+repair belongs in ``layout/sense_column.tcl``: TRIP away from BL, or a VSS track between them as
+the latch inputs have. No repair was drawn or run in this stop, so read_current stands in
+``signoff/pending`` with its figure, and so does the planted load fault, which can catch nothing
+while the row fails without it.
+
 The wake costs more than CI and the main job can give
 -----------------------------------------------------
 
@@ -277,16 +312,27 @@ in scratch copies where an option was changed; the times are the runs' CPU times
      - sf: no time reversal, REF_ERR set and VALID low
      - 21.7 min (sf)
 
-The reversals of attempt 2 come from d_cosim itself: when the sequencer answers a clock edge
-more than its output delay (1 ns) before the end of the accepted step, d_cosim moves the step's
-end back to that answer, after the sequencer has already run to the step's end. A 3 ns output
-delay removes that case, as attempt 3 shows, but the sf wake at ``xtrtol=7`` then misreads a
-reference bit with no co-simulation error at all, as the trapezoidal tt wake did: at sf the step
-tolerance still decides a latch. The wake therefore stays at trtol=1, and only the stop at VALID
-(about 1.3 us of 7.5 us) is kept. The drawn column's 1,095 coupling capacitors between signal
-nets made each whole-macro run slower (the tt wake at trtol=1 took 26 minutes on the tree
-before it), so ``make wake`` takes about 30 minutes, over its 15-minute aim, and the five wakes
-are about 150 of CI's CPU minutes.
+The source of d_cosim (ngspice) shows how the reversals of attempt 2 can arise: when the
+sequencer answers a clock edge more than its output delay (1 ns) before the end of an accepted
+step, d_cosim moves the step's end back to just after that answer, while the sequencer has
+already run to the step's end. A 3 ns output delay removed the reversals in attempt 3, but the
+sf wake at ``xtrtol=7`` then misread a reference bit with no co-simulation error at all, as the
+trapezoidal tt wake did: at sf the step tolerance still decides a latch. The wake therefore stays
+at trtol=1, and only the stop at VALID (about 1.3 us of 7.5 us) is kept. With the drawn column in
+place each run is also slower: the ``column_read`` deck of the CI run below took 74 s with the
+extracted column and 62 s with the schematic column put back (ngspice alone, two runs side by
+side). So ``make wake`` takes about 32 minutes, over its 15-minute aim, and the five wakes took
+186 minutes of run time in CI.
+
+The whole CI run of commit 333cecb (clean clone, empty HOME) took 90.5 minutes: 89.6 for
+``signoff/achene_trim.toml`` and 52 s for ``signoff/sense_column.toml``, double the 45-minute aim
+and 24 minutes more than CI took for the landing before it (66.4 minutes). The five wakes took
+35 to 39 minutes each and the threshold searches 13 to 15 minutes each, up from 9 to 11 minutes with four trials more on
+the schematic column. Two further attempts had no effect or too little: the order of benches in
+the configuration does not set when signoff starts them (it starts the runs of the locked rows
+in the rows' order, so the 38-minute memory run started after 52 minutes), and the threshold
+searches after the first now take 5 and 6 trials from its result in place of 7 each (22 trials
+to 18), about 18 percent of that bench.
 
 Reads of a sequence start three cycles apart
 --------------------------------------------
@@ -383,7 +429,9 @@ the two still match. ``signoff extract`` on the patched copy matched, and ``sign
 column_read --corner tt`` there read 150.8 and 137.4 uA at -40 and 85 C, so read_current
 fails as it should.
 
-Figures of single benches at tt on the working tree (``signoff sim``), before the CI run:
+In the CI run of commit 333cecb every row held on the extracted column except read_current,
+104.51 uA at ff and -40 C (next below it 94.2 uA at ff and 85 C); the next section has its cause.
+Earlier figures of single benches at tt on the same tree (``signoff sim``):
 read current 83.2 and 74.6 uA at -40 and 85 C; read threshold 6.47 to 6.84 kOhm with the
 neighbours unblown and open; verify threshold 15.43 and 15.56 kOhm; the wake 5.68 us, 0.461 mA
 and no bit error. ``mismatch`` at ss without mismatch read every column with 164.6 mV of

@@ -10,9 +10,10 @@ seven more (R3-1 to R3-7).
 
 Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
 "Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
-Every figure in this document is from schematic netlists of the leaf cells; no block is drawn or
-extracted yet. Runs named ``signoff sim`` were made on the working tree that became the commit
-after 0d61b83, with the bench and corner given.
+The figures of the three review tables are from schematic netlists of the leaf cells. Runs named
+``signoff sim`` were made on the working tree that became the commit after 0d61b83, with the
+bench and corner given. From commit 333cecb on, every bench simulates the drawn sense column's
+extracted netlist; the run-time table below is from its CI run.
 
 Findings of the first review
 ----------------------------
@@ -245,80 +246,95 @@ Findings of the review of the first whole-macro build
 Run times
 ---------
 
-Finding 6 asks for each bench's CPU time and the whole CI's wall time. The table gives the wall
-time of each single ngspice run in the CI run of commit 6e820f8, taken from the times at which
-each run folder's deck and log were written, with up to eight runs sharing the eight cores, so
-they are upper bounds of the CPU time. Peak memory is the largest resident size of one run, from
-``/usr/bin/time -v`` on the ``signoff sim`` runs of the same tree. Every whole-macro run first
-spends about 3 minutes expanding the netlist (see the design notes).
+Finding 6 asks for each bench's time and memory and the whole CI's wall time. The table gives
+the wall time of each single ngspice run in the CI run of commit 333cecb (a clean clone, an
+empty HOME, eight cores), from the times at which each run folder's deck and log were written,
+with up to eight runs sharing the cores, so they are upper bounds of the CPU time. Peak memory
+is the largest resident size of one run, from ``/usr/bin/time -v`` on ``signoff sim`` runs of
+the same tree. The earlier column gives the same from the CI run of commit 6e820f8, before the
+drawn column was in the benches.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Circuit
-     - Time of one run in CI
+     - One run, CI of 333cecb
+     - One run, CI of 6e820f8
      - Runs in CI
      - Peak memory of a run
    * - ``column_read``
      - column fixture, 0.8 us
+     - 1.3 to 1.6 min
      - 0.6 to 0.8 min
      - 10, and 10 more for the planted load fault
      - 1.3 GB
    * - ``threshold``
-     - column fixture, 22 reads of 0.6 us
+     - column fixture, 18 reads of 0.6 us (22 before)
+     - 13.4 to 15.4 min
      - 9.2 to 11.1 min
      - 10
-     - 1.3 GB
+     - 1.35 GB
    * - ``mismatch``
      - column fixture, 0.85 us
+     - 1.5 to 2.2 min
      - 0.8 to 1.3 min
      - 30
      - 1.3 GB
    * - ``access``
      - whole macro and sequencer, 2.6 us
+     - 5.4 to 6.8 min
      - 2.8 to 3.8 min
      - 10
      - 1.8 GB
    * - ``wake``
-     - whole macro and sequencer, 7.5 us
-     - 12.8 to 15.2 min (step tolerance 7; sf stopped on a time reversal)
+     - whole macro and sequencer, to VALID (about 6.2 us)
+     - 35.0 to 39.4 min (step tolerance 1)
+     - 12.8 to 15.2 min (step tolerance 7, 7.5 us)
      - 5
      - 1.8 GB
    * - ``powerdown``
      - whole macro and sequencer, 14 us
+     - 23.8 min
      - 13.7 min
      - 1
      - 1.8 GB
    * - ``memory``
      - whole macro and sequencer, 23 us of programming and a 9 us wake
+     - 38.4 min
      - 24.0 min
      - 1
      - 1.8 GB
    * - ``program``
      - one program path, 3 us
+     - 0.7 to 0.8 min
      - 0.4 to 0.5 min
      - 5
-     - under 0.3 GB
+     - under 0.8 GB
    * - ``vddc_loss``
      - one program path, VDDC falling over 1 us, 10 us or 1 ms
+     - 0.5 to 2.4 min
      - 0.3 to 1.7 min
      - 15, and 30 samples
-     - under 0.3 GB
+     - 0.8 GB
    * - ``sense_read``
      - extracted sense column, calibration and bisection
+     - seconds
      - seconds
      - 6
      - under 0.3 GB
    * - ``logic``
      - Icarus benches
      - seconds
+     - seconds
      - 1, and 1 for the planted logic fault
      - small
 
-The CI run of commit 6e820f8 on a clean clone, with an empty HOME, took 55.5 minutes: 55.1 for
-``signoff/achene_trim.toml`` and 25 s for ``signoff/sense_column.toml``. It is over the
-45-minute aim. The threshold search (about 100 minutes of CPU in ten runs) and the five wakes
-are the largest items. The wake now runs at a step tolerance of 1, which took 17 to 26 minutes a
-run at tt in scratch runs, so the next CI will take longer still. Bringing CI under 45 minutes
-without cutting any bench is left open.
+The CI run of commit 333cecb took 90.5 minutes: 89.6 for ``signoff/achene_trim.toml`` and 52 s
+for ``signoff/sense_column.toml``. It is double the 45-minute aim. The wake at a step tolerance
+of 1 (five runs of 35 to 39 minutes), the threshold searches and the memory run, which signoff
+starts after the runs of the earlier locked rows, set it. ``make wake`` takes about 32 minutes
+(the tt wake's CPU time in a ``signoff sim`` run), over its 15-minute aim. The design notes give
+the attempts (the wake at a step tolerance of 7 with two output delays of the co-simulation,
+the stop at VALID, shorter threshold searches, the order of benches) and why each fell short.
+Both aims stay open.

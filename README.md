@@ -26,45 +26,46 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own.
+the drawn sense column on its own. Every figure below is from the CI run of commit 333cecb (a
+clean clone with an empty HOME, 90.5 minutes).
 
-The drawn sense column ended `SIGNOFF PASS` in the CI run of commit 6e820f8 (a clean clone with
-an empty HOME): zero DRC errors in KLayout's and Magic's rules, an LVS match, and its normal-read
-threshold on the extracted netlist, the only extracted figure so far.
+The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
+LVS match, and its normal-read threshold on the extracted netlist.
 
-| Row (sense column) | Limit | Result (CI run of commit 6e820f8, extracted) |
+| Row (sense column) | Limit | Result (extracted) |
 |---|---|---|
 | column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.61 to 7.46 kOhm, met |
 
-The macro's rows still run on schematic netlists of the leaf cells: the drawn column is not yet
-put in place of its schematic there (`signoff/pending`). In the same CI run
-`signoff/achene_trim.toml` ended `SIGNOFF FAIL`, because the sf wake stopped on a time reversal
-of the co-simulated sequencer; the wake bench has since moved to a tighter step (design notes),
-and its figures below come from `signoff sim ... wake` on the commit after 6e820f8, which
-changed only the wake deck's options and the documents. Every other figure is from the CI run
-of commit 6e820f8.
+In the macro's benches the sense column is the drawn column's extracted netlist; the other
+columns, the drivers, the level shifters and the sequencer's interface are schematics.
+`signoff/achene_trim.toml` ended `SIGNOFF FAIL` in that run, on read_current at ff and -40 C
+and on the planted load fault, which can catch nothing while that row fails without it. Both
+now stand in `signoff/pending` with the model and flow rows, so the configuration's verdict is
+`SIGNOFF OPEN`, not a sign-off.
 
-| Row | Limit | Result (schematic) |
+| Row | Limit | Result |
 |---|---|---|
-| read_current | at most 100 uA, every corner, -40 and 85 C | 52.1 to 89.6 uA, peak of the link device over the whole read, worst at ff and -40 C, met |
-| read_threshold | 5 to 10 kOhm, every corner, -40 and 85 C | 5.70 to 7.50 kOhm with the neighbours unblown and open, met |
-| access_time | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 60.2 to 104.5 uA; 104.51 uA at ff and -40 C, missed (the TRIP wire couples into BL, see the design notes); every other corner and temperature at most 94.2 uA |
+| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.58 to 7.39 kOhm with the neighbours unblown and open, met |
+| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met |
 | wake_time | at most 20 us, every corner | 5.68 us at every corner, met |
-| boot_current | at most 2 mA at tt | 0.446 mA, met (0.37 to 0.54 mA over the corners) |
-| function_corners | no bit error, every corner | 0 errors at every corner, no co-simulation time reversal, met |
-| mismatch_read | no read error, 30 samples at ss | 0 errors in every sample, 160.8 to 167.9 mV of bitline margin, met |
+| boot_current | at most 2 mA at tt | 0.461 mA, met (0.39 to 0.56 mA over the corners) |
+| function_corners | no bit error, every corner | 0 errors at every corner, met |
+| mismatch_read | no read error, 30 samples at ss | 0 errors in every sample, 159.2 to 164.3 mV of bitline margin, met |
 | powerdown_current | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
 | function_typical | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
 | model_agreement | at most 10 % | not built, pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs, met |
 | flow rows | slack at least 0, no violation | not built, pending |
-| capture_hold (own row) | at least 50 ns, every corner, -40 and 85 C | 104.1 to 105.5 ns, met |
+| capture_hold (own row) | at least 50 ns, every corner, -40 and 85 C | 104.6 to 106.3 ns, met |
 | vddc_loss_disturb (own row) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
 | vddc_loss_mismatch (own row) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
-| verify_threshold (stretch) | 12 to 18 kOhm | 14.28 to 17.06 kOhm, met |
+| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.82 to 16.51 kOhm, met |
 | program_current (stretch) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
 
-All three planted faults were caught in the same run.
+The layout fault and the logic fault were caught; the load fault is pending as above. CI took
+90.5 minutes, over the 45-minute aim, and `make wake` about 32 minutes, over its 15-minute aim
+(run times in the design review, attempts in the design notes).
 
 ## Getting started
 
@@ -88,8 +89,8 @@ the tests and the whole sign-off, and prints `signoff/pending`.
 ## Planted faults
 
 `signoff run` applies each patch in `tests/faults/` to a copy of the project and expects a check
-to fail: `half_bitline_load.patch` (a wiring slip that halves the bitline load) must fail
-read_current, `no_margin_tap.patch` (calibration keeps the first passing tap without its margin
+to fail: `half_bitline_load.patch` (a wiring slip that halves the bitline load, made alike in the
+schematic and the layout script) must fail read_current, `no_margin_tap.patch` (calibration keeps the first passing tap without its margin
 tap) must fail logic_bench, and `tap_one_unit_off.patch` (the layout script draws the divider's
 normal-read tap switch one unit up the string) must fail the sense column's LVS. The patches are
 deliberate test bugs and are never part of the macro.
@@ -158,11 +159,11 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 
 | Bench | Figures | Circuit |
 |---|---|---|
-| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and flip-flop, read of an unblown cell; the figure is the peak current of the row 0 link device over the whole read |
+| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and flip-flop, read of an unblown cell; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
 | `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open |
 | `access` | t_row_to_dout_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; the hold margin runs from each capture edge of the gated clock to the first change of a latch output |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
-| `wake` | t_wake_us, iboot_mean_ma, bit_errors | whole macro and sequencer with `tests/cases/stored_pattern.txt` |
+| `wake` | t_wake_us, iboot_mean_ma, bit_errors | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high |
 | `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
 | `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
 | `program` | iprog_ma | program path of one cell with its NPN, drivers, 15 unselected cells and estimated wire resistance |
@@ -170,5 +171,13 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
 | `sense_read` | rth_read_kohm | the sense column alone (configuration `signoff/sense_column.toml`), controls through 1 kOhm with 2 ns edges, SAEN from the delay line at tap 1, bisection on row 0's programmed part, each read from power-down |
 
-Every bench that decides bits integrates with gear and the KLU solver. The whole-macro benches
-share `benches/macro_logic.inc`, which holds the step tolerance at 7 (see the design notes).
+Every bench that decides bits integrates with gear and the KLU solver. The access, powerdown and
+memory benches set the step tolerance to 7; the wake bench keeps the tolerance of 1 that XSPICE
+sets, because at 7 its sf run stopped on a co-simulation time reversal or misread a reference
+bit (see the design notes).
+
+The sense column of every bench is the drawn column's extracted netlist (`layout/sense_column.tcl`,
+listed with its layout in `signoff/achene_trim.toml`), so read_current, read_threshold and
+access_time, and the figures of every whole-macro bench, come from the extracted column; the other
+columns, the drivers and the sequencer's interface are schematics. The thirteen schematic data
+columns carry the drawn column's extracted bitline wiring of 124 fF.
