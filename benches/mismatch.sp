@@ -58,12 +58,12 @@ foreach read 0 1
         if $column eq 0
             meas tran bl_at find v(bl0) at=$&t_saen
             meas tran q_at find v(q0) at=$&t_check
-            let q_at = q_at * vhigh / vhigh_core
+            let decided = q_at gt vhigh_core
         else
             meas tran bl_at find v(bl$column) at=$&t_saen
             meas tran q_at find v(lq$column) at=$&t_check
+            let decided = q_at gt vhigh
         end
-        let decided = q_at gt vhigh
         if decided ne $read
             let read_errors = read_errors + 1
         end
