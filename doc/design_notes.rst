@@ -285,6 +285,15 @@ the latch inputs have. No repair was drawn or run in this stop, so read_current 
 ``signoff/pending`` with its figure, and so does the planted load fault, which can catch nothing
 while the row fails without it.
 
+A trial count in a variable ran one trial
+-----------------------------------------
+
+The shortened threshold searches first wrote ``repeat $trials``. ngspice reads a ``repeat``
+count when it reads the control block, before ``set trials`` has run, so it printed "Undefined
+number after command 'repeat', assume 1", every search ran one trial, and no search printed a
+figure (``signoff sim ... threshold --corner tt``). The loop now repeats 7 times and skips the
+trials beyond the search's own count; the next run gave 6.47 to 6.84 kOhm at tt.
+
 The wake costs more than CI and the main job can give
 -----------------------------------------------------
 
@@ -330,7 +339,8 @@ and 24 minutes more than CI took for the landing before it (66.4 minutes). The f
 35 to 39 minutes each and the threshold searches 13 to 15 minutes each, up from 9 to 11 minutes with four trials more on
 the schematic column. Two further attempts had no effect or too little: the order of benches in
 the configuration does not set when signoff starts them (it starts the runs of the locked rows
-in the rows' order, so the 38-minute memory run started after 52 minutes), and the threshold
+in the rows' order, so the 38-minute memory run started after 52 minutes; the configuration's
+order was put back in commit 46d5235), and the threshold
 searches after the first now take 5 and 6 trials from its result in place of 7 each (22 trials
 to 18), about 18 percent of that bench.
 

@@ -43,25 +43,25 @@ and on the planted load fault, which can catch nothing while that row fails with
 now stand in `signoff/pending` with the model and flow rows, so the configuration's verdict is
 `SIGNOFF OPEN`, not a sign-off.
 
-| Row | Limit | Result |
+| Row | Limit | Result (CI run of commit 333cecb) |
 |---|---|---|
 | read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 60.2 to 104.5 uA; 104.51 uA at ff and -40 C, missed (the TRIP wire couples into BL, see the design notes); every other corner and temperature at most 94.2 uA |
 | read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.58 to 7.39 kOhm with the neighbours unblown and open, met |
 | access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met |
-| wake_time | at most 20 us, every corner | 5.68 us at every corner, met |
-| boot_current | at most 2 mA at tt | 0.461 mA, met (0.39 to 0.56 mA over the corners) |
-| function_corners | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read | no read error, 30 samples at ss | 0 errors in every sample, 159.2 to 164.3 mV of bitline margin, met |
-| powerdown_current | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
-| function_typical | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
+| wake_time (whole macro, extracted column) | at most 20 us, every corner | 5.68 us at every corner, met |
+| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.461 mA, met (0.39 to 0.56 mA over the corners) |
+| function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner, met |
+| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 159.2 to 164.3 mV of bitline margin, met |
+| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
+| function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
 | model_agreement | at most 10 % | not built, pending |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs, met |
+| logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
 | flow rows | slack at least 0, no violation | not built, pending |
-| capture_hold (own row) | at least 50 ns, every corner, -40 and 85 C | 104.6 to 106.3 ns, met |
-| vddc_loss_disturb (own row) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
-| vddc_loss_mismatch (own row) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
+| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 104.6 to 106.3 ns, met |
+| vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
+| vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
 | verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.82 to 16.51 kOhm, met |
-| program_current (stretch) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
+| program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
 
 The layout fault and the logic fault were caught; the load fault is pending as above. CI took
 90.5 minutes, over the 45-minute aim, and `make wake` about 32 minutes, over its 15-minute aim
