@@ -192,7 +192,7 @@ block now takes half of the largest SL voltage from the waveform and writes the 
 1 us, with a comment that ties it to ``t_loss``.
 
 The latch kicked its input pair's charge onto the bitline
---------------------------------------------------------
+---------------------------------------------------------
 
 ``column_read`` took the link current as the link's voltage over the nominal 50.44 Ohm. The
 drawn link is about 39 Ohm at ff and -40 C, and the link device itself carried 111.4 uA at that
@@ -524,7 +524,7 @@ give about 11.1 kOhm at the ss low-resistor crossing, so no single tap of this s
 is why some corners print the same value.
 
 The column's calibration compared a vector of an earlier plot
-------------------------------------------------------------
+-------------------------------------------------------------
 
 The first ``sense_read`` deck measured the unblown read, ran the 12 kOhm read and then compared
 both measures. Every ``run`` opens a new plot, so the first measure was no longer visible, the
