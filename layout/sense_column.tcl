@@ -534,7 +534,9 @@ proc sequence {prefix first last} {
     return $names
 }
 
-# Bitline front ends of the data column and the replica, with their loads interleaved
+# Bitline front ends of the data column and the replica, with their loads interleaved. BL runs
+# between VSS shields: TRIP, PRE and LOADB switch beside it while a read settles, and TRIP
+# alone beside BL lifted the selected link's current by about 15 uA at ff and -40 C.
 proc frontends {} {
     # Place the two 8-unit loads ABBA between dummies
     set data {1 4 5 8 9 12 13 16}
@@ -575,7 +577,8 @@ proc frontends {} {
         {mos RMN1 nfet {w 1 l 0.5} {RENB VSS} EN VSS}
         {mos TMN1 nfet {w 1 l 0.5} {TRIPB VSS} RBL VSS}
         {mos TMN2 nfet {w 1 l 0.5} {TRIP VSS} TRIPB VSS}
-    } [list [list res RLOAD 0p69 {l 12.685 nx 18} $tops $bottoms]]] {BL RBL PCG LOAD EN PROG TRIP VDDR VSS}
+    } [list [list res RLOAD 0p69 {l 12.685 nx 18} $tops $bottoms]]] {BL RBL PCG LOAD EN PROG TRIP VDDR VSS} top \
+        {BL VSS}
 }
 
 # StrongARM latch; the input pair shares one diffusion, AABBBBAA between dummies on TAIL.
