@@ -279,11 +279,36 @@ of it in the project) with one coupling capacitance of the extracted column remo
      - 104.5 to 105.3 uA
 
 The replica's TRIP output swings the whole read supply when the replica bitline trips, and its
-wire runs beside BL for 4.9 fF; that edge alone adds about 15 uA through the unblown cell. The
-repair belongs in ``layout/sense_column.tcl``: TRIP away from BL, or a VSS track between them as
-the latch inputs have. No repair was drawn or run in this stop, so read_current stands in
-``signoff/pending`` with its figure, and so does the planted load fault, which can catch nothing
-while the row fails without it.
+wire runs beside BL for 4.9 fF; that edge alone adds about 15 uA through the unblown cell.
+
+Repair: in ``layout/sense_column.tcl`` the front-end block now runs BL between VSS tracks in
+each of its channels and in its riser spine, as the latch's filtered inputs already were. The
+re-extracted column has no capacitance left from BL to TRIP, PRE or LOADB, and BL's capacitance
+to VSS rose from 23.9 to 46.1 fF. Runs of ``signoff sim signoff/achene_trim.toml ... --corner X``
+on the repaired tree (the commit after 77605b6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Before (CI run of commit 333cecb)
+     - After
+   * - ``column_read`` at ff, -40 and 85 C
+     - 104.51 and 94.2 uA
+     - 87.71 and 81.81 uA
+   * - ``threshold`` at tt, -40 C (neighbours unblown, open; verify)
+     - 6.47, 6.61; 15.43 kOhm
+     - 6.47, 6.70; 15.63 kOhm
+   * - ``threshold`` at tt, 85 C
+     - 6.61, 6.84; 15.56 kOhm
+     - 6.61, 6.84; 15.56 kOhm
+   * - ``column_read`` at tt with the planted load fault (a scratch copy)
+     - 150.8 and 137.4 uA
+     - 136.82 and 126.05 uA, so read_current still fails with the fault
+
+The fault's patch was made again on the repaired layout script (its hunk had moved two lines).
+read_current and the load fault left ``signoff/pending``; the CI run named in the README gives
+their figures at every corner.
 
 A trial count in a variable ran one trial
 -----------------------------------------
