@@ -133,14 +133,14 @@ rclkff clkff_s clkff 100
 xff0 clkff q0 0 0 vddc vddc dq0 sky130_fd_sc_hd__dfxtp_1
 
 * columns 1 to 15 as loads: rows 0 and 1, front end, latch on the shared VREF and SAEN,
-* down-shifter and flip-flop. cbl is the drawn sense column's extracted bitline wiring (124 fF,
+* down-shifter and flip-flop. cbl is the drawn sense column's extracted bitline wiring (129 fF,
 * signoff extract of layout/sense_column.tcl) and the drains of the 14 cells left out (about
 * 2.1 fF each from their junction areas).
 xn1r0 rwl0 ln1r0 bl1 0 vpp 0 efuse_cell
 rgn1r0 ln1r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn1r1 rwl1 ln1r1 bl1 0 vpp 0 efuse_cell
 rgn1r1 ln1r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl1 bl1 0 154f
+cbl1 bl1 0 158f
 xnf1 bl1 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl1 bl1 vref saen lq1 lqb1 vddr 0 sa_latch
 xns1 lq1 nq1 vddc 0 ls_down
@@ -149,7 +149,7 @@ xn2r0 rwl0 ln2r0 bl2 0 vpp 0 efuse_cell
 rgn2r0 ln2r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn2r1 rwl1 ln2r1 bl2 0 vpp 0 efuse_cell
 rgn2r1 ln2r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl2 bl2 0 154f
+cbl2 bl2 0 158f
 xnf2 bl2 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl2 bl2 vref saen lq2 lqb2 vddr 0 sa_latch
 xns2 lq2 nq2 vddc 0 ls_down
@@ -158,7 +158,7 @@ xn3r0 rwl0 ln3r0 bl3 0 vpp 0 efuse_cell
 rgn3r0 ln3r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn3r1 rwl1 ln3r1 bl3 0 vpp 0 efuse_cell
 rgn3r1 ln3r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl3 bl3 0 154f
+cbl3 bl3 0 158f
 xnf3 bl3 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl3 bl3 vref saen lq3 lqb3 vddr 0 sa_latch
 xns3 lq3 nq3 vddc 0 ls_down
@@ -167,7 +167,7 @@ xn4r0 rwl0 ln4r0 bl4 0 vpp 0 efuse_cell
 rgn4r0 ln4r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn4r1 rwl1 ln4r1 bl4 0 vpp 0 efuse_cell
 rgn4r1 ln4r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl4 bl4 0 154f
+cbl4 bl4 0 158f
 xnf4 bl4 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl4 bl4 vref saen lq4 lqb4 vddr 0 sa_latch
 xns4 lq4 nq4 vddc 0 ls_down
@@ -176,7 +176,7 @@ xn5r0 rwl0 ln5r0 bl5 0 vpp 0 efuse_cell
 rgn5r0 ln5r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn5r1 rwl1 ln5r1 bl5 0 vpp 0 efuse_cell
 rgn5r1 ln5r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl5 bl5 0 154f
+cbl5 bl5 0 158f
 xnf5 bl5 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl5 bl5 vref saen lq5 lqb5 vddr 0 sa_latch
 xns5 lq5 nq5 vddc 0 ls_down
@@ -185,7 +185,7 @@ xn6r0 rwl0 ln6r0 bl6 0 vpp 0 efuse_cell
 rgn6r0 ln6r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn6r1 rwl1 ln6r1 bl6 0 vpp 0 efuse_cell
 rgn6r1 ln6r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl6 bl6 0 154f
+cbl6 bl6 0 158f
 xnf6 bl6 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl6 bl6 vref saen lq6 lqb6 vddr 0 sa_latch
 xns6 lq6 nq6 vddc 0 ls_down
@@ -194,7 +194,7 @@ xn7r0 rwl0 ln7r0 bl7 0 vpp 0 efuse_cell
 rgn7r0 ln7r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn7r1 rwl1 ln7r1 bl7 0 vpp 0 efuse_cell
 rgn7r1 ln7r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl7 bl7 0 154f
+cbl7 bl7 0 158f
 xnf7 bl7 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl7 bl7 vref saen lq7 lqb7 vddr 0 sa_latch
 xns7 lq7 nq7 vddc 0 ls_down
@@ -203,7 +203,7 @@ xn8r0 rwl0 ln8r0 bl8 0 vpp 0 efuse_cell
 rgn8r0 ln8r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn8r1 rwl1 ln8r1 bl8 0 vpp 0 efuse_cell
 rgn8r1 ln8r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl8 bl8 0 154f
+cbl8 bl8 0 158f
 xnf8 bl8 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl8 bl8 vref saen lq8 lqb8 vddr 0 sa_latch
 xns8 lq8 nq8 vddc 0 ls_down
@@ -212,7 +212,7 @@ xn9r0 rwl0 ln9r0 bl9 0 vpp 0 efuse_cell
 rgn9r0 ln9r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn9r1 rwl1 ln9r1 bl9 0 vpp 0 efuse_cell
 rgn9r1 ln9r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl9 bl9 0 154f
+cbl9 bl9 0 158f
 xnf9 bl9 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl9 bl9 vref saen lq9 lqb9 vddr 0 sa_latch
 xns9 lq9 nq9 vddc 0 ls_down
@@ -221,7 +221,7 @@ xn10r0 rwl0 ln10r0 bl10 0 vpp 0 efuse_cell
 rgn10r0 ln10r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn10r1 rwl1 ln10r1 bl10 0 vpp 0 efuse_cell
 rgn10r1 ln10r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl10 bl10 0 154f
+cbl10 bl10 0 158f
 xnf10 bl10 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl10 bl10 vref saen lq10 lqb10 vddr 0 sa_latch
 xns10 lq10 nq10 vddc 0 ls_down
@@ -230,7 +230,7 @@ xn11r0 rwl0 ln11r0 bl11 0 vpp 0 efuse_cell
 rgn11r0 ln11r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn11r1 rwl1 ln11r1 bl11 0 vpp 0 efuse_cell
 rgn11r1 ln11r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl11 bl11 0 154f
+cbl11 bl11 0 158f
 xnf11 bl11 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl11 bl11 vref saen lq11 lqb11 vddr 0 sa_latch
 xns11 lq11 nq11 vddc 0 ls_down
@@ -239,7 +239,7 @@ xn12r0 rwl0 ln12r0 bl12 0 vpp 0 efuse_cell
 rgn12r0 ln12r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn12r1 rwl1 ln12r1 bl12 0 vpp 0 efuse_cell
 rgn12r1 ln12r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl12 bl12 0 154f
+cbl12 bl12 0 158f
 xnf12 bl12 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl12 bl12 vref saen lq12 lqb12 vddr 0 sa_latch
 xns12 lq12 nq12 vddc 0 ls_down
@@ -248,7 +248,7 @@ xn13r0 rwl0 ln13r0 bl13 0 vpp 0 efuse_cell
 rgn13r0 ln13r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn13r1 rwl1 ln13r1 bl13 0 vpp 0 efuse_cell
 rgn13r1 ln13r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl13 bl13 0 154f
+cbl13 bl13 0 158f
 xnf13 bl13 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl13 bl13 vref saen lq13 lqb13 vddr 0 sa_latch
 xns13 lq13 nq13 vddc 0 ls_down
@@ -257,7 +257,7 @@ xn14r0 rwl0 ln14r0 bl14 0 vpp 0 efuse_cell
 rgn14r0 ln14r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn14r1 rwl1 ln14r1 bl14 0 vpp 0 efuse_cell
 rgn14r1 ln14r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl14 bl14 0 154f
+cbl14 bl14 0 158f
 xnf14 bl14 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl14 bl14 vref saen lq14 lqb14 vddr 0 sa_latch
 xns14 lq14 nq14 vddc 0 ls_down
@@ -266,7 +266,7 @@ xn15r0 rwl0 ln15r0 bl15 0 vpp 0 efuse_cell
 rgn15r0 ln15r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn15r1 rwl1 ln15r1 bl15 0 vpp 0 efuse_cell
 rgn15r1 ln15r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl15 bl15 0 154f
+cbl15 bl15 0 158f
 xnf15 bl15 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl15 bl15 vref saen lq15 lqb15 vddr 0 sa_latch
 xns15 lq15 nq15 vddc 0 ls_down

@@ -284,8 +284,11 @@ wire runs beside BL for 4.9 fF; that edge alone adds about 15 uA through the unb
 Repair: in ``layout/sense_column.tcl`` the front-end block now runs BL between VSS tracks in
 each of its channels and in its riser spine, as the latch's filtered inputs already were. The
 re-extracted column has no capacitance left from BL to TRIP, PRE or LOADB, and BL's capacitance
-to VSS rose from 23.9 to 46.1 fF. Runs of ``signoff sim signoff/achene_trim.toml ... --corner X``
-on the repaired tree (the commit after 77605b6):
+to VSS rose from 23.9 to 46.1 fF, its whole wiring from 123.9 to 129.1 fF; the thirteen
+schematic data columns and the two reference columns now carry 129 fF, the fixture's neighbours
+158 fF (the reference columns had kept a 20 fF estimate until then). Runs of ``signoff sim
+signoff/achene_trim.toml ... --corner X`` on commit b5202a2, the repaired column with the old
+array loads and without device bypass (both came after):
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +450,11 @@ that holds it (the column fixture and the whole macro) simulates its extracted n
 column's own wire estimates (20 fF on BL0 and on RBL) are gone. The thirteen schematic data
 columns of the array now carry the drawn column's extracted bitline wiring, 124 fF each, and
 the fixture's fifteen neighbour columns, which hold only rows 0 and 1, carry 154 fF: the same
-wiring and the drains of the fourteen cells left out.
+wiring and the drains of the fourteen cells left out. The two reference columns kept their
+20 fF estimate by an oversight until the repair in "The extracted read current is over 100 uA
+at ff"; they now carry the same extracted wiring as the data columns (129 fF after that repair,
+158 fF on the fixture's neighbours), since calibration on a lighter reference bitline would choose its tap for a
+bitline that settles faster than the data columns'.
 
 Extraction renumbers the drawn column's devices, so no bench probes inside it:
 

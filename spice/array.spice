@@ -56,22 +56,22 @@ xcol13 BL13 SL13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 R
 + LINK10_13 LINK11_13 LINK12_13 LINK13_13 LINK14_13 LINK15_13 PCG LOAD EN PROG SAEN VREF Q13 VDDR
 + VPP VDDC VSS bit_column
 
-* Bitline wires of the data columns, the drawn sense column's extracted bitline wiring (124 fF,
+* Bitline wires of the data columns, the drawn sense column's extracted bitline wiring (129 fF,
 * signoff extract of layout/sense_column.tcl); the cell drains come from the cells' junction
 * areas. The sense column and its replica bitline carry their own extracted wiring.
-cwire1 BL1 VSS 124f
-cwire2 BL2 VSS 124f
-cwire3 BL3 VSS 124f
-cwire4 BL4 VSS 124f
-cwire5 BL5 VSS 124f
-cwire6 BL6 VSS 124f
-cwire7 BL7 VSS 124f
-cwire8 BL8 VSS 124f
-cwire9 BL9 VSS 124f
-cwire10 BL10 VSS 124f
-cwire11 BL11 VSS 124f
-cwire12 BL12 VSS 124f
-cwire13 BL13 VSS 124f
+cwire1 BL1 VSS 129f
+cwire2 BL2 VSS 129f
+cwire3 BL3 VSS 129f
+cwire4 BL4 VSS 129f
+cwire5 BL5 VSS 129f
+cwire6 BL6 VSS 129f
+cwire7 BL7 VSS 129f
+cwire8 BL8 VSS 129f
+cwire9 BL9 VSS 129f
+cwire10 BL10 VSS 129f
+cwire11 BL11 VSS 129f
+cwire12 BL12 VSS 129f
+cwire13 BL13 VSS 129f
 
 * Programmed part of each link, row r and column c, between the link end and WWLb. It is a state
 * that a deck sets (rf_r_c, or alter on rgap_r_c), so it stays outside the drawn cells.

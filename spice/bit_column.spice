@@ -52,8 +52,9 @@ xcell13 RWL13 WWLB13 BL VSS VPP VSS efuse_cell
 xcell14 RWL14 WWLB14 BL VSS VPP VSS efuse_cell
 xcell15 RWL15 WWLB15 BL VSS VPP VSS efuse_cell
 
-* Bitline wire, estimated
-cwire BL VSS 20f
+* Bitline wiring of a 16-cell column, as extracted from the drawn sense column (129 fF,
+* signoff extract of layout/sense_column.tcl): the references must load like the data columns
+cwire BL VSS 129f
 
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend
@@ -84,8 +85,9 @@ xcell13 RWL13 WWLB13 BL VSS VPP VSS ref12k_cell
 xcell14 RWL14 WWLB14 BL VSS VPP VSS ref12k_cell
 xcell15 RWL15 WWLB15 BL VSS VPP VSS ref12k_cell
 
-* Bitline wire, estimated
-cwire BL VSS 20f
+* Bitline wiring of a 16-cell column, as extracted from the drawn sense column (129 fF,
+* signoff extract of layout/sense_column.tcl): the references must load like the data columns
+cwire BL VSS 129f
 
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend

@@ -180,4 +180,5 @@ The sense column of every bench is the drawn column's extracted netlist (`layout
 listed with its layout in `signoff/achene_trim.toml`), so read_current, read_threshold and
 access_time, and the figures of every whole-macro bench, come from the extracted column; the other
 columns, the drivers and the sequencer's interface are schematics. The thirteen schematic data
-columns carry the drawn column's extracted bitline wiring of 124 fF.
+columns and the two reference columns carry the drawn column's extracted bitline wiring of
+129 fF.
