@@ -348,6 +348,17 @@ in scratch copies where an option was changed; the times are the runs' CPU times
    * - 3b. As 3, and the input bridges' delay 0.1 ns in place of 1 ns
      - sf: no time reversal, REF_ERR set and VALID low
      - 21.7 min (sf)
+   * - 4. Device bypass (``bypass=1``, under ``[spice]`` in ``signoff/achene_trim.toml``, so
+       every bench of the macro takes it), gear at trtol=1 as in 1
+     - sf: 5.68177 us, 0.514 mA, every bit right (commit b5202a2's loads). tt, with the
+       reference columns' 129 fF: 5.6818 us, 0.4614 mA, every bit right
+     - 28.5 min (sf), 27.7 min (tt), two or three runs sharing the machine
+   * - 5. As 4 with ``xtrtol=7`` at sf, reference columns at 129 fF (scratch copies of the run
+       folder); d_cosim output delay 1 ns, and 3 ns
+     - 1 ns: four ``time reversal`` errors at 2.6 and 3.2 us, REF_ERR set, VALID low. 3 ns: no
+       reversal, REF_ERR set, VALID low, as in attempt 3; the heavier reference bitlines did not
+       change it
+     - 15.5 min (3 ns)
 
 The source of d_cosim (ngspice) shows how the reversals of attempt 2 can arise: when the
 sequencer answers a clock edge more than its output delay (1 ns) before the end of an accepted
@@ -371,6 +382,54 @@ in the rows' order, so the 38-minute memory run started after 52 minutes; the co
 order was put back in commit 46d5235), and the threshold
 searches after the first now take 5 and 6 trials from its result in place of 7 each (22 trials
 to 18), about 18 percent of that bench.
+
+Where the run time goes, and device bypass
+------------------------------------------
+
+``rusage all`` after the first 2.2 us of a tt wake (a scratch copy of the run folder with
+signoff's start-up file, commit b5202a2) gave 590 s of analysis, 447 s of it loading the
+matrix, that is evaluating the devices: about 3300 MOSFETs, 2450 of them thick-oxide, and most
+of them idle in any one read (the program drivers, the unselected rows). 8311 time points were
+tried and 2415 rejected; factoring and solving took 61 s, and expanding the netlist 10 s.
+With ``.option bypass=1`` ngspice skips a device whose terminal voltages moved less than its
+tolerances since its last evaluation. The same 2.2 us then took 460 s of analysis (load 316 s),
+and the mean read-supply current over 0.5 to 2.2 us agreed to 2 ppm (-443.8008 against
+-443.8014 uA). Runs of ``signoff sim`` with bypass against the same benches without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Without bypass
+     - With bypass
+   * - ``column_read`` at ff, -40 and 85 C (commit b5202a2)
+     - 87.7131 and 81.808 uA
+     - 87.7082 and 81.810 uA
+   * - ``threshold`` at tt, both temperatures (commit b5202a2)
+     - 6.47106, 6.70066, 6.60943, 6.84394; verify 15.6292, 15.564 kOhm; 31.7 min of CPU
+     - the same six figures to the printed digit; 20.0 min of CPU
+   * - ``wake`` at sf (commit b5202a2)
+     - 5.68176 us, every bit right (CI run of commit 333cecb)
+     - 5.68177 us, 0.514 mA, every bit right; 28.5 min
+   * - ``wake`` at tt (reference columns at 129 fF)
+     - 5.6818 us, 0.461 mA, every bit right (CI run of commit 333cecb)
+     - 5.6818 us, 0.4614 mA, every bit right; 27.7 min
+
+The sf wake of attempt 5 (3 ns delay) was run once more with the reference columns' bitlines,
+VREF, SAEN, the reference latches, Q14, Q15, the gated capture clock and DQ14, DQ15 saved. All
+eighteen reference reads decided right: at SAEN the unblown reference bitline stood 418 to
+426 mV below VREF and the 12 kOhm reference 220 to 237 mV above it, and both latch outputs were
+right 20 ns later and at every capture edge. The error is in an output flip-flop: at 4350.5 ns,
+on the falling edge of the gated clock, DQ15 fell from 1.62 V to 0 within one 0.3 ns step while
+its D input (Q15) stayed at 1.62 V, and the sequencer's next boot read saw REF1 as 0. A
+positive-edge flip-flop cannot change its output on a falling edge with D steady, so at
+``xtrtol=7`` the step control lets a standard cell's internal latch settle to the wrong state.
+The sense path itself held its decisions at the looser step. A next attempt has to keep the
+flip-flops' clock edges resolved without holding the whole wake to small steps.
+
+Bypass therefore stands for every bench of the macro. It saves a fifth to a third of each
+run, which is not enough: ``make wake`` still takes about 28 minutes, over its 15-minute aim, and
+the whole CI stays over 45 minutes (its time is in the design review).
 
 Reads of a sequence start three cycles apart
 --------------------------------------------
