@@ -288,7 +288,7 @@ to VSS rose from 23.9 to 46.1 fF, its whole wiring from 123.9 to 129.1 fF; the t
 schematic data columns and the two reference columns now carry 129 fF, the fixture's neighbours
 158 fF (the reference columns had kept a 20 fF estimate until then). Runs of ``signoff sim
 signoff/achene_trim.toml ... --corner X`` on commit b5202a2, the repaired column with the old
-array loads and without device bypass (both came after):
+array loads and without device bypass (see "Where the run time goes, and device bypass"):
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,8 @@ in scratch copies where an option was changed; the times are the runs' CPU times
        every bench of the macro takes it), gear at trtol=1 as in 1
      - sf: 5.68177 us, 0.514 mA, every bit right (commit b5202a2's loads). tt, with the
        reference columns' 129 fF: 5.6818 us, 0.4614 mA, every bit right
-     - 28.5 min (sf), 27.7 min (tt), two or three runs sharing the machine
+     - 28.5 min (sf), 27.7 min (tt), two or three runs sharing the machine. Dropped: in CI
+       bypass made the access bench misread at fs, -40 C (next section)
    * - 5. As 4 with ``xtrtol=7`` at sf, reference columns at 129 fF (scratch copies of the run
        folder); d_cosim output delay 1 ns, and 3 ns
      - 1 ns: four ``time reversal`` errors at 2.6 and 3.2 us, REF_ERR set, VALID low. 3 ns: no
@@ -427,9 +428,20 @@ positive-edge flip-flop cannot change its output on a falling edge with D steady
 The sense path itself held its decisions at the looser step. A next attempt has to keep the
 flip-flops' clock edges resolved without holding the whole wake to small steps.
 
-Bypass therefore stands for every bench of the macro. It saves a fifth to a third of each
-run, which is not enough: ``make wake`` still takes about 28 minutes, over its 15-minute aim, and
-the whole CI stays over 45 minutes (its time is in the design review).
+Commit 8fc4974 set bypass for every bench of the macro, and its CI run (clean clone, empty
+HOME) took 63.9 minutes in place of 90.5. But ``access`` at fs and -40 C printed no access time:
+seven DOUT bits did not change after the third read's address. A scratch copy of that run's
+folder, run again with bypass and once without it (the only change), showed the cause: with
+bypass the gated capture clock pulsed at seven edges where the clock gate (the kit's
+``dlclkp_2``) was closed, at 200, 400, 600, 1100, 1300, 1800 and 2000 ns, so the flip-flops took
+the reset latches' zeros between reads; without bypass it pulsed only at the three capture
+edges, and the run gave 399.985 ns of access time and 105.142 ns of hold margin. The gate's
+latch changes state through small voltage moves that bypass skips. Like the looser step of
+attempt 5, bypass breaks a standard cell of the capture path, not the sense path, and it changed
+a decision, so it is not used: the configuration has no ``[spice]`` options again. ``make
+wake`` therefore stays at about 32 minutes and CI at about 90 minutes (design review), both
+over their aims; the next attempt must keep the capture path's cells exact while the analog
+part runs at a looser step or with bypass.
 
 Reads of a sequence start three cycles apart
 --------------------------------------------

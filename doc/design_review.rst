@@ -338,3 +338,11 @@ starts after the runs of the earlier locked rows, set it. ``make wake`` takes ab
 the attempts (the wake at a step tolerance of 7 with two output delays of the co-simulation,
 the stop at VALID, shorter threshold searches, the order of benches) and why each fell short.
 Both aims stay open.
+
+The CI run of commit 8fc4974 set ngspice's device bypass for every bench of the macro and took
+63.9 minutes (62.6 for the macro, 51 s for the sense column), with one run of each bench taking
+0.8 to 1.0 min (``column_read``), 10.6 to 12.3 (``threshold``), 1.2 to 1.6 (``mismatch``), 3.8
+to 5.1 (``access``), 25.3 to 27.5 (``wake``), 15.8 (``powerdown``), 23.9 (``memory``), 0.6 to
+0.7 (``program``) and 0.4 to 2.0 (``vddc_loss``), from the run folders' write times as above.
+Bypass made ``access`` misread at fs and -40 C, so the final tree dropped it and the times of
+the table stand (design notes, "Where the run time goes, and device bypass").

@@ -26,46 +26,51 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 333cecb (a
-clean clone with an empty HOME, 90.5 minutes).
+the drawn sense column on its own. Every figure below is from the CI run of commit 8fc4974 (a
+clean clone with an empty HOME, 63.9 minutes). That commit ran every macro bench with ngspice's
+device bypass, which the final tree has dropped because it made `access` misread at fs and
+-40 C (design notes, "Where the run time goes, and device bypass"); the runs named in the
+design notes show the other figures unchanged by bypass to the printed digit or within 0.01 %.
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
 LVS match, and its normal-read threshold on the extracted netlist.
 
 | Row (sense column) | Limit | Result (extracted) |
 |---|---|---|
-| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.61 to 7.46 kOhm, met |
+| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.67 to 7.46 kOhm, met |
 
 In the macro's benches the sense column is the drawn column's extracted netlist; the other
 columns, the drivers, the level shifters and the sequencer's interface are schematics.
-`signoff/achene_trim.toml` ended `SIGNOFF FAIL` in that run, on read_current at ff and -40 C
-and on the planted load fault, which can catch nothing while that row fails without it. Both
-now stand in `signoff/pending` with the model and flow rows, so the configuration's verdict is
-`SIGNOFF OPEN`, not a sign-off.
+`signoff/achene_trim.toml` ended `SIGNOFF FAIL` in that run: access_time and capture_hold had
+no figure at fs and -40 C (the bypass misread above), and the model and flow rows, which stand
+in `signoff/pending`, are not built. Without bypass, `signoff sim signoff/achene_trim.toml access
+--corner fs` on the final tree gives the figures in the table. The final tree was not run
+through CI; with the access rows met its expected verdict is `SIGNOFF OPEN`, not a sign-off.
 
-| Row | Limit | Result (CI run of commit 333cecb) |
+| Row | Limit | Result (CI run of commit 8fc4974) |
 |---|---|---|
-| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 60.2 to 104.5 uA; 104.51 uA at ff and -40 C, missed (the TRIP wire couples into BL, see the design notes); every other corner and temperature at most 94.2 uA |
-| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.58 to 7.39 kOhm with the neighbours unblown and open, met |
-| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns, met |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 52.5 to 87.7 uA, met (87.71 uA at ff and -40 C, 104.51 uA before BL ran between VSS shields) |
+| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.70 to 7.39 kOhm with the neighbours unblown and open, met |
+| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns at nine of ten corner and temperature pairs; no figure at fs and -40 C (bypass misread); without bypass, `signoff sim ... access --corner fs` on the final tree gives 399.99 and 399.96 ns at -40 and 85 C, met |
 | wake_time (whole macro, extracted column) | at most 20 us, every corner | 5.68 us at every corner, met |
 | boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.461 mA, met (0.39 to 0.56 mA over the corners) |
 | function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 159.2 to 164.3 mV of bitline margin, met |
+| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 159.0 to 165.2 mV of bitline margin, met |
 | powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
 | function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
 | model_agreement | at most 10 % | not built, pending |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
 | flow rows | slack at least 0, no violation | not built, pending |
-| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 104.6 to 106.3 ns, met |
+| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 104.6 to 106.4 ns at nine pairs; no figure at fs and -40 C (bypass misread); without bypass (same run) 105.14 and 105.79 ns at fs, met |
 | vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
 | vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
-| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.82 to 16.51 kOhm, met |
+| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.94 to 16.73 kOhm, met |
 | program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
 
-The layout fault and the logic fault were caught; the load fault is pending as above. CI took
-90.5 minutes, over the 45-minute aim, and `make wake` about 32 minutes, over its 15-minute aim
-(run times in the design review, attempts in the design notes).
+All three planted faults were caught (the load fault again, now that read_current holds without
+it). CI took 63.9 minutes with bypass; without it, as in the final tree, CI took 90.5 minutes on
+commit 333cecb, over the 45-minute aim, and `make wake` takes about 32 minutes, over its
+15-minute aim (run times in the design review, attempts in the design notes).
 
 ## Getting started
 
