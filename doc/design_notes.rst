@@ -438,9 +438,11 @@ the reset latches' zeros between reads; without bypass it pulsed only at the thr
 edges, and the run gave 399.985 ns of access time and 105.142 ns of hold margin. The gate's
 latch changes state through small voltage moves that bypass skips. Like the looser step of
 attempt 5, bypass breaks a standard cell of the capture path, not the sense path, and it changed
-a decision, so it is not used: the configuration has no ``[spice]`` options again. ``make
-wake`` therefore stays at about 32 minutes and CI at about 90 minutes (design review), both
-over their aims; the next attempt must keep the capture path's cells exact while the analog
+a decision, so it is not used: the configuration has no ``[spice]`` options again. On the final
+tree, without bypass and with the reference columns at 129 fF, ``signoff sim ... wake --corner
+tt`` gave 5.68179 us, 0.4614 mA and every bit right in 29.2 minutes, and ``access --corner fs``
+399.99 and 399.96 ns with 105.14 and 105.79 ns of hold margin at -40 and 85 C. ``make wake``
+therefore takes about 29 minutes and CI about 90 minutes (design review), both over their aims; the next attempt must keep the capture path's cells exact while the analog
 part runs at a looser step or with bypass.
 
 Reads of a sequence start three cycles apart

@@ -69,8 +69,9 @@ through CI; with the access rows met its expected verdict is `SIGNOFF OPEN`, not
 
 All three planted faults were caught (the load fault again, now that read_current holds without
 it). CI took 63.9 minutes with bypass; without it, as in the final tree, CI took 90.5 minutes on
-commit 333cecb, over the 45-minute aim, and `make wake` takes about 32 minutes, over its
-15-minute aim (run times in the design review, attempts in the design notes).
+commit 333cecb, over the 45-minute aim, and `make wake` took 29.2 minutes on the final tree
+(`signoff sim ... wake --corner tt`: 5.68179 us, 0.461 mA, every bit right), over its 15-minute
+aim (run times in the design review, attempts in the design notes).
 
 ## Getting started
 
