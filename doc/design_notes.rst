@@ -287,8 +287,8 @@ re-extracted column has no capacitance left from BL to TRIP, PRE or LOADB, and B
 to VSS rose from 23.9 to 46.1 fF, its whole wiring from 123.9 to 129.1 fF; the thirteen
 schematic data columns and the two reference columns now carry 129 fF, the fixture's neighbours
 158 fF (the reference columns had kept a 20 fF estimate until then). Runs of ``signoff sim
-signoff/achene_trim.toml ... --corner X`` on commit b5202a2, the repaired column with the old
-array loads and without device bypass (see "Where the run time goes, and device bypass"):
+signoff/achene_trim.toml ... --corner X`` on commit b5202a2, every figure on the drawn column's
+extracted netlist, with the old array loads and without device bypass (see "Where the run time goes, and device bypass"):
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +395,8 @@ tried and 2415 rejected; factoring and solving took 61 s, and expanding the netl
 With ``.option bypass=1`` ngspice skips a device whose terminal voltages moved less than its
 tolerances since its last evaluation. The same 2.2 us then took 460 s of analysis (load 316 s),
 and the mean read-supply current over 0.5 to 2.2 us agreed to 2 ppm (-443.8008 against
--443.8014 uA). Runs of ``signoff sim`` with bypass against the same benches without it:
+-443.8014 uA). Runs of ``signoff sim`` with bypass against the same benches without it, each
+with the drawn column's extracted netlist in its sense column:
 
 .. list-table::
    :header-rows: 1

@@ -56,9 +56,11 @@ xcol13 BL13 SL13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 R
 + LINK10_13 LINK11_13 LINK12_13 LINK13_13 LINK14_13 LINK15_13 PCG LOAD EN PROG SAEN VREF Q13 VDDR
 + VPP VDDC VSS bit_column
 
-* Bitline wires of the data columns, the drawn sense column's extracted bitline wiring (129 fF,
-* signoff extract of layout/sense_column.tcl); the cell drains come from the cells' junction
-* areas. The sense column and its replica bitline carry their own extracted wiring.
+* Bitline wires of the data and reference columns, the drawn sense column's extracted bitline
+* wiring (129 fF, signoff extract of layout/sense_column.tcl), kept out of the column subcircuits
+* because bit_column is also part of the drawn column's schematic; the cell drains come from the
+* cells' junction areas. The sense column and its replica bitline carry their own extracted
+* wiring. The references load like the data columns, so that calibration sees their bitline.
 cwire1 BL1 VSS 129f
 cwire2 BL2 VSS 129f
 cwire3 BL3 VSS 129f
@@ -72,6 +74,8 @@ cwire10 BL10 VSS 129f
 cwire11 BL11 VSS 129f
 cwire12 BL12 VSS 129f
 cwire13 BL13 VSS 129f
+cwire14 BL14 VSS 129f
+cwire15 BL15 VSS 129f
 
 * Programmed part of each link, row r and column c, between the link end and WWLb. It is a state
 * that a deck sets (rf_r_c, or alter on rgap_r_c), so it stays outside the drawn cells.

@@ -52,10 +52,6 @@ xcell13 RWL13 WWLB13 BL VSS VPP VSS efuse_cell
 xcell14 RWL14 WWLB14 BL VSS VPP VSS efuse_cell
 xcell15 RWL15 WWLB15 BL VSS VPP VSS efuse_cell
 
-* Bitline wiring of a 16-cell column, as extracted from the drawn sense column (129 fF,
-* signoff extract of layout/sense_column.tcl): the references must load like the data columns
-cwire BL VSS 129f
-
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend
 xlatch BL VREF SAEN LATCHQ LATCHQB VDDR VSS sa_latch
@@ -84,10 +80,6 @@ xcell12 RWL12 WWLB12 BL VSS VPP VSS ref12k_cell
 xcell13 RWL13 WWLB13 BL VSS VPP VSS ref12k_cell
 xcell14 RWL14 WWLB14 BL VSS VPP VSS ref12k_cell
 xcell15 RWL15 WWLB15 BL VSS VPP VSS ref12k_cell
-
-* Bitline wiring of a 16-cell column, as extracted from the drawn sense column (129 fF,
-* signoff extract of layout/sense_column.tcl): the references must load like the data columns
-cwire BL VSS 129f
 
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend
