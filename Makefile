@@ -8,7 +8,7 @@ NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 CONFIG := signoff/achene_trim.toml
 
-.PHONY: all netlists rtl cases column crossings test logic-test unit-test wake signoff clean
+.PHONY: all netlists rtl cases column crossings test logic-test unit-test wake step-check signoff clean
 
 all: netlists rtl cases column layout
 
@@ -70,8 +70,40 @@ logic-test: rtl
 	bash tests/logic/run_logic.sh
 
 # Main job: one wake of the whole macro at typical
+# The sequencer's lines in the run log show each read as the co-simulation reaches it.
+WAKE_RUN := $(BUILD)/signoff/achene_trim.sim.wake
 wake: all
-	signoff sim $(CONFIG) wake --corner tt
+	@rm -rf $(WAKE_RUN)
+	@echo "wake: signoff sim $(CONFIG) wake --corner tt, progress from the sequencer follows"
+	@signoff sim $(CONFIG) wake --corner tt > $(BUILD)/wake.log 2>&1 & sim=$$!; \
+	  tail --pid=$$sim -n +1 -F $(WAKE_RUN)/spec/wake/tt/run.log 2>/dev/null \
+	    | grep --line-buffered '^logic:'; \
+	  wait $$sim; status=$$?; cat $(BUILD)/wake.log; exit $$status
+
+# Step-tolerance check, outside CI: the wake at every corner and the memory bench at tt, with
+# the shipped options and again at trtol=1 without device bypass
+STEP := $(BUILD)/stepcheck
+step-check: all
+	@mkdir -p $(STEP)/decks
+	for bench in wake memory; do \
+	  sed -e '/^\.options/s/ xtrtol=7//' -e '/^\.options/s/ bypass=1//' benches/$$bench.sp \
+	    > $(STEP)/decks/$$bench.sp; \
+	  if grep -qE '^\.options.*(xtrtol|bypass)' $(STEP)/decks/$$bench.sp; then \
+	    echo "step-check: $$bench.sp still sets a step option"; exit 1; fi; \
+	done
+	signoff sim $(CONFIG) wake --corner tt,ss,ff,sf,fs -j 5 --out $(STEP)/shipped_wake \
+	  > $(STEP)/shipped_wake.log 2>&1 & \
+	signoff sim $(CONFIG) memory --corner tt --out $(STEP)/shipped_memory \
+	  > $(STEP)/shipped_memory.log 2>&1 & \
+	wait
+	signoff sim stepcheck/achene_trim_tight.toml wake --corner tt,ss,ff,sf,fs -j 5 \
+	  --out $(STEP)/tight_wake > $(STEP)/tight_wake.log 2>&1 & \
+	signoff sim stepcheck/achene_trim_tight.toml memory --corner tt --out $(STEP)/tight_memory \
+	  > $(STEP)/tight_memory.log 2>&1 & \
+	wait
+	$(PYTHON) benches/step_check.py $(STEP)/shipped_wake.log $(STEP)/tight_wake.log \
+	  $(STEP)/shipped_memory.log $(STEP)/tight_memory.log > $(STEP)/step_check.txt; \
+	  status=$$?; cat $(STEP)/step_check.txt; exit $$status
 
 signoff: all
 	signoff run $(CONFIG)

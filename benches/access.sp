@@ -35,16 +35,16 @@ raddr2 user_low addr2 100
 raddr1 user_low addr1 100
 raddr0 user_low addr0 100
 
-* KLU and gear integration, step tolerance held at 7 (XSPICE devices would cut trtol to 1).
-* With trapezoidal steps and trtol=7 a latch flipped within one step after SAEN in a tt wake;
-* gear gave the same decisions and figures at trtol 7 and 1 (design notes).
-.options klu method=gear xtrtol=7
+* KLU and gear at the standard step tolerance, with device bypass. No standard cell of the
+* capture path is simulated here; make step-check repeats wake and memory at trtol=1 without
+* bypass (design notes).
+.options klu method=gear xtrtol=7 bypass=1
 
 .tran 5n 2600n
 .control
 set num_threads=1
-save vddc xdut.clk_g xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7 xdut.q8
-+ xdut.q9 xdut.q10 xdut.q11 xdut.q12 xdut.q13 xdut.q14 xdut.q15 addr4 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13
+save vddc clk capture addr4 qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 run
 let vhalf = v(vddc)[length(v(vddc)) - 1] / 2
 
@@ -56,7 +56,7 @@ foreach edge fall rise
     meas tran t_addr when v(addr4)=$&vhalf $edge=1 from=1100n
     foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
         let t_dout = -1
-        meas tran t_dout when v(dq$bit)=$&vhalf cross=1 from=$&t_addr
+        meas tran t_dout when v(dout$bit)=$&vhalf cross=1 from=$&t_addr
         if t_dout lt 0
             echo "access: DOUT$bit did not change after the $edge of ADDR4"
             let missing = missing + 1
@@ -71,29 +71,10 @@ if missing eq 0
     echo "t_row_to_dout_ns = $&t_row_to_dout_ns"
 end
 
-* Hold margin: from each capture edge of the gated clock to the first change of any latch
-* output after it, over the three reads. Bits that do not change after a capture give no time.
-let t_hold_ns = 1e6
-let changes = 0
-foreach capture 1 2 3
-    meas tran t_cap when v(xdut.clk_g)=$&vhalf rise=$capture
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        let t_change = -1
-        meas tran t_change when v(xdut.q$bit)=$&vhalf cross=1 from=$&t_cap
-        if t_change gt t_cap
-            let changes = changes + 1
-            let hold_ns = (t_change - t_cap) * 1e9
-            if hold_ns lt t_hold_ns
-                let t_hold_ns = hold_ns
-            end
-        end
-    end
-end
-if changes gt 0
-    echo "access: $&changes latch output changes after the three capture edges"
-    echo "t_hold_ns = $&t_hold_ns"
-else
-    echo "access: no latch output changed after a capture edge, so no hold figure"
-end
+* Write the logic boundary for the setup and hold margins of the three captures
+set wr_singlescale
+set wr_vecnames
+wrdata capture.txt v(clk) v(capture) v(vddc) v(qc0) v(qc1) v(qc2) v(qc3) v(qc4) v(qc5) v(qc6)
++ v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15)
 .endc
 .end

@@ -127,15 +127,14 @@ csl0 sl0 0 15f
 * sense timing
 xsaen trip tap0_h tap1_h tap2_h en_h saen vddr 0 saen_delay
 
-* Output flip-flops of every column, clock held low as between captures
-vclkff clkff_s 0 0
-rclkff clkff_s clkff 100
-xff0 clkff q0 0 0 vddc vddc dq0 sky130_fd_sc_hd__dfxtp_1
+* Capture buffer of the core, with 5 fF for its flip-flop and wire (estimated)
+xrx0 q0 0 0 vddc vddc qc0 sky130_fd_sc_hd__buf_1
+cqc0 qc0 0 5f
 
 * columns 1 to 15 as loads: rows 0 and 1, front end, latch on the shared VREF and SAEN,
-* down-shifter and flip-flop. cbl is the drawn sense column's extracted bitline wiring (129 fF,
-* signoff extract of layout/sense_column.tcl) and the drains of the 14 cells left out (about
-* 2.1 fF each from their junction areas).
+* down-shifter and capture buffer. cbl is the drawn sense column's extracted bitline wiring
+* (129 fF, signoff extract of layout/sense_column.tcl) and the drains of the 14 cells left out
+* (about 2.1 fF each from their junction areas).
 xn1r0 rwl0 ln1r0 bl1 0 vpp 0 efuse_cell
 rgn1r0 ln1r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn1r1 rwl1 ln1r1 bl1 0 vpp 0 efuse_cell
@@ -144,7 +143,8 @@ cbl1 bl1 0 158f
 xnf1 bl1 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl1 bl1 vref saen lq1 lqb1 vddr 0 sa_latch
 xns1 lq1 nq1 vddc 0 ls_down
-xnff1 clkff nq1 0 0 vddc vddc ndq1 sky130_fd_sc_hd__dfxtp_1
+xnrx1 nq1 0 0 vddc vddc nqc1 sky130_fd_sc_hd__buf_1
+cnqc1 nqc1 0 5f
 xn2r0 rwl0 ln2r0 bl2 0 vpp 0 efuse_cell
 rgn2r0 ln2r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn2r1 rwl1 ln2r1 bl2 0 vpp 0 efuse_cell
@@ -153,7 +153,8 @@ cbl2 bl2 0 158f
 xnf2 bl2 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl2 bl2 vref saen lq2 lqb2 vddr 0 sa_latch
 xns2 lq2 nq2 vddc 0 ls_down
-xnff2 clkff nq2 0 0 vddc vddc ndq2 sky130_fd_sc_hd__dfxtp_1
+xnrx2 nq2 0 0 vddc vddc nqc2 sky130_fd_sc_hd__buf_1
+cnqc2 nqc2 0 5f
 xn3r0 rwl0 ln3r0 bl3 0 vpp 0 efuse_cell
 rgn3r0 ln3r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn3r1 rwl1 ln3r1 bl3 0 vpp 0 efuse_cell
@@ -162,7 +163,8 @@ cbl3 bl3 0 158f
 xnf3 bl3 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl3 bl3 vref saen lq3 lqb3 vddr 0 sa_latch
 xns3 lq3 nq3 vddc 0 ls_down
-xnff3 clkff nq3 0 0 vddc vddc ndq3 sky130_fd_sc_hd__dfxtp_1
+xnrx3 nq3 0 0 vddc vddc nqc3 sky130_fd_sc_hd__buf_1
+cnqc3 nqc3 0 5f
 xn4r0 rwl0 ln4r0 bl4 0 vpp 0 efuse_cell
 rgn4r0 ln4r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn4r1 rwl1 ln4r1 bl4 0 vpp 0 efuse_cell
@@ -171,7 +173,8 @@ cbl4 bl4 0 158f
 xnf4 bl4 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl4 bl4 vref saen lq4 lqb4 vddr 0 sa_latch
 xns4 lq4 nq4 vddc 0 ls_down
-xnff4 clkff nq4 0 0 vddc vddc ndq4 sky130_fd_sc_hd__dfxtp_1
+xnrx4 nq4 0 0 vddc vddc nqc4 sky130_fd_sc_hd__buf_1
+cnqc4 nqc4 0 5f
 xn5r0 rwl0 ln5r0 bl5 0 vpp 0 efuse_cell
 rgn5r0 ln5r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn5r1 rwl1 ln5r1 bl5 0 vpp 0 efuse_cell
@@ -180,7 +183,8 @@ cbl5 bl5 0 158f
 xnf5 bl5 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl5 bl5 vref saen lq5 lqb5 vddr 0 sa_latch
 xns5 lq5 nq5 vddc 0 ls_down
-xnff5 clkff nq5 0 0 vddc vddc ndq5 sky130_fd_sc_hd__dfxtp_1
+xnrx5 nq5 0 0 vddc vddc nqc5 sky130_fd_sc_hd__buf_1
+cnqc5 nqc5 0 5f
 xn6r0 rwl0 ln6r0 bl6 0 vpp 0 efuse_cell
 rgn6r0 ln6r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn6r1 rwl1 ln6r1 bl6 0 vpp 0 efuse_cell
@@ -189,7 +193,8 @@ cbl6 bl6 0 158f
 xnf6 bl6 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl6 bl6 vref saen lq6 lqb6 vddr 0 sa_latch
 xns6 lq6 nq6 vddc 0 ls_down
-xnff6 clkff nq6 0 0 vddc vddc ndq6 sky130_fd_sc_hd__dfxtp_1
+xnrx6 nq6 0 0 vddc vddc nqc6 sky130_fd_sc_hd__buf_1
+cnqc6 nqc6 0 5f
 xn7r0 rwl0 ln7r0 bl7 0 vpp 0 efuse_cell
 rgn7r0 ln7r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn7r1 rwl1 ln7r1 bl7 0 vpp 0 efuse_cell
@@ -198,7 +203,8 @@ cbl7 bl7 0 158f
 xnf7 bl7 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl7 bl7 vref saen lq7 lqb7 vddr 0 sa_latch
 xns7 lq7 nq7 vddc 0 ls_down
-xnff7 clkff nq7 0 0 vddc vddc ndq7 sky130_fd_sc_hd__dfxtp_1
+xnrx7 nq7 0 0 vddc vddc nqc7 sky130_fd_sc_hd__buf_1
+cnqc7 nqc7 0 5f
 xn8r0 rwl0 ln8r0 bl8 0 vpp 0 efuse_cell
 rgn8r0 ln8r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn8r1 rwl1 ln8r1 bl8 0 vpp 0 efuse_cell
@@ -207,7 +213,8 @@ cbl8 bl8 0 158f
 xnf8 bl8 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl8 bl8 vref saen lq8 lqb8 vddr 0 sa_latch
 xns8 lq8 nq8 vddc 0 ls_down
-xnff8 clkff nq8 0 0 vddc vddc ndq8 sky130_fd_sc_hd__dfxtp_1
+xnrx8 nq8 0 0 vddc vddc nqc8 sky130_fd_sc_hd__buf_1
+cnqc8 nqc8 0 5f
 xn9r0 rwl0 ln9r0 bl9 0 vpp 0 efuse_cell
 rgn9r0 ln9r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn9r1 rwl1 ln9r1 bl9 0 vpp 0 efuse_cell
@@ -216,7 +223,8 @@ cbl9 bl9 0 158f
 xnf9 bl9 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl9 bl9 vref saen lq9 lqb9 vddr 0 sa_latch
 xns9 lq9 nq9 vddc 0 ls_down
-xnff9 clkff nq9 0 0 vddc vddc ndq9 sky130_fd_sc_hd__dfxtp_1
+xnrx9 nq9 0 0 vddc vddc nqc9 sky130_fd_sc_hd__buf_1
+cnqc9 nqc9 0 5f
 xn10r0 rwl0 ln10r0 bl10 0 vpp 0 efuse_cell
 rgn10r0 ln10r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn10r1 rwl1 ln10r1 bl10 0 vpp 0 efuse_cell
@@ -225,7 +233,8 @@ cbl10 bl10 0 158f
 xnf10 bl10 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl10 bl10 vref saen lq10 lqb10 vddr 0 sa_latch
 xns10 lq10 nq10 vddc 0 ls_down
-xnff10 clkff nq10 0 0 vddc vddc ndq10 sky130_fd_sc_hd__dfxtp_1
+xnrx10 nq10 0 0 vddc vddc nqc10 sky130_fd_sc_hd__buf_1
+cnqc10 nqc10 0 5f
 xn11r0 rwl0 ln11r0 bl11 0 vpp 0 efuse_cell
 rgn11r0 ln11r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn11r1 rwl1 ln11r1 bl11 0 vpp 0 efuse_cell
@@ -234,7 +243,8 @@ cbl11 bl11 0 158f
 xnf11 bl11 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl11 bl11 vref saen lq11 lqb11 vddr 0 sa_latch
 xns11 lq11 nq11 vddc 0 ls_down
-xnff11 clkff nq11 0 0 vddc vddc ndq11 sky130_fd_sc_hd__dfxtp_1
+xnrx11 nq11 0 0 vddc vddc nqc11 sky130_fd_sc_hd__buf_1
+cnqc11 nqc11 0 5f
 xn12r0 rwl0 ln12r0 bl12 0 vpp 0 efuse_cell
 rgn12r0 ln12r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn12r1 rwl1 ln12r1 bl12 0 vpp 0 efuse_cell
@@ -243,7 +253,8 @@ cbl12 bl12 0 158f
 xnf12 bl12 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl12 bl12 vref saen lq12 lqb12 vddr 0 sa_latch
 xns12 lq12 nq12 vddc 0 ls_down
-xnff12 clkff nq12 0 0 vddc vddc ndq12 sky130_fd_sc_hd__dfxtp_1
+xnrx12 nq12 0 0 vddc vddc nqc12 sky130_fd_sc_hd__buf_1
+cnqc12 nqc12 0 5f
 xn13r0 rwl0 ln13r0 bl13 0 vpp 0 efuse_cell
 rgn13r0 ln13r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn13r1 rwl1 ln13r1 bl13 0 vpp 0 efuse_cell
@@ -252,7 +263,8 @@ cbl13 bl13 0 158f
 xnf13 bl13 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl13 bl13 vref saen lq13 lqb13 vddr 0 sa_latch
 xns13 lq13 nq13 vddc 0 ls_down
-xnff13 clkff nq13 0 0 vddc vddc ndq13 sky130_fd_sc_hd__dfxtp_1
+xnrx13 nq13 0 0 vddc vddc nqc13 sky130_fd_sc_hd__buf_1
+cnqc13 nqc13 0 5f
 xn14r0 rwl0 ln14r0 bl14 0 vpp 0 efuse_cell
 rgn14r0 ln14r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn14r1 rwl1 ln14r1 bl14 0 vpp 0 efuse_cell
@@ -261,7 +273,8 @@ cbl14 bl14 0 158f
 xnf14 bl14 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl14 bl14 vref saen lq14 lqb14 vddr 0 sa_latch
 xns14 lq14 nq14 vddc 0 ls_down
-xnff14 clkff nq14 0 0 vddc vddc ndq14 sky130_fd_sc_hd__dfxtp_1
+xnrx14 nq14 0 0 vddc vddc nqc14 sky130_fd_sc_hd__buf_1
+cnqc14 nqc14 0 5f
 xn15r0 rwl0 ln15r0 bl15 0 vpp 0 efuse_cell
 rgn15r0 ln15r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn15r1 rwl1 ln15r1 bl15 0 vpp 0 efuse_cell
@@ -270,4 +283,5 @@ cbl15 bl15 0 158f
 xnf15 bl15 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl15 bl15 vref saen lq15 lqb15 vddr 0 sa_latch
 xns15 lq15 nq15 vddc 0 ls_down
-xnff15 clkff nq15 0 0 vddc vddc ndq15 sky130_fd_sc_hd__dfxtp_1
+xnrx15 nq15 0 0 vddc vddc nqc15 sky130_fd_sc_hd__buf_1
+cnqc15 nqc15 0 5f

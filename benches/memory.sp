@@ -22,10 +22,10 @@ vlow user_low 0 0
 rrd user_low rd 100
 rverify user_low verify 100
 
-* KLU and gear integration, step tolerance held at 7 (XSPICE devices would cut trtol to 1).
-* With trapezoidal steps and trtol=7 a latch flipped within one step after SAEN in a tt wake;
-* gear gave the same decisions and figures at trtol 7 and 1 (design notes).
-.options klu method=gear xtrtol=7
+* KLU and gear at the standard step tolerance, with device bypass. No standard cell of the
+* capture path is simulated here; make step-check repeats wake and memory at trtol=1 without
+* bypass (design notes).
+.options klu method=gear xtrtol=7 bypass=1
 
 .tran 10n {t_stop}
 .control

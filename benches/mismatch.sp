@@ -32,6 +32,10 @@ rtap1 tap1_s tap1_c 100
 vtap2 tap2_s 0 {tap2_level*vcore}
 rtap2 tap2_s tap2_c 100
 
+* Skip devices whose terminals have not moved. All 30 samples at ss made the same decisions
+* without it, with margins within 0.05 mV (design notes).
+.options bypass=1
+
 .tran 5n 850n
 .control
 set num_threads=1

@@ -32,10 +32,10 @@ raddr2 user_low addr2 100
 raddr1 user_low addr1 100
 raddr0 user_low addr0 100
 
-* KLU and gear integration, step tolerance held at 7 (XSPICE devices would cut trtol to 1).
-* With trapezoidal steps and trtol=7 a latch flipped within one step after SAEN in a tt wake;
-* gear gave the same decisions and figures at trtol 7 and 1 (design notes).
-.options klu method=gear xtrtol=7
+* KLU and gear at the standard step tolerance, with device bypass. No standard cell of the
+* capture path is simulated here; make step-check repeats wake and memory at trtol=1 without
+* bypass (design notes).
+.options klu method=gear xtrtol=7 bypass=1
 
 .tran 5n 14u
 .control

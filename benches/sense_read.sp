@@ -73,10 +73,9 @@ rwwlb13 link13 0 50
 rwwlb14 link14 0 50
 rwwlb15 link15 0 50
 
-* Output into one flip-flop input, clock held low
-vclk clk_s 0 0
-rclk clk_s clk 100
-xff clk q 0 0 vddc vddc dq sky130_fd_sc_hd__dfxtp_1
+* Output into the core buffer that receives it, and that buffer's estimated load
+xrx q 0 0 vddc vddc qc sky130_fd_sc_hd__buf_1
+cqc qc 0 5f
 
 * the drawn column
 xdut bl rbl sl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14

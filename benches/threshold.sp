@@ -7,6 +7,10 @@ read and verify thresholds of a cell read from power-down
 .include $ROOT/benches/column_fixture.inc
 .include $ROOT/benches/read_sequence.inc
 
+* Skip devices whose terminals have not moved. Every trial decided the same without bypass at
+* tt, ff and ss (design notes).
+.options bypass=1
+
 .tran 5n 600n
 .control
 set num_threads=1
@@ -14,36 +18,37 @@ save v(q0) v(vddc)
 
 * Each run makes a new plot, so the search keeps its state in variables, not vectors.
 * Searches: 0 read with unblown neighbours, 1 read with open neighbours, 2 verify.
-* Search 0 bisects 2 to 30 kOhm in 7 trials (last bracket 2.1 %). The others start from its
-* result: open neighbours moved it by 2 % at tt, so search 1 takes 0.8 to 1.25 times it in
-* 5 trials (1.4 %); verify over read was 2.2 to 2.5 at every corner (CI run of 6e820f8), so
-* search 2 takes 1.6 to 3.6 times it in 6 trials (1.3 %). A search that never sees both
-* outcomes prints no figure, so its row fails.
+* Search 0 bisects 5 to 10 kOhm in 5 trials (last bracket 2.2 %): the CI runs read 5.6 to
+* 7.7 kOhm at every corner and temperature, and a threshold outside 5 to 10 kOhm fails its row
+* anyway. The others start from its result: open neighbours raised it by 2 to 5 % at tt and
+* ff, so search 1 takes 0.98 to 1.1 times it in 3 trials (1.5 %); verify over read was 2.2 to
+* 2.5 at every corner (CI run of 6e820f8), so search 2 takes 2.1 to 2.65 times it in 4 trials
+* (1.5 %). A search that never sees both outcomes prints no figure, so its row fails.
 set vhalf = 0
 set th0 = 0
 foreach search 0 1 2
-    set trials = 7
+    set trials = 5
     if $search eq 0
         alter @vvsel[dc] = 0
-        set low = 2000
-        set high = 30000
+        set low = 5000
+        set high = 10000
     end
     if $search eq 1
         alter @vvsel[dc] = 0
-        let bound = $th0 / 1.25
+        let bound = $th0 * 0.98
         set low = $&bound
-        let bound = $th0 * 1.25
+        let bound = $th0 * 1.1
         set high = $&bound
-        set trials = 5
+        set trials = 3
     end
     if $search eq 2
         let level = 2 * $vhalf
         alter @vvsel[dc] = $&level
-        let bound = $th0 * 1.6
+        let bound = $th0 * 2.1
         set low = $&bound
-        let bound = $th0 * 3.6
+        let bound = $th0 * 2.65
         set high = $&bound
-        set trials = 6
+        set trials = 4
     end
     set neighbour = 0.001
     if $search eq 1
@@ -58,7 +63,7 @@ foreach search 0 1 2
     set zeros = 0
     * repeat takes a literal count, so trials beyond this search's count are skipped
     set done = 0
-    repeat 7
+    repeat 5
         if $done lt $trials
             let trial = sqrt($low * $high)
             set trial = $&trial
@@ -70,15 +75,18 @@ foreach search 0 1 2
             meas tran q_read find v(q0) at=590n
             if q_read gt $vhalf
                 set high = $trial
+                set bit = 1
                 let count = $ones + 1
                 set ones = $&count
             else
                 set low = $trial
+                set bit = 0
                 let count = $zeros + 1
                 set zeros = $&count
             end
             let count = $done + 1
             set done = $&count
+            echo "threshold: search $search trial $done at $trial Ohm read $bit"
         end
     end
     let threshold = sqrt($low * $high)

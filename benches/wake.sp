@@ -31,14 +31,16 @@ raddr2 user_low addr2 100
 raddr1 user_low addr1 100
 raddr0 user_low addr0 100
 
-* KLU and gear integration at the step tolerance of 1 that XSPICE devices set. With trtol=7 the
-* sf wake stopped on a time reversal in the co-simulated sequencer (design notes).
-.options klu method=gear
+* KLU and gear at the standard step tolerance, with device bypass. No standard cell of the
+* capture path is simulated here; make step-check repeats wake and memory at trtol=1 without
+* bypass (design notes).
+.options klu method=gear xtrtol=7 bypass=1
 
 .tran 10n 7.5u
 .control
 set num_threads=1
-save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc)
+save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc) clk capture
+save qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
 * Nothing is measured after VALID, so the run ends once VALID is high at the lowest core supply
 * (1.4 V is above half of the highest); a wake that never sets VALID runs to 7.5 us and fails.
 stop when v(valid) > 1.4
@@ -76,5 +78,11 @@ repeat 16
     echo "trim_row$&r = $&word"
     let r = r + 1
 end
+
+* Write the logic boundary for the setup and hold margins of every capture
+set wr_singlescale
+set wr_vecnames
+wrdata capture.txt v(clk) v(capture) v(vddc) v(qc0) v(qc1) v(qc2) v(qc3) v(qc4) v(qc5) v(qc6)
++ v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15)
 .endc
 .end

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each note records a failure met while building achene-trim, its cause and the fix. Figures name
-the run that made them. Every figure is from schematic netlists of the leaf cells; no block
-is drawn or extracted yet. Runs named ``signoff sim`` without a commit were made on the working
-tree that became the commit after 0d61b83.
+the run that made them. Figures from before commit 333cecb are from schematic netlists of the
+leaf cells; from that commit on, the sense column in every bench is the drawn column's extracted
+netlist. Runs named ``signoff sim`` without a commit in the notes up to "Crossing corners" were
+made on the working tree that became the commit after 0d61b83.
 
 Cell parameters were ignored in the array
 -----------------------------------------
@@ -638,3 +639,188 @@ comparison failed at every tap, and the deck fell back to tap 7 (``signoff sim .
 sense_read --corner ss`` on the extracted column). The deck now keeps the first result in a
 shell variable, as the threshold search does, and the same run calibrated to tap 1 at every
 corner.
+
+The capture flip-flops moved into the logic
+-------------------------------------------
+
+The notes above ("The wake costs more than CI and the main job can give" and "Where the run time
+goes, and device bypass") trace every decision that changed with a looser step or with bypass to
+a kit standard cell of the capture path at transistor level, the ``dfxtp_1`` flip-flops and the
+``dlclkp_2`` clock gate, while the sense latches decided every read right. The sixteen output
+flip-flops and their gating are therefore part of ``rtl/achene_logic.sv`` now: ``captured``
+takes ``q`` on each clock edge while ``cap`` is high, DOUT and the sequencer's reference checks
+read ``captured``, and the flow will synthesise them with the rest of the logic (an enable, not a
+clock gate). Each down-shifted latch output drives the kit buffer that the flow places on a logic
+input (``sky130_fd_sc_hd__buf_1`` with 5 fF for the flip-flop's D input and its wire, estimated),
+at transistor level in ``spice/achene_trim.spice``, and the co-simulation's input bridge follows
+that buffer. The column fixture and ``sense_read`` load each latch output in the same way.
+
+The co-simulated logic answers 3 ns after an input, in place of 1 ns, which removed the time
+reversals of attempt 2 at sf. DOUT now comes from the logic, 3 ns after its clock edge, so the
+access time is about 4 ns longer and the wake ends 2.4 ns later than before.
+
+``access`` now prints a setup margin beside its hold margin, and ``wake`` prints both at every
+capture of the wake (``benches/capture_margins.py``). Setup runs from a received latch output
+(the buffer's output, which the logic samples) entering the band within 10 % of the rail it is
+captured at to the capture edge, and hold from the capture edge to its first exit from that band,
+each the worst over the sixteen bits and every capture. A bit that stays in its band through a
+read sets no setup figure, and one still outside its band at the edge gives a negative setup and
+zero hold. The capture edges are the clock edges that end a cycle of the sequencer's capture
+enable, which the co-simulation wrapper brings out for the benches only.
+
+Runs of ``signoff sim signoff/achene_trim.toml BENCH --corner C`` on the working tree of this
+change (the bypass rows from copies of the decks with ``bypass=1`` added to the options line,
+which the shipped decks then took), with four to six other runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, options
+     - Figures
+     - CPU time of the run
+   * - ``wake`` tt, ``xtrtol=7``
+     - 5.6842 us, 0.4606 mA, every bit right, setup 107.81 ns, hold 120.05 ns
+     - 12.3 min
+   * - ``wake`` tt, ``xtrtol=7``, bypass
+     - 5.6842 us, 0.46053 mA, every bit right, setup 107.34 ns, hold 120.07 ns
+     - 9.5 min
+   * - ``wake`` sf, ``xtrtol=7``
+     - 5.6842 us, 0.51394 mA, every bit right, setup 116.49 ns, hold 116.58 ns, no time reversal
+     - 13.6 min
+   * - ``wake`` sf, ``xtrtol=7``, bypass
+     - 5.6842 us, 0.51396 mA, every bit right, setup 116.47 ns, hold 116.58 ns, no time reversal
+     - 9.9 min
+   * - ``access`` tt, ``xtrtol=7``, -40 and 85 C
+     - 403.95 ns at both; setup 88.09 and 62.76 ns; hold 107.31 and 107.87 ns
+     - 3.0 min a temperature
+   * - ``access`` fs, ``xtrtol=7``, -40 and 85 C
+     - 403.95 ns at both; setup 79.97 and 52.58 ns; hold 107.37 and 108.05 ns
+     - 3.1 min a temperature
+   * - ``access`` fs, 85 C, ``xtrtol=7``, bypass
+     - 403.95 ns; setup 52.81 ns; hold 108.05 ns
+     - 2.2 min
+   * - ``access`` ff, 85 C, ``xtrtol=7``, bypass
+     - 403.95 ns; setup 83.47 ns; hold 107.32 ns
+     - 2.4 min
+   * - ``powerdown`` ff, ``xtrtol=7``
+     - 0.11219 uA (0.11219, 0.11091, 0.10537 uA in its three cases), VALID at 8.904 us
+     - 14.4 min
+   * - ``powerdown`` ff, ``xtrtol=7``, bypass
+     - 0.11313 uA (0.11313, 0.1116, 0.10673 uA), VALID at 8.904 us
+     - 10.2 min
+   * - ``memory`` tt, ``xtrtol=7``, bypass
+     - 6 links blown, none disturbed, every bit right, VALID
+     - 16.1 min
+
+Without standard cells in the capture path, bypass changed no decision and moved the figures by
+at most 0.8 % (the power-down current) and 0.5 ns (a setup margin), so every whole-macro bench
+runs with gear, KLU, ``xtrtol=7`` and bypass. Within the memory run the 25 us of programming
+took about 7 minutes of the run and the wake after it about 9.
+
+A cheaper threshold search
+--------------------------
+
+The column fixture loads each latch output with the core buffer of the macro in place of an
+idle ``dfxtp_1``, which moved no figure: ``signoff sim ... threshold --corner tt`` with the old
+search gave the same six thresholds to the printed digit as on commit b5202a2 (6.47106, 6.70066
+and 15.6292 kOhm at -40 C, 6.60943, 6.84394 and 15.564 kOhm at 85 C), ``column_read --corner
+ff`` 87.713 and 81.803 uA, and ``mismatch --corner ss --samples 0`` read every bit with
+164.63 mV of margin.
+
+The search then went from 18 trials to 12 with tighter starting brackets. The normal read
+bisects 5 to 10 kOhm in 5 trials (a threshold outside it fails its row anyway, and the CI runs
+read 5.6 to 7.7 kOhm), open neighbours take 0.98 to 1.1 times that result in 3 trials (they
+raised it by 2 to 5 % in the runs below), and verify takes 2.1 to 2.65 times it in 4 trials
+(verify over read was 2.2 to 2.5). The last brackets are 2.2, 1.5 and 1.5 %. The deck also
+takes device bypass, which made the same twelve decisions at both temperatures as runs without
+it at tt, ff and ss. Runs of ``signoff sim signoff/achene_trim.toml threshold`` (unblown
+neighbours, open neighbours, verify, in kOhm), with four to six other runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old search, -40 C
+     - Old search, 85 C
+     - New search with bypass, -40 C
+     - New search with bypass, 85 C
+   * - tt
+     - 6.47106, 6.70066, 15.6292
+     - 6.60943, 6.84394, 15.564
+     - 6.55481, 6.65983, 15.5757
+     - 6.55481, 6.85496, 15.5757
+   * - ff
+     - 5.69963, 5.82012, 13.9416
+     - 5.69963, 5.98474, 14.1194
+     - 5.63261, 5.80609, 13.9811
+     - 5.75595, 6.01952, 14.0810
+   * - ss
+     - 7.19311, 7.34517, 16.7252
+     - 7.04253, 7.39483, 16.375
+     - 7.14807, 7.36822, 16.7404
+     - 7.14807, 7.36822, 16.2606
+   * - CPU time of a run
+     - 8.5 to 9.8 min
+     -
+     - 4.1 to 5.1 min
+     -
+
+Every new figure lies within its search's last bracket of the old one (differences of -1.18 to
++1.50 %, -0.61 to +0.58 % and -0.70 to +0.28 % for the three searches). The read itself was not
+shortened: fewer than 3 % of a trial's time points fall after 530 ns, and the decision is taken
+where the logic would capture it.
+
+Device bypass in the mismatch run
+---------------------------------
+
+``signoff sim signoff/achene_trim.toml mismatch --corner ss`` with all 30 samples, once as
+shipped before this change and once with ``bypass=1`` added to the deck, gave 0 read errors in
+every sample both times, with 157.89 to 164.55 mV and 157.89 to 164.57 mV of bitline margin and
+no sample's margin moved by more than 0.05 mV. A run took 1.03 and 0.75 CPU minutes. The
+mismatch deck therefore takes bypass; ``column_read`` keeps the fixture without it.
+
+The step-tolerance check
+------------------------
+
+``make step-check`` runs the wake at every corner and the memory bench at tt twice: as shipped
+(gear, KLU, ``xtrtol=7``, bypass) and with the step options removed from the decks (gear, KLU,
+the trtol of 1 that XSPICE sets, no bypass, ``stepcheck/achene_trim_tight.toml``), then compares
+every printed figure (``benches/step_check.py``). Its one run, on the tree of this change, took
+42 minutes on eight cores with two other runs sharing them, and ended "every decision agrees":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Shipped
+     - trtol=1, no bypass
+     - Run time, shipped and tight
+   * - wake tt
+     - 5.6842 us, 0.46053 mA, setup 107.34 ns, hold 120.07 ns
+     - 5.6842 us, 0.46056 mA, setup 107.52 ns, hold 120.24 ns
+     - 10.1 and 20.2 min
+   * - wake ss
+     - 5.6842 us, 0.38613 mA, setup 101.58 ns, hold 122.61 ns
+     - 5.6842 us, 0.38603 mA, setup 101.39 ns, hold 122.73 ns
+     - 10.1 and 21.3 min
+   * - wake ff
+     - 5.6842 us, 0.55593 mA, setup 112.03 ns, hold 118.14 ns
+     - 5.6841 us, 0.55545 mA, setup 111.83 ns, hold 118.23 ns
+     - 10.2 and 20.4 min
+   * - wake sf
+     - 5.6842 us, 0.51396 mA, setup 116.47 ns, hold 116.58 ns
+     - 5.6842 us, 0.51369 mA, setup 116.30 ns, hold 116.73 ns
+     - 10.4 and 21.4 min
+   * - wake fs
+     - 5.6842 us, 0.40842 mA, setup 97.23 ns, hold 124.16 ns
+     - 5.6842 us, 0.40793 mA, setup 96.75 ns, hold 124.43 ns
+     - 9.8 and 19.6 min
+   * - memory tt
+     - 6 blown, 0 disturbed, 0 bit errors
+     - 6 blown, 0 disturbed, 0 bit errors
+     - 14.9 and 27.0 min
+
+Every wake read all 224 bits and both reference columns right, with VALID set, CAL_FAIL and
+REF_ERR low and the same trim words, and no run reported a time reversal. The figures moved by
+at most 0.12 % (boot current) and 0.5 ns (setup). Run times are wall times of each run from its
+folder's write times, with eight runs sharing the cores.

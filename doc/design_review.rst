@@ -6,7 +6,8 @@ specification and the plan. They worked concrete cases by hand and reported only
 could show. The plan was fixed before the first circuit was drawn, and no limit of the
 specification was eased. A second review of the plan added six cases (R2-1 to R2-6), which
 were taken up with the first whole-macro build. A review of that build (commit 0d61b83) added
-seven more (R3-1 to R3-7).
+seven more (R3-1 to R3-7), and a review of the plan's changes after the drawn column five
+(P-1 to P-5), two of which are taken up so far.
 
 Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
 "Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
@@ -242,6 +243,47 @@ Findings of the review of the first whole-macro build
      - ``wake`` at tt with trtol=1 against the shipped setting, in the design notes. The wake
        bench itself now runs at trtol=1, because the sf wake stopped on a co-simulation time
        reversal at 7 in the CI run of commit 6e820f8
+
+Review of the plan's changes after the drawn column
+---------------------------------------------------
+
+The changed plan (capture flip-flops in the logic, the standard step tolerance, dog-bone links
+with a named series part, the program diode and the bus shields) was reviewed by one reviewer
+who had only the specification and the plan, by reading and hand arithmetic on the kit's model
+files. Two of its findings, on the capture and the step check, are taken up here. The other
+three (P-1, P-2 and P-5, on the program current and the cell's NPN) concern the program path,
+which is still that of commit 2d6808b, and are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-3
+     - Hold in the wake rests on the next precharge. With the capture flip-flops in the logic
+       the co-simulation samples with no setup or hold, and only the access bench printed a
+       hold margin, for reads from power-down.
+     - moderate
+     - The wake bench prints setup and hold at every capture of the wake, the worst as its
+       figures, and ``access`` prints setup beside hold (``benches/capture_margins.py``, from
+       the receiving buffer's output to the capture edge and back). At tt the wake gave
+       107.81 ns of setup and 120.05 ns of hold, and ``access`` 62.76 ns of setup (85 C) and
+       107.31 ns of hold (``signoff sim ... wake`` and ``access --corner tt`` on the tree of
+       this change, before bypass).
+     - ``wake`` (own row wake_capture_hold, at least 50 ns at every corner); ``access`` (own
+       rows capture_setup, at least 20 ns, and capture_hold, every corner, -40 and 85 C)
+   * - P-4
+     - The tightened-step check is long and leaves out the memory bench.
+     - moderate
+     - ``make step-check``, outside CI, runs the wake at every corner and the memory bench at
+       tt with the shipped options and again at trtol=1 without bypass, compares decisions and
+       figures (``benches/step_check.py``) and the design notes record the result with each
+       run's time.
+     - ``make step-check``, recorded in the design notes ("The step-tolerance check")
 
 Run times
 ---------

@@ -21,11 +21,11 @@ module achene_logic #(
     output logic         load,
     output logic         prog,
     output logic [2:0]   tap,
-    output logic         cap,
     output logic [15:0]  row,
     output logic [15:0]  whi,
     output logic [13:0]  slen,
 
+    output logic [13:0]  dout,
     output logic         busy,
     output logic         valid,
     output logic         cal_fail,
@@ -77,6 +77,8 @@ module achene_logic #(
 
     logic first, second, pending, half;
     logic sensing;
+    logic cap;
+    logic [15:0] captured;
     kind_t first_kind, second_kind, pending_kind;
     logic [3:0] first_index, second_index, pending_index;
 
@@ -216,8 +218,20 @@ module achene_logic #(
     assign load = half || second;
     assign cap  = second;
 
+    // Capture the latch outputs
+    // The latches hold from SAEN until the next precharge, which starts one edge after this
+    // capture edge, so q needs no synchroniser here.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn)
+            captured <= '0;
+        else if (cap)
+            captured <= q;
+    end
+
+    assign dout = captured[13:0];
+
     // Take the result of each read
-    assign ref_ok = !q[14] && q[15];
+    assign ref_ok = !captured[14] && captured[15];
 
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
@@ -248,7 +262,7 @@ module achene_logic #(
                 KIND_BOOT: begin
                     for (int r = 0; r < 16; r++)
                         if (pending_index == 4'(r))
-                            trim[14*r +: 14] <= q[13:0];
+                            trim[14*r +: 14] <= captured[13:0];
                     if (!ref_ok)
                         ref_err <= 1'b1;
                     if (pending_index == 4'd15)

@@ -1,10 +1,10 @@
 * achene-trim macro
 
-.subckt achene_trim CLK EN FAST VSEL PCG LOAD PROG TAP0 TAP1 TAP2 CAP ROW0 ROW1 ROW2 ROW3 ROW4 ROW5
+.subckt achene_trim EN FAST VSEL PCG LOAD PROG TAP0 TAP1 TAP2 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5
 + ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 WHI0 WHI1 WHI2 WHI3 WHI4 WHI5 WHI6 WHI7
 + WHI8 WHI9 WHI10 WHI11 WHI12 WHI13 WHI14 WHI15 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7
-+ SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12
-+ DQ13 DQ14 DQ15 VDDR VPP VDDC VSS
++ SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9 QC10 QC11 QC12
++ QC13 QC14 QC15 VDDR VPP VDDC VSS
 
 * core buffers on every logic output
 xb_en EN VSS VSS VDDC VDDC en_c sky130_fd_sc_hd__buf_1
@@ -16,7 +16,6 @@ xb_prog PROG VSS VSS VDDC VDDC prog_c sky130_fd_sc_hd__buf_1
 xb_tap0 TAP0 VSS VSS VDDC VDDC tap0_c sky130_fd_sc_hd__buf_1
 xb_tap1 TAP1 VSS VSS VDDC VDDC tap1_c sky130_fd_sc_hd__buf_1
 xb_tap2 TAP2 VSS VSS VDDC VDDC tap2_c sky130_fd_sc_hd__buf_1
-xb_cap CAP VSS VSS VDDC VDDC cap_c sky130_fd_sc_hd__buf_1
 xb_row0 ROW0 VSS VSS VDDC VDDC row0_c sky130_fd_sc_hd__buf_1
 xb_row1 ROW1 VSS VSS VDDC VDDC row1_c sky130_fd_sc_hd__buf_1
 xb_row2 ROW2 VSS VSS VDDC VDDC row2_c sky130_fd_sc_hd__buf_1
@@ -86,24 +85,39 @@ xarray row0_c row1_c row2_c row3_c row4_c row5_c row6_c row7_c row8_c row9_c row
 * sense enable timing
 xsaen trip tap0_h tap1_h tap2_h en_h saen VDDR VSS saen_delay
 
-* Gate the capture clock so that the flip-flops only toggle on a capture edge
-xgate CLK cap_c VSS VSS VDDC VDDC clk_g sky130_fd_sc_hd__dlclkp_2
-
-* output flip-flops, one per column
-xff0 clk_g q0 VSS VSS VDDC VDDC DQ0 sky130_fd_sc_hd__dfxtp_1
-xff1 clk_g q1 VSS VSS VDDC VDDC DQ1 sky130_fd_sc_hd__dfxtp_1
-xff2 clk_g q2 VSS VSS VDDC VDDC DQ2 sky130_fd_sc_hd__dfxtp_1
-xff3 clk_g q3 VSS VSS VDDC VDDC DQ3 sky130_fd_sc_hd__dfxtp_1
-xff4 clk_g q4 VSS VSS VDDC VDDC DQ4 sky130_fd_sc_hd__dfxtp_1
-xff5 clk_g q5 VSS VSS VDDC VDDC DQ5 sky130_fd_sc_hd__dfxtp_1
-xff6 clk_g q6 VSS VSS VDDC VDDC DQ6 sky130_fd_sc_hd__dfxtp_1
-xff7 clk_g q7 VSS VSS VDDC VDDC DQ7 sky130_fd_sc_hd__dfxtp_1
-xff8 clk_g q8 VSS VSS VDDC VDDC DQ8 sky130_fd_sc_hd__dfxtp_1
-xff9 clk_g q9 VSS VSS VDDC VDDC DQ9 sky130_fd_sc_hd__dfxtp_1
-xff10 clk_g q10 VSS VSS VDDC VDDC DQ10 sky130_fd_sc_hd__dfxtp_1
-xff11 clk_g q11 VSS VSS VDDC VDDC DQ11 sky130_fd_sc_hd__dfxtp_1
-xff12 clk_g q12 VSS VSS VDDC VDDC DQ12 sky130_fd_sc_hd__dfxtp_1
-xff13 clk_g q13 VSS VSS VDDC VDDC DQ13 sky130_fd_sc_hd__dfxtp_1
-xff14 clk_g q14 VSS VSS VDDC VDDC DQ14 sky130_fd_sc_hd__dfxtp_1
-xff15 clk_g q15 VSS VSS VDDC VDDC DQ15 sky130_fd_sc_hd__dfxtp_1
+* Receive each latch output in the core with the buffer that the flow places on a logic input,
+* so that the down-shifter sees the load and switching threshold of the silicon. The 5 fF are the
+* capture flip-flop's D input and its wire, estimated.
+xrx0 q0 VSS VSS VDDC VDDC QC0 sky130_fd_sc_hd__buf_1
+xrx1 q1 VSS VSS VDDC VDDC QC1 sky130_fd_sc_hd__buf_1
+xrx2 q2 VSS VSS VDDC VDDC QC2 sky130_fd_sc_hd__buf_1
+xrx3 q3 VSS VSS VDDC VDDC QC3 sky130_fd_sc_hd__buf_1
+xrx4 q4 VSS VSS VDDC VDDC QC4 sky130_fd_sc_hd__buf_1
+xrx5 q5 VSS VSS VDDC VDDC QC5 sky130_fd_sc_hd__buf_1
+xrx6 q6 VSS VSS VDDC VDDC QC6 sky130_fd_sc_hd__buf_1
+xrx7 q7 VSS VSS VDDC VDDC QC7 sky130_fd_sc_hd__buf_1
+xrx8 q8 VSS VSS VDDC VDDC QC8 sky130_fd_sc_hd__buf_1
+xrx9 q9 VSS VSS VDDC VDDC QC9 sky130_fd_sc_hd__buf_1
+xrx10 q10 VSS VSS VDDC VDDC QC10 sky130_fd_sc_hd__buf_1
+xrx11 q11 VSS VSS VDDC VDDC QC11 sky130_fd_sc_hd__buf_1
+xrx12 q12 VSS VSS VDDC VDDC QC12 sky130_fd_sc_hd__buf_1
+xrx13 q13 VSS VSS VDDC VDDC QC13 sky130_fd_sc_hd__buf_1
+xrx14 q14 VSS VSS VDDC VDDC QC14 sky130_fd_sc_hd__buf_1
+xrx15 q15 VSS VSS VDDC VDDC QC15 sky130_fd_sc_hd__buf_1
+cqc0 QC0 VSS 5f
+cqc1 QC1 VSS 5f
+cqc2 QC2 VSS 5f
+cqc3 QC3 VSS 5f
+cqc4 QC4 VSS 5f
+cqc5 QC5 VSS 5f
+cqc6 QC6 VSS 5f
+cqc7 QC7 VSS 5f
+cqc8 QC8 VSS 5f
+cqc9 QC9 VSS 5f
+cqc10 QC10 VSS 5f
+cqc11 QC11 VSS 5f
+cqc12 QC12 VSS 5f
+cqc13 QC13 VSS 5f
+cqc14 QC14 VSS 5f
+cqc15 QC15 VSS 5f
 .ends achene_trim

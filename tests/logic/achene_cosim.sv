@@ -21,11 +21,11 @@ module achene_cosim #(
     output logic        load,
     output logic        prog,
     output logic [2:0]  tap,
-    output logic        cap,
     output logic [15:0] row,
     output logic [15:0] whi,
     output logic [13:0] slen,
 
+    output logic [13:0] dout,
     output logic        busy,
     output logic        valid,
     output logic        cal_fail,
@@ -46,7 +46,8 @@ module achene_cosim #(
     output logic [13:0] trim_row12,
     output logic [13:0] trim_row13,
     output logic [13:0] trim_row14,
-    output logic [13:0] trim_row15
+    output logic [13:0] trim_row15,
+    output logic        capture
 );
 
     logic [223:0] trim;
@@ -56,6 +57,41 @@ module achene_cosim #(
     ) sequencer (
         .*
     );
+
+    // Bring out the capture enable
+    // The benches time each capture edge at the analog boundary from this copy of the internal
+    // enable; the macro itself has no such pin.
+    assign capture = sequencer.cap;
+
+    // Report progress
+    // A whole-macro run takes minutes, so each read result is printed as the co-simulation
+    // reaches it. The read kinds are those of the sequencer: 1 calibration, 2 boot-load.
+    initial
+        $display("logic: co-simulation started");
+
+    always @(posedge rstn)
+        $display("logic: %0.1f ns: reset released", $realtime);
+
+    always @(posedge clk) begin
+        if (sequencer.accept_wake)
+            $display("logic: %0.1f ns: wake accepted", $realtime);
+        if (sequencer.accept_rd)
+            $display("logic: %0.1f ns: read of row %0d accepted", $realtime, addr[7:4]);
+        if (sequencer.accept_pgm)
+            $display("logic: %0.1f ns: program of row %0d column %0d accepted, DIN %b", $realtime,
+                     addr[7:4], addr[3:0], din);
+        if (sequencer.pending && sequencer.pending_kind == 2'd1)
+            $display("logic: %0.1f ns: calibration read at tap %0d, REF0 %b REF1 %b",
+                     $realtime, sequencer.pending_index[2:0], sequencer.captured[14],
+                     sequencer.captured[15]);
+        if (sequencer.pending && sequencer.pending_kind == 2'd2)
+            $display("logic: %0.1f ns: boot row %0d, data %h, REF0 %b REF1 %b", $realtime,
+                     sequencer.pending_index, sequencer.captured[13:0], sequencer.captured[14],
+                     sequencer.captured[15]);
+    end
+
+    always @(posedge valid)
+        $display("logic: %0.1f ns: VALID, tap %0d", $realtime, cal_tap);
 
     // Split the trim register by row
     // The Icarus shim of d_cosim moves each port through one 32-bit VPI word, so no port may be

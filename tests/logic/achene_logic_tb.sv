@@ -40,18 +40,20 @@ module achene_logic_tb;
     logic         din = 1'b0;
     logic [15:0]  q;
 
-    logic         en, fast, vsel, pcg, load, prog, cap;
+    logic         en, fast, vsel, pcg, load, prog;
     logic [2:0]   tap;
     logic [15:0]  row, whi;
     logic [13:0]  slen;
+    logic [13:0]  dout;
     logic         busy, valid, cal_fail, ref_err;
     logic [2:0]   cal_tap;
     logic [223:0] trim;
 
-    logic         short_en, short_fast, short_vsel, short_pcg, short_load, short_prog, short_cap;
+    logic         short_en, short_fast, short_vsel, short_pcg, short_load, short_prog;
     logic [2:0]   short_tap;
     logic [15:0]  short_row, short_whi;
     logic [13:0]  short_slen;
+    logic [13:0]  short_dout;
     logic         short_busy, short_valid, short_cal_fail, short_ref_err;
     logic [2:0]   short_cal_tap;
     logic [223:0] short_trim;
@@ -61,6 +63,7 @@ module achene_logic_tb;
     int cycle = 0;
     int reads_timed = 0;
     int captures_held = 0;
+    int captures_checked = 0;
     int resets = 0;
     bit tracing = 1'b0;
     sample_t trace [0:1023];
@@ -76,11 +79,15 @@ module achene_logic_tb;
     int settle_reads = 0;
     int reads_powered = 0;
     logic [15:0] sensed = '0;
-    logic [15:0] held = '0;
+    logic [15:0] latches = '0;
+    int precharges = 0;
     bit cap_seen = 1'b0;
     bit capture_hold = 1'b0;
     bit hold_moved = 1'b0;
     logic [21:0] hold_controls = '0;
+    logic [13:0] capture_value = '0;
+    realtime capture_time = -1000.0;
+    realtime latch_time = -1000.0;
 
     realtime slen_rise = 0, slen_fall = 0, short_rise = 0, short_fall = 0;
 
@@ -91,8 +98,8 @@ module achene_logic_tb;
     ) short_dut (
         .clk, .rstn, .wake, .rd, .verify, .pgm, .addr, .din, .q,
         .en(short_en), .fast(short_fast), .vsel(short_vsel), .pcg(short_pcg), .load(short_load),
-        .prog(short_prog), .tap(short_tap), .cap(short_cap), .row(short_row), .whi(short_whi),
-        .slen(short_slen), .busy(short_busy), .valid(short_valid), .cal_fail(short_cal_fail),
+        .prog(short_prog), .tap(short_tap), .row(short_row), .whi(short_whi), .slen(short_slen),
+        .dout(short_dout), .busy(short_busy), .valid(short_valid), .cal_fail(short_cal_fail),
         .ref_err(short_ref_err), .cal_tap(short_cal_tap), .trim(short_trim)
     );
 
@@ -132,12 +139,17 @@ module achene_logic_tb;
         return value;
     endfunction
 
-    // Capture as the output flip-flops do
-    always @(posedge clk)
-        if (cap === 1'b1)
-            held <= #2 sensed;
+    // Drive the sense latches
+    // Each latch output falls when a precharge starts and takes the read's decision at SAEN.
+    task automatic set_latches(input logic [15:0] value);
+        latches = value;
+        latch_time = $realtime;
+        if (rstn === 1'b1 && $realtime - capture_time < 100.0)
+            check(1'b0, $sformatf("latch outputs moved %0.1f ns after the capture edge",
+                                  $realtime - capture_time));
+    endtask
 
-    assign q = held;
+    assign q = latches;
 
     // Hold the read controls through every capture
     // The capture edge is the rising edge after a cycle with cap high. From it to the next rising
@@ -145,7 +157,7 @@ module achene_logic_tb;
     // controls are taken at the edge before the design's own updates of that edge, and each
     // capture reports at most one move.
     always @(negedge clk)
-        cap_seen = cap === 1'b1;
+        cap_seen = dut.cap === 1'b1;
 
     always @(posedge clk) begin
         if (capture_hold && !hold_moved && rstn === 1'b1)
@@ -153,7 +165,31 @@ module achene_logic_tb;
         capture_hold = cap_seen && rstn === 1'b1;
         hold_moved = 1'b0;
         hold_controls = {en, vsel, tap, row, pcg};
+
+        // Take the latch outputs at the capture edge
+        // SAEN fires about 70 ns before the capture edge, so the latches must have settled half
+        // a cycle before it.
+        if (capture_hold) begin
+            capture_time = $realtime;
+            capture_value = q[13:0];
+            check($realtime - latch_time >= 50.0,
+                  $sformatf("latch outputs moved %0.1f ns before the capture edge",
+                            $realtime - latch_time));
+        end
     end
+
+    // Check the RTL capture
+    always @(negedge clk)
+        if (capture_hold && rstn === 1'b1) begin
+            captures_checked++;
+            check(dout === capture_value,
+                  $sformatf("dout %h after the capture edge, latches %h", dout, capture_value));
+        end
+
+    always @(dout)
+        if (rstn === 1'b1)
+            check(capture_hold && $realtime == capture_time,
+                  $sformatf("dout moved to %h off a capture edge", dout));
 
     always @(en or vsel or tap or row or pcg)
         if (capture_hold && !hold_moved && rstn === 1'b1
@@ -174,6 +210,8 @@ module achene_logic_tb;
     // Follow every read launch
     always @(posedge pcg) begin : launch_monitor
         launch_t entry;
+        precharges++;
+        set_latches('0);
         entry.cycle = cycle;
         entry.row   = 4'(row_index(row));
         entry.tap   = tap;
@@ -182,7 +220,7 @@ module achene_logic_tb;
             launches[launch_size] = entry;
         launch_size++;
         check(row_index(row) >= 0, $sformatf("launch with row %h not one-hot", row));
-        check(load === 1'b0 && cap === 1'b0, "load or cap high at launch");
+        check(load === 1'b0 && dut.cap === 1'b0, "load or cap high at launch");
         check(!capture_hold, "launch on a capture edge");
         fork
             follow_read(row, tap, vsel);
@@ -198,10 +236,11 @@ module achene_logic_tb;
     // The first settle_reads reads after en rises return 0 everywhere, as from an unsettled VREF.
     task automatic follow_read(input logic [15:0] lines, input logic [2:0] delay_tap,
                                input logic verify_tap);
-        int r, start, number;
+        int r, start, number, precharge;
         r = row_index(lines);
         start = resets;
         number = reads_powered;
+        precharge = precharges;
         reads_powered++;
 
         #40;
@@ -215,20 +254,29 @@ module achene_logic_tb;
             sensed = 'x;
 
         #9;
-        check_read(start, pcg === 1'b1 && load === 1'b0 && cap === 1'b0,
+        check_read(start, pcg === 1'b1 && load === 1'b0 && dut.cap === 1'b0,
                    "pcg low or load high before t0+50");
         #2;
-        check_read(start, pcg === 1'b0 && load === 1'b1 && cap === 1'b0,
+        check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0,
                    "pcg or load wrong after t0+50");
         #48;
-        check_read(start, pcg === 1'b0 && load === 1'b1 && cap === 1'b0, "cap high before t0+100");
+        check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0,
+                   "cap high before t0+100");
         #2;
-        check_read(start, pcg === 1'b0 && load === 1'b1 && cap === 1'b1, "cap low after t0+100");
-        #98;
-        check_read(start, load === 1'b1 && cap === 1'b1 && row === lines && tap === delay_tap
+        check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b1,
+                   "cap low after t0+100");
+
+        // Fire SAEN
+        // A latch whose precharge a later read has already started keeps that read's zeros.
+        #29;
+        if (resets == start && precharges == precharge)
+            set_latches(sensed);
+
+        #69;
+        check_read(start, load === 1'b1 && dut.cap === 1'b1 && row === lines && tap === delay_tap
                           && en === 1'b1, "read ended before t0+200");
         #2;
-        check_read(start, load === 1'b0 && cap === 1'b0, "load or cap still high after t0+200");
+        check_read(start, load === 1'b0 && dut.cap === 1'b0, "load or cap still high after t0+200");
 
         // Check the read holds past its capture edge
         #96;
@@ -255,7 +303,8 @@ module achene_logic_tb;
     always @(posedge clk) begin
         #25;
         if (tracing && trace_size < 1024) begin
-            trace[trace_size] = {en, fast, vsel, pcg, load, cap, prog, busy, tap, cal_tap, row, whi, slen};
+            trace[trace_size] = {en, fast, vsel, pcg, load, dut.cap, prog, busy, tap, cal_tap,
+                                 row, whi, slen};
             trace_size++;
         end
     end
@@ -271,14 +320,15 @@ module achene_logic_tb;
     task automatic check_invariants();
         if (rstn !== 1'b1)
             return;
-        check((^{en, fast, vsel, pcg, load, prog, tap, cap, row, whi, slen, busy}) !== 1'bx,
-              "unknown output");
+        check((^{en, fast, vsel, pcg, load, prog, tap, dut.cap, row, whi, slen, dout, busy})
+              !== 1'bx, "unknown output");
         check($countones(row) <= 1, $sformatf("row %h has more than one line", row));
         check(row === '0 || (en === 1'b1 && prog === 1'b0), "row high without en or with prog");
         check(!(fast === 1'b1 && en !== 1'b1), "fast without en");
         check(!(vsel === 1'b1 && en !== 1'b1), "vsel without en");
-        check(!((pcg | load | cap) === 1'b1 && en !== 1'b1), "read strobe without en");
-        check(!(prog === 1'b1 && (en | fast | pcg | load | cap) !== 1'b0), "read controls during program");
+        check(!((pcg | load | dut.cap) === 1'b1 && en !== 1'b1), "read strobe without en");
+        check(!(prog === 1'b1 && (en | fast | pcg | load | dut.cap) !== 1'b0),
+              "read controls during program");
         check(whi === '0 || prog === 1'b1, "whi without prog");
         check(slen === '0 || (prog === 1'b1 && $countones(slen) == 1 && $countones(whi) == 15),
               $sformatf("slen %h with whi %h", slen, whi));
@@ -297,8 +347,9 @@ module achene_logic_tb;
 
     // Check the reset state at once
     task automatic check_reset_state(input string where);
-        check({en, fast, vsel, pcg, load, prog, tap, cap, row, whi, slen} === '0,
+        check({en, fast, vsel, pcg, load, prog, tap, dut.cap, row, whi, slen} === '0,
               {where, ": an analog control is not 0"});
+        check(dout === '0, {where, ": dout is not 0"});
         check(busy === 1'b0 && valid === 1'b0 && cal_fail === 1'b0 && ref_err === 1'b0,
               {where, ": busy or a flag is not 0"});
         check(cal_tap === 3'd7, {where, ": cal_tap is not 7"});
@@ -518,13 +569,13 @@ module achene_logic_tb;
               && entry.vsel == with_verify,
               $sformatf("%s: %0d reads, row %0d tap %0d vsel %b", name, launch_size, entry.row,
                         entry.tap, entry.vsel));
-        check(q[13:0] === expected[13:0], $sformatf("%s: DOUT %h, expected %h", name, q[13:0],
-                                                    expected[13:0]));
+        check(dout === expected[13:0], $sformatf("%s: DOUT %h, expected %h", name, dout,
+                                                 expected[13:0]));
         for (int i = 0; i < trace_size; i++) begin
             s = trace[i];
             check(s.vsel == (with_verify && s.busy), $sformatf("%s: vsel %b in cycle %0d", name, s.vsel, i));
         end
-        $display("  %s: row %0d tap %0d, DOUT %h", name, r, expected_tap, q[13:0]);
+        $display("  %s: row %0d tap %0d, DOUT %h", name, r, expected_tap, dout);
     endtask
 
     // Run one program operation and check its lines
@@ -661,6 +712,7 @@ module achene_logic_tb;
         end
         $display("reads timed = %0d", reads_timed);
         $display("captures held = %0d", captures_held);
+        $display("captures checked = %0d", captures_checked);
         $display("failures = %0d", failures);
     endtask
 
@@ -770,7 +822,7 @@ module achene_logic_tb;
         $display("test rd_rows");
         read_and_check("rd_row5", 8'h5A, 1'b0, 3'd3);
         read_and_check("rd_row5_verify", 8'h53, 1'b1, 3'd3);
-        check(q[13:0] === (pattern[5] & ~marginal[5]), "rd_row5_verify: verify tap not applied");
+        check(dout === (pattern[5] & ~marginal[5]), "rd_row5_verify: verify tap not applied");
         read_and_check("rd_row12", 8'hC0, 1'b0, 3'd3);
         test_done("rd_rows");
 
@@ -792,7 +844,7 @@ module achene_logic_tb;
         entry = launches[0];
         check(launch_size == 1 && entry.row == 4'd5 && !entry.vsel,
               "busy_inputs: ADDR or VERIFY taken during RD");
-        check(q[13:0] === pattern[5], "busy_inputs: DOUT not row 5");
+        check(dout === pattern[5], "busy_inputs: DOUT not row 5");
         program_and_check("pgm_late_inputs", 8'h34, 1'b1, 8'hA7, 1'b0);
         program_and_check("pgm_late_din", 8'h34, 1'b0, 8'h34, 1'b1);
         test_done("busy_inputs");
@@ -947,7 +999,10 @@ module achene_logic_tb;
         ticks(4);
         check(reads_timed > 100, $sformatf("read_timing: only %0d reads timed", reads_timed));
         check(captures_held > 100, $sformatf("read_timing: only %0d captures held", captures_held));
-        $display("  read_timing: %0d reads timed, %0d captures held", reads_timed, captures_held);
+        check(captures_checked > 100,
+              $sformatf("read_timing: only %0d captures checked", captures_checked));
+        $display("  read_timing: %0d reads timed, %0d captures held, %0d captures checked",
+                 reads_timed, captures_held, captures_checked);
         test_done("read_timing");
 
         report();

@@ -23,10 +23,12 @@ iverilog -g2012 -Wall -s achene_cosim ${pulse:+-Pachene_cosim.PULSE_CYCLES=$puls
 
 # Write the model line
 # d_cosim takes the image path as a literal string, so the absolute path is written here and a
-# deck reaches this file through an .include of $ROOT/build/rtl/NAME.inc.
+# deck reaches this file through an .include of $ROOT/build/rtl/NAME.inc. The outputs answer
+# 3 ns after an input: with 1 ns the step control at xtrtol=7 backed up past times that the
+# sequencer had already run to (design notes).
 echo "writing $model"
 cat > "$model" <<MODEL
 * d_cosim model of the logic
-.model achene_cosim d_cosim simulation="ivlng" delay=1n irreversible=1
+.model achene_cosim d_cosim simulation="ivlng" delay=3n irreversible=1
 + sim_args=["$image"]
 MODEL

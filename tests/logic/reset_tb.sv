@@ -14,12 +14,13 @@ module reset_tb;
     logic         pgm = 1'b0;
     logic [7:0]   addr = 8'h00;
     logic         din = 1'b0;
-    logic [15:0]  q = 16'h8000;
+    logic [15:0]  q = '0;
 
-    logic         en, fast, vsel, pcg, load, prog, cap;
+    logic         en, fast, vsel, pcg, load, prog;
     logic [2:0]   tap;
     logic [15:0]  row, whi;
     logic [13:0]  slen;
+    logic [13:0]  dout;
     logic         busy, valid, cal_fail, ref_err;
     logic [2:0]   cal_tap;
     logic [223:0] trim;
@@ -34,6 +35,14 @@ module reset_tb;
     // Run the 10 MHz clock
     always #50 clk = ~clk;
 
+    // Answer every read with a passing word
+    // The latches fall at the precharge and take REF0 0, REF1 1 and a fixed data word at SAEN.
+    always @(posedge pcg) begin
+        q = '0;
+        #130;
+        q = 16'hAD5A;
+    end
+
     function automatic string output_name(input int index);
         case (index)
             0:  return "en";
@@ -43,10 +52,10 @@ module reset_tb;
             4:  return "load";
             5:  return "prog";
             6:  return "tap";
-            7:  return "cap";
-            8:  return "row";
-            9:  return "whi";
-            10: return "slen";
+            7:  return "row";
+            8:  return "whi";
+            9:  return "slen";
+            10: return "dout";
             11: return "busy";
             12: return "valid";
             13: return "cal_fail";
@@ -75,10 +84,10 @@ module reset_tb;
         mark(4, ^load);
         mark(5, ^prog);
         mark(6, ^tap);
-        mark(7, ^cap);
-        mark(8, ^row);
-        mark(9, ^whi);
-        mark(10, ^slen);
+        mark(7, ^row);
+        mark(8, ^whi);
+        mark(9, ^slen);
+        mark(10, ^dout);
         mark(11, ^busy);
         mark(12, ^valid);
         mark(13, ^cal_fail);

@@ -18,7 +18,7 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
  REF_ERR CAL_TAP BUSY              |       |      VREF divider --+          16 x 16 fuse array
                                    |       |      (FAST start)   |    14 data, REF0, REF1 columns
  DOUT[13:0] <-- 16 flip-flops <-- down-shifters <-- 16 StrongARM latches <-- bitline front ends
-                 (gated clock)             |                     ^
+           (in the sequencer)              |                     ^
                                            |      replica bitline --> SAEN delay (8 taps)
 ```
 
@@ -84,13 +84,17 @@ Run the main job, one wake of the whole macro at the typical corner:
 
     make wake
 
-Run the tests of the project's own code (pattern and bit-count scripts, the sequencer's
-self-checking bench and its reset test):
+It prints a line from the sequencer for each calibration and boot read as the co-simulation
+reaches it, about one every 30 s, and the wake's figures at the end.
+
+Run the tests of the project's own code (pattern, bit-count, capture-margin and step-check
+scripts, the sequencer's self-checking bench and its reset test):
 
     make test
 
 `make signoff` runs every bench at every corner, as CI does. `.ci/run` builds everything, runs
-the tests and the whole sign-off, and prints `signoff/pending`.
+the tests and the whole sign-off, and prints `signoff/pending`. `make crossings` and
+`make step-check` are longer records, run outside CI.
 
 ## Planted faults
 
@@ -135,10 +139,11 @@ reads the 16 rows into TRIM, checks every row's reference bits and returns to po
 57 cycles when tap 0 passes and 76 when only tap 7 does. A read launches on a rising edge: PCG
 precharges the bitlines for the first half cycle, LOAD then connects the 52 kOhm `res_high_po`
 loads, the replica bitline trips, the selected tap fires SAEN, and the latches hold until the
-next precharge. The output flip-flops capture two edges after the launch through a gated clock.
-EN, VSEL, the tap and the row line change only one edge after that capture, where the next read
-of a sequence launches, so reads start three cycles apart and the latches hold for a cycle
-after each capture. An RD keeps BUSY high for four cycles.
+next precharge. Each latch output is shifted down to the core supply and received by a kit
+buffer in the logic, whose 16 output flip-flops take it on the second edge after the launch
+(an enable, not a gated clock). EN, VSEL, the tap and the row line change only one edge after
+that capture, where the next read of a sequence launches, so reads start three cycles apart and
+the latches hold for a cycle after each capture. An RD keeps BUSY high for four cycles.
 
 A program operation raises WWLb on the 15 unselected rows, drives SL of the addressed column for
 `PULSE_CYCLES` cycles when DIN is 1, drops SL first and releases WWLb later. The shipped pulse is
@@ -158,6 +163,7 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `benches/` | ngspice testbenches, their fixtures and the measurement scripts |
 | `signoff/` | the sign-off configurations (the macro, and the sense column as the drawn block), the locked limits and the pending list |
 | `crossings/` | a configuration of the crossing corners, run outside CI by `make crossings` |
+| `stepcheck/` | a configuration of the wake and memory benches at trtol=1 without bypass, run outside CI by `make step-check` |
 | `tests/` | tests of the project's own scripts, the sequencer's benches, and test inputs in `tests/cases/` |
 | `doc/` | the design review table and the design notes |
 
@@ -165,11 +171,11 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 
 | Bench | Figures | Circuit |
 |---|---|---|
-| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and flip-flop, read of an unblown cell; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
+| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and the core buffer that receives it, read of an unblown cell; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
 | `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open |
-| `access` | t_row_to_dout_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; the hold margin runs from each capture edge of the gated clock to the first change of a latch output |
+| `access` | t_row_to_dout_ns, t_setup_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; setup runs from a received latch output settling within 10 % of its rail to the capture edge, hold from the capture edge to its first move out of that band, the worst of every bit at every capture (`benches/capture_margins.py`) |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
-| `wake` | t_wake_us, iboot_mean_ma, bit_errors | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high |
+| `wake` | t_wake_us, iboot_mean_ma, bit_errors, t_setup_ns, t_hold_ns | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high; setup and hold as in `access`, at every capture of the wake |
 | `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
 | `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
 | `program` | iprog_ma | program path of one cell with its NPN, drivers, 15 unselected cells and estimated wire resistance |
@@ -177,10 +183,12 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
 | `sense_read` | rth_read_kohm | the sense column alone (configuration `signoff/sense_column.toml`), controls through 1 kOhm with 2 ns edges, SAEN from the delay line at tap 1, bisection on row 0's programmed part, each read from power-down |
 
-Every bench that decides bits integrates with gear and the KLU solver. The access, powerdown and
-memory benches set the step tolerance to 7; the wake bench keeps the tolerance of 1 that XSPICE
-sets, because at 7 its sf run stopped on a co-simulation time reversal or misread a reference
-bit (see the design notes).
+Every bench that decides bits integrates with gear and the KLU solver. The whole-macro benches
+(access, wake, powerdown, memory) run at the standard step tolerance (`xtrtol=7`) with device
+bypass, since no standard cell of the capture path is simulated at transistor level any more.
+`make step-check`, outside CI, runs the wake at every corner and the memory bench at tt again
+at trtol=1 without bypass and compares decisions and figures (design notes, "The step-tolerance
+check").
 
 The sense column of every bench is the drawn column's extracted netlist (`layout/sense_column.tcl`,
 listed with its layout in `signoff/achene_trim.toml`), so read_current, read_threshold and
