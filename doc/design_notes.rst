@@ -668,8 +668,8 @@ read sets no setup figure, and one still outside its band at the edge gives a ne
 zero hold. The capture edges are the clock edges that end a cycle of the sequencer's capture
 enable, which the co-simulation wrapper brings out for the benches only.
 
-Runs of ``signoff sim signoff/achene_trim.toml BENCH --corner C`` on the working tree of this
-change (the bypass rows from copies of the decks with ``bypass=1`` added to the options line,
+Runs of ``signoff sim signoff/achene_trim.toml BENCH --corner C`` on the tree of commit 8f6b5bb
+(the bypass rows from copies of the decks with ``bypass=1`` added to the options line,
 which the shipped decks then took), with four to six other runs sharing the machine:
 
 .. list-table::
@@ -716,6 +716,11 @@ Without standard cells in the capture path, bypass changed no decision and moved
 at most 0.8 % (the power-down current) and 0.5 ns (a setup margin), so every whole-macro bench
 runs with gear, KLU, ``xtrtol=7`` and bypass. Within the memory run the 25 us of programming
 took about 7 minutes of the run and the wake after it about 9.
+
+The CI run of commit 8f6b5bb took 32.8 minutes in place of 90.5, every built row met: each wake
+took 7.7 to 8.4 CPU minutes, the memory run 12.6 and an access run 2.2 to 2.6 (design review,
+"Run times"). ``make wake`` took 10.0 minutes on a fresh clone, the build included, and printed
+the sequencer's first lines within about a minute and a half.
 
 A cheaper threshold search
 --------------------------
@@ -773,10 +778,10 @@ where the logic would capture it.
 Device bypass in the mismatch run
 ---------------------------------
 
-``signoff sim signoff/achene_trim.toml mismatch --corner ss`` with all 30 samples, once as
-shipped before this change and once with ``bypass=1`` added to the deck, gave 0 read errors in
-every sample both times, with 157.89 to 164.55 mV and 157.89 to 164.57 mV of bitline margin and
-no sample's margin moved by more than 0.05 mV. A run took 1.03 and 0.75 CPU minutes. The
+``signoff sim signoff/achene_trim.toml mismatch --corner ss`` with all 30 samples, once without
+bypass and once with ``bypass=1`` in the deck (the setting of commit 8f6b5bb), gave 0 read errors
+in every sample both times, with 157.89 to 164.55 mV and 157.89 to 164.57 mV of bitline margin,
+and no sample's margin moved by more than 0.05 mV. A run took 1.03 and 0.75 CPU minutes. The
 mismatch deck therefore takes bypass; ``column_read`` keeps the fixture without it.
 
 The step-tolerance check
@@ -785,7 +790,7 @@ The step-tolerance check
 ``make step-check`` runs the wake at every corner and the memory bench at tt twice: as shipped
 (gear, KLU, ``xtrtol=7``, bypass) and with the step options removed from the decks (gear, KLU,
 the trtol of 1 that XSPICE sets, no bypass, ``stepcheck/achene_trim_tight.toml``), then compares
-every printed figure (``benches/step_check.py``). Its one run, on the tree of this change, took
+every printed figure (``benches/step_check.py``). Its one run, on the tree of commit 8f6b5bb, took
 42 minutes on eight cores with two other runs sharing them, and ended "every decision agrees":
 
 .. list-table::

@@ -14,7 +14,7 @@ Each row gives the failing case, its severity, the fix, and the bench and row th
 The figures of the three review tables are from schematic netlists of the leaf cells. Runs named
 ``signoff sim`` were made on the working tree that became the commit after 0d61b83, with the
 bench and corner given. From commit 333cecb on, every bench simulates the drawn sense column's
-extracted netlist; the run-time table below is from its CI run.
+extracted netlist; the run-time table below is from the CI run of commit 8f6b5bb.
 
 Findings of the first review
 ----------------------------
@@ -273,7 +273,8 @@ which is still that of commit 2d6808b, and are not taken up yet.
        the receiving buffer's output to the capture edge and back). At tt the wake gave
        107.81 ns of setup and 120.05 ns of hold, and ``access`` 62.76 ns of setup (85 C) and
        107.31 ns of hold (``signoff sim ... wake`` and ``access --corner tt`` on the tree of
-       this change, before bypass).
+       commit 8f6b5bb, before bypass). In its CI run the wake's hold was 116.6 to 124.2 ns,
+       and ``access`` gave 30.6 to 102.8 ns of setup and 106.8 to 108.7 ns of hold.
      - ``wake`` (own row wake_capture_hold, at least 50 ns at every corner); ``access`` (own
        rows capture_setup, at least 20 ns, and capture_hold, every corner, -40 and 85 C)
    * - P-4
@@ -282,109 +283,99 @@ which is still that of commit 2d6808b, and are not taken up yet.
      - ``make step-check``, outside CI, runs the wake at every corner and the memory bench at
        tt with the shipped options and again at trtol=1 without bypass, compares decisions and
        figures (``benches/step_check.py``) and the design notes record the result with each
-       run's time.
+       run's time. Its run on commit 8f6b5bb found every decision in agreement, with figures
+       within 0.12 % and 0.5 ns, in 42 minutes.
      - ``make step-check``, recorded in the design notes ("The step-tolerance check")
 
 Run times
 ---------
 
-Finding 6 asks for each bench's time and memory and the whole CI's wall time. The table gives
-the wall time of each single ngspice run in the CI run of commit 333cecb (a clean clone, an
-empty HOME, eight cores), from the times at which each run folder's deck and log were written,
-with up to eight runs sharing the cores, so they are upper bounds of the CPU time. Peak memory
-is the largest resident size of one run, from ``/usr/bin/time -v`` on ``signoff sim`` runs of
-the same tree. The earlier column gives the same from the CI run of commit 6e820f8, before the
-drawn column was in the benches.
+Finding 6 asks for each bench's time and memory and the whole CI's wall time. The table is from
+the CI run of commit 8f6b5bb (a clean clone, an empty HOME, eight cores). The CPU time and peak
+resident size of each ngspice run were read from ``ps`` every 10 s during that run, so a time is
+at most 10 s short. Every whole-macro bench and ``mismatch`` and ``threshold`` ran with device
+bypass, the whole-macro benches at ``xtrtol=7``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Circuit
-     - One run, CI of 333cecb
-     - One run, CI of 6e820f8
+     - CPU time of a run
      - Runs in CI
+     - CPU time in CI
      - Peak memory of a run
    * - ``column_read``
      - column fixture, 0.8 us
-     - 1.3 to 1.6 min
-     - 0.6 to 0.8 min
+     - 0.6 to 0.9 min
      - 10, and 10 more for the planted load fault
-     - 1.3 GB
+     - 8.8 and 6.0 min
+     - 1.18 GB
    * - ``threshold``
-     - column fixture, 18 reads of 0.6 us (22 before)
-     - 13.4 to 15.4 min
-     - 9.2 to 11.1 min
+     - column fixture, 12 reads of 0.6 us
+     - 3.9 to 4.9 min
      - 10
-     - 1.35 GB
-   * - ``mismatch``
-     - column fixture, 0.85 us
-     - 1.5 to 2.2 min
-     - 0.8 to 1.3 min
-     - 30
-     - 1.3 GB
+     - 43.9 min
+     - 1.19 GB
    * - ``access``
      - whole macro and sequencer, 2.6 us
-     - 5.4 to 6.8 min
-     - 2.8 to 3.8 min
+     - 2.2 to 2.6 min
      - 10
-     - 1.8 GB
+     - 24.0 min
+     - 1.63 GB
    * - ``wake``
      - whole macro and sequencer, to VALID (about 6.2 us)
-     - 35.0 to 39.4 min (step tolerance 1)
-     - 12.8 to 15.2 min (step tolerance 7, 7.5 us)
+     - 7.7 to 8.4 min
      - 5
-     - 1.8 GB
+     - 40.9 min
+     - 1.63 GB
+   * - ``mismatch``
+     - column fixture, 0.85 us
+     - 0.4 to 0.8 min
+     - 30
+     - 18.8 min
+     - 1.18 GB
    * - ``powerdown``
      - whole macro and sequencer, 14 us
-     - 23.8 min
-     - 13.7 min
+     - 9.1 min
      - 1
-     - 1.8 GB
+     - 9.1 min
+     - 1.63 GB
    * - ``memory``
-     - whole macro and sequencer, 23 us of programming and a 9 us wake
-     - 38.4 min
-     - 24.0 min
+     - whole macro and sequencer, 23 us of programming and a 6 us wake
+     - 12.6 min
      - 1
-     - 1.8 GB
+     - 12.6 min
+     - 1.66 GB
    * - ``program``
      - one program path, 3 us
-     - 0.7 to 0.8 min
-     - 0.4 to 0.5 min
+     - 0.5 min
      - 5
-     - under 0.8 GB
+     - 2.4 min
+     - 0.56 GB
    * - ``vddc_loss``
      - one program path, VDDC falling over 1 us, 10 us or 1 ms
-     - 0.5 to 2.4 min
-     - 0.3 to 1.7 min
+     - 0.3 to 1.4 min
      - 15, and 30 samples
-     - 0.8 GB
+     - 24.9 min
+     - 0.57 GB
    * - ``sense_read``
      - extracted sense column, calibration and bisection
-     - seconds
-     - seconds
+     - under 0.1 min
      - 6
-     - under 0.3 GB
+     - 0.3 min
+     - 0.14 GB
    * - ``logic``
      - Icarus benches
      - seconds
-     - seconds
      - 1, and 1 for the planted logic fault
+     - seconds
      - small
 
-The CI run of commit 333cecb took 90.5 minutes: 89.6 for ``signoff/achene_trim.toml`` and 52 s
-for ``signoff/sense_column.toml``. It is double the 45-minute aim. The wake at a step tolerance
-of 1 (five runs of 35 to 39 minutes), the threshold searches and the memory run, which signoff
-starts after the runs of the earlier locked rows, set it. ``make wake`` takes about 32 minutes
-(the tt wake's CPU time in a ``signoff sim`` run), over its 15-minute aim. The design notes give
-the attempts (the wake at a step tolerance of 7 with two output delays of the co-simulation,
-the stop at VALID, shorter threshold searches, the order of benches) and why each fell short.
-Both aims stay open.
-
-The CI run of commit 8fc4974 set ngspice's device bypass for every bench of the macro and took
-63.9 minutes (62.6 for the macro, 51 s for the sense column), with one run of each bench taking
-0.8 to 1.0 min (``column_read``), 10.6 to 12.3 (``threshold``), 1.2 to 1.6 (``mismatch``), 3.8
-to 5.1 (``access``), 25.3 to 27.5 (``wake``), 15.8 (``powerdown``), 23.9 (``memory``), 0.6 to
-0.7 (``program``) and 0.4 to 2.0 (``vddc_loss``), from the run folders' write times as above.
-Bypass made ``access`` misread at fs and -40 C, so the final tree dropped it and the times of
-the table stand (design notes, "Where the run time goes, and device bypass").
+The CI run took 32.8 minutes: 32.4 for ``signoff/achene_trim.toml`` (30.3 for the rows, 2.1 for
+the planted faults) and 23 s for ``signoff/sense_column.toml``, with about 195 CPU minutes of
+simulation. The memory run sets the end: signoff starts it after the runs of the rows before
+function_typical, 17.4 minutes in, and it ended 29.9 minutes in. The earlier CI runs took
+90.5 minutes (commit 333cecb, the wake at trtol=1 and the flip-flops at transistor level) and
+63.9 minutes (commit 8fc4974, with bypass, which broke the clock gate). ``make wake`` took
+10.0 minutes on a fresh clone of commit 8f6b5bb, the build included.

@@ -26,11 +26,8 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 8fc4974 (a
-clean clone with an empty HOME, 63.9 minutes). That commit ran every macro bench with ngspice's
-device bypass, which the final tree has dropped because it made `access` misread at fs and
--40 C (design notes, "Where the run time goes, and device bypass"); the runs named in the
-design notes show the other figures unchanged by bypass to the printed digit or within 0.01 %.
+the drawn sense column on its own. Every figure below is from the CI run of commit 8f6b5bb (a
+clean clone with an empty HOME, eight cores, 32.8 minutes).
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
 LVS match, and its normal-read threshold on the extracted netlist.
@@ -40,38 +37,39 @@ LVS match, and its normal-read threshold on the extracted netlist.
 | column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.67 to 7.46 kOhm, met |
 
 In the macro's benches the sense column is the drawn column's extracted netlist; the other
-columns, the drivers, the level shifters and the sequencer's interface are schematics.
-`signoff/achene_trim.toml` ended `SIGNOFF FAIL` in that run: access_time and capture_hold had
-no figure at fs and -40 C (the bypass misread above), and the model and flow rows, which stand
-in `signoff/pending`, are not built. Without bypass, `signoff sim signoff/achene_trim.toml access
---corner fs` on the final tree gives the figures in the table. The final tree was not run
-through CI; with the access rows met its expected verdict is `SIGNOFF OPEN`, not a sign-off.
+columns, the drivers, the level shifters and the core buffers are schematics, and the
+sequencer, with the output flip-flops, is the RTL in co-simulation. `signoff/achene_trim.toml`
+ended `SIGNOFF OPEN`: every built row is met, all planted faults were caught, and the model and
+flow rows, which stand in `signoff/pending`, are not built. This is not a sign-off.
 
-| Row | Limit | Result (CI run of commit 8fc4974) |
+| Row | Limit | Result (CI run of commit 8f6b5bb) |
 |---|---|---|
-| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 52.5 to 87.7 uA, met (87.71 uA at ff and -40 C, 104.51 uA before BL ran between VSS shields) |
-| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.70 to 7.39 kOhm with the neighbours unblown and open, met |
-| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 399.9 to 400.5 ns at nine of ten corner and temperature pairs; no figure at fs and -40 C (bypass misread); without bypass, `signoff sim ... access --corner fs` on the final tree gives 399.99 and 399.96 ns at -40 and 85 C, met |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 52.5 to 87.7 uA, met (87.71 uA at ff and -40 C) |
+| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.63 to 7.37 kOhm with the neighbours unblown and open, met |
+| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 ns at every corner and temperature, met |
 | wake_time (whole macro, extracted column) | at most 20 us, every corner | 5.68 us at every corner, met |
 | boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.461 mA, met (0.39 to 0.56 mA over the corners) |
 | function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 159.0 to 165.2 mV of bitline margin, met |
-| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.11 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
+| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 157.9 to 164.6 mV of bitline margin, met |
+| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.113 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
 | function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
 | model_agreement | at most 10 % | not built, pending |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
 | flow rows | slack at least 0, no violation | not built, pending |
-| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 104.6 to 106.4 ns at nine pairs; no figure at fs and -40 C (bypass misread); without bypass (same run) 105.14 and 105.79 ns at fs, met |
+| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 30.6 to 102.8 ns (30.6 ns at ss and 85 C), met |
+| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.8 to 108.7 ns, met |
+| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 116.6 to 124.2 ns, met |
 | vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
 | vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
-| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.94 to 16.73 kOhm, met |
+| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.98 to 16.74 kOhm, met |
 | program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
 
-All three planted faults were caught (the load fault again, now that read_current holds without
-it). CI took 63.9 minutes with bypass; without it, as in the final tree, CI took 90.5 minutes on
-commit 333cecb, over the 45-minute aim, and `make wake` took 29.2 minutes on the final tree
-(`signoff sim ... wake --corner tt`: 5.68179 us, 0.461 mA, every bit right), over its 15-minute
-aim (run times in the design review, attempts in the design notes).
+All three planted faults were caught. CI took 32.8 minutes (32.4 for the macro, 23 s for the
+sense column), within the 40-minute aim; the run times of every bench are in the design review.
+The program path is still that of commit 2d6808b: its link heads, the cell's own junction and
+the 3.9 V budget at ss and -40 C are not yet drawn or simulated, so program_current and
+function_typical rest on a link path without the heads' series resistance (design review, "Review
+of the plan's changes after the drawn column").
 
 ## Getting started
 
@@ -85,7 +83,8 @@ Run the main job, one wake of the whole macro at the typical corner:
     make wake
 
 It prints a line from the sequencer for each calibration and boot read as the co-simulation
-reaches it, about one every 30 s, and the wake's figures at the end.
+reaches it, about one every 30 s, and the wake's figures at the end. On a fresh clone it took
+10.0 minutes, the build included, on the tree of commit 8f6b5bb.
 
 Run the tests of the project's own code (pattern, bit-count, capture-margin and step-check
 scripts, the sequencer's self-checking bench and its reset test):
