@@ -7,6 +7,7 @@
 * the same sample read correctly with 0.05 ns steps, with steps of at most 0.2 ns, and with gear.
 .options klu method=gear
 
+.include $ROOT/spice/link_series.spice
 .include $ROOT/spice/bit_column.spice
 .include $ROOT/spice/sense_column.spice
 
@@ -99,29 +100,47 @@ cwwlb14 wwlb14 0 25f
 crwl15 rwl15 0 25f
 cwwlb15 wwlb15 0 25f
 
-* Sense column, data column 0, with its SL driver held off. The programmed part of each of its
-* links is rgap0 to rgap15, between the link end and the row's WWLb line.
+* Sense column, data column 0, with its SL driver held off. The link path of each of its cells
+* is xpath0 to xpath15, and the programmed part rgap0 to rgap15, between the link end and the
+* row's WWLb line.
 xsc bl0 rbl sl0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + link0 link1 link2 link3 link4 link5 link6 link7 link8 link9 link10 link11 link12 link13 link14 link15
 + pcg_h load_h en_h 0 fast_h vsel_h saen vref trip q0 vddr vpp vddc 0 sense_column
 
-rgap0 link0 wwlb0 'max(rf_row0 - 50.44, 1m)'
-rgap1 link1 wwlb1 'max(rf_row1 - 50.44, 1m)'
-rgap2 link2 wwlb2 1m
-rgap3 link3 wwlb3 1m
-rgap4 link4 wwlb4 1m
-rgap5 link5 wwlb5 1m
-rgap6 link6 wwlb6 1m
-rgap7 link7 wwlb7 1m
-rgap8 link8 wwlb8 1m
-rgap9 link9 wwlb9 1m
-rgap10 link10 wwlb10 1m
-rgap11 link11 wwlb11 1m
-rgap12 link12 wwlb12 1m
-rgap13 link13 wwlb13 1m
-rgap14 link14 wwlb14 1m
-rgap15 link15 wwlb15 1m
-xsl0 0 sl0 vddc vpp 0 sl_driver
+xpath0 link0 path0 link_series
+rgap0 path0 wwlb0 'max(rf_row0 - 50.44, 1m)'
+xpath1 link1 path1 link_series
+rgap1 path1 wwlb1 'max(rf_row1 - 50.44, 1m)'
+xpath2 link2 path2 link_series
+rgap2 path2 wwlb2 1m
+xpath3 link3 path3 link_series
+rgap3 path3 wwlb3 1m
+xpath4 link4 path4 link_series
+rgap4 path4 wwlb4 1m
+xpath5 link5 path5 link_series
+rgap5 path5 wwlb5 1m
+xpath6 link6 path6 link_series
+rgap6 path6 wwlb6 1m
+xpath7 link7 path7 link_series
+rgap7 path7 wwlb7 1m
+xpath8 link8 path8 link_series
+rgap8 path8 wwlb8 1m
+xpath9 link9 path9 link_series
+rgap9 path9 wwlb9 1m
+xpath10 link10 path10 link_series
+rgap10 path10 wwlb10 1m
+xpath11 link11 path11 link_series
+rgap11 path11 wwlb11 1m
+xpath12 link12 path12 link_series
+rgap12 path12 wwlb12 1m
+xpath13 link13 path13 link_series
+rgap13 path13 wwlb13 1m
+xpath14 link14 path14 link_series
+rgap14 path14 wwlb14 1m
+xpath15 link15 path15 link_series
+rgap15 path15 wwlb15 1m
+xsl0 0 sld0 vddc vpp 0 sl_driver
+xwell0 sld0 sl0 well_series
 csl0 sl0 0 15f
 
 * sense timing
@@ -133,153 +152,199 @@ cqc0 qc0 0 5f
 
 * columns 1 to 15 as loads: rows 0 and 1, front end, latch on the shared VREF and SAEN,
 * down-shifter and capture buffer. cbl is the drawn sense column's extracted bitline wiring
-* (129 fF, signoff extract of layout/sense_column.tcl) and the drains of the 14 cells left out
-* (about 2.1 fF each from their junction areas).
+* (147.5 fF, signoff extract of layout/sense_column.tcl, less the 0.9 fF to the shared VREF that
+* cvr carries) and the drains of the 14 cells left out (about 3.1 fF each from their junction
+* areas).
 xn1r0 rwl0 ln1r0 bl1 0 vpp 0 efuse_cell
-rgn1r0 ln1r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn1r0 ln1r0 pn1r0 link_series
+rgn1r0 pn1r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn1r1 rwl1 ln1r1 bl1 0 vpp 0 efuse_cell
-rgn1r1 ln1r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl1 bl1 0 158f
+xpn1r1 ln1r1 pn1r1 link_series
+rgn1r1 pn1r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl1 bl1 0 190f
+cvr1 bl1 vref 0.9f
 xnf1 bl1 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl1 bl1 vref saen lq1 lqb1 vddr 0 sa_latch
 xns1 lq1 nq1 vddc 0 ls_down
 xnrx1 nq1 0 0 vddc vddc nqc1 sky130_fd_sc_hd__buf_1
 cnqc1 nqc1 0 5f
 xn2r0 rwl0 ln2r0 bl2 0 vpp 0 efuse_cell
-rgn2r0 ln2r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn2r0 ln2r0 pn2r0 link_series
+rgn2r0 pn2r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn2r1 rwl1 ln2r1 bl2 0 vpp 0 efuse_cell
-rgn2r1 ln2r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl2 bl2 0 158f
+xpn2r1 ln2r1 pn2r1 link_series
+rgn2r1 pn2r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl2 bl2 0 190f
+cvr2 bl2 vref 0.9f
 xnf2 bl2 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl2 bl2 vref saen lq2 lqb2 vddr 0 sa_latch
 xns2 lq2 nq2 vddc 0 ls_down
 xnrx2 nq2 0 0 vddc vddc nqc2 sky130_fd_sc_hd__buf_1
 cnqc2 nqc2 0 5f
 xn3r0 rwl0 ln3r0 bl3 0 vpp 0 efuse_cell
-rgn3r0 ln3r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn3r0 ln3r0 pn3r0 link_series
+rgn3r0 pn3r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn3r1 rwl1 ln3r1 bl3 0 vpp 0 efuse_cell
-rgn3r1 ln3r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl3 bl3 0 158f
+xpn3r1 ln3r1 pn3r1 link_series
+rgn3r1 pn3r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl3 bl3 0 190f
+cvr3 bl3 vref 0.9f
 xnf3 bl3 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl3 bl3 vref saen lq3 lqb3 vddr 0 sa_latch
 xns3 lq3 nq3 vddc 0 ls_down
 xnrx3 nq3 0 0 vddc vddc nqc3 sky130_fd_sc_hd__buf_1
 cnqc3 nqc3 0 5f
 xn4r0 rwl0 ln4r0 bl4 0 vpp 0 efuse_cell
-rgn4r0 ln4r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn4r0 ln4r0 pn4r0 link_series
+rgn4r0 pn4r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn4r1 rwl1 ln4r1 bl4 0 vpp 0 efuse_cell
-rgn4r1 ln4r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl4 bl4 0 158f
+xpn4r1 ln4r1 pn4r1 link_series
+rgn4r1 pn4r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl4 bl4 0 190f
+cvr4 bl4 vref 0.9f
 xnf4 bl4 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl4 bl4 vref saen lq4 lqb4 vddr 0 sa_latch
 xns4 lq4 nq4 vddc 0 ls_down
 xnrx4 nq4 0 0 vddc vddc nqc4 sky130_fd_sc_hd__buf_1
 cnqc4 nqc4 0 5f
 xn5r0 rwl0 ln5r0 bl5 0 vpp 0 efuse_cell
-rgn5r0 ln5r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn5r0 ln5r0 pn5r0 link_series
+rgn5r0 pn5r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn5r1 rwl1 ln5r1 bl5 0 vpp 0 efuse_cell
-rgn5r1 ln5r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl5 bl5 0 158f
+xpn5r1 ln5r1 pn5r1 link_series
+rgn5r1 pn5r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl5 bl5 0 190f
+cvr5 bl5 vref 0.9f
 xnf5 bl5 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl5 bl5 vref saen lq5 lqb5 vddr 0 sa_latch
 xns5 lq5 nq5 vddc 0 ls_down
 xnrx5 nq5 0 0 vddc vddc nqc5 sky130_fd_sc_hd__buf_1
 cnqc5 nqc5 0 5f
 xn6r0 rwl0 ln6r0 bl6 0 vpp 0 efuse_cell
-rgn6r0 ln6r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn6r0 ln6r0 pn6r0 link_series
+rgn6r0 pn6r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn6r1 rwl1 ln6r1 bl6 0 vpp 0 efuse_cell
-rgn6r1 ln6r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl6 bl6 0 158f
+xpn6r1 ln6r1 pn6r1 link_series
+rgn6r1 pn6r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl6 bl6 0 190f
+cvr6 bl6 vref 0.9f
 xnf6 bl6 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl6 bl6 vref saen lq6 lqb6 vddr 0 sa_latch
 xns6 lq6 nq6 vddc 0 ls_down
 xnrx6 nq6 0 0 vddc vddc nqc6 sky130_fd_sc_hd__buf_1
 cnqc6 nqc6 0 5f
 xn7r0 rwl0 ln7r0 bl7 0 vpp 0 efuse_cell
-rgn7r0 ln7r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn7r0 ln7r0 pn7r0 link_series
+rgn7r0 pn7r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn7r1 rwl1 ln7r1 bl7 0 vpp 0 efuse_cell
-rgn7r1 ln7r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl7 bl7 0 158f
+xpn7r1 ln7r1 pn7r1 link_series
+rgn7r1 pn7r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl7 bl7 0 190f
+cvr7 bl7 vref 0.9f
 xnf7 bl7 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl7 bl7 vref saen lq7 lqb7 vddr 0 sa_latch
 xns7 lq7 nq7 vddc 0 ls_down
 xnrx7 nq7 0 0 vddc vddc nqc7 sky130_fd_sc_hd__buf_1
 cnqc7 nqc7 0 5f
 xn8r0 rwl0 ln8r0 bl8 0 vpp 0 efuse_cell
-rgn8r0 ln8r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn8r0 ln8r0 pn8r0 link_series
+rgn8r0 pn8r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn8r1 rwl1 ln8r1 bl8 0 vpp 0 efuse_cell
-rgn8r1 ln8r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl8 bl8 0 158f
+xpn8r1 ln8r1 pn8r1 link_series
+rgn8r1 pn8r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl8 bl8 0 190f
+cvr8 bl8 vref 0.9f
 xnf8 bl8 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl8 bl8 vref saen lq8 lqb8 vddr 0 sa_latch
 xns8 lq8 nq8 vddc 0 ls_down
 xnrx8 nq8 0 0 vddc vddc nqc8 sky130_fd_sc_hd__buf_1
 cnqc8 nqc8 0 5f
 xn9r0 rwl0 ln9r0 bl9 0 vpp 0 efuse_cell
-rgn9r0 ln9r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn9r0 ln9r0 pn9r0 link_series
+rgn9r0 pn9r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn9r1 rwl1 ln9r1 bl9 0 vpp 0 efuse_cell
-rgn9r1 ln9r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl9 bl9 0 158f
+xpn9r1 ln9r1 pn9r1 link_series
+rgn9r1 pn9r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl9 bl9 0 190f
+cvr9 bl9 vref 0.9f
 xnf9 bl9 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl9 bl9 vref saen lq9 lqb9 vddr 0 sa_latch
 xns9 lq9 nq9 vddc 0 ls_down
 xnrx9 nq9 0 0 vddc vddc nqc9 sky130_fd_sc_hd__buf_1
 cnqc9 nqc9 0 5f
 xn10r0 rwl0 ln10r0 bl10 0 vpp 0 efuse_cell
-rgn10r0 ln10r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn10r0 ln10r0 pn10r0 link_series
+rgn10r0 pn10r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn10r1 rwl1 ln10r1 bl10 0 vpp 0 efuse_cell
-rgn10r1 ln10r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl10 bl10 0 158f
+xpn10r1 ln10r1 pn10r1 link_series
+rgn10r1 pn10r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl10 bl10 0 190f
+cvr10 bl10 vref 0.9f
 xnf10 bl10 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl10 bl10 vref saen lq10 lqb10 vddr 0 sa_latch
 xns10 lq10 nq10 vddc 0 ls_down
 xnrx10 nq10 0 0 vddc vddc nqc10 sky130_fd_sc_hd__buf_1
 cnqc10 nqc10 0 5f
 xn11r0 rwl0 ln11r0 bl11 0 vpp 0 efuse_cell
-rgn11r0 ln11r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn11r0 ln11r0 pn11r0 link_series
+rgn11r0 pn11r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn11r1 rwl1 ln11r1 bl11 0 vpp 0 efuse_cell
-rgn11r1 ln11r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl11 bl11 0 158f
+xpn11r1 ln11r1 pn11r1 link_series
+rgn11r1 pn11r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl11 bl11 0 190f
+cvr11 bl11 vref 0.9f
 xnf11 bl11 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl11 bl11 vref saen lq11 lqb11 vddr 0 sa_latch
 xns11 lq11 nq11 vddc 0 ls_down
 xnrx11 nq11 0 0 vddc vddc nqc11 sky130_fd_sc_hd__buf_1
 cnqc11 nqc11 0 5f
 xn12r0 rwl0 ln12r0 bl12 0 vpp 0 efuse_cell
-rgn12r0 ln12r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn12r0 ln12r0 pn12r0 link_series
+rgn12r0 pn12r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn12r1 rwl1 ln12r1 bl12 0 vpp 0 efuse_cell
-rgn12r1 ln12r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl12 bl12 0 158f
+xpn12r1 ln12r1 pn12r1 link_series
+rgn12r1 pn12r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl12 bl12 0 190f
+cvr12 bl12 vref 0.9f
 xnf12 bl12 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl12 bl12 vref saen lq12 lqb12 vddr 0 sa_latch
 xns12 lq12 nq12 vddc 0 ls_down
 xnrx12 nq12 0 0 vddc vddc nqc12 sky130_fd_sc_hd__buf_1
 cnqc12 nqc12 0 5f
 xn13r0 rwl0 ln13r0 bl13 0 vpp 0 efuse_cell
-rgn13r0 ln13r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn13r0 ln13r0 pn13r0 link_series
+rgn13r0 pn13r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn13r1 rwl1 ln13r1 bl13 0 vpp 0 efuse_cell
-rgn13r1 ln13r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl13 bl13 0 158f
+xpn13r1 ln13r1 pn13r1 link_series
+rgn13r1 pn13r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl13 bl13 0 190f
+cvr13 bl13 vref 0.9f
 xnf13 bl13 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl13 bl13 vref saen lq13 lqb13 vddr 0 sa_latch
 xns13 lq13 nq13 vddc 0 ls_down
 xnrx13 nq13 0 0 vddc vddc nqc13 sky130_fd_sc_hd__buf_1
 cnqc13 nqc13 0 5f
 xn14r0 rwl0 ln14r0 bl14 0 vpp 0 efuse_cell
-rgn14r0 ln14r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn14r0 ln14r0 pn14r0 link_series
+rgn14r0 pn14r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn14r1 rwl1 ln14r1 bl14 0 vpp 0 efuse_cell
-rgn14r1 ln14r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl14 bl14 0 158f
+xpn14r1 ln14r1 pn14r1 link_series
+rgn14r1 pn14r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl14 bl14 0 190f
+cvr14 bl14 vref 0.9f
 xnf14 bl14 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl14 bl14 vref saen lq14 lqb14 vddr 0 sa_latch
 xns14 lq14 nq14 vddc 0 ls_down
 xnrx14 nq14 0 0 vddc vddc nqc14 sky130_fd_sc_hd__buf_1
 cnqc14 nqc14 0 5f
 xn15r0 rwl0 ln15r0 bl15 0 vpp 0 efuse_cell
-rgn15r0 ln15r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
+xpn15r0 ln15r0 pn15r0 link_series
+rgn15r0 pn15r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn15r1 rwl1 ln15r1 bl15 0 vpp 0 efuse_cell
-rgn15r1 ln15r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl15 bl15 0 158f
+xpn15r1 ln15r1 pn15r1 link_series
+rgn15r1 pn15r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
+cbl15 bl15 0 190f
+cvr15 bl15 vref 0.9f
 xnf15 bl15 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl15 bl15 vref saen lq15 lqb15 vddr 0 sa_latch
 xns15 lq15 nq15 vddc 0 ls_down

@@ -1,6 +1,7 @@
 * Whole macro with its sequencer through d_cosim
 * Needs .param vpp_level, and the user inputs clk rstn wake rd verify pgm addr7..addr0 din as nodes.
 
+.include $ROOT/spice/link_series.spice
 .include $ROOT/spice/bit_column.spice
 .include $ROOT/spice/sense_column.spice
 .include $ROOT/spice/array.spice

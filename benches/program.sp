@@ -22,7 +22,8 @@ set num_threads=1
 * keep the link currents, read from the link resistors themselves
 * The drawn part of the link follows the res corner and temperature, so V over rfuse
 * would be off by up to 20 percent away from tt at 27 C.
-save v(sl) i(vpp_array) i(vpp_sl)
+save v(sl) i(vpp_array) i(vpp_sl) v(sl_line) v(sl_column) v(xcell0.n1) v(cell_link0) v(link0) v(wwlb0)
+save @m.xwwlb0.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 save @r.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -52,6 +53,16 @@ meas tran run_end find v(sl) at=2.99u
 meas tran ilink_mid find @r.xcell0.xr1.rsky130_fd_pr__res_generic_po[i] at=1.25u
 meas tran isl_mid find i(vpp_sl) at=1.25u
 meas tran ivpp_mid find i(vpp_array) at=1.25u
+
+* split the 3.9 V over the path at the same instant
+meas tran v_sl find v(sl) at=1.25u
+meas tran v_line find v(sl_line) at=1.25u
+meas tran v_well find v(sl_column) at=1.25u
+meas tran v_source find v(xcell0.n1) at=1.25u
+meas tran v_body find v(cell_link0) at=1.25u
+meas tran v_row find v(link0) at=1.25u
+meas tran v_drain find v(wwlb0) at=1.25u
+meas tran v_dsat find @m.xwwlb0.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=1.25u
 
 * find the largest link current of the unselected rows over the run
 let other = vector(15) * 0 - 1
@@ -85,6 +96,24 @@ if run_end > -1e29
     let ivpp_ma = -ivpp_mid * 1e3
     echo "ivpp_ma = $&ivpp_ma"
   end
+  let sl_driver_v = 3.9 - v_sl
+  let sl_wire_v = v_sl - v_line
+  let well_v = v_line - v_well
+  let junction_v = v_well - v_source
+  let link_body_v = v_source - v_body
+  let link_path_v = v_body - v_row
+  let row_wire_v = v_row - v_drain
+  let pulldown_vds_v = v_drain
+  let pulldown_margin_v = v_drain - v_dsat
+  echo "sl_driver_v = $&sl_driver_v"
+  echo "sl_wire_v = $&sl_wire_v"
+  echo "well_v = $&well_v"
+  echo "junction_v = $&junction_v"
+  echo "link_body_v = $&link_body_v"
+  echo "link_path_v = $&link_path_v"
+  echo "row_wire_v = $&row_wire_v"
+  echo "pulldown_vds_v = $&pulldown_vds_v"
+  echo "pulldown_margin_v = $&pulldown_margin_v"
   if vecmin(other) >= 0
     let ilink_other_max_ua = vecmax(other) * 1e6
     echo "ilink_other_max_ua = $&ilink_other_max_ua"

@@ -3,6 +3,9 @@
 * Needs the nodes vddr, vddc, vpp_row, vpp_sl and vpp_array, vddc_sl (the core supply of the SL
 * driver and its buffer), and the logic outputs row_high_in (rows 1 to 15) and sl_enable_in.
 
+* link path parts that extraction drops
+.include $ROOT/spice/link_series.spice
+
 xbuf_sl sl_enable_in 0 0 vddc_sl vddc_sl sl_enable sky130_fd_sc_hd__buf_2
 xbuf_low 0 0 0 vddc vddc logic_low sky130_fd_sc_hd__buf_2
 xbuf_hi1 row_high_in 0 0 vddc vddc hi1 sky130_fd_sc_hd__buf_2
@@ -60,62 +63,63 @@ xwwlb15 hi15 rwl15 wwlb15 vddc vpp_row 0 wwlb_driver
 * column SL driver
 xsl sl_enable sl vddc_sl vpp_sl 0 sl_driver
 
-* Program path wires, estimated from the kit's sheet resistances (metal 0.125 Ohm/sq, deep n-well
-* 2.2 kOhm/sq): each WWLb line 130 um of 1 um metal 2 across the sixteen columns, with the
-* selected cell at its far end; SL 80 um of 1 um metal 1 down the column; the VPP feed 3 Ohm; and
-* for each cell 0.1 square of deep n-well to the column's n-well ring, beyond the NPN's own rc.
-rsl sl sl_column 10
+* Program path wires, estimated from the kit's metal sheet resistance (0.125 Ohm/sq): each WWLb
+* line 130 um of 2 um metal 2 strapped with 2 um metal 3 across the sixteen columns, with the
+* selected cell at its far end, and its vias (6 Ohm); SL 80 um of 3 um metal 1 down the column
+* (3 Ohm); the VPP feed 3 Ohm
+rsl sl sl_line 3
+xwell sl_line sl_column well_series
 rvpp vpp_array vpp_ring 3
-rwwlb0 wwlb0 link0 16
-rwwlb1 wwlb1 link1 16
-rwwlb2 wwlb2 link2 16
-rwwlb3 wwlb3 link3 16
-rwwlb4 wwlb4 link4 16
-rwwlb5 wwlb5 link5 16
-rwwlb6 wwlb6 link6 16
-rwwlb7 wwlb7 link7 16
-rwwlb8 wwlb8 link8 16
-rwwlb9 wwlb9 link9 16
-rwwlb10 wwlb10 link10 16
-rwwlb11 wwlb11 link11 16
-rwwlb12 wwlb12 link12 16
-rwwlb13 wwlb13 link13 16
-rwwlb14 wwlb14 link14 16
-rwwlb15 wwlb15 link15 16
-rdnw0 vpp_ring dnw0 220
-rdnw1 vpp_ring dnw1 220
-rdnw2 vpp_ring dnw2 220
-rdnw3 vpp_ring dnw3 220
-rdnw4 vpp_ring dnw4 220
-rdnw5 vpp_ring dnw5 220
-rdnw6 vpp_ring dnw6 220
-rdnw7 vpp_ring dnw7 220
-rdnw8 vpp_ring dnw8 220
-rdnw9 vpp_ring dnw9 220
-rdnw10 vpp_ring dnw10 220
-rdnw11 vpp_ring dnw11 220
-rdnw12 vpp_ring dnw12 220
-rdnw13 vpp_ring dnw13 220
-rdnw14 vpp_ring dnw14 220
-rdnw15 vpp_ring dnw15 220
+rwwlb0 wwlb0 link0 6
+rwwlb1 wwlb1 link1 6
+rwwlb2 wwlb2 link2 6
+rwwlb3 wwlb3 link3 6
+rwwlb4 wwlb4 link4 6
+rwwlb5 wwlb5 link5 6
+rwwlb6 wwlb6 link6 6
+rwwlb7 wwlb7 link7 6
+rwwlb8 wwlb8 link8 6
+rwwlb9 wwlb9 link9 6
+rwwlb10 wwlb10 link10 6
+rwwlb11 wwlb11 link11 6
+rwwlb12 wwlb12 link12 6
+rwwlb13 wwlb13 link13 6
+rwwlb14 wwlb14 link14 6
+rwwlb15 wwlb15 link15 6
 
-* one column of unblown cells, the bitline left floating
-xcell0 rwl0 link0 bl sl_column dnw0 0 efuse_cell
-xcell1 rwl1 link1 bl sl_column dnw1 0 efuse_cell
-xcell2 rwl2 link2 bl sl_column dnw2 0 efuse_cell
-xcell3 rwl3 link3 bl sl_column dnw3 0 efuse_cell
-xcell4 rwl4 link4 bl sl_column dnw4 0 efuse_cell
-xcell5 rwl5 link5 bl sl_column dnw5 0 efuse_cell
-xcell6 rwl6 link6 bl sl_column dnw6 0 efuse_cell
-xcell7 rwl7 link7 bl sl_column dnw7 0 efuse_cell
-xcell8 rwl8 link8 bl sl_column dnw8 0 efuse_cell
-xcell9 rwl9 link9 bl sl_column dnw9 0 efuse_cell
-xcell10 rwl10 link10 bl sl_column dnw10 0 efuse_cell
-xcell11 rwl11 link11 bl sl_column dnw11 0 efuse_cell
-xcell12 rwl12 link12 bl sl_column dnw12 0 efuse_cell
-xcell13 rwl13 link13 bl sl_column dnw13 0 efuse_cell
-xcell14 rwl14 link14 bl sl_column dnw14 0 efuse_cell
-xcell15 rwl15 link15 bl sl_column dnw15 0 efuse_cell
+* one column of unblown cells with their link paths, the bitline left floating
+xcell0 rwl0 cell_link0 bl sl_column vpp_ring 0 efuse_cell
+xseries0 cell_link0 link0 link_series
+xcell1 rwl1 cell_link1 bl sl_column vpp_ring 0 efuse_cell
+xseries1 cell_link1 link1 link_series
+xcell2 rwl2 cell_link2 bl sl_column vpp_ring 0 efuse_cell
+xseries2 cell_link2 link2 link_series
+xcell3 rwl3 cell_link3 bl sl_column vpp_ring 0 efuse_cell
+xseries3 cell_link3 link3 link_series
+xcell4 rwl4 cell_link4 bl sl_column vpp_ring 0 efuse_cell
+xseries4 cell_link4 link4 link_series
+xcell5 rwl5 cell_link5 bl sl_column vpp_ring 0 efuse_cell
+xseries5 cell_link5 link5 link_series
+xcell6 rwl6 cell_link6 bl sl_column vpp_ring 0 efuse_cell
+xseries6 cell_link6 link6 link_series
+xcell7 rwl7 cell_link7 bl sl_column vpp_ring 0 efuse_cell
+xseries7 cell_link7 link7 link_series
+xcell8 rwl8 cell_link8 bl sl_column vpp_ring 0 efuse_cell
+xseries8 cell_link8 link8 link_series
+xcell9 rwl9 cell_link9 bl sl_column vpp_ring 0 efuse_cell
+xseries9 cell_link9 link9 link_series
+xcell10 rwl10 cell_link10 bl sl_column vpp_ring 0 efuse_cell
+xseries10 cell_link10 link10 link_series
+xcell11 rwl11 cell_link11 bl sl_column vpp_ring 0 efuse_cell
+xseries11 cell_link11 link11 link_series
+xcell12 rwl12 cell_link12 bl sl_column vpp_ring 0 efuse_cell
+xseries12 cell_link12 link12 link_series
+xcell13 rwl13 cell_link13 bl sl_column vpp_ring 0 efuse_cell
+xseries13 cell_link13 link13 link_series
+xcell14 rwl14 cell_link14 bl sl_column vpp_ring 0 efuse_cell
+xseries14 cell_link14 link14 link_series
+xcell15 rwl15 cell_link15 bl sl_column vpp_ring 0 efuse_cell
+xseries15 cell_link15 link15 link_series
 
 * wire estimates, WWLb lines also carry the other columns' links
 csl sl 0 60f

@@ -6,6 +6,7 @@ normal-read threshold of the sense column alone, read from power-down
 * edges. SAEN comes from its own delay line, the next stage of TRIP.
 .param rgap_row0=7000
 .include $ROOT/build/xschem/saen_delay.spice
+.include $ROOT/spice/link_series.spice
 
 * supplies, VPP tied to the read supply outside program mode
 vddr vddr 0 pwl(0 0 50n {vdd})
@@ -54,8 +55,10 @@ rrwl13 low_s rwl13 500
 rrwl14 low_s rwl14 500
 rrwl15 low_s rwl15 500
 
-* Programmed part of row 0's link, then every row line through its WWLb read pull-down
-rgap0 link0 wwlb0 {rgap_row0}
+* Link path and programmed part of row 0's link, then every row line through its WWLb read
+* pull-down
+xpath0 link0 path0 link_series
+rgap0 path0 wwlb0 {rgap_row0}
 rwwlb0 wwlb0 0 50
 rwwlb1 link1 0 50
 rwwlb2 link2 0 50

@@ -12,23 +12,17 @@ C {iopin.sym} -600 -310 0 0 {name=p4 lab=SL}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=VPP}
 C {iopin.sym} -600 -250 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
-W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad=1.16 as=2 pd=8.58 ps=9 nrd=0.0725 nrs=0.125 sa=0 sb=0 sd=0}
+W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=1.74 as=1.8 pd=12.58 ps=12.6 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=SL}
-T {4/0.5: same device as the fuse cell} 70 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 0 300 0 0 {name=Q1
-model=npn_05v5_w1p00l2p00 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l10 sig_type=std_logic lab=VPP}
-C {lab_pin.sym} -20 300 0 0 {name=l11 sig_type=std_logic lab=SL}
-C {lab_pin.sym} 20 330 0 1 {name=l12 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=VSS}
-T {1 x 2 um emitter model matches the 4 x 0.5 um drawn source; off in read with SL at 0 V} 70 255 0 0 0.2 0.2 {}
+T {6/0.5: same device as the fuse cell} 70 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1
 W=0.35 L=11.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l14 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 300 30 0 1 {name=l15 sig_type=std_logic lab=WWLB}
 C {lab_pin.sym} 280 0 0 0 {name=l16 sig_type=std_logic lab=SL}
 T {0.35/11.1: 12.0 kOhm at tt, 27 C, the weakest accepted blown fuse} 370 -45 0 0 0.2 0.2 {}
+T {VPP holds the deep n-well and VSS the substrate, with no device of their own; the program diode is MN1's source junction to the p-well on SL} -300 -200 0 0 0.2 0.2 {}

@@ -200,12 +200,12 @@ C {lab_pin.sym} 3780 1700 0 0 {name=l124 lab=GNB}
 C {lab_pin.sym} 3820 1730 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 3820 1700 0 1 {name=l126 lab=VSS}
 T {1/0.5: turns MNSL off before MPSL turns on} 3860 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 0 0 0 {name=MPSL W=160 L=0.5 nf=16 mult=1 ad=46.4 as=46.4 pd=169.28 ps=189.28 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 0 0 0 {name=MPSL W=480 L=0.5 nf=48 mult=1 ad=139.2 as=139.2 pd=507.84 ps=567.84 nrd=0.0006 nrs=0.0006 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4420 -30 0 1 {name=l127 lab=VPP}
 C {lab_pin.sym} 4380 0 0 0 {name=l128 lab=GP}
 C {lab_pin.sym} 4420 30 0 1 {name=l129 lab=SL}
 C {lab_pin.sym} 4420 0 0 1 {name=l130 lab=VPP}
-T {160/0.5 in 16 fingers: SL pull-up, carries 8 to 13 mA of NPN base current with 0.35 to 0.5 V drop} 4460 -20 0 0 0.2 0.2 {}
+T {480/0.5 in 48 fingers: SL pull-up, carries the whole link current, 12 Ohm at ss and -40 C, 15 Ohm at ff and 85 C} 4460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 300 0 0 {name=MNSL W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4420 270 0 1 {name=l131 lab=SL}
 C {lab_pin.sym} 4380 300 0 0 {name=l132 lab=GNS}

@@ -151,12 +151,12 @@ C {lab_pin.sym} 3180 0 0 0 {name=l90 lab=GPW}
 C {lab_pin.sym} 3220 30 0 1 {name=l91 lab=WWLB}
 C {lab_pin.sym} 3220 0 0 1 {name=l92 lab=VPP}
 T {2/0.5: WWLB pull-up, a few ns into a row, no DC load} 3260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 300 0 0 {name=MNW W=52 L=0.5 nf=8 mult=1 ad=15.08 as=15.08 pd=56.64 ps=69.64 nrd=0.0056 nrs=0.0056 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 300 0 0 {name=MNW W=156 L=0.5 nf=24 mult=1 ad=45.24 as=45.24 pd=169.92 ps=208.92 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 1 {name=l93 lab=WWLB}
 C {lab_pin.sym} 3180 300 0 0 {name=l94 lab=GNW}
 C {lab_pin.sym} 3220 330 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 3220 300 0 1 {name=l96 lab=VSS}
-T {52/0.5 in 8 fingers: program pull-down at VGS = VPP, 15 to 19 mA link current over corners} 3260 280 0 0 0.2 0.2 {}
+T {156/0.5 in 24 fingers: program pull-down at VGS = VPP, 12 to 16 Ohm, 0.12 to 0.21 V of the 3.9 V at 10.7 to 12.8 mA; in triode, since the path leaves no room for its VDSAT} 3260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 700 0 0 {name=MNRD W=160 L=0.5 nf=16 mult=1 ad=46.4 as=46.4 pd=169.28 ps=189.28 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 670 0 1 {name=l97 lab=WWLB}
 C {lab_pin.sym} 3180 700 0 0 {name=l98 lab=RWL}

@@ -85,81 +85,153 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-# Fuse array: sixteen cells, their channels in one p-well (SL) and their NPNs in one stack
-# Magic writes NPNID over every deep n-well that holds an NPN and reads that well's p-well
-# back as NPN base, which would drop the channels' body from SL. So the channels and the
-# NPN stack sit in two deep n-wells, both on VPP, 6.3 um apart.
+# Fuse array: sixteen cells in one deep n-well on VPP, their channels in one p-well (SL)
+#
+# A cell runs left to right: the link between its two heads, the drain (BL), the gate (RWL),
+# the source (N1) and a p+ tap butted against the source (SL). The link and the transistor are
+# drawn by hand. The kit's link generator puts one contact 1.9 um from each end of the body,
+# about 760 Ohm in series with the link, and its transistor cannot butt a tap. The heads'
+# first contacts sit 0.05 um from the body, the least poly overlap of a contact.
 set array_pitch 8.03
-set well_right 6.2
-set npn_x 12.1
+set well_right 6.0
+set link_x 1.605
+set head_gap 0.05
+set head_rows 6
+set gate_x 2.91
+set bitline_x [expr {$gate_x - 0.14}]
+set sl_left [expr {$gate_x + 1.24}]
+set sl_right [expr {$well_right + 0.15}]
+
+# Square 0.17 um cuts of one layer in a grid, from the lower left cut's corner
+proc cuts {layer x y columns rows pitch_x pitch_y} {
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set left [expr {$x + $column * $pitch_x}]
+            set bottom [expr {$y + $row * $pitch_y}]
+            rect $layer $left $bottom [expr {$left + 0.17}] [expr {$bottom + 0.17}]
+        }
+    }
+}
+
+# A via array filling a box, with the metal below and above it. Magic cuts the box into as
+# many cuts as fit; the caller gives each metal its overhang in one direction.
+proc via_box {level x1 y1 x2 y2} {
+    lassign [dict get {1 {m1 via1 m2} 2 {m2 via2 m3}} $level] below cut above
+    rect $below $x1 $y1 $x2 $y2
+    rect $above $x1 $y1 $x2 $y2
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# One link head: a 1.69 um wide poly pad with rows of 5 contacts, the nearest row head_gap
+# from the body, and a via stack from li to m3 over the contacts. Centre x, y of the contacts;
+# side 1 for a head above the body, -1 below.
+proc link_head {x y side rows} {
+    global head_gap
+    set half [expr {(0.17 + 0.34 * ($rows - 1)) / 2.0}]
+    set body_edge [expr {$y - $side * ($half + $head_gap)}]
+    set far_edge [expr {$y + $side * ($half + 0.08)}]
+    rect poly [expr {$x - 0.845}] $body_edge [expr {$x + 0.845}] $far_edge
+    rect li [expr {$x - 0.845}] [expr {$y - $half - 0.02}] [expr {$x + 0.845}] [expr {$y + $half + 0.02}]
+    rect m1 [expr {$x - 0.845}] [expr {$y - $half - 0.08}] [expr {$x + 0.845}] [expr {$y + $half + 0.08}]
+    cuts pc [expr {$x - 0.765}] [expr {$y - $half}] 5 $rows 0.34 0.34
+    set mcon_rows [expr {int((2 * $half + 0.04 - 0.17) / 0.36) + 1}]
+    cuts mcon [expr {$x - 0.805}] [expr {$y - $half - 0.02}] 5 $mcon_rows 0.36 0.36
+    via_box 1 [expr {$x - 0.815}] [expr {$y - $half - 0.05}] [expr {$x + 0.815}] [expr {$y + $half + 0.05}]
+    rect m2 [expr {$x - 0.845}] [expr {$y - $half - 0.08}] [expr {$x + 0.845}] [expr {$y + $half + 0.08}]
+    via_box 2 [expr {$x - 0.73}] [expr {$y - $half + 0.065}] [expr {$x + 0.73}] [expr {$y + $half - 0.065}]
+    rect m3 [expr {$x - 0.755}] [expr {$y - $half + 0.04}] [expr {$x + 0.755}] [expr {$y + $half - 0.04}]
+}
+
+# One cell about its row centre y
+proc fuse_cell {y} {
+    global link_x gate_x head_gap head_rows
+    set source [expr {$gate_x + 0.5}]
+    set bottom [expr {$y - 3.0}]
+    set top [expr {$y + 3.0}]
+
+    # Draw the link: body, heads, and LINK to the left edge
+    set body_y [expr {$y - 1.865}]
+    set half [expr {(0.17 + 0.34 * ($head_rows - 1)) / 2.0}]
+    set link_head_y [expr {$body_y - 0.18 - $head_gap - $half}]
+    set n1_head_y [expr {$body_y + 0.18 + $head_gap + $half}]
+    link_head $link_x $link_head_y -1 $head_rows
+    link_head $link_x $n1_head_y 1 $head_rows
+    rect mrp1 [expr {$link_x - 0.2}] [expr {$body_y - 0.18}] [expr {$link_x + 0.2}] [expr {$body_y + 0.18}]
+    hwire m3 [expr {$y - 2.52}] -0.55 [expr {$link_x + 0.755}] 1.0
+
+    # Draw the diffusions and the gate. The 6 um channel sets the length of the tap's butted
+    # edge, along which the program current crosses the p-well, and the source is 0.3 um long,
+    # the least spacing of a butted MV tap from the gate, so that the p-well path is short.
+    rect mvndiff [expr {$gate_x - 0.29}] $bottom [expr {$source + 0.3}] $top
+    rect mvpsd [expr {$source + 0.3}] $bottom [expr {$source + 1.4}] $top
+    rect poly $gate_x [expr {$bottom - 0.13}] $source [expr {$top + 0.44}]
+
+    # Contact the drain and take it to BL
+    set first [expr {$bottom + 0.195}]
+    rect li [expr {$gate_x - 0.23}] [expr {$first - 0.08}] [expr {$gate_x - 0.06}] [expr {$first + 5.69}]
+    rect m1 [expr {$gate_x - 0.26}] $bottom $gate_x $top
+    cuts mvndc [expr {$gate_x - 0.23}] $first 1 17 0.34 0.34
+    cuts mcon [expr {$gate_x - 0.23}] [expr {$y - 2.875}] 1 16 0.36 0.36
+    via_box 1 [expr {$gate_x - 0.26}] [expr {$bottom + 0.03}] $gate_x [expr {$top - 0.03}]
+
+    # Contact the gate and bring RWL to the left edge
+    rect li [expr {$gate_x + 0.165}] [expr {$top + 0.11}] [expr {$gate_x + 0.335}] [expr {$top + 0.44}]
+    cuts pc [expr {$gate_x + 0.165}] [expr {$top + 0.19}] 1 1 0 0
+    cuts mcon [expr {$gate_x + 0.165}] [expr {$top + 0.19}] 1 1 0 0
+    hwire m1 [expr {$top + 0.275}] -0.55 [expr {$gate_x + 0.395}] 0.23
+
+    # Contact the source in one column, 0.07 um from the butted edge, and stack it to N1 on
+    # m3, across to the link's head
+    rect li [expr {$source + 0.06}] [expr {$first - 0.08}] [expr {$source + 0.23}] [expr {$first + 5.69}]
+    rect m1 [expr {$source + 0.01}] $bottom [expr {$source + 0.6}] $top
+    cuts mvndc [expr {$source + 0.06}] $first 1 17 0.34 0.34
+    cuts mcon [expr {$source + 0.06}] [expr {$y - 2.875}] 1 16 0.36 0.36
+    via_box 1 [expr {$source + 0.015}] [expr {$bottom + 0.03}] [expr {$source + 0.595}] [expr {$top - 0.03}]
+    rect m2 [expr {$source + 0.015}] $bottom [expr {$source + 0.595}] $top
+    via_box 2 [expr {$source + 0.015}] [expr {$bottom + 0.045}] [expr {$source + 0.595}] [expr {$top - 0.045}]
+    rect m3 [expr {$source - 0.01}] [expr {$bottom + 0.02}] [expr {$source + 0.62}] [expr {$top - 0.02}]
+    rect m3 [expr {$link_x - 0.755}] [expr {$n1_head_y - 0.385}] [expr {$source + 0.62}] [expr {$y + 0.6}]
+
+    # Contact the tap in three columns, the first 0.13 um from the butted edge, and take it to
+    # the SL lines
+    rect li [expr {$source + 0.41}] [expr {$first - 0.08}] [expr {$source + 1.3}] [expr {$first + 5.69}]
+    cuts mvpsc [expr {$source + 0.43}] $first 3 17 0.34 0.34
+    cuts mcon [expr {$source + 0.77}] [expr {$y - 2.875}] 2 16 0.36 0.36
+    via_box 1 [expr {$source + 0.74}] [expr {$bottom + 0.03}] [expr {$source + 1.32}] [expr {$top - 0.03}]
+}
+
 proc efuse_array {name} {
-    global array_pitch well_right npn_x
+    global array_pitch well_right bitline_x sl_left sl_right
     edit $name
-    set top [expr {15 * $array_pitch + 9.62}]
     set last [expr {15 * $array_pitch + 4.81}]
 
-    # Place the NPN stack at the kit's array pitch, so that collector rings coincide
-    box values [um $npn_x] 0um [um $npn_x] 0um
-    magic::gencell sky130::sky130_fd_pr__npn_05v5_W1p00L2p00 npn_stack ny 16
-    select cell npn_stack
-    move to [um $npn_x] 0um
-    select clear
-
-    # Draw the channels' deep n-well with its ring and p-well
+    # Draw the deep n-well with its ring and p-well
     box values 0um [um 0.2] [um $well_right] [um 129.8]
     sky130::mvdeep_nwell_draw
     rect pwell 1.03 1.23 [expr {$well_right - 1.03}] 128.77
     set ring [expr {$well_right + 0.03}]
     via mcon $ring 65.0 0.17 128.0
     vwire m1 $ring 0.2 129.83 0.23
-    stack $ring 129.83 1 3
 
-    # Tap the substrate between the two deep n-wells
-    box values [um 9.065] [um 0.5] [um 9.235] [um 129.5]
-    sky130::subconn_draw
-    via mcon 9.15 65.0 0.17 128.0
-    vwire m1 9.15 -1.4 129.5 0.23
-    label_at VSS m1 9.15 -1.2
-
-    set nfet [device sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 0.5}]
-    set link [device sky130_fd_pr__res_generic_po {w 0.4 l 0.36 guard 0}]
+    # Draw the cells and label their row ports
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$row * $array_pitch + 4.81}]
-        place $nfet 3.75 $y
-        place $link 1.8 [expr {$y - 1.26}]
-
-        # Connect the drain to the bitline
-        via 1 3.355 $y 0.26 2.0
-
-        # Join source, link and emitter (N1), wide for the program current
-        stack 4.145 $y 1 3 0.26 1.0
-        stack 1.8 $y 1 3 0.26 1.0
-        stack [expr {$npn_x + 4.31}] $y 1 3 0.7 1.3
-        hwire m3 $y 1.5 [expr {$npn_x + 4.7}] 1.2
-
-        # Bring the link end (LINK) and the gate (RWL) to the left edge
-        stack 1.8 [expr {$y - 2.52}] 1 3 0.26 1.0
-        hwire m3 [expr {$y - 2.52}] -0.55 2.1 1.0
-        hwire m1 [expr {$y + 2.275}] -0.55 3.75 0.23
+        fuse_cell $y
         label_at LINK$row m3 -0.35 [expr {$y - 2.52}]
-        label_at RWL$row m1 -0.35 [expr {$y + 2.275}]
-
-        # Tie the channel's p-well tap and the NPN base to SL
-        via mcon 4.815 [expr {$y + 1.5}] 0.17 1.0
-        via 1 4.815 [expr {$y + 1.5}] 0.26 1.0
-        via 1 [expr {$npn_x + 2.805}] [expr {$y + 1.5}]
-        hwire m2 [expr {$y + 1.5}] 4.815 [expr {$npn_x + 2.805}] 0.3
-
-        # Strap the collector ring (VPP)
-        stack [expr {$npn_x + 7.825}] $y 1 3 0.26 2.0
+        label_at RWL$row m1 -0.35 [expr {$y + 3.275}]
     }
-    vwire m2 3.355 -1.4 [expr {$last + 2.0}] 0.3
-    vwire m2 4.815 -1.4 [expr {$last + 2.5}] 0.3
-    vwire m3 [expr {$npn_x + 7.825}] 3.5 130.3 1.2
-    hwire m3 129.83 $ring [expr {$npn_x + 7.825}] 0.6
-    label_at BL m2 3.355 -1.2
-    label_at SL m2 4.815 -1.2
-    label_at VPP m3 [expr {$npn_x + 7.825}] 129.83
+
+    # Run BL, and SL on m1 over the taps and on m2, down the column
+    vwire m2 $bitline_x -1.4 [expr {$last + 2.0}] 0.3
+    rect m1 $sl_left 1.4 [expr {$sl_left + 0.59}] 128.3
+    rect m2 $sl_left -1.4 $sl_right 128.3
+    label_at BL m2 $bitline_x -1.2
+    label_at SL m2 [expr {($sl_left + $sl_right) / 2.0}] -1.2
+
+    # Strap the ring (VPP) at its top right corner
+    stack $ring 129.83 1 3
+    vwire m3 $ring 129.5 130.3 1.2
+    label_at VPP m3 $ring 129.83
 }
 
 # Bounding box of a cell in um, found from a trial instance
@@ -582,8 +654,9 @@ proc frontends {} {
 }
 
 # StrongARM latch; the input pair shares one diffusion, AABBBBAA between dummies on TAIL.
-# The filtered inputs and the two sides of the latch run between VSS shields: a switching
-# net beside one side only would feed the decision back into one input.
+# The inputs, the filtered inputs and the two sides of the latch run between VSS shields: a
+# switching net beside one side only would feed the decision back into one input, and INP beside
+# INN coupled every bitline to the shared VREF.
 proc latch {} {
     lassign [unit_strings 4 {1} {INP INPF} {2} {INN INNF}] tops bottoms
     block sa_latch [list {
@@ -625,7 +698,7 @@ proc latch {} {
         {mos MN20 nfet {w 2 l 0.5} {QB VSS} QBN VSS}
     } [list [list res RIN 0p69 {l 12.685 nx 4} $tops $bottoms] \
         {cap C2 {w 7 l 7} INPF VSS} {cap C1 {w 7 l 7} INNF VSS}]] {INP INN SAEN Q QB VDDR VSS} top \
-        {INPF VSS INNF VSS OUTA VSS OUTB VSS X1 VSS X2 VSS}
+        {INP VSS INN VSS INPF VSS INNF VSS OUTA VSS OUTB VSS X1 VSS X2 VSS}
 }
 
 # Down-shifter: thick-oxide inverter into the kit's inverter on VDDC
@@ -680,9 +753,11 @@ proc divider {} {
 }
 
 # Top level: the blocks below a bus of m3 tracks, the fuse arrays and the divider above it.
-# Blocks below reach their tracks on m4 risers, the arrays on their m2 and m1 lines, the
-# divider on its risers from below its floor.
-set bus_nets {VSS VDDR VDDC BL RBL SL VREF SAEN PCG LOAD EN PROG FAST VSEL TRIP Q LATCHQ}
+# Blocks below reach their tracks on m4 risers, the arrays on their m2 lines, the divider on
+# its risers from below its floor. BL and VREF each run between VSS tracks, RBL between the
+# two supplies, and SAEN and TRIP two tracks or more from any of them. A net's first track
+# takes its width from bus_wide; the further VSS tracks are 0.4 um.
+set bus_nets {VSS BL VSS VREF VSS VDDR RBL VDDC SL PCG LOAD EN PROG FAST VSEL SAEN TRIP Q LATCHQ}
 set bus_wide {VSS 0.8 VDDR 0.8 VDDC 0.8}
 
 proc riser_x {block net} {
@@ -691,7 +766,7 @@ proc riser_x {block net} {
 }
 
 proc sense_column {} {
-    global bus_nets bus_wide routes array_pitch npn_x out
+    global bus_nets bus_wide routes array_pitch well_right bitline_x sl_left sl_right out
     frontends
     latch
     shifter
@@ -703,15 +778,21 @@ proc sense_column {} {
 
     # Lay out the bus tracks upward from the lower blocks' top edge
     set y 0.6
+    set track {}
+    set tracks {}
     foreach net $bus_nets {
-        set width [expr {[dict exists $bus_wide $net] ? [dict get $bus_wide $net] : 0.4}]
+        set width 0.4
+        if {![dict exists $track $net] && [dict exists $bus_wide $net]} { set width [dict get $bus_wide $net] }
         set y [expr {$y + $width / 2.0}]
-        dict set track $net $y
-        dict set track_width $net $width
+        if {![dict exists $track $net]} { dict set track $net $y }
+        lappend tracks $net $y $width
         set y [expr {$y + $width / 2.0 + 0.4}]
     }
     set bus_top [expr {$y + 0.6}]
     set reach {}
+    set grounds [lmap {net track_y width} $tracks { if {$net ne "VSS"} continue; set track_y }]
+    set lowest [tcl::mathfunc::min {*}$grounds]
+    set highest [tcl::mathfunc::max {*}$grounds]
 
     # Place the lower blocks and bring their ports up
     set lower {
@@ -724,80 +805,94 @@ proc sense_column {} {
         dict for {port net} $ports {
             set rx [expr {$x + [riser_x $block $port]}]
             set ty [dict get $track $net]
-            vwire m4 $rx 0 [expr {$ty + 0.165}] 0.3
-            stack $rx $ty 3 4
+            if {$net eq "VSS"} {
+                vwire m4 $rx 0 [expr {$highest + 0.165}] 0.3
+                foreach ty $grounds { stack $rx $ty 3 4 }
+            } else {
+                vwire m4 $rx 0 [expr {$ty + 0.165}] 0.3
+                stack $rx $ty 3 4
+            }
             dict lappend reach $net $rx
         }
     }
 
-    # Place the fuse arrays above the bus; the replica's rows and p-well go to VSS
+    # Place the fuse arrays above the bus; the replica's rows and p-well go to VSS. The two
+    # deep n-wells stand 6.3 um apart, their least spacing.
     set array_y [expr {$bus_top + 2.5}]
     set data_x 2.0
-    set replica_x [expr {$data_x + 27.5}]
+    set replica_x [expr {$data_x + $well_right + 6.3}]
+    set sl_x [expr {($sl_left + $sl_right) / 2.0}]
+    set sl_width [expr {$sl_right - $sl_left}]
     foreach {x bl sl} [list $data_x BL SL $replica_x RBL VSS] {
         place efuse_array $x $array_y
-        foreach {line net} [list 3.355 $bl 4.815 $sl] {
+        foreach {line width net} [list $bitline_x 0.3 $bl $sl_x $sl_width $sl] {
             set lx [expr {$x + $line}]
-            vwire m2 $lx [dict get $track $net] [expr {$array_y - 1.0}] 0.3
-            via 2 $lx [dict get $track $net]
+            set ty [dict get $track $net]
+            vwire m2 $lx $ty [expr {$array_y - 1.0}] $width
+            if {$net eq "VSS"} {
+                foreach ty $grounds { via 2 $lx $ty [expr {$width - 0.1}] }
+            } else {
+                via 2 $lx $ty [expr {$width - 0.1}]
+            }
             dict lappend reach $net $lx
         }
-        set tap [expr {$x + 9.15}]
-        vwire m1 $tap [dict get $track VSS] [expr {$array_y + 1.0}] 0.23
-        stack $tap [dict get $track VSS] 1 3
-        dict lappend reach VSS $tap
-        vwire m3 [expr {$x + $npn_x + 7.825}] [expr {$array_y + 129.5}] [expr {$array_y + 133.3}] 1.2
+        vwire m3 [expr {$x + $well_right + 0.03}] [expr {$array_y + 129.5}] [expr {$array_y + 133.3}] 1.2
     }
 
     # Join the two arrays' VPP above them
     set vpp_y [expr {$array_y + 133.0}]
-    hwire m3 $vpp_y [expr {$data_x + $npn_x + 7.2}] [expr {$replica_x + $npn_x + 8.4}] 0.8
-    label_at VPP m3 [expr {$data_x + $npn_x + 7.825}] $vpp_y
+    set ring [expr {$well_right + 0.03}]
+    hwire m3 $vpp_y [expr {$data_x + $ring - 0.6}] [expr {$replica_x + $ring + 0.6}] 0.8
+    label_at VPP m3 [expr {$data_x + $ring}] $vpp_y
 
     # Tie the replica's word lines and link ends to VSS
     set strap [expr {$replica_x - 1.5}]
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$array_y + $row * $array_pitch + 4.81}]
-        hwire m1 [expr {$y + 2.275}] $strap [expr {$replica_x - 0.4}] 0.23
-        via 1 $strap [expr {$y + 2.275}]
+        hwire m1 [expr {$y + 3.275}] $strap [expr {$replica_x - 0.4}] 0.23
+        via 1 $strap [expr {$y + 3.275}]
         hwire m3 [expr {$y - 2.52}] $strap [expr {$replica_x - 0.4}] 1.0
         via 2 $strap [expr {$y - 2.52}]
     }
-    vwire m2 $strap [dict get $track VSS] [expr {$array_y + 15 * $array_pitch + 7.3}] 0.3
-    via 2 $strap [dict get $track VSS]
+    vwire m2 $strap $lowest [expr {$array_y + 15 * $array_pitch + 8.3}] 0.3
+    foreach ty $grounds { via 2 $strap $ty }
     dict lappend reach VSS $strap
 
     # Label the data column's row ports on stubs where the array brings them out
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$array_y + $row * $array_pitch + 4.81}]
-        hwire m1 [expr {$y + 2.275}] [expr {$data_x - 1.0}] [expr {$data_x - 0.3}] 0.23
+        hwire m1 [expr {$y + 3.275}] [expr {$data_x - 1.0}] [expr {$data_x - 0.3}] 0.23
         hwire m3 [expr {$y - 2.52}] [expr {$data_x - 1.0}] [expr {$data_x - 0.3}] 1.0
-        label_at RWL$row m1 [expr {$data_x - 0.8}] [expr {$y + 2.275}]
+        label_at RWL$row m1 [expr {$data_x - 0.8}] [expr {$y + 3.275}]
         label_at LINK$row m3 [expr {$data_x - 0.8}] [expr {$y - 2.52}]
     }
 
     # Place the divider on the bus, its ports reaching down
-    set divider_x 70.0
+    set divider_x 71.6
     set floor [dict get $routes vref_divider floor]
     set divider_y [expr {$bus_top + 2.5 - $floor}]
     place vref_divider $divider_x $divider_y
     foreach {port net} {EN EN FAST FAST VERIFY VSEL VREF VREF VDDR VDDR VSS VSS} {
         set rx [expr {$divider_x + [riser_x vref_divider $port]}]
         set ty [dict get $track $net]
-        vwire m4 $rx [expr {$ty - 0.165}] [expr {$divider_y + $floor}] 0.3
-        stack $rx $ty 3 4
+        if {$net eq "VSS"} {
+            vwire m4 $rx [expr {$lowest - 0.165}] [expr {$divider_y + $floor}] 0.3
+            foreach ty $grounds { stack $rx $ty 3 4 }
+        } else {
+            vwire m4 $rx [expr {$ty - 0.165}] [expr {$divider_y + $floor}] 0.3
+            stack $rx $ty 3 4
+        }
         dict lappend reach $net $rx
     }
 
     # Run the replica bitline's track as far as the bitline's, for the same wire load
     dict lappend reach RBL [tcl::mathfunc::max {*}[dict get $reach BL]]
 
-    # Draw the tracks from the block's left edge, labelled there
-    foreach net $bus_nets {
-        set ty [dict get $track $net]
+    # Draw the tracks from the block's left edge, each net labelled there on its first track
+    foreach {net ty width} $tracks {
         set xs [dict get $reach $net]
-        hwire m3 $ty -1.0 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [dict get $track_width $net]
-        if {$net ne "LATCHQ"} { label_at $net m3 -0.6 $ty }
+        hwire m3 $ty -1.0 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $width
+        if {$net ne "LATCHQ" && $ty == [dict get $track $net]} { label_at $net m3 -0.6 $ty }
     }
 }
 
