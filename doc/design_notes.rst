@@ -496,11 +496,14 @@ end. The latch's input pair is four fingers a side in one diffusion (AABBBBAA) w
 and its input filters have dummy resistors too. The divider's 31 units carry a dummy at each
 end, and the sections below the normal and verify taps sit symmetric about the string's centre.
 The block is 175.3 x 279.7 um. ``signoff run signoff/sense_column.toml`` passes KLayout's and
-Magic's DRC and LVS, and the extracted column's read threshold is 6.51 and 6.72 kOhm at tt,
-7.39 and 7.46 kOhm at ss and 5.61 and 5.79 kOhm at ff (-40 and 85 C), at the tap that its own
-calibration chose, tap 1 at every corner.
+Magic's DRC and LVS, and the extracted column's read threshold was within its 5 to 10 kOhm at
+the tap that its own calibration chose, tap 1 at every corner: 5.67 to 7.46 kOhm over tt, ss and
+ff at -40 and 85 C, 5.67 and 5.85 kOhm at ff, in the CI run of commit 8fc4974. (This section
+first gave 5.61 and 5.79 kOhm at ff from a run that it did not name; those figures are
+withdrawn.) The column as now drawn is in "The program path as drawn".
 
-Each column has two deep n-wells, not one. With the kit's ``npn_05v5`` in the same deep n-well as
+Each column had two deep n-wells, not one, until the NPNs were removed ("The program path as
+drawn"). With the kit's ``npn_05v5`` in the same deep n-well as
 the cell transistors, the GDS that Magic writes marks the whole well as the NPN's, the shared
 p-well becomes the NPN's base on read-back, and the sixteen channel transistors extract with
 their body on VSS. The sixteen NPNs therefore sit in a second deep n-well on VPP, 6.3 um away,
@@ -558,9 +561,11 @@ Crossing corners
 ----------------
 
 ``make crossings`` runs the shortest bench of each block at seven crossings of the
-specification's ranges (``crossings/achene_trim_crossings.toml``). The figures are from its run
-on the working tree that became the commit after 0d61b83, on schematics, at each corner's own
-temperature. It took 17 minutes on eight cores and ended ``SIGNOFF PASS`` on its own rows.
+specification's ranges (``crossings/achene_trim_crossings.toml``), at each corner's own
+temperature. Its run on the tree of commit 5bd80d2, on the drawn column's extracted netlist
+with its shielded bitline and with the drawn program path, took 16.6 minutes (993 s) on eight
+cores and ended ``SIGNOFF PASS``: every binding row held, and the stretch row program_current was
+missed at two crossings.
 
 .. list-table::
    :header-rows: 1
@@ -570,65 +575,76 @@ temperature. It took 17 minutes on eight cores and ended ``SIGNOFF PASS`` on its
      - Read threshold (kOhm)
      - Verify threshold (kOhm)
      - Access (ns)
-     - Hold (ns)
+     - Setup, hold (ns)
      - Program (mA)
    * - ss, 3.6 V, 1.98 V core, -40 C
-     - 68.0
-     - 7.50 to 7.66
-     - 17.57
-     - 400.1
-     - 104.4
-     - 15.4
+     - 65.97
+     - 7.30 to 7.53
+     - 17.11
+     - 403.95
+     - 79.8, 107.3
+     - 10.65
    * - ss, 3.0 V, 1.62 V core, 85 C
-     - 52.1
-     - 7.19 to 7.50
-     - 16.56
-     - 400.3
-     - 105.5
-     - 13.4
+     - 50.96
+     - 7.15 to 7.58
+     - 16.50
+     - 403.95
+     - 28.4, 108.7
+     - 9.29, missed
    * - ff, 3.0 V, 1.62 V core, 85 C
-     - 68.1
-     - 5.70 to 5.95
-     - 14.07
-     - 400.1
-     - 104.9
-     - 15.0
+     - 66.15
+     - 5.88 to 6.06
+     - 14.18
+     - 403.95
+     - 67.9, 107.9
+     - 12.81
    * - ss transistors, low resistors, 3.0 V, -40 C
-     - 74.0
-     - 5.35 to 5.70
-     - 13.26
-     - 400.5
-     - 105.0
-     - 15.8
+     - 72.08
+     - 5.51 to 5.68
+     - 13.29
+     - 403.95
+     - 75.0, 108.2
+     - 14.27
    * - ff transistors, high resistors, 3.6 V, 85 C
-     - 62.4
-     - 7.83 to 8.17
-     - 18.10
-     - 399.9
-     - 104.6
-     - 14.3
+     - 60.62
+     - 7.80 to 8.04
+     - 17.73
+     - 403.95
+     - 70.3, 107.3
+     - 9.66, missed
    * - sf, 3.0 V, 1.62 V core, -40 C
-     - 62.8
-     - 6.61 to 6.90
-     - 15.84
-     - 400.3
-     - 104.8
-     - 16.5
+     - 61.11
+     - 6.55 to 6.76
+     - 15.80
+     - 403.95
+     - 78.8, 107.8
+     - 12.52
    * - fs, 3.6 V, 1.98 V core, 85 C
-     - 71.9
-     - 6.61 to 6.90
-     - 15.84
-     - 400.0
-     - 104.7
-     - 14.1
+     - 69.70
+     - 6.70 to 7.01
+     - 15.92
+     - 403.95
+     - 68.4, 107.6
+     - 10.85
 
-Every binding limit holds at every crossing. The lowest read threshold, 5.35 kOhm, comes with
+Every binding limit holds at every crossing. The lowest read threshold, 5.51 kOhm, comes with
 ss transistors and low resistors, where the channel is at its highest and the load at its
-lowest. The stretch verify threshold reaches 18.10 kOhm with ff transistors and high resistors,
-just over its 18 kOhm limit. The 7/31 tap gave 11.60 kOhm at ff (CI run of commit 89ca488) and would
-give about 11.1 kOhm at the ss low-resistor crossing, so no single tap of this string holds all nine corners inside 12 to
-18 kOhm, and the row stays a stretch row. The threshold search steps by about 2 percent, which
-is why some corners print the same value.
+lowest, and the stretch verify threshold stays inside 12 to 18 kOhm at every crossing (13.29
+to 17.73 kOhm). The threshold search steps by about 2 percent.
+
+The program current falls below 10 mA where the resistors are high and hot: 9.29 mA at ss and
+85 C and 9.66 mA with ff transistors and high resistors at 85 C. The locked corners hold the
+high resistors only at -40 C (10.65 mA), where the junction drop is highest but the contacts,
+the poly and the p-well, whose coefficients are all positive, are lowest; hot, the path's
+resistance grows by more than the junction drop falls. This is written down here as a miss of
+the stretch row outside the locked corners; closing it needs the path shorter by about 25 Ohm
+at 85 C, which the cell's pitch leaves to the p-well side and the heads (see "The program path
+as drawn"), and is not done in this change.
+
+The earlier run of these crossings, on schematics on the working tree that became the commit
+after 0d61b83, gave 52.1 to 74.0 uA of read current, 5.35 to 8.17 kOhm of read threshold, 13.26
+to 18.10 kOhm of verify threshold and 13.4 to 16.5 mA of program current
+through the NPN path without the heads.
 
 The column's calibration compared a vector of an earlier plot
 -------------------------------------------------------------
@@ -829,3 +845,271 @@ Every wake read all 224 bits and both reference columns right, with VALID set, C
 REF_ERR low and the same trim words, and no run reported a time reversal. The figures moved by
 at most 0.12 % (boot current) and 0.5 ns (setup). Run times are wall times of each run from its
 folder's write times, with eight runs sharing the cores.
+
+The program path as drawn
+-------------------------
+
+The review of commit 2d6808b found that the program path which the benches signed was not the
+drawn one: the kit generator's link cell put one poly contact 1.9 um from each end of the body
+(about 760 Ohm that the capacitance-only extraction drops), the drawn column held sixteen
+``npn_05v5`` in a second deep n-well that no bench had, and the kit's NPN of that size is in
+high injection at 15 mA, so most of the current came through MN1's own source junction anyway.
+The path is now the one that the drawn cell has:
+
+- Each link is a dog-bone drawn by ``layout/sense_column.tcl``: the marked 0.4 x 0.36 um body
+  (the cell's R1) between two 1.69 um wide poly heads, each with six rows of five contacts, the
+  nearest row 0.05 um from the body, and an li to metal 3 stack over the contacts.
+- No cell, layout or bench holds an NPN. The program diode is MN1's source junction to the
+  p-well on SL, with the same area and perimeter in the schematic and the extraction
+  (as 1.8 um2, ps 12.6 um). MN1 is 6/0.5 um, so that the p+ tap butted against the source runs
+  6 um along it, and the source is 0.3 um long with one contact column, the least spacing of a
+  butted MV tap from an MV gate, so that the program current crosses little p-well.
+- What extraction drops is carried as two named parts built from the kit's contact
+  resistances, sheet resistances, width biases and temperature coefficients, so that they
+  follow the resistor corner and temperature (``spice/link_series.spice``): ``link_series`` at
+  every row port beside the programmed part, in the schematic array, the column fixture, the
+  sense column's own bench and the program benches alike, and ``well_series`` between each column's SL driver and its SL line,
+  since only the selected cell of a column conducts. Each is one resistor whose value is the
+  network of the drawn contacts and sheets; see "The named parts as one resistor" below.
+- The WWLb pull-down is 156/0.5 um in 24 fingers and the SL pull-up 480/0.5 um in 48 fingers;
+  the row line is 2 um metal 2 strapped with metal 3 (6 Ohm to the far cell) and SL is 3 um
+  metal 1 (3 Ohm).
+
+The link path's resistance, from the drawn counts and the kit's values (res_typical at 27 C
+and res_high at -40 C, each model's temperature terms about TNOM, 27 C, as ngspice applies them,
+and the p-well's about 30 C as the kit writes them; the ss column leaves out the kit's ss poly
+width bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn
+     - tt, 27 C (Ohm)
+     - ss, -40 C (Ohm)
+   * - n+ source contacts
+     - 17 in one column, 182 and 296.1 Ohm a contact
+     - 10.71
+     - 17.07
+   * - source stack to the N1 plate
+     - 16 mcons, 36 via1, 15 via2
+     - 0.93
+     - 1.71
+   * - one head's contact rows
+     - 6 rows of 5, 145.28 and 213.88 Ohm a contact: 29.1 and 37.9 Ohm a row, 10.0 and
+       10.5 Ohm of poly between rows (48.2 and 53.5 Ohm/sq, 0.34 um at 1.69 - 0.056 um)
+     - 12.81
+     - 15.47
+   * - poly from the body to a head's first row
+     - 0.05 um at the body's 0.4 um width
+     - 7.01
+     - 7.34
+   * - one head's stack
+     - 25 mcons, 30 via1, 12 via2
+     - 0.81
+     - 1.48
+   * - link path (source, its stack, two heads and their stacks)
+     -
+     - 52.89
+     - 67.37
+   * - p-well spreading
+     - 3816 and 4120 Ohm/sq over a third of the 0.3 um source, 6 um wide
+     - 62.93
+     - 54.13
+   * - p+ tap
+     - three columns of 17 contacts (600 and 789 Ohm each), the first 0.215 um of HV p+ from
+       the butted edge, 0.34 um between columns
+     - 23.30
+     - 27.12
+   * - p-well side (spreading, tap and its 32 mcons and 54 via1)
+     -
+     - 86.61
+     - 81.98
+   * - link body (R1, for comparison)
+     - 0.4 x 0.36 um
+     - 50.44
+     - 52.88
+
+A head's rows form a ladder: a far row is reached through the poly between rows, so the six
+rows act like about 2.3 rows in parallel. An endless head would give 12.78 Ohm at tt against
+the drawn 12.81 Ohm, so more rows would gain nothing; a head's width is set by the cell pitch
+and the drain beside it. The gap at the body's
+width overstates the first 0.05 um, and the sideways spread to a row's outer contacts is left
+out, which understates it; the two are of the same order. The metal plates and straps between
+the stacks add under 0.2 Ohm in all and are left out. The program bench's printout gives the
+same parts from the simulation: 52.9 Ohm of link path and 86.6 Ohm of p-well side at tt, 69.6
+and 82.5 Ohm at ss and -40 C, where the kit's ss poly width bias adds the 2.2 Ohm over the
+figure above.
+
+The p-well spreading is the least certain term. It assumes that the current enters the
+junction evenly over the source's bottom, so that it crosses on average a third of the source
+length of p-well. The drop along that path forward-biases the junction hardest at the butted
+edge, and the butted sidewall itself has no p-well in its path, so the current crowds there and
+the real drop is smaller. The kit has no model of this and no device simulation was run, so the
+even-injection figure stands as the bound that the budget uses.
+
+The 3.9 V budget at ss and -40 C, from ``program.sp``'s printout in
+``signoff sim signoff/achene_trim.toml program --corner ss,tt,ff,sf,fs`` on the tree of this
+change, with the parts as one resistor each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Drop (V)
+     - Resistance at 10.654 mA (Ohm)
+   * - SL pull-up
+     - 0.126
+     - 11.8
+   * - SL line
+     - 0.032
+     - 3.0
+   * - p-well side (``well_series``)
+     - 0.878
+     - 82.5
+   * - junction (MN1's source)
+     - 1.308
+     -
+   * - link body
+     - 0.625
+     - 58.7
+   * - link path (``link_series``)
+     - 0.741
+     - 69.6
+   * - row line
+     - 0.064
+     - 6.0
+   * - WWLb pull-down (VDS)
+     - 0.125
+     - 11.7
+   * - sum
+     - 3.900
+     -
+
+The program current is 10.65 mA at ss and -40 C, 11.62 at tt, 12.81 at ff and 85 C, 12.52 at sf
+and 10.85 at fs, all from SL (no current from VPP, since no bench holds a device between the
+deep n-well and a cell), and every unselected link carries at most 6.8 uA during the pulse. The
+row program_current (10 to 30 mA) is met at every corner.
+
+The plan's budget also asks for the WWLb pull-down in saturation, so that it, not the path, sets
+the current. That is not reached. Its VDSAT at VGS = 3.9 V is 0.91 V at ss and -40 C, and the
+fixed drops of the path leave it 0.125 V. Saturation would need another 0.78 V, about 73 Ohm
+less at 10.7 mA, out of a path in which the link body (the specification's link), the junction
+(1.31 V) and the p-well's even-injection bound are set, and the heads gain nothing from more
+rows (the ladders above). A gate drive below VPP would lower
+VDSAT but also the current, since the path leaves no headroom. So the current is set by the
+series path and follows its corners, 10.65 to 12.81 mA, inside the 10 to 30 mA row with the
+30 mA end far away; the pull-down is a switch with 11.7 to 16.0 Ohm.
+
+Three attempts at the budget, each a ``signoff sim ... program`` run at the five corners:
+
+1. Without the NPN, with the WWLb pull-down and SL pull-up three times their earlier width,
+   wires of 3 and 6 Ohm and placeholder contact counts (24 poly contacts a head, 22 source and
+   33 tap contacts, a 0.29 um source across 4 um): 9.58 mA at ss, 9.66 at fs, 10.43 to 11.32
+   elsewhere. The pull-down's VDS was 0.11 to 0.18 V against a VDSAT near 0.9 V.
+2. The drawn 4 um cell with a 0.63 um source and two contact columns would have doubled the
+   spreading. A source run 1.0 um past each end of the channel to lengthen the butted edge
+   failed the kit's MV butted-tap rules (a butting tap at least 0.7 um long and 0.3 um from an MV
+   gate, an HV implant at least 0.7 um wide), so the channel became 6 um with a 0.3 um source,
+   and the counts and the heads' ladders were taken from the drawn cell: 10.34 mA at ss, 10.59 at
+   fs, 11.33 to 12.61 elsewhere.
+3. Heads widened from 1.35 to 1.69 um, five contacts a row: 10.66 mA at ss, 10.85 at fs, 11.62
+   to 12.80 elsewhere. With the parts as one resistor each (below) the same run gave 10.654,
+   11.622, 12.806, 12.521 and 10.850 mA at ss, tt, ff, sf and fs, the figures above.
+
+The wider channel lowers MN1's on-resistance in read by a third. Both reference columns use the
+same cell, so the calibrated threshold moves little: the drawn column alone reads 6.57 and
+6.72 kOhm at tt, 7.31 and 7.46 kOhm at ss and 5.67 and 5.85 kOhm at ff (-40 and 85 C), where
+commit 8f6b5bb's CI run gave 5.67 to 7.46 kOhm (``signoff run signoff/sense_column.toml`` on
+the tree of this change, ``SIGNOFF PASS``: zero DRC errors in both decks and an LVS match). The
+column is 175.28 x 282.96 um, against 175.3 x 279.7 um at commit 2d6808b: the same width
+without the second deep n-well, and 3.3 um taller.
+
+Bitline and VREF couplings
+--------------------------
+
+The column bus runs VSS, BL, VSS, VREF, VSS, with RBL between the two supplies and SAEN and TRIP
+two tracks or more away. Extraction still gave 15.3 fF from BL to VREF, all of it inside the
+latch, where INP and INN ran side by side. The latch now runs INP and INN between VSS tracks as
+well as their filtered copies, and the extracted BL couples 0.90 fF to VREF and 1.13 fF to RBL,
+with 147.5 fF on BL in all (94.9 fF to VSS, 6.5 fF to SL, 1.74 fF to each cell's source node);
+VREF carries 341.1 fF, 317.7 fF of it to VSS, and under 0.3 fF to SAEN (``signoff run
+signoff/sense_column.toml`` on the tree of this change, its extracted netlist). The array's
+thirteen schematic data columns and two reference columns carry 0.9 fF from each bitline to
+VREF and 146.6 fF to VSS; the fixture's fifteen neighbours carry 0.9 fF to VREF and 190 fF to
+ground, the second with the drains of the fourteen cells left out (about 3.1 fF each from the
+6 um cell's junction areas). The threshold bench searches once with every neighbour's link
+unblown and once with every neighbour open, so that the neighbours' bitlines rise and pull on
+VREF, and the row judges both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Neighbours unblown (kOhm)
+     - Neighbours open (kOhm)
+     - Verify (kOhm)
+   * - tt, -40 C
+     - 6.555
+     - 6.757
+     - 15.804
+   * - tt, 85 C
+     - 6.698
+     - 7.005
+     - 15.687
+   * - ff, -40 C
+     - 5.756
+     - 5.933
+     - 14.287
+   * - ff, 85 C
+     - 5.882
+     - 6.151
+     - 14.389
+
+(``signoff sim signoff/achene_trim.toml threshold --corner tt,ff`` on the tree of this change.)
+
+The named parts as one resistor
+-------------------------------
+
+The first cut of ``link_series`` and ``well_series`` (commit 962a5e8) was the drawn network
+itself, one kit element per contact array, stack and sheet, with the heads as ladders of six
+contact rows. That put 24 nodes into each of the 224 row ports of the whole macro, and the
+memory bench at tt took 28.2 CPU minutes, against 12.6 in the CI run of commit 8f6b5bb, which
+would have taken CI past 45 minutes. A second cut wrote each part as one resistor whose value
+held ``temper`` in its expression; ngspice evaluates such an expression at every iteration, and
+the program bench at tt took 214 s against the network's 104 s.
+
+Each part is now one resistor with the kit's own temperature coefficients, and no expression
+holds ``temper``. Resistors in series, each with coefficients ai and bi about TNOM, are exactly
+one resistor of the sum with tc1 = sum(Ri ai) / sum(Ri) and tc2 = sum(Ri bi) / sum(Ri). A ladder
+of contacts q and sheet r is homogeneous of degree 1 in q and r, so by Euler's theorem it splits
+into a contact share q dL/dq and a sheet share r dL/dr, each with its own coefficients: exact at
+TNOM and to first order in the shift of q / r with temperature. ngspice ignores the ``tref`` of
+the kit's contact models and takes TNOM (27 C), as the kit's elements do; the isolated p-well's
+coefficients, which the kit writes about 30 C, are moved to TNOM exactly.
+
+A deck that fed 10 mA into the network of commit 962a5e8 and into the single resistor, at
+each corner's temperature, gave for the link path 52.887 and 52.886 Ohm at tt, 69.558 and
+69.573 at ss, 33.884 and 33.883 at ff, 49.168 and 49.179 at sf and 55.244 and 55.243 at fs, and
+for the p-well side 86.60 and 86.61, 82.36 and 82.45, 90.12 and 90.06, 72.63 and 72.64, and
+102.46 and 102.47 Ohm: at most 0.12 % apart, the largest from the HV p+ sheet's width bias,
+which the single resistor leaves out. The program bench at tt took 63 s, and its currents moved
+by under 0.1 % from the network's (10.659 to 10.654 mA at ss).
+
+The memory and VDDC-loss benches on the drawn program path
+----------------------------------------------------------
+
+``signoff sim signoff/achene_trim.toml memory --corner tt`` on the tree of this change blew all
+six links inside the bench's blow criterion (10 to 30 mA for 1 us) with no other link disturbed,
+and the wake after it read every bit right: function_typical is met, as in the CI run of commit
+5bd80d2. ``vddc_loss`` at ss, tt and ff on the tree of commit 962a5e8 kept every unselected link
+at 5.2 to 7.3 uA while VDDC fell over 1 us, 10 us or 1 ms (vddc_loss_disturb, at most 100 uA),
+and the CI run of commit 5bd80d2 gave 5.15 to 7.35 uA.
+
+The run on the tree of commit 962a5e8 also took 30 mismatch samples (1 ms fall) at each of the
+three corners, where the CI runs them at tt only. They put the program current at 10.22 to 13.08 mA at
+tt, 9.25 to 12.15 mA at ss and -40 C and 11.35 to 14.28 mA at ff and 85 C, with a sigma of about
+0.73 mA: the kit's mismatch of the link body (0.144 um2) and of the drivers moves the current by
+about 7 %. The specification's program_current is a nominal figure and is met at every corner;
+with mismatch a cell at ss and -40 C can fall below 10 mA. This is written down here and is for
+the datasheet to state.

@@ -6,8 +6,8 @@ specification and the plan. They worked concrete cases by hand and reported only
 could show. The plan was fixed before the first circuit was drawn, and no limit of the
 specification was eased. A second review of the plan added six cases (R2-1 to R2-6), which
 were taken up with the first whole-macro build. A review of that build (commit 0d61b83) added
-seven more (R3-1 to R3-7), and a review of the plan's changes after the drawn column five
-(P-1 to P-5), two of which are taken up so far.
+seven more (R3-1 to R3-7), a review of the drawn sense column (commit 2d6808b) five more (R4-1
+to R4-5), and a review of the plan's changes after the drawn column five (P-1 to P-5).
 
 Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
 "Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
@@ -61,8 +61,9 @@ Findings of the first review
    * - 5
      - The cell's vertical NPN, not the SL driver, carries the program current.
      - serious
-     - The cell holds its npn_05v5 (collector VPP, base SL, emitter N1); the saturated WWLb
-       pull-down sets the link current.
+     - The cell held its npn_05v5 (collector VPP, base SL, emitter N1), with a saturated WWLb
+       pull-down to set the link current. Superseded by P-1 and P-2: no NPN, the program diode
+       is MN1's source junction fed from SL, and the series path sets the current.
      - ``program`` (iprog_ma with SL and VPP currents); ``memory`` blow criterion
    * - 6
      - A memory bench that programs a full checkerboard overruns CI.
@@ -207,7 +208,11 @@ Findings of the review of the first whole-macro build
        parameter. The move keeps the same elements in series between the same nodes. No run
        isolates it, because the latch filter and the fixture's loads changed in the same tree;
        with all three, ``threshold`` at tt gave 6.61 to 6.90 kOhm (normal) and 13.46 kOhm
-       (verify, at the 7/31 tap) at -40 and 85 C (``signoff sim ... threshold --corner tt``).
+       (verify, at the 7/31 tap of that tree) at -40 and 85 C (``signoff sim ... threshold
+       --corner tt``). The tap is now 8/31 (design notes, "The verify threshold was below
+       12 kOhm at ff"); on the tree of the drawn program path the verify threshold is 15.80 and
+       15.69 kOhm at tt and 14.29 and 14.39 kOhm at ff, -40 and 85 C (``signoff sim ...
+       threshold --corner tt,ff``, R4-2).
      - ``threshold``, ``sense_read``
    * - R3-4
      - The cell's ``npn_05v5`` had its substrate terminal on VPP.
@@ -244,15 +249,13 @@ Findings of the review of the first whole-macro build
        bench itself now runs at trtol=1, because the sf wake stopped on a co-simulation time
        reversal at 7 in the CI run of commit 6e820f8
 
-Review of the plan's changes after the drawn column
----------------------------------------------------
+Findings of the review of the drawn sense column
+------------------------------------------------
 
-The changed plan (capture flip-flops in the logic, the standard step tolerance, dog-bone links
-with a named series part, the program diode and the bus shields) was reviewed by one reviewer
-who had only the specification and the plan, by reading and hand arithmetic on the kit's model
-files. Two of its findings, on the capture and the step check, are taken up here. The other
-three (P-1, P-2 and P-5, on the program current and the cell's NPN) concern the program path,
-which is still that of commit 2d6808b, and are not taken up yet.
+The netlists, layout script, GDS and benches of commit 2d6808b were reviewed with two short runs
+(program at tt, and a copy of it with the heads' resistance added). Figures of this table are
+from ``signoff sim`` and ``signoff run`` on the working tree of this change, with the bench and
+corner given, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +266,114 @@ which is still that of commit 2d6808b, and are not taken up yet.
      - Severity
      - Fix
      - Covered by
+   * - R4-1
+     - The kit generator's link cell is a 0.4 x 4.66 um poly strip with one contact 1.9 um
+       from each end of the 0.36 um body, about 760 Ohm that the capacitance-only extraction
+       drops. With it, the tt program current fell from 15.3 to 3.25 mA.
+     - serious
+     - Every link is a dog-bone drawn by the layout script: the marked body between 1.69 um
+       wide heads with six rows of five contacts, the first row 0.05 um from the body, and a
+       via stack to metal 3. The heads, contacts and stacks are ``link_series``, one named part
+       a row at the row port, from the kit's contact models and sheet resistances: 52.7 Ohm at
+       tt and 67.1 Ohm at ss and -40 C by the kit's values, 52.9 and 69.6 Ohm in the program
+       bench. Program at ss and -40 C with it: 10.66 mA (``program --corner ss``). The
+       arithmetic is in the design notes ("The program path as drawn").
+     - ``program`` (program_current, every corner); ``memory`` (function_typical)
+   * - R4-2
+     - BL ran between VDDC and RBL and VREF between SL and SAEN in the column bus; the schematic
+       columns tied their wiring to VSS, so a row of blown bits could move the shared VREF by
+       about 26 mV and no bench saw it.
+     - moderate
+     - The bus runs VSS, BL, VSS, VREF, VSS, with SAEN, RBL and TRIP away from both, and inside
+       the latch INP and INN now run between VSS tracks too, where they had coupled BL to VREF
+       by 15.3 fF. The extracted BL now couples 0.90 fF to VREF, 1.13 fF to RBL and under
+       0.3 fF to SAEN, TRIP and VDDC (147.5 fF in all). The schematic columns of the array
+       carry 0.9 fF from each bitline to VREF and 146.6 fF to VSS, the fixture's neighbours
+       0.9 fF and 190 fF (with the drains of the cells left out). With the neighbours unblown and open, ``threshold`` gave 6.555 and 6.757 kOhm at tt and -40 C, 6.698 and 7.005 at 85 C, 5.756 and 5.933 at ff and -40 C and 5.882 and 6.151 at 85 C (``threshold --corner tt,ff``).
+     - ``threshold`` (read_threshold, the worse of the neighbours unblown and open, every
+       corner)
+   * - R4-3
+     - Sixteen ``npn_05v5`` sat in a second deep n-well, while each channel's source junction
+       is the real program diode, and the extracted source junction was not the schematic's.
+     - moderate
+     - No NPN in any cell, layout or bench, and no second deep n-well. MN1 carries its drawn
+       junctions in the schematic (as 1.8 um2, ps 12.6 um, ad 1.74 um2, pd 12.58 um), the same
+       as Magic extracts; LVS matches (``signoff run signoff/sense_column.toml``, ``SIGNOFF
+       PASS``).
+     - LVS of the column; ``program`` and ``vddc_loss``
+   * - R4-4
+     - The design notes gave the drawn column's ff threshold as 5.61 and 5.79 kOhm with no run;
+       R3-3 quoted the verify threshold at the 7/31 tap, where the tree uses 8/31.
+     - moderate
+     - The 5.61 and 5.79 kOhm are withdrawn in the design notes, which now cite the CI run of
+       commit 8fc4974 (5.67 to 7.46 kOhm over tt, ss and ff). R3-3 keeps its figure for its tree
+       and adds the verify threshold at the 8/31 tap on this tree. Each figure in this table
+       names its run.
+     - the documents, read against their runs
+   * - R4-5
+     - The crossings ran on schematics, before the drawn column and its shielded bitline stood
+       in the benches.
+     - moderate
+     - ``make crossings`` on the tree of commit 5bd80d2, on the drawn column with its shielded
+       bitline and the drawn program path: ``SIGNOFF PASS`` in 16.6 minutes. Every binding row
+       holds at all seven crossings (read threshold 5.51 to 8.04 kOhm, read current 50.96 to
+       72.08 uA). The stretch row program_current is missed where the resistors are high and
+       hot, 9.29 mA at ss and 85 C and 9.66 mA with ff transistors and high resistors at 85 C;
+       this stays open and is written down in the design notes ("Crossing corners").
+     - ``make crossings``, recorded in the design notes ("Crossing corners")
+
+Review of the plan's changes after the drawn column
+---------------------------------------------------
+
+The changed plan (capture flip-flops in the logic, the standard step tolerance, dog-bone links
+with a named series part, the program diode and the bus shields) was reviewed by one reviewer
+who had only the specification and the plan, by reading and hand arithmetic on the kit's model
+files. P-3 and P-4, on the capture and the step check, were taken up with commit 8f6b5bb, and
+P-1, P-2 and P-5, on the program current and the cell's NPN, with the drawn program path
+(design notes, "The program path as drawn"). P-2 is met for the program current but not for the
+pull-down's saturation, which stays open with its analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - The kit's ``npn_05v5`` of this size is deep in high injection at 15 mA (ikf 1.15 mA,
+       rb 886 Ohm), so most of the link current came from SL, not VPP: 9.5 of 15.3 mA in the
+       program bench of commit 2d6808b.
+     - serious
+     - No NPN in any cell or bench; the program diode is MN1's source junction. The SL
+       pull-up is 480/0.5 um (11.8 Ohm at ss and -40 C), SL 3 um of metal 1, and each cell has
+       a p+ tap butted along its 6 um source with 51 contacts. The program bench prints the link,
+       SL and VPP currents: all of the 10.66 to 12.80 mA comes from SL, none from VPP
+       (``program`` at every corner). The deep n-well's share in silicon is headroom.
+     - ``program`` (program_current with isl_ma and ivpp_ma, every corner)
+   * - P-2
+     - With small contact arrays the kit's ss values use 3.47 of the 3.9 V at 10 mA and the
+       WWLb pull-down leaves saturation; a part computed once at typical values shows 12.5 mA
+       where the corner gives 10.1 mA.
+     - serious
+     - The series parts are built from the kit's elements and corner parameters
+       (``link_series``, ``well_series``), and the contact arrays, the cell's channel and the
+       heads were sized from the budget. Program current 10.66 mA at ss and -40 C, 10.85 at fs,
+       11.62 to 12.80 elsewhere (``program`` at every corner). The budget closes for the
+       current but not with the pull-down in saturation: the fixed drops leave it 0.125 V
+       against a VDSAT of 0.91 V at ss and -40 C, so the path sets the current. This part of the
+       plan stays unmet, with the analysis and the three attempts in the design notes ("The
+       program path as drawn"). Outside the locked corners, ``make crossings`` gives 9.29 mA at
+       ss and 85 C and 9.66 mA with ff transistors and high resistors at 85 C, also open
+       (design notes, "Crossing corners").
+     - ``program`` (program_current, every corner, with each term of the budget printed)
+   * - P-5
+     - An NPN in the cell schematic but not in the layout fails LVS.
+     - moderate
+     - As P-1: neither view holds one, and LVS of the column matches.
+     - LVS of the column
    * - P-3
      - Hold in the wake rests on the next precharge. With the capture flip-flops in the logic
        the co-simulation samples with no setup or hold, and only the access bench printed a
@@ -291,79 +402,79 @@ Run times
 ---------
 
 Finding 6 asks for each bench's time and memory and the whole CI's wall time. The table is from
-the CI run of commit 8f6b5bb (a clean clone, an empty HOME, eight cores). The CPU time and peak
-resident size of each ngspice run were read from ``ps`` every 10 s during that run, so a time is
-at most 10 s short. Every whole-macro bench and ``mismatch`` and ``threshold`` ran with device
-bypass, the whole-macro benches at ``xtrtol=7``.
+the CI run of commit 5bd80d2 (a clean clone, an empty HOME, eight cores), with the CI run of
+commit 8f6b5bb beside it. The CPU time and peak resident size of each ngspice run were read from
+``ps`` every 10 s during the run, so a time is at most 10 s short. Every whole-macro bench and
+``mismatch`` and ``threshold`` ran with device bypass, the whole-macro benches at ``xtrtol=7``.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Circuit
-     - CPU time of a run
+     - CPU time of a run (8f6b5bb)
      - Runs in CI
-     - CPU time in CI
+     - CPU time in CI (8f6b5bb)
      - Peak memory of a run
    * - ``column_read``
      - column fixture, 0.8 us
-     - 0.6 to 0.9 min
+     - 1.1 to 1.9 min (0.6 to 0.9)
      - 10, and 10 more for the planted load fault
-     - 8.8 and 6.0 min
+     - 15.5 and 10.6 min (8.8 and 6.0)
      - 1.18 GB
    * - ``threshold``
      - column fixture, 12 reads of 0.6 us
-     - 3.9 to 4.9 min
+     - 8.7 to 10.2 min (3.9 to 4.9)
      - 10
-     - 43.9 min
+     - 96.3 min (43.9)
      - 1.19 GB
    * - ``access``
      - whole macro and sequencer, 2.6 us
-     - 2.2 to 2.6 min
+     - 4.4 to 5.1 min (2.2 to 2.6)
      - 10
-     - 24.0 min
+     - 48.4 min (24.0)
      - 1.63 GB
    * - ``wake``
      - whole macro and sequencer, to VALID (about 6.2 us)
-     - 7.7 to 8.4 min
+     - 17.6 to 19.8 min (7.7 to 8.4)
      - 5
-     - 40.9 min
+     - 93.6 min (40.9)
      - 1.63 GB
    * - ``mismatch``
      - column fixture, 0.85 us
-     - 0.4 to 0.8 min
+     - 1.3 to 2.1 min (0.4 to 0.8)
      - 30
-     - 18.8 min
+     - 52.5 min (18.8)
      - 1.18 GB
    * - ``powerdown``
      - whole macro and sequencer, 14 us
-     - 9.1 min
+     - 19.8 min (9.1)
      - 1
-     - 9.1 min
+     - 19.8 min (9.1)
      - 1.63 GB
    * - ``memory``
      - whole macro and sequencer, 23 us of programming and a 6 us wake
-     - 12.6 min
+     - 23.8 min (12.6)
      - 1
-     - 12.6 min
+     - 23.8 min (12.6)
      - 1.66 GB
    * - ``program``
      - one program path, 3 us
-     - 0.5 min
+     - 1.2 to 1.6 min (0.5)
      - 5
-     - 2.4 min
+     - 6.9 min (2.4)
      - 0.56 GB
    * - ``vddc_loss``
      - one program path, VDDC falling over 1 us, 10 us or 1 ms
-     - 0.3 to 1.4 min
+     - 1.1 to 4.2 min (0.3 to 1.4)
      - 15, and 30 samples
-     - 24.9 min
+     - 72.6 min (24.9)
      - 0.57 GB
    * - ``sense_read``
      - extracted sense column, calibration and bisection
-     - under 0.1 min
+     - 0.4 to 0.6 min (under 0.1)
      - 6
-     - 0.3 min
+     - 3.1 min (0.3)
      - 0.14 GB
    * - ``logic``
      - Icarus benches
@@ -372,10 +483,17 @@ bypass, the whole-macro benches at ``xtrtol=7``.
      - seconds
      - small
 
-The CI run took 32.8 minutes: 32.4 for ``signoff/achene_trim.toml`` (30.3 for the rows, 2.1 for
-the planted faults) and 23 s for ``signoff/sense_column.toml``, with about 195 CPU minutes of
-simulation. The memory run sets the end: signoff starts it after the runs of the rows before
-function_typical, 17.4 minutes in, and it ended 29.9 minutes in. The earlier CI runs took
-90.5 minutes (commit 333cecb, the wake at trtol=1 and the flip-flops at transistor level) and
-63.9 minutes (commit 8fc4974, with bypass, which broke the clock gate). ``make wake`` took
-10.0 minutes on a fresh clone of commit 8f6b5bb, the build included.
+The CI run of commit 5bd80d2 took 67.3 minutes: 66.3 for ``signoff/achene_trim.toml`` (62.7 for
+the rows, 3.6 for the planted faults) and 53 s for ``signoff/sense_column.toml``, with about 443
+CPU minutes of simulation, over the 45-minute aim. Every bench took about twice the CPU time of
+the CI run of commit 8f6b5bb (32.8 minutes, 195 CPU minutes). The benches of commit 6c09b32, the tree before the
+drawn program path, ran as long on this machine as this change's under the same load:
+``access`` at tt took 341 and 267 s on that tree and 341 and 304 s on this change's, and
+``wake`` at tt 1089 and 1056 s, with four runs sharing the cores (``signoff sim`` on a clone of
+each). The longer CI is therefore this machine's, not the change's; this change was not run on
+the machine of commit 8f6b5bb's run. The program and VDDC-loss benches grew more than the others
+(2.8 and 2.9 times); their circuits changed most (drivers with three times the fingers, the
+cell's junction in place of the NPN), and no run isolates the cause. The earlier CI runs took 90.5 minutes (commit 333cecb, the wake at trtol=1 and the
+flip-flops at transistor level) and 63.9 minutes (commit 8fc4974, with bypass, which broke the
+clock gate). ``make wake`` took 10.0 minutes on a fresh clone of commit 8f6b5bb, the build
+included.

@@ -3,9 +3,10 @@
 achene-trim is a 16 x 16 NMOS-diode eFuse one-time-programmable macro on SKY130. It holds the
 224 trim bits of a power-management chip, reloads them at every wake from duty-cycled sleep, and
 then returns to a power-down state that draws almost nothing. Each cell is an isolated
-`nfet_g5v0d10v5` in deep n-well with a `res_generic_po` link. Programming forces current through
-the cell's n+/p-well junction, which with the deep n-well forms a vertical NPN, and reading uses
-the channel, so no diode drop sits in the read path. Two reference columns hold an unblown fuse
+`nfet_g5v0d10v5` in deep n-well with a `res_generic_po` link drawn as a dog-bone. Programming
+drives SL, the isolated p-well, to 3.9 V and pulls the row line low, so the link current flows
+through the cell's own n+/p-well source junction; reading uses the channel, so no diode drop sits
+in the read path. Two reference columns hold an unblown fuse
 and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blown fuse.
 
 ```
@@ -26,8 +27,8 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 8f6b5bb (a
-clean clone with an empty HOME, eight cores, 32.8 minutes).
+the drawn sense column on its own. Every figure below is from the CI run of commit 5bd80d2 (a
+clean clone with an empty HOME, eight cores, 67.3 minutes).
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
 LVS match, and its normal-read threshold on the extracted netlist.
@@ -42,34 +43,42 @@ sequencer, with the output flip-flops, is the RTL in co-simulation. `signoff/ach
 ended `SIGNOFF OPEN`: every built row is met, all planted faults were caught, and the model and
 flow rows, which stand in `signoff/pending`, are not built. This is not a sign-off.
 
-| Row | Limit | Result (CI run of commit 8f6b5bb) |
+| Row | Limit | Result (CI run of commit 5bd80d2) |
 |---|---|---|
-| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 52.5 to 87.7 uA, met (87.71 uA at ff and -40 C) |
-| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.63 to 7.37 kOhm with the neighbours unblown and open, met |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.0 to 86.2 uA, met (86.18 uA at ff and -40 C) |
+| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.76 to 7.58 kOhm with the neighbours unblown and open, met |
 | access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 ns at every corner and temperature, met |
 | wake_time (whole macro, extracted column) | at most 20 us, every corner | 5.68 us at every corner, met |
-| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.461 mA, met (0.39 to 0.56 mA over the corners) |
+| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.465 mA, met (0.39 to 0.56 mA over the corners) |
 | function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 157.9 to 164.6 mV of bitline margin, met |
-| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.113 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
-| function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met |
+| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 152.4 to 160.0 mV of bitline margin, met |
+| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.114 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
+| function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met (with the drawn program path) |
 | model_agreement | at most 10 % | not built, pending |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
 | flow rows | slack at least 0, no violation | not built, pending |
-| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 30.6 to 102.8 ns (30.6 ns at ss and 85 C), met |
+| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 28.4 to 101.4 ns (28.4 ns at ss and 85 C), met |
 | capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.8 to 108.7 ns, met |
-| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 116.6 to 124.2 ns, met |
-| vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 19.0 to 26.7 uA, met |
-| vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 18.2 to 23.9 uA, met |
-| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 13.98 to 16.74 kOhm, met |
-| program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 14.1 to 16.5 mA with estimated wire resistance, met |
+| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 116.8 to 124.6 ns, met |
+| vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 5.2 to 7.3 uA, met |
+| vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 5.6 to 6.7 uA, met |
+| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 14.29 to 16.86 kOhm, met |
+| program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 10.65 to 12.81 mA (10.65 mA at ss and -40 C), all from SL, with the link heads, contacts and p-well as named parts and estimated wires, met |
 
-All three planted faults were caught. CI took 32.8 minutes (32.4 for the macro, 23 s for the
-sense column), within the 40-minute aim; the run times of every bench are in the design review.
-The program path is still that of commit 2d6808b: its link heads, the cell's own junction and
-the 3.9 V budget at ss and -40 C are not yet drawn or simulated, so program_current and
-function_typical rest on a link path without the heads' series resistance (design review, "Review
-of the plan's changes after the drawn column").
+All three planted faults were caught. CI took 67.3 minutes (66.3 for the macro, 53 s for the
+sense column), over the 45-minute aim. Every bench took about twice the CPU time of a run in
+the CI run of commit 8f6b5bb (32.8 minutes), while the access and wake benches of commit
+6c09b32, the same circuits as 8f6b5bb, ran as long on this machine as this change's under the
+same load, so the time is this machine's (design review, "Run times"). The
+program path is the drawn one: dog-bone links, the cell's own source junction as the program
+diode, and the series resistance that extraction drops carried as named parts. program_current
+is met at every corner, but with the WWLb pull-down in triode, not in the saturation that the
+plan asks for; the analysis and three attempts are in the design notes ("The program path as
+drawn"). With the kit's mismatch, 30 samples at ss and -40 C reached down to 9.25 mA (design
+notes, "The memory and VDDC-loss benches on the drawn program path"). `make crossings`, outside
+CI, on the same commit held every binding row at its seven crossings and missed the stretch row
+program_current where the resistors are high and hot: 9.29 mA at ss and 85 C and 9.66 mA with
+ff transistors and high resistors at 85 C (design notes, "Crossing corners").
 
 ## Getting started
 
@@ -177,7 +186,7 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `wake` | t_wake_us, iboot_mean_ma, bit_errors, t_setup_ns, t_hold_ns | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high; setup and hold as in `access`, at every capture of the wake |
 | `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
 | `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
-| `program` | iprog_ma | program path of one cell with its NPN, drivers, 15 unselected cells and estimated wire resistance |
+| `program` | iprog_ma | program path of one column: row 0's cell with its source junction, the WWLb, SL and RWL drivers, 15 unselected cells, the named parts that extraction drops (`link_series` at each row port: link heads, poly and source contacts; `well_series` on SL: p+ tap and p-well spreading, `spice/link_series.spice`) and estimated wires; it also prints the drop over each part of the 3.9 V and the SL and VPP currents |
 | `vddc_loss` | ilink_other_max_ua, ilink_loss_max_ua, sl_off_vddc_v, wwlb_off_vddc_v | the same program path with VDDC falling to 0 V over 1 us, 10 us or 1 ms during the pulse, the SL driver 50 mV late |
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
 | `sense_read` | rth_read_kohm | the sense column alone (configuration `signoff/sense_column.toml`), controls through 1 kOhm with 2 ns edges, SAEN from the delay line at tap 1, bisection on row 0's programmed part, each read from power-down |
@@ -194,4 +203,4 @@ listed with its layout in `signoff/achene_trim.toml`), so read_current, read_thr
 access_time, and the figures of every whole-macro bench, come from the extracted column; the other
 columns, the drivers and the sequencer's interface are schematics. The thirteen schematic data
 columns and the two reference columns carry the drawn column's extracted bitline wiring of
-129 fF.
+147.5 fF, 0.9 fF of it to the shared VREF and the rest to VSS.
