@@ -948,7 +948,7 @@ edge, and the butted sidewall itself has no p-well in its path, so the current c
 the real drop is smaller. The kit has no model of this and no device simulation was run, so the
 even-injection figure stands as the bound that the budget uses.
 
-The 3.9 V budget at ss and -40 C, from ``program.sp``'s printout in
+The 3.9 V budget at ss and -40 C on the schematic program path, from ``program.sp``'s printout in
 ``signoff sim signoff/achene_trim.toml program --corner ss,tt,ff,sf,fs`` on the tree of this
 change, with the parts as one resistor each:
 
@@ -1025,6 +1025,19 @@ the tree of this change, ``SIGNOFF PASS``: zero DRC errors in both decks and an 
 column is 175.28 x 282.96 um, against 175.3 x 279.7 um at commit 2d6808b: the same width
 without the second deep n-well, and 3.3 um taller.
 
+Two slips of the layout script on the way
+-----------------------------------------
+
+- The wider channel moved each row's RWL wire from 2.275 to 3.275 um above the row's centre,
+  but the replica's word-line straps and the data column's row-port stubs, drawn elsewhere in
+  the script, stayed at 2.275 um. LVS found 32 more nets in the layout and ports RWL0 to RWL15
+  each one gate short; the straps, stubs and labels now follow the cell's offset, and the
+  replica's VSS strap runs 1 um higher to reach the top row.
+- The VSS tracks that now guard INP and INN widen the latch's riser spine by 1.6 um, which put
+  two of the latch's port risers 0.08 um from two of the divider's on metal 4 (40 Magic and six
+  KLayout spacing errors). The divider moved 1.6 um right, keeping its risers where they sat
+  beside the latch's before.
+
 Bitline and VREF couplings
 --------------------------
 
@@ -1066,7 +1079,8 @@ VREF, and the row judges both:
      - 6.151
      - 14.389
 
-(``signoff sim signoff/achene_trim.toml threshold --corner tt,ff`` on the tree of this change.)
+(``signoff sim signoff/achene_trim.toml threshold --corner tt,ff`` on the tree of this change,
+the column fixture with the drawn column's extracted netlist.)
 
 The named parts as one resistor
 -------------------------------
@@ -1099,7 +1113,8 @@ by under 0.1 % from the network's (10.659 to 10.654 mA at ss).
 The memory and VDDC-loss benches on the drawn program path
 ----------------------------------------------------------
 
-``signoff sim signoff/achene_trim.toml memory --corner tt`` on the tree of this change blew all
+``signoff sim signoff/achene_trim.toml memory --corner tt`` on the tree of this change (whole
+macro with the extracted column; the program path is schematic) blew all
 six links inside the bench's blow criterion (10 to 30 mA for 1 us) with no other link disturbed,
 and the wake after it read every bit right: function_typical is met, as in the CI run of commit
 5bd80d2. ``vddc_loss`` at ss, tt and ff on the tree of commit 962a5e8 kept every unselected link
