@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# Datasheet curves from a sign-off run
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import fuse_read  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+
+# Sequencer cycles of a wake when tap 0 passes, 57 in all
+CLOCK_NS = 100
+PHASES = [("VREF fast start", 2), ("calibration, one read", 3), ("boot-load, 16 reads", 48),
+          ("drain and finish", 4)]
+
+
+def read_values(run):
+    """Rows of spec/values.csv as {row: [(where, value)]}."""
+    path = os.path.join(run, "spec", "values.csv")
+    rows = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return rows
+
+
+def at(rows, row, corner, temp):
+    values = [value for where, value in rows[row] if where.split()[0] == corner
+              and f"temp={temp}" in where]
+    if not values:
+        sys.exit(f"plots: no {row} at {corner} and {temp} C in the run")
+    return values
+
+
+def model_figures(run, corner):
+    """Figures that the model bench printed at one corner."""
+    path = os.path.join(run, "spec", "model", corner, "command.log")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def small_figure():
+    figure, axes = plt.subplots(figsize=(4.8, 3.2), dpi=100)
+    axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def threshold_plot(rows, out):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        # the first value of each place is the read with unblown neighbours
+        values = [at(rows, "read_threshold", corner, temp)[0] for temp in (-40, 85)]
+        axes.plot([-40, 85], values, marker="o", label=corner)
+    axes.axhspan(5, 10, color="green", alpha=0.06)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("normal-read threshold (kOhm)")
+    axes.set_ylim(4.5, 10.5)
+    axes.legend(ncol=5, fontsize=7, loc="upper center")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def read_current_plot(rows, out):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        values = [at(rows, "read_current", corner, temp)[0] for temp in (-40, 85)]
+        axes.plot([-40, 85], values, marker="o", label=corner)
+    axes.axhline(100, color="red", linewidth=1)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("read current, unblown fuse (uA)")
+    axes.set_ylim(0, 110)
+    axes.legend(ncol=5, fontsize=7, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def wake_plot(rows, out):
+    figure, axes = small_figure()
+    start = 0.0
+    for index, (name, cycles) in enumerate(PHASES):
+        length = cycles * CLOCK_NS / 1000
+        axes.barh(0, length, left=start, color=f"C{index}", label=name)
+        start += length
+    measured = [value for _, value in rows["wake_time"]]
+    axes.plot(measured, [0.6] * len(measured), "kv")
+    axes.annotate(f"wake_time, 5 corners: {min(measured):.2f} to {max(measured):.2f} us",
+                  (min(measured) + 0.3, 0.75), fontsize=7, ha="left")
+    axes.axvline(20, color="red", linewidth=1)
+    axes.set_xlim(0, 21)
+    axes.set_ylim(-0.6, 1.2)
+    axes.set_yticks([])
+    axes.set_xlabel("time from WAKE (us)")
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def error_rate_plot(run, out):
+    figure, axes = small_figure()
+    resistance = np.logspace(math_log10(3e3), math_log10(20e3), 200)
+    for corner in CORNERS:
+        f = model_figures(run, corner)
+        column = fuse_read.Column(
+            supply=f["supply_v"], v_reference=f["vref_at_saen_v"], r_load=f["r_load_kohm"] * 1e3,
+            r_cell=f["r_cell_ohm"], c_bitline=f["c_bitline_ff"] * 1e-15,
+            t_sense=f["t_sense_ns"] * 1e-9, offset=f["offset_mv"] * 1e-3,
+            sigma=f["sigma_mv"] * 1e-3)
+        rates = [max(fuse_read.error_rate_blown(column, r), 1e-30) for r in resistance]
+        axes.semilogy(resistance / 1e3, rates, label=corner)
+    axes.axvline(12, color="black", linewidth=1, linestyle="--")
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("blown fuse resistance (kOhm)")
+    axes.set_ylabel("bit-error rate (model)")
+    axes.legend(ncol=5, fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def math_log10(value):
+    return float(np.log10(value))
+
+
+def main(argv):
+    run = argv[1] if len(argv) > 1 else "build/signoff/achene_trim"
+    out = argv[2] if len(argv) > 2 else "doc"
+    rows = read_values(run)
+    plots = [("threshold_temperature.png", lambda path: threshold_plot(rows, path)),
+             ("read_current.png", lambda path: read_current_plot(rows, path)),
+             ("wake_sequence.png", lambda path: wake_plot(rows, path)),
+             ("bit_error_rate.png", lambda path: error_rate_plot(run, path))]
+    for name, draw in plots:
+        path = os.path.join(out, name)
+        draw(path)
+        print(f"plots: wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
