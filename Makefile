@@ -8,7 +8,8 @@ NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 CONFIG := signoff/achene_trim.toml
 
-.PHONY: all netlists rtl cases column crossings test logic-test unit-test wake step-check signoff clean
+.PHONY: all netlists rtl cases column crossings test logic-test unit-test wake step-check signoff clean \
+  full-pattern tail-sweep
 
 all: netlists rtl cases column layout
 
@@ -112,6 +113,38 @@ signoff: all
 # Crossing corners of the specification's ranges, outside CI
 crossings: all
 	signoff run crossings/achene_trim_crossings.toml | tee $(BUILD)/crossings.log
+
+# Full pattern, outside CI: tests/cases/full_pattern.txt in eight parts of two rows, each deck
+# the memory bench with the part's links and stimulus (records/full_pattern.toml)
+FULL := $(BUILD)/full_pattern
+FULL_PARTS := 0_1 2_3 4_5 6_7 8_9 10_11 12_13 14_15
+# Three parts run at once by default, about 1.8 GB each, so that one tail-sweep run fits beside
+# them on four cores
+FULL_JOBS ?= 3
+full-pattern: all
+	@mkdir -p $(FULL)
+	for part in $(FULL_PARTS); do \
+	  $(PYTHON) benches/stimulus.py tests/cases/full_pattern.txt $(FULL)/rows_$${part}_stimulus.spice \
+	    --rows $${part%_*}-$${part#*_} --links $(FULL)/rows_$${part}_links.spice || exit 1; \
+	  sed -e "s|build/cases/unblown_pattern.spice|build/full_pattern/rows_$${part}_links.spice|" \
+	    -e "s|build/cases/memory_stimulus.spice|build/full_pattern/rows_$${part}_stimulus.spice|" \
+	    benches/memory.sp > $(FULL)/rows_$$part.sp; \
+	  if [ $$(grep -c "build/full_pattern/rows_$${part}_" $(FULL)/rows_$$part.sp) -ne 2 ]; then \
+	    echo "full-pattern: benches/memory.sp no longer includes the links and stimulus it replaces"; exit 1; fi; \
+	done
+
+# Keep signoff's exit status through tee
+	{ signoff run -j $(FULL_JOBS) records/full_pattern.toml; echo $$? > $(FULL)/status; } 2>&1 \
+	  | tee $(BUILD)/full_pattern.log
+	@exit $$(cat $(FULL)/status)
+
+# Read decisions at fixed links over the tails of the blown and unblown distributions, outside CI
+TAIL_JOBS ?= 1
+tail-sweep: all
+	@mkdir -p $(BUILD)
+	{ signoff run -j $(TAIL_JOBS) records/tail_sweep.toml; echo $$? > $(BUILD)/tail_sweep.status; } 2>&1 \
+	  | tee $(BUILD)/tail_sweep.log
+	@exit $$(cat $(BUILD)/tail_sweep.status)
 
 clean:
 	rm -rf $(BUILD)

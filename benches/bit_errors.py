@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Trim bit errors of a wake
+import argparse
 import os
 import re
 import sys
@@ -43,14 +44,31 @@ def count_errors(state, rows):
     return errors
 
 
+def programmed_rows(rows, count):
+    """Return the pattern with only its first count rows programmed."""
+    if not 0 <= count <= pattern.ROWS:
+        raise ValueError(f"expected 0 to {pattern.ROWS} programmed rows, got {count}")
+    return [list(row) if r < count else [0] * pattern.COLUMNS for r, row in enumerate(rows)]
+
+
 def main(argv):
-    if len(argv) not in (2, 3):
-        sys.exit("usage: bit_errors.py PATTERN [LOG]; LOG defaults to $SIGNOFF_DIR/run.log")
-    cases = argv[1]
-    log = argv[2] if len(argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    parser = argparse.ArgumentParser(prog="bit_errors.py")
+    parser.add_argument("pattern", help="expected pattern")
+    parser.add_argument("log", nargs="?", help="run log; defaults to $SIGNOFF_DIR/run.log")
+    parser.add_argument("--rows", type=int, metavar="COUNT",
+                        help="only the first COUNT rows of the pattern are programmed, the rest read 0")
+    arguments = parser.parse_args(argv[1:])
+    cases = arguments.pattern
+    log = arguments.log or os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+
+    # Compare the wake's trim words with the expected rows
+    rows = pattern.read_pattern(cases)
+    if arguments.rows is not None:
+        rows = programmed_rows(rows, arguments.rows)
     state = read_state(log)
-    errors = count_errors(state, pattern.read_pattern(cases))
-    print(f"bit_errors: compared {log} with {cases}", file=sys.stderr)
+    errors = count_errors(state, rows)
+    scope = f"rows 0 to {arguments.rows - 1} of " if arguments.rows is not None else ""
+    print(f"bit_errors: compared {log} with {scope}{cases}", file=sys.stderr)
     print(f"bit_errors = {errors}")
 
 

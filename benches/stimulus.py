@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-# Memory bench stimulus from a list of program operations
+# Memory bench stimulus from program operations or a pattern's rows
+import argparse
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pattern  # noqa: E402
 
 PERIOD_NS = 100.0
 EDGE_NS = 1.0
@@ -10,6 +15,9 @@ WAKE_CYCLES = 80
 SETTLE_CYCLES = 20
 
 PINS = ["rstn", "wake", "pgm", "din"] + [f"addr{bit}" for bit in range(8)]
+
+# Weakest accepted blown fuse, as the memory bench sets a link it has blown
+PROGRAMMED_OHM = pattern.BLOWN_OHM[0]
 
 
 def read_operations(path):
@@ -32,6 +40,38 @@ def read_operations(path):
     if not operations:
         raise ValueError(f"{path}: no operation")
     return operations
+
+
+def parse_rows(text):
+    """Return (first, last) from a row range such as 4-7."""
+    try:
+        first, last = (int(word) for word in text.split("-"))
+    except ValueError:
+        raise ValueError(f"expected a row range FIRST-LAST, got {text!r}") from None
+    if not 0 <= first <= last < pattern.ROWS:
+        raise ValueError(f"row range {text!r} is outside rows 0 to {pattern.ROWS - 1}")
+    return first, last
+
+
+def pattern_operations(rows, first, last):
+    """Return one operation for each 1 of rows first to last, and one DIN = 0 operation."""
+    operations = []
+    for r in range(first, last + 1):
+        operations += [(r, c, 1, "") for c, bit in enumerate(rows[r]) if bit]
+
+        # Address the first 0 of the range's first row with DIN = 0, which must leave it unblown
+        if r == first:
+            zeros = [c for c, bit in enumerate(rows[r]) if not bit]
+            if not zeros:
+                raise ValueError(f"row {r} holds no 0 for the DIN = 0 operation")
+            operations.append((r, zeros[0], 0, ""))
+    return operations
+
+
+def programmed_links(rows, first):
+    """Map each bit to a link resistance, with the ones of the rows before first programmed."""
+    return [[PROGRAMMED_OHM if r < first and bit else pattern.UNBLOWN_OHM for bit in row]
+            for r, row in enumerate(rows)]
 
 
 def schedule(operations):
@@ -101,13 +141,42 @@ def deck_lines(changes, end):
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: stimulus.py OPERATIONS OUT")
-    operations = read_operations(argv[1])
+    parser = argparse.ArgumentParser(prog="stimulus.py")
+    parser.add_argument("source", help="list of program operations, or a pattern with --rows")
+    parser.add_argument("out", help="stimulus deck to write")
+    parser.add_argument("--rows", metavar="FIRST-LAST",
+                        help="program the ones of these rows of the pattern SOURCE")
+    parser.add_argument("--links", metavar="FILE",
+                        help="with --rows, write the link resistances with rows 0 to FIRST - 1 programmed")
+    arguments = parser.parse_args(argv[1:])
+    if arguments.links and not arguments.rows:
+        parser.error("--links needs --rows")
+
+    # Read the operations, from a list or from a pattern's rows
+    if arguments.rows:
+        try:
+            first, last = parse_rows(arguments.rows)
+        except ValueError as error:
+            parser.error(str(error))
+        rows = pattern.read_pattern(arguments.source)
+        operations = pattern_operations(rows, first, last)
+    else:
+        operations = read_operations(arguments.source)
+
+    # Write the stimulus
     changes, end = schedule(operations)
-    with open(argv[2], "w") as handle:
+    with open(arguments.out, "w") as handle:
         handle.write("\n".join(deck_lines(changes, end)) + "\n")
-    print(f"stimulus: {len(operations)} operations, programming ends at {end:g} ns, wrote {argv[2]}")
+    print(f"stimulus: {len(operations)} operations, programming ends at {end:g} ns, wrote {arguments.out}")
+
+    # Write the links, rows before the range at their programmed value
+    if arguments.links:
+        state = f"rows 0 to {first - 1} programmed" if first else "no row programmed"
+        with open(arguments.links, "w") as handle:
+            handle.write(f"* Link resistances written by benches/stimulus.py, {state}\n")
+            handle.write(pattern.parameter_lines(programmed_links(rows, first)))
+        programmed = sum(sum(row) for row in rows[:first])
+        print(f"stimulus: {state}, {programmed} links at {PROGRAMMED_OHM:g} Ohm, wrote {arguments.links}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 # Tests of the trim bit error count
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -81,6 +83,33 @@ class BitErrorTest(unittest.TestCase):
         path = write_log({"valid": 1}, "trim_row0 = \n")
         with self.assertRaises(ValueError):
             bit_errors.count_errors(bit_errors.read_state(path), self.rows)
+
+    def test_rows_after_the_programmed_ones_read_zero(self):
+        expected = bit_errors.programmed_rows(self.rows, 4)
+        state = words(expected)
+        state["valid"] = 1
+        self.assertEqual(bit_errors.count_errors(state, expected), 0)
+        self.assertEqual(expected[3], self.rows[3])
+        self.assertEqual(expected[4], [0] * 14)
+        self.assertEqual(bit_errors.count_errors(words(self.rows) | {"valid": 1}, expected),
+                         sum(sum(row) for row in self.rows[4:]))
+
+    def test_programmed_rows_out_of_range_fail(self):
+        with self.assertRaises(ValueError):
+            bit_errors.programmed_rows(self.rows, 17)
+
+    def test_command_counts_against_the_programmed_rows(self):
+        state = words(bit_errors.programmed_rows(self.rows, 2))
+        state["valid"] = 1
+        path = write_log(state)
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            bit_errors.main(["bit_errors.py", "--rows", "2", STORED, path])
+        self.assertEqual(output.getvalue().strip(), "bit_errors = 0")
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            bit_errors.main(["bit_errors.py", STORED, path])
+        self.assertEqual(output.getvalue().strip(), f"bit_errors = {sum(sum(row) for row in self.rows[2:])}")
 
 
 if __name__ == "__main__":

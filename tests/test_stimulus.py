@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import stimulus  # noqa: E402
 
 OPERATIONS = os.path.join(os.path.dirname(__file__), "cases", "memory_ops.txt")
+FULL = os.path.join(os.path.dirname(__file__), "cases", "full_pattern.txt")
 
 
 def write(text):
@@ -85,6 +86,80 @@ class StimulusTest(unittest.TestCase):
     def test_empty_list_fails(self):
         with self.assertRaises(ValueError):
             stimulus.read_operations(write("# nothing\n"))
+
+
+class PatternStimulusTest(unittest.TestCase):
+    def setUp(self):
+        import pattern
+        self.pattern = pattern
+        self.rows = pattern.read_pattern(FULL)
+
+    def test_every_one_of_the_rows_is_programmed(self):
+        operations = stimulus.pattern_operations(self.rows, 2, 3)
+        ones = {(row, column) for row, column, din, event in operations if din == 1}
+        expected = {(r, c) for r in (2, 3) for c in range(14) if self.rows[r][c]}
+        self.assertEqual(ones, expected)
+        self.assertEqual(len(operations), len(expected) + 1)
+
+    def test_one_din_zero_operation_on_a_zero_of_the_first_row(self):
+        operations = stimulus.pattern_operations(self.rows, 4, 5)
+        zeros = [(row, column) for row, column, din, event in operations if din == 0]
+        self.assertEqual(len(zeros), 1)
+        row, column = zeros[0]
+        self.assertEqual(row, 4)
+        self.assertEqual(self.rows[row][column], 0)
+
+    def test_row_without_zero_fails(self):
+        rows = [[1] * 14 for _ in range(16)]
+        with self.assertRaises(ValueError):
+            stimulus.pattern_operations(rows, 0, 1)
+
+    def test_earlier_rows_start_programmed(self):
+        values = stimulus.programmed_links(self.rows, 4)
+        for r in range(16):
+            for c in range(14):
+                blown = r < 4 and self.rows[r][c]
+                expected = 12e3 if blown else self.pattern.UNBLOWN_OHM
+                self.assertEqual(values[r][c], expected, f"row {r} column {c}")
+
+    def test_first_part_starts_unblown(self):
+        values = stimulus.programmed_links(self.rows, 0)
+        self.assertEqual({value for line in values for value in line}, {self.pattern.UNBLOWN_OHM})
+
+    def test_row_range_reads(self):
+        self.assertEqual(stimulus.parse_rows("14-15"), (14, 15))
+        for text in ("3", "5-4", "15-16", "a-b", "-1-2"):
+            with self.assertRaises(ValueError):
+                stimulus.parse_rows(text)
+
+    def test_command_writes_stimulus_and_links(self):
+        folder = tempfile.mkdtemp()
+        out = os.path.join(folder, "stimulus.spice")
+        links = os.path.join(folder, "links.spice")
+        stimulus.main(["stimulus.py", FULL, out, "--rows", "2-3", "--links", links])
+        with open(out) as handle:
+            text = handle.read()
+        end = stimulus.START_NS + 15 * stimulus.SLOT_CYCLES * stimulus.PERIOD_NS
+        self.assertIn(f".param t_program_end={end * 1e-9:g}", text)
+        with open(links) as handle:
+            text = handle.read()
+        self.assertIn("rf_0_2=12000", text)
+        self.assertIn("rf_0_0=50.44", text)
+        self.assertIn("rf_2_1=50.44", text)
+
+    def test_command_keeps_the_operations_list(self):
+        folder = tempfile.mkdtemp()
+        out = os.path.join(folder, "stimulus.spice")
+        stimulus.main(["stimulus.py", OPERATIONS, out])
+        with open(out) as handle:
+            text = handle.read()
+        self.assertIn(".param t_program_end=2.29e-05", text)
+
+    def test_links_without_rows_fail(self):
+        folder = tempfile.mkdtemp()
+        with self.assertRaises(SystemExit):
+            stimulus.main(["stimulus.py", OPERATIONS, os.path.join(folder, "out.spice"),
+                           "--links", os.path.join(folder, "links.spice")])
 
 
 if __name__ == "__main__":
