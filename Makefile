@@ -9,7 +9,7 @@ PYTHON ?= python3
 CONFIG := signoff/achene_trim.toml
 
 .PHONY: all netlists rtl cases column crossings test logic-test unit-test wake step-check signoff clean \
-  full-pattern tail-sweep
+  full-pattern tail-sweep plots
 
 all: netlists rtl cases column layout
 
@@ -145,6 +145,10 @@ tail-sweep: all
 	{ signoff run -j $(TAIL_JOBS) records/tail_sweep.toml; echo $$? > $(BUILD)/tail_sweep.status; } 2>&1 \
 	  | tee $(BUILD)/tail_sweep.log
 	@exit $$(cat $(BUILD)/tail_sweep.status)
+
+# Datasheet curves from the last make signoff
+plots:
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/achene_trim doc
 
 clean:
 	rm -rf $(BUILD)

@@ -1128,3 +1128,269 @@ tt, 9.25 to 12.15 mA at ss and -40 C and 11.35 to 14.28 mA at ff and 85 C, with 
 about 7 %. The specification's program_current is a nominal figure and is met at every corner;
 with mismatch a cell at ss and -40 C can fall below 10 mA. This is written down here and is for
 the datasheet to state.
+
+The bit-error model
+-------------------
+
+The model (``model/fuse_read.py``) holds a read column in eight numbers and gives its normal-read
+threshold and bit-error rate from three parts. The bitline charges from 0 V through the load
+RL towards the divider of RL and the cell's path Rp, with the time constant of its capacitance
+C and RL in parallel with Rp, until SAEN:
+
+    V(t) = VDDR Rp / (RL + Rp) (1 - exp(-t / tau)),   tau = C RL Rp / (RL + Rp)
+
+A blown link reads 1 when V at SAEN exceeds VREF at SAEN by the latch's mean offset. The
+threshold is the link resistance where the two meet, found by bisection, and a link of
+resistance R is read wrong with the probability Phi(-margin / sigma), where sigma joins the
+latch's mismatch spread and its noise estimate. The error rate of a population is that
+probability averaged over a log-normal density of R.
+
+The model bench (``model/bench.py``, command bench ``model``) makes every parameter at the corner
+that sign-off gives, from the header and the cells that it lists:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Parameter
+     - Block run
+     - Deck
+   * - k, VREF at SAEN
+     - divider operating point, then a read's VREF from power-down with the fast copy, read at
+       each tap's SAEN time
+     - ``divider.sp``, ``reference.sp``
+   * - RL
+     - bitline front end with the load on and BL held at VREF
+     - ``load.sp``
+   * - cell path
+     - unblown cell, its link series part and the 50 Ohm row return, BL held at VREF
+     - ``cell.sp``
+   * - C
+     - front end, 16 cells, the latch input and the drawn column's extracted BL wiring, charged
+       with the link open; C is tau over RL parallel to the path
+     - ``bitline.sp``
+   * - SAEN times
+     - replica bitline and delay line at each tap, SAEN loaded by one latch
+     - ``timing.sp``
+   * - offset
+     - the drawn column's latch, BL from a source of the bitline's resistance at the threshold
+       and VREF from the column's own divider, bisected to 0.12 mV
+     - ``latch_column.sp``
+   * - offset spread
+     - latch block with the same source impedances, ten fixed-seed samples of the kit's mismatch
+     - ``latch.sp``
+   * - noise
+     - ``.noise`` of the two filtered latch inputs with the bitline at the threshold, Sparse
+       solver; an estimate
+     - ``noise.sp``
+
+The model calibrates as the sequencer does: the first tap whose read of an unblown link gives 0
+and of a 12 kOhm link gives 1, plus one. The bench then runs the sense column's own threshold
+search (``benches/sense_read.sp``, on the extracted column at the same corner) and prints
+``rth_error_pct``, the model's threshold against it, for the locked row model_agreement.
+
+The first cuts missed by as much as the row allows. At tt with ``signoff sim`` on the tree of
+this change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Attempt
+     - Model
+     - Model threshold
+     - Error against 6.644 kOhm
+   * - 1
+     - settled VREF, latch offset from ideal 1 kOhm sources
+     - 7.260 kOhm
+     - 9.3 %
+   * - 2
+     - VREF at SAEN (0.4195 V, 4 mV short of settled), latch offset with its inputs' impedances
+       (-2.3 mV)
+     - 7.079 kOhm
+     - 6.5 %
+   * - 3
+     - offset taken in the drawn column (-20.4 mV)
+     - 6.701 kOhm
+     - 0.86 %
+
+The third attempt found a layout effect, not a model one. The same read of the same
+7 kOhm link, with the schematic sense column in place of the extracted one, puts the threshold
+between 6.90 and 7.05 kOhm, and the extracted column between 6.60 and 6.75 kOhm. At SAEN the
+extracted column's filtered latch inputs were 0.8 mV apart with INP the lower, and the latch
+still read 1. The drawn latch therefore carries about 18 mV of systematic offset that the
+schematic latch does not (-20.4 mV against -2.3 mV with the same source impedances). It lowers
+the threshold by about 6 % and leaves it inside 5 to 10 kOhm at every corner, so it is recorded
+here and not changed in this release. Its source in the drawn latch (an input or SAEN wire that
+couples more to one side) has not been found.
+
+The model takes the kit's fully-on nfet_g5v0d10v5 out of the noise deck and puts a resistor of
+the cell path's value in its place, because the kit gives that device negative thermal noise.
+The estimate covers the bitline and VREF networks that the latch samples (0.23 to 0.32 mV rms).
+The input pair's own noise during the latch's integration is not in it, since ngspice's
+``.noise`` has no operating point inside a clocked decision. The spread of the latch offset
+(7.4 to 8.6 mV over ten samples) is some 25 times the noise estimate, so the error rates rest on
+the offset.
+
+The post-program distribution is an assumption of this model. Neither reference gives figures
+for a poly eFuse: "Design of an NMOS-Diode eFuse OTP Memory IP for CMOS Image Sensors" gives only
+simulated sensing resistances (Table 6) and read currents (Table 7), and "The resistance
+characterization of OTP device using anti-fuse MOS capacitor after programming" (Section 2)
+shows the tail of an antifuse's post-program resistance without a parametric form. The model
+takes blown links as a log-normal body with a median of 100 kOhm and a sigma of 0.5 in ln R,
+with a low tail of weight 1e-4 around 12 kOhm (sigma 0.2) for links that pass the verify read
+with little margin and drift down, and unblown links as a log-normal around 53 Ohm (sigma 0.32,
+about the kit's area mismatch of the 0.4 by 0.36 um link). The project's own rows hold the
+error rate of a blown link at exactly 12 kOhm (``model.ber_weakest``, at most 1e-9) and over
+the stated distribution (``model.ber_tail``, at most 1e-5, which keeps 99.9 % of parts with 112
+blown bits free of a bit error).
+
+The model's verify threshold (``rth_verify_model_kohm``) is printed only. It takes the latch
+offset of the normal read, and it reads 10 to 12 % above the threshold bench's verify figure,
+which has sixteen columns on VREF.
+
+The sequencer through the flow
+------------------------------
+
+``flow/run.sh`` runs the stock OpenROAD-flow-scripts on sky130hd with ``flow/config.mk`` and
+``flow/constraint.sdc``, repairs at the slow and fast corners, and then times the routed design
+with one corner loaded at a time (``flow/timing.tcl``), with the SPEF that the flow extracted
+and a 5 % derate. The sequencer has 363 flip-flops and 1463 signal cells on 35,655 um2 of core.
+Two things went wrong on the way:
+
+- The flow read the SDC's 100 ns period as 100 ps for ABC, so synthesis optimised for a clock a
+  thousand times too fast. ``ABC_CLOCK_PERIOD_IN_PS = 100000`` gives it the real period.
+- The first routed design kept 67 met3 spacing violations, every one between a pin on the right
+  edge and the via stacks of the met4 straps 1 um inside the core. A core margin of 4 um keeps
+  the pins clear, and the router then ended with none.
+
+The q inputs take the capture rows' guarantees as their budget (at most 80 ns after the edge,
+at least 50 ns after the next). The outputs to the analog blocks must switch within 5 ns of
+their launching edge (an output delay of 95 ns), because the worst capture setup in the access
+bench, 28.4 ns, is only 8.4 ns above the 20 ns that the q budget takes. PCG and LOAD also switch
+on the falling edge and are held to 5 ns of both edges. The requirement of WAKE, RD and PGM at
+the pins is timed with their input delay at zero, so setup is the period less the slack and hold
+is the negative hold slack.
+
+Long records: the full pattern and the tail sweeps
+--------------------------------------------------
+
+``make full-pattern`` programs and reads back ``tests/cases/full_pattern.txt``, seven ones in
+every row (112 ones and 112 zeros), at tt through ``records/full_pattern.toml``. One transient
+of all 120 operations would take many CPU hours, so the pattern runs in eight parts of two
+rows. Each part is the memory bench with its own links and stimulus: it starts with the rows
+before it at 12 kOhm in every blown link, programs the ones of its two rows and one DIN = 0
+operation with the 10-cycle pulse, sets every link that met the blow criterion to 12 kOhm, and
+wakes. The last part therefore reads the whole pattern. The run on commit 3b2dde3 (three parts
+at a time beside the tail sweep, 99 minutes of wall time) ended ``SIGNOFF PASS``: every part blew
+its 14 links inside the criterion (10 to 30 mA for the whole pulse, every other link below
+100 uA), disturbed no other link, and its wake read every programmed row and the unprogrammed
+rows without a bit error, with VALID high and neither CAL_FAIL nor REF_ERR.
+
+``make tail-sweep`` reads row 0 of the column fixture (sixteen columns, each read from power-down
+at tap 1, as the threshold bench does) with the link at fixed values over the tails of the
+distributions: 50.44 Ohm to 3 kOhm for unblown links and 4 to 20 kOhm for blown ones, at the
+five corners and at -40 and 85 C (``records/tail_sweep.toml``). The run on the tree of commit
+3b2dde3 (one run at a time, 124 minutes of wall time beside the full pattern) ended
+``SIGNOFF PASS``: every value up to 3 kOhm read 0 and every value from 12 kOhm read 1 at every
+corner and temperature, and every latch output settled to a rail. The nearest cases were an
+unblown 3 kOhm link at ff and -40 C (bitline 259 mV against VREF 456 mV at SAEN) and a 12 kOhm
+link at ss and 85 C (528 mV against 365 mV). The decision changed between these values, set
+beside the model's threshold from the model bench at the same corner (CI run of commit
+3b2dde3, the sense column alone, at the corner's own temperature):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Tail sweep, read changes from 0 to 1 between
+     - Model threshold
+   * - tt
+     - 6 and 7 kOhm at -40 and 85 C
+     - 6.70 kOhm at 27 C
+   * - ss
+     - 7 and 8 kOhm at -40 and 85 C
+     - 7.41 kOhm at -40 C
+   * - ff
+     - 5 and 6 kOhm at -40 and 85 C
+     - 5.91 kOhm at 85 C
+   * - sf
+     - 6 and 7 kOhm at -40 and 85 C
+     - 6.69 kOhm at -40 C
+   * - fs
+     - 6 and 7 kOhm at -40 and 85 C
+     - 6.72 kOhm at 85 C
+
+Every change falls where the model puts the threshold. The sweep runs without mismatch, so it
+checks the model's threshold and not its error rates. With the latch's offset spread (about
+8 mV, some 160 Ohm of link at tt) the values next to each threshold, such as 7 kOhm at tt, lie
+one to two sigmas from it, and the model reads them wrong in a few percent of columns. The values
+of the binding rows, 3 kOhm and 12 kOhm, lie about 20 sigmas or more away at every corner.
+
+Run times of the CI run of commit 3b2dde3
+-----------------------------------------
+
+The CI run of commit 3b2dde3 (a clean clone with an empty HOME, eight cores) took 82.4 minutes:
+80.8 for the macro's configuration, its three faults included, and 88 s for the sense column's.
+Both ended ``SIGNOFF PASS``. The CPU time of each bench was sampled from its processes every
+10 s; the model's and the flow's include their child processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 25 20
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - CPU minutes in all
+   * - threshold
+     - 10
+     - 10.5 to 12.4
+     - 114.6
+   * - wake
+     - 5
+     - 17.7 to 20.1
+     - 95.6
+   * - vddc_loss
+     - 45
+     - 0.9 to 3.9
+     - 72.8
+   * - access
+     - 10
+     - 5.4 to 6.3
+     - 57.6
+   * - mismatch
+     - 30
+     - 1.4 to 2.0
+     - 50.3
+   * - column_read, with the load fault's reruns
+     - 20
+     - 1.1 to 2.0
+     - 31.0
+   * - memory
+     - 1
+     - 24.0
+     - 24.0
+   * - model, with the load fault's reruns
+     - 10
+     - 1.8 to 2.9
+     - 23.2
+   * - powerdown
+     - 1
+     - 19.0
+     - 19.0
+   * - flow
+     - 1
+     - 10.5
+     - 10.5
+   * - program
+     - 5
+     - 1.1 to 1.2
+     - 5.8
+
+The flow itself ran for 439 s of the flow bench. One tail-sweep run of ``make tail-sweep`` was
+still running on one core during the first 35 minutes of this CI run. The model bench at each
+corner gave the model's threshold within 0.86 to 1.71 % of the transistor search (tt 0.86, ss
+1.43, ff 1.01, sf 1.71, fs 1.18 %), and the load fault's copy moved it to 11.8 to 12.5 % at
+the five corners, where the row failed as it must.

@@ -1,0 +1,660 @@
+achene-trim datasheet
+=====================
+
+achene-trim is a 224-bit one-time-programmable eFuse macro on SKY130 for the trim codes of a
+power-management chip. On each wake from sleep it calibrates its own sense timing, reads all 16
+rows into a trim register, checks two reference columns, raises VALID and returns to a
+power-down state. Each bit is an NMOS-diode eFuse cell: an isolated ``nfet_g5v0d10v5`` in deep
+n-well with a ``res_generic_po`` link. A program pulse drives the cell's own n+/p-well source
+junction from its source line, so the transistor's channel is never in the program path, and a
+read uses the channel, so no diode drop sits in the read path.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the
+model, from schematic netlists, or from the drawn sense column's extracted netlist. Only a last
+line of ``SIGNOFF PASS`` from ``signoff run`` signs the macro off. The section "What is not met
+or not built" lists what this release does not cover.
+
+Block diagram
+-------------
+
+::
+
+             VDDC (1.62-1.98 V)              |  VDDR (3.0-3.6 V), VPP (3.9 V in program)
+                                             |
+   WAKE RD VERIFY PGM ADDR DIN --> sequencer --> kit buffers --> up-shifters --> RWL drivers (16)
+   CLK RSTN                        (logic)   |                               --> WWLb drivers (16)
+                                             |                               --> SL drivers (14)
+   TRIM[223:0] VALID CAL_FAIL <------+       |                                        |
+   REF_ERR CAL_TAP BUSY              |       |      VREF divider --+          16 x 16 fuse array
+                                     |       |      (fast start)   |   14 data, REF0, REF1 columns
+   DOUT[13:0] <-- 16 flip-flops <-- down-shifters <-- 16 StrongARM latches <-- bitline front ends
+             (in the sequencer)              |                     ^
+                                             |      replica bitline --> SAEN delay (8 taps)
+
+The array has 16 rows and 16 columns. Fourteen columns hold data, REF0 holds unblown fuses and
+REF1 a 12 kOhm ``res_high_po`` resistor in each row, which stands for the weakest accepted blown
+fuse. Each column has a bitline front end (precharge to 0 V and a 52 kOhm ``res_high_po`` load),
+a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
+VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
+program-verify tap near 0.257 VDDR, and a copy at a tenth of its resistance that charges VREF
+during the first cycles of a read. SAEN fires from a replica bitline through an eight-tap delay
+line. The sequencer, the output flip-flops and the trim register are synthesised logic on VDDC.
+
+.. image:: layout.png
+   :width: 45 %
+
+The drawn sense column, 175.28 by 282.96 um: the sixteen cells, the front end, the latch, the
+divider taps and the replica bitline (``layout/sense_column.tcl``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - in
+     - core
+     - clock, 10 MHz
+   * - RSTN
+     - in
+     - core
+     - reset, active low, asynchronous assertion; holds the macro in power-down
+   * - WAKE
+     - in
+     - core
+     - a rising edge starts calibration and boot-load
+   * - RD
+     - in
+     - core
+     - a rising edge reads row ADDR[7:4] into DOUT
+   * - VERIFY
+     - in
+     - core
+     - selects the program-verify tap for RD
+   * - PGM
+     - in
+     - core
+     - a rising edge starts one program operation
+   * - ADDR[7:0]
+     - in
+     - core
+     - row ADDR[7:4], data column ADDR[3:0] (0 to 13)
+   * - DIN
+     - in
+     - core
+     - 1 blows the addressed fuse, 0 runs the operation without a pulse
+   * - DOUT[13:0]
+     - out
+     - core
+     - data of the last row read
+   * - TRIM[223:0]
+     - out
+     - core
+     - trim register, row r and column c at bit 14 r + c
+   * - VALID
+     - out
+     - core
+     - TRIM holds a wake's data, read with a passing calibration and correct reference bits
+   * - CAL_FAIL
+     - out
+     - core
+     - no delay tap passed calibration; tap 7 is used
+   * - REF_ERR
+     - out
+     - core
+     - a reference bit read wrong during boot-load
+   * - CAL_TAP[2:0]
+     - out
+     - core
+     - delay tap in use, 7 after reset
+   * - BUSY
+     - out
+     - core
+     - a sequence or a program operation is running
+   * - VDDR
+     - supply
+     -
+     - read supply
+   * - VPP
+     - supply
+     -
+     - program supply; tie to VDDR outside program mode
+   * - VDDC
+     - supply
+     -
+     - core supply
+   * - VSS
+     - supply
+     -
+     - ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Read supply VDDR
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Core supply VDDC
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Program supply VPP, program mode
+     -
+     - 3.9
+     -
+     - V
+   * - Program supply VPP, other modes
+     -
+     - VDDR
+     -
+     - V
+   * - Temperature
+     - -40
+     -
+     - 85
+     - C
+   * - CLK frequency
+     -
+     - 10
+     - 10
+     - MHz
+
+The macro was simulated at the five corners of its sign-off: tt (3.3 V, 27 C), ss (3.0 V,
+-40 C, high resistors and capacitors), ff (3.6 V, 85 C, low resistors and capacitors), sf
+(3.6 V, -40 C) and fs (3.0 V, 85 C), with VDDC at 1.8, 1.62, 1.98, 1.62 and 1.98 V.
+
+Modes and sequences
+-------------------
+
+You control the macro with single rising edges on WAKE, RD and PGM. Each is accepted only while
+BUSY is low, and each must be seen low after reset before a rise counts. ADDR, DIN and VERIFY
+are registered at the edge that accepts PGM or RD. WAKE, RD and VERIFY are ignored while PGM is
+high.
+
+Power-down
+    After reset and after every sequence the read domain draws almost nothing: the divider and
+    the front ends are gated off, every row line is low and the latches are reset. VDDC may be
+    removed while VDDR stays up. TRIM keeps its contents only while VDDC is present.
+
+Wake
+    A rising edge of WAKE raises the read domain with the divider's fast copy for two cycles,
+    then reads row 0 at taps 0, 1 and on until REF0 reads 0 and REF1 reads 1. The first passing
+    tap plus one, at most 7, is kept in CAL_TAP. If no tap passes, CAL_FAIL is set and tap 7 is
+    used. The 16 rows are then read into TRIM and the reference bits of every row are checked.
+    VALID rises if calibration passed and no reference bit was wrong (otherwise REF_ERR), and
+    the macro returns to power-down. A wake takes 57 cycles when tap 0 passes and 76 when only
+    tap 7 does.
+
+Read
+    A rising edge of RD reads row ADDR[7:4] at CAL_TAP into DOUT, from power-down, in four
+    cycles of BUSY. The first cycle charges VREF with the fast copy. The read launches on the
+    next edge: the bitlines precharge for half a cycle, the loads switch on, the replica bitline
+    trips, the kept tap fires SAEN, and the output flip-flops capture the latches on the second
+    edge after the launch. Before any wake, CAL_TAP is 7.
+
+Verify
+    RD with VERIFY high reads at the program-verify tap. A blown fuse that reads 1 in a verify
+    read has at least the verify threshold (see the results) and keeps a margin over the normal
+    read threshold for drift.
+
+Program
+    Raise VPP to 3.9 V, set ADDR and DIN, and raise PGM. The macro raises WWLb on the 15
+    unselected rows, waits two cycles, drives SL of the addressed column for 200 cycles (20 us)
+    when DIN is 1, drops SL, holds the row lines for 5 cycles and releases WWLb over 8 more.
+    BUSY stays high for the whole operation, about 215 cycles. One operation blows one fuse.
+    Program each fuse of a word, then check it with a verify read before you return VPP to
+    VDDR. The 20 us pulse is the program time of Table 5 in "Design of an NMOS-Diode eFuse OTP
+    Memory IP for CMOS Image Sensors" (Lee, Ha and Kim, 2016). If VDDC is lost during a pulse,
+    SL falls before WWLb is released, so no unselected cell is disturbed (results below).
+
+Timing
+------
+
+Every core input is sampled on the rising edge of CLK. WAKE, RD and PGM reach their edge
+detectors without a synchroniser, so you must meet their setup and hold times. The figures are
+from the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
+3b2dde3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 24
+
+   * - Parameter
+     - Min
+     - Max
+     - Source
+   * - CLK period
+     - 100 ns
+     -
+     - specification
+   * - WAKE setup to CLK
+     - 5.73 ns
+     -
+     - routed logic
+   * - WAKE hold after CLK
+     - 0.01 ns
+     -
+     - routed logic
+   * - RD setup to CLK
+     - 4.31 ns
+     -
+     - routed logic
+   * - RD hold after CLK
+     - 0.01 ns
+     -
+     - routed logic
+   * - PGM setup to CLK
+     - 4.72 ns
+     -
+     - routed logic
+   * - PGM hold after CLK
+     - 0.89 ns
+     -
+     - routed logic
+   * - ADDR, DIN, VERIFY, RSTN release: valid after CLK
+     -
+     - 30 ns
+     - constraint of the flow, met
+   * - Outputs: valid after CLK
+     -
+     - 70 ns
+     - constraint of the flow, met
+   * - RD to DOUT (access time), from an RD change just after a CLK edge
+     -
+     - 403.95 ns
+     - extracted column
+   * - WAKE to VALID (wake time)
+     -
+     - 5.68 us
+     - extracted column
+   * - PGM to BUSY low (program operation)
+     -
+     - 21.5 us
+     - sequencer count
+
+The hold figures round up the worst of the two corners (0.004 ns for WAKE and 0.007 ns for RD).
+The access time counts one cycle to sample RD, one cycle of VREF fast start and 205 ns from the
+read's launch to DOUT, and it is the same at every corner because DOUT changes on a clock edge.
+
+Results
+-------
+
+Every figure is from the CI run of commit 3b2dde3 (a clean clone with an empty HOME, 82.4
+minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are over the
+five corners and, where a row asks for them, over -40 and 85 C; typical is tt. "Extracted" means
+the drawn sense column's extracted netlist with the other blocks as schematics, "schematic" the
+program path from schematics with its named series parts, "model" the bit-error model,
+"routed logic" the sequencer after the flow, and "RTL" the sequencer in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 12 9 8 14 14
+
+   * - Figure
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Read current, unblown fuse
+     - 51.0
+     - 63.5 to 67.8
+     - 86.2
+     - uA
+     - at most 100
+     - extracted
+   * - Normal-read threshold
+     - 5.76
+     - 6.55 to 7.01
+     - 7.58
+     - kOhm
+     - 5 to 10
+     - extracted
+   * - Normal-read threshold, sense column alone
+     - 5.67
+     - 6.57 to 6.72
+     - 7.46
+     - kOhm
+     - 5 to 10
+     - extracted
+   * - Program-verify threshold (stretch)
+     - 14.29
+     - 15.69 to 15.80
+     - 16.86
+     - kOhm
+     - 12 to 18
+     - extracted
+   * - Access time, RD to DOUT
+     - 403.95
+     - 403.95
+     - 403.95
+     - ns
+     - at most 500
+     - extracted
+   * - Wake to VALID
+     - 5.68
+     - 5.68
+     - 5.68
+     - us
+     - at most 20
+     - extracted
+   * - Mean boot-load current
+     - 0.465
+     - 0.465
+     - 0.465
+     - mA
+     - at most 2 at tt
+     - extracted
+   * - Read-domain power-down current
+     - 0.114
+     -
+     - 0.114
+     - uA
+     - at most 1 at ff
+     - extracted
+   * - Read errors, 30 mismatch samples at ss
+     - 0
+     -
+     - 0
+     -
+     - 0
+     - extracted
+   * - Bit errors, program and read back at tt
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - extracted
+   * - Bit errors, wake of the stored pattern
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - extracted
+   * - Capture setup at the logic
+     - 28.4
+     - 61.0 to 86.4
+     - 101.4
+     - ns
+     - at least 20
+     - extracted
+   * - Capture hold at the logic
+     - 106.8
+     - 107.3 to 107.9
+     - 108.7
+     - ns
+     - at least 50
+     - extracted
+   * - Capture hold, every capture of a wake
+     - 116.8
+     - 120.4
+     - 124.6
+     - ns
+     - at least 50
+     - extracted
+   * - Program current at 3.9 V (stretch)
+     - 10.65
+     - 11.62
+     - 12.81
+     - mA
+     - 10 to 30
+     - schematic
+   * - Unselected link current, VDDC lost in a pulse
+     - 5.2
+     - 5.4 to 6.5
+     - 7.3
+     - uA
+     - at most 100
+     - schematic
+   * - The same, 30 mismatch samples at tt
+     - 5.6
+     - 5.6 to 6.7
+     - 6.7
+     - uA
+     - at most 100
+     - schematic
+   * - Model threshold against transistors
+     - 0.86
+     - 0.86
+     - 1.71
+     - %
+     - at most 10
+     - model
+   * - Bit-error rate, blown fuse at 12 kOhm
+     - 2.2e-287
+     - 7.3e-185
+     - 2.1e-116
+     -
+     - at most 1e-9
+     - model
+   * - Bit-error rate, stated blown distribution
+     - 3e-08
+     - 2.2e-07
+     - 9.4e-07
+     -
+     - at most 1e-5
+     - model
+   * - Setup slack, routed logic
+     - 2.572
+     - 2.572
+     - 2.572
+     - ns
+     - at least 0
+     - routed logic
+   * - Hold slack, routed logic
+     - 0.152
+     - 0.152
+     - 0.152
+     - ns
+     - at least 0
+     - routed logic
+   * - Routing violations
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - routed logic
+   * - Failed checks, sequencer bench
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - RTL
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - RTL
+
+The read threshold holds two values at each place, with the fifteen neighbours of the read cell
+unblown and open. The program current is at 3.9 V at every corner. Mismatch, the program
+current over mismatch and the crossing corners are in the section "What is not met or not
+built".
+
+Bit-error rate
+--------------
+
+A read decides a bit by comparing the bitline, charged through the 52 kOhm load towards the
+divider of load and cell path, with VREF when SAEN fires. The macro's Python model
+(``model/fuse_read.py``) holds that comparison in closed form and gives the threshold and the
+chance that a link of a given resistance is read wrong. Its parameters come from block
+simulations made at each corner (``model`` bench): the divider tap and VREF at SAEN, the load,
+the unblown cell's path, the bitline capacitance, the SAEN time at each tap, the latch offset in
+the drawn column, the latch's offset spread over ten mismatch samples, and a ``.noise``
+estimate of the noise at the latch inputs. The noise figure is an estimate: ngspice has no
+periodic noise analysis, so it is the noise of the networks that the latch samples, and the
+input pair's own noise during the decision is not in it.
+
+Post-program resistance is not given by the references for this fuse, so the distribution below
+is an assumption. Use your own process data in its place where you have it
+(``FuseDistribution`` in the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Population
+     - Median
+     - Sigma of ln R
+     - Weight
+   * - blown links, body
+     - 100 kOhm
+     - 0.5
+     - 1 - 1e-4
+   * - blown links, low tail
+     - 12 kOhm
+     - 0.2
+     - 1e-4
+   * - unblown links
+     - 53 Ohm
+     - 0.32
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 12 14 14 10 10
+
+   * - Corner
+     - Model threshold (kOhm)
+     - Transistors (kOhm)
+     - Error (%)
+     - Latch offset (mV)
+     - Offset sigma (mV)
+     - BER at 12 kOhm
+     - BER, distribution
+   * - tt
+     - 6.701
+     - 6.644
+     - 0.86
+     - -20.4
+     - 7.92
+     - 7.3e-185
+     - 2.2e-7
+   * - ss
+     - 7.413
+     - 7.308
+     - 1.43
+     - -15.8
+     - 7.38
+     - 2.1e-116
+     - 9.4e-7
+   * - ff
+     - 5.912
+     - 5.852
+     - 1.01
+     - -24.5
+     - 8.64
+     - 2.2e-287
+     - 3.0e-8
+   * - sf
+     - 6.687
+     - 6.575
+     - 1.71
+     - -21.7
+     - 7.96
+     - 1.1e-201
+     - 2.2e-7
+   * - fs
+     - 6.723
+     - 6.644
+     - 1.18
+     - -18.9
+     - 8.02
+     - 6.6e-147
+     - 2.4e-7
+
+The transistor threshold is the sense column's own search on its extracted netlist at the same
+corner and at the corner's temperature (CI run of commit 3b2dde3, ``model`` bench). The noise
+estimate at the latch inputs is 0.23 to 0.32 mV rms, some 25 times below the offset sigma.
+
+The model's threshold agrees with the threshold search on the extracted column to within
+1.71 % at every corner (locked row model_agreement, at most 10 %). A blown fuse at the
+weakest accepted value, 12 kOhm, is read wrong with a probability of at most 2.1e-116
+(``model.ber_weakest``), and a blown fuse drawn from the distribution above with at most
+9.4e-7 (``model.ber_tail``, at ss), which the low tail sets. With 112 blown bits in a trim word
+that is about 1 in 10,000 of parts with a bit error.
+
+Curves
+------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the values and logs that
+``signoff run`` wrote in the CI run of commit 3b2dde3.
+
+.. image:: threshold_temperature.png
+   :width: 48 %
+
+.. image:: read_current.png
+   :width: 48 %
+
+Normal-read threshold (left) and the read current of an unblown fuse (right) at -40 and 85 C at
+each corner, extracted sense column, with the neighbours unblown. The search at tt and at sf
+ended on the same bracket, so the two threshold lines lie on each other.
+
+.. image:: wake_sequence.png
+   :width: 48 %
+
+.. image:: bit_error_rate.png
+   :width: 48 %
+
+The wake's phases in sequencer cycles with the measured wake time at the five corners (left),
+and the model's chance that a blown fuse of a given resistance reads 0 at each corner (right).
+The dashed line is the weakest accepted blown fuse, 12 kOhm.
+
+Stability and start-up
+----------------------
+
+The macro holds no feedback amplifier and no self-biased block. The latches are clocked
+StrongARM comparators, VREF is a resistor divider from VDDR, the delay line and the level
+shifters are static logic, and no bias current is generated inside the macro. No stability or
+start-up row applies.
+
+What is not met or not built
+----------------------------
+
+The rows and records below are not met or not covered in this release.
+
+- The program current is met at its nominal rows (10.65 to 12.81 mA at 3.9 V), but with the
+  kit's mismatch, 30 samples at ss and -40 C reached down to 9.25 mA, and at two crossings of
+  the corners outside the locked set, with high resistors at 85 C, the current was 9.29 mA (ss,
+  3.0 V) and 9.66 mA (ff transistors). Program at 3.9 V and verify every fuse.
+- The WWLb pull-down is not in saturation during a pulse at ss and -40 C (0.125 V left against
+  a VDSAT of 0.91 V), so the series path, not the pull-down, sets the program current.
+- The drawn latch carries about 18 mV of systematic offset that the schematic latch does not.
+  It lowers the normal-read threshold by about 6 %, which stays inside 5 to 10 kOhm, and its
+  source in the drawn latch has not been found.
+- Only the sense column is drawn. The other columns, the drivers, the level shifters and the
+  core buffers are simulated from schematics with estimated wire loads, and the sequencer is
+  the RTL in co-simulation. The routed sequencer is timed in the flow but not simulated with the
+  analog blocks.
+- The post-program resistance distribution of the error rates is an assumption, and the noise
+  figure is a ``.noise`` estimate without the latch input pair's own noise.
+- The full 224-bit program-and-read pattern ran at tt only, in eight parts, each programming two
+  rows with the rows before it preset as blown at 12 kOhm, outside CI.
+- No redundancy column and no byte-wide program-verify loop (later work).
+- CI took longer than its 45-minute aim on the machine that made these runs.

@@ -27,8 +27,10 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 5bd80d2 (a
-clean clone with an empty HOME, eight cores, 67.3 minutes).
+the drawn sense column on its own. Every figure below is from the CI run of commit 3b2dde3 (a
+clean clone with an empty HOME, eight cores, 82.4 minutes), in which both configurations ended
+`SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same figures
+with their min, typical and max.
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
 LVS match, and its normal-read threshold on the extracted netlist.
@@ -40,10 +42,9 @@ LVS match, and its normal-read threshold on the extracted netlist.
 In the macro's benches the sense column is the drawn column's extracted netlist; the other
 columns, the drivers, the level shifters and the core buffers are schematics, and the
 sequencer, with the output flip-flops, is the RTL in co-simulation. `signoff/achene_trim.toml`
-ended `SIGNOFF OPEN`: every built row is met, all planted faults were caught, and the model and
-flow rows, which stand in `signoff/pending`, are not built. This is not a sign-off.
+ended `SIGNOFF PASS`: every row is met and all three of its planted faults were caught.
 
-| Row | Limit | Result (CI run of commit 5bd80d2) |
+| Row | Limit | Result (CI run of commit 3b2dde3) |
 |---|---|---|
 | read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.0 to 86.2 uA, met (86.18 uA at ff and -40 C) |
 | read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.76 to 7.58 kOhm with the neighbours unblown and open, met |
@@ -54,9 +55,10 @@ flow rows, which stand in `signoff/pending`, are not built. This is not a sign-o
 | mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 152.4 to 160.0 mV of bitline margin, met |
 | powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.114 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
 | function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met (with the drawn program path) |
-| model_agreement | at most 10 % | not built, pending |
+| model_agreement (model against extracted) | at most 10 % | 0.86 to 1.71 %, met (model 5.91 to 7.41 kOhm against 5.85 to 7.31 kOhm) |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
-| flow rows | slack at least 0, no violation | not built, pending |
+| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.572 ns setup, 0.152 ns hold, met |
+| flow_violations (routed logic) | 0 | 0, met |
 | capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 28.4 to 101.4 ns (28.4 ns at ss and 85 C), met |
 | capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.8 to 108.7 ns, met |
 | wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 116.8 to 124.6 ns, met |
@@ -64,27 +66,33 @@ flow rows, which stand in `signoff/pending`, are not built. This is not a sign-o
 | vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 5.6 to 6.7 uA, met |
 | verify_threshold (stretch, extracted) | 12 to 18 kOhm | 14.29 to 16.86 kOhm, met |
 | program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 10.65 to 12.81 mA (10.65 mA at ss and -40 C), all from SL, with the link heads, contacts and p-well as named parts and estimated wires, met |
+| model_ber_weakest (own row, model) | at most 1e-9 | 2.1e-116 at worst (ss), met |
+| model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 3.0e-8 to 9.4e-7, met |
 
-All three planted faults were caught. CI took 67.3 minutes (66.3 for the macro, 53 s for the
-sense column), over the 45-minute aim. Every bench took about twice the CPU time of a run in
-the CI run of commit 8f6b5bb (32.8 minutes), while the access and wake benches of commit
-6c09b32, the same circuits as 8f6b5bb, ran as long on this machine as this change's under the
-same load, so the time is this machine's (design review, "Run times"). The
+All four planted faults were caught (three in the macro's configuration, one in the sense
+column's). CI took 82.4 minutes (80.8 for the macro, 88 s for the sense column), over the
+45-minute aim. The macro's benches took about 505 CPU minutes with the faults' reruns, of which the model bench took
+1.8 to 2.9 a corner and the flow 10.5 with its 7.3-minute flow run (design notes, "Run times of
+the CI run of commit 3b2dde3"). Every bench took about twice the CPU time of the CI run of
+commit 8f6b5bb (32.8 minutes), while the access and wake benches of commit 6c09b32, the same
+circuits as 8f6b5bb, ran as long on this machine as later commits' under the same load, so most
+of the time is this machine's (design review, "Run times"). The
 program path is the drawn one: dog-bone links, the cell's own source junction as the program
 diode, and the series resistance that extraction drops carried as named parts. program_current
 is met at every corner, but with the WWLb pull-down in triode, not in the saturation that the
 plan asks for; the analysis and three attempts are in the design notes ("The program path as
 drawn"). With the kit's mismatch, 30 samples at ss and -40 C reached down to 9.25 mA (design
 notes, "The memory and VDDC-loss benches on the drawn program path"). `make crossings`, outside
-CI, on the same commit held every binding row at its seven crossings and missed the stretch row
+CI, on commit 5bd80d2 held every binding row at its seven crossings and missed the stretch row
 program_current where the resistors are high and hot: 9.29 mA at ss and 85 C and 9.66 mA with
 ff transistors and high resistors at 85 C (design notes, "Crossing corners").
 
 ## Getting started
 
 achene-trim needs the sign-off tool `signoff` (the project's sign-off, installed on the
-development machines), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem and the
-sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means the
+development machines), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with NumPy,
+and the sky130A PDK under `$PDK_ROOT`. The datasheet's curves also need matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` means the
 macro is signed off.
 
 Run the main job, one wake of the whole macro at the typical corner:
@@ -101,17 +109,24 @@ scripts, the sequencer's self-checking bench and its reset test):
     make test
 
 `make signoff` runs every bench at every corner, as CI does. `.ci/run` builds everything, runs
-the tests and the whole sign-off, and prints `signoff/pending`. `make crossings` and
-`make step-check` are longer records, run outside CI.
+the tests and the whole sign-off, and prints `signoff/pending`. `make crossings`,
+`make step-check`, `make full-pattern` and `make tail-sweep` are longer records, run outside CI,
+and `make plots` draws the datasheet's curves from the last `make signoff`. The user guide of
+the macro is `doc/datasheet.rst`.
 
 ## Planted faults
 
 `signoff run` applies each patch in `tests/faults/` to a copy of the project and expects a check
-to fail: `half_bitline_load.patch` (a wiring slip that halves the bitline load, made alike in the
-schematic and the layout script) must fail read_current, `no_margin_tap.patch` (calibration keeps the first passing tap without its margin
-tap) must fail logic_bench, and `tap_one_unit_off.patch` (the layout script draws the divider's
-normal-read tap switch one unit up the string) must fail the sense column's LVS. The patches are
-deliberate test bugs and are never part of the macro.
+to fail:
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `half_bitline_load.patch` | a wiring slip that halves the bitline load, made alike in the schematic and the layout script | read_current |
+| `load_unit_short.patch` | the bitline front end's schematic shorts one of its eight load units, the drawn column unchanged | model_agreement |
+| `no_margin_tap.patch` | calibration keeps the first passing tap without its margin tap | logic_bench |
+| `tap_one_unit_off.patch` | the layout script draws the divider's normal-read tap switch one unit up the string | the sense column's LVS |
+
+The patches are deliberate test bugs and are never part of the macro.
 
 ## Ports
 
@@ -173,7 +188,10 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `crossings/` | a configuration of the crossing corners, run outside CI by `make crossings` |
 | `stepcheck/` | a configuration of the wake and memory benches at trtol=1 without bypass, run outside CI by `make step-check` |
 | `tests/` | tests of the project's own scripts, the sequencer's benches, and test inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `model/` | the bit-error model, its bench and the block decks that feed it |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and the script that runs and times it |
+| `records/` | configurations of the full 224-bit pattern and the fuse-resistance tail sweeps, run outside CI |
+| `doc/` | the datasheet and its curves, the design review table and the design notes |
 
 ## Benches
 
@@ -189,6 +207,8 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 | `program` | iprog_ma | program path of one column: row 0's cell with its source junction, the WWLb, SL and RWL drivers, 15 unselected cells, the named parts that extraction drops (`link_series` at each row port: link heads, poly and source contacts; `well_series` on SL: p+ tap and p-well spreading, `spice/link_series.spice`) and estimated wires; it also prints the drop over each part of the 3.9 V and the SL and VPP currents |
 | `vddc_loss` | ilink_other_max_ua, ilink_loss_max_ua, sl_off_vddc_v, wwlb_off_vddc_v | the same program path with VDDC falling to 0 V over 1 us, 10 us or 1 ms during the pulse, the SL driver 50 mV late |
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
+| `model` | rth_error_pct, ber_weakest, ber_tail and the model's parameters | block runs at the corner (divider, load, cell, bitline charge, SAEN taps, VREF at SAEN, the drawn column's latch offset, the latch block's offset over ten mismatch samples, a `.noise` estimate) feed `model/fuse_read.py`; its threshold is compared with the sense column's own threshold search on the extracted column |
+| `flow` | setup_slack_ns, hold_slack_ns, route_violations, the pin requirements of WAKE, RD and PGM | the sequencer through OpenROAD-flow-scripts on sky130hd, timed on the routed design at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, one at a time, with a 5 % derate |
 | `sense_read` | rth_read_kohm | the sense column alone (configuration `signoff/sense_column.toml`), controls through 1 kOhm with 2 ns edges, SAEN from the delay line at tap 1, bisection on row 0's programmed part, each read from power-down |
 
 Every bench that decides bits integrates with gear and the KLU solver. The whole-macro benches
