@@ -59,31 +59,21 @@ def small_figure():
     return figure, axes
 
 
-def threshold_plot(rows, out):
+def temperature_plot(rows, row, label, limits, legend, out):
+    """One line a corner from -40 to 85 C, the first value of each place (unblown neighbours)."""
     figure, axes = small_figure()
     for corner in CORNERS:
-        # the first value of each place is the read with unblown neighbours
-        values = [at(rows, "read_threshold", corner, temp)[0] for temp in (-40, 85)]
+        values = [at(rows, row, corner, temp)[0] for temp in (-40, 85)]
         axes.plot([-40, 85], values, marker="o", label=corner)
-    axes.axhspan(5, 10, color="green", alpha=0.06)
+    low, high = limits
+    if low is not None:
+        axes.axhspan(low, high, color="green", alpha=0.06)
+    else:
+        axes.axhline(high, color="red", linewidth=1)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("normal-read threshold (kOhm)")
-    axes.set_ylim(4.5, 10.5)
-    axes.legend(ncol=5, fontsize=7, loc="upper center")
-    figure.tight_layout()
-    figure.savefig(out)
-
-
-def read_current_plot(rows, out):
-    figure, axes = small_figure()
-    for corner in CORNERS:
-        values = [at(rows, "read_current", corner, temp)[0] for temp in (-40, 85)]
-        axes.plot([-40, 85], values, marker="o", label=corner)
-    axes.axhline(100, color="red", linewidth=1)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("read current, unblown fuse (uA)")
-    axes.set_ylim(0, 110)
-    axes.legend(ncol=5, fontsize=7, loc="lower center")
+    axes.set_ylabel(label)
+    axes.set_ylim((low - 0.5, high + 0.5) if low is not None else (0, 1.1 * high))
+    axes.legend(ncol=5, fontsize=7, loc=legend)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -138,8 +128,11 @@ def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/achene_trim"
     out = argv[2] if len(argv) > 2 else "doc"
     rows = read_values(run)
-    plots = [("threshold_temperature.png", lambda path: threshold_plot(rows, path)),
-             ("read_current.png", lambda path: read_current_plot(rows, path)),
+    plots = [("threshold_temperature.png", lambda path: temperature_plot(
+                 rows, "read_threshold", "normal-read threshold (kOhm)", (5, 10), "upper center", path)),
+             ("read_current.png", lambda path: temperature_plot(
+                 rows, "read_current", "read current, unblown fuse (uA)", (None, 100), "lower center",
+                 path)),
              ("wake_sequence.png", lambda path: wake_plot(rows, path)),
              ("bit_error_rate.png", lambda path: error_rate_plot(run, path))]
     for name, draw in plots:
