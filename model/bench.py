@@ -86,7 +86,8 @@ class Runner:
 
     def run(self, name, body, values=None, expect=(), prologue="", seed=None):
         """Write one deck around the header and cells, run it, and return what it printed."""
-        for key, value in (values or {}).items():
+        values = {"DECKS": DECKS, **(values or {})}
+        for key, value in values.items():
             body = body.replace(f"@{key}@", f"{value:.9g}" if isinstance(value, float) else str(value))
         if re.search(r"@[A-Z]+@", body):
             sys.exit(f"model: deck {name} still holds a placeholder")

@@ -27,14 +27,7 @@ xcell15 0 link1 bl 0 vpp 0 efuse_cell
 rlinks link1 0 3
 
 * supplies and controls
-vddr vddr 0 pwl(0 0 50n {vdd})
-vpp vpp 0 pwl(0 0 50n {vdd})
-ven en_s 0 pwl(0 0 300n 0 302n {vdd})
-ren en_s en 1k
-vpcg pcg_s 0 pwl(0 0 400n 0 402n {vdd} 450n {vdd} 452n 0)
-rpcg pcg_s pcg 1k
-vload load_s 0 pwl(0 0 450n 0 452n {vdd})
-rload load_s load 1k
+.include @DECKS@/read_controls.inc
 vrwl0 rwl0_s 0 pwl(0 0 400n 0 410n {vdd})
 rrwl0 rwl0_s rwl0 500
 

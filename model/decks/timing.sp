@@ -7,14 +7,7 @@ xlatch vref vref saen q qb vddr 0 sa_latch
 vref vref 0 @VREF@
 
 * supplies and controls
-vddr vddr 0 pwl(0 0 50n {vdd})
-vpp vpp 0 pwl(0 0 50n {vdd})
-ven en_s 0 pwl(0 0 300n 0 302n {vdd})
-ren en_s en 1k
-vpcg pcg_s 0 pwl(0 0 400n 0 402n {vdd} 450n {vdd} 452n 0)
-rpcg pcg_s pcg 1k
-vload load_s 0 pwl(0 0 450n 0 452n {vdd})
-rload load_s load 1k
+.include @DECKS@/read_controls.inc
 vtap0 tap0_s 0 0
 rtap0 tap0_s tap0 1k
 vtap1 tap1_s 0 0
