@@ -36,15 +36,17 @@ REF1 a 12 kOhm ``res_high_po`` resistor in each row, which stands for the weakes
 fuse. Each column has a bitline front end (precharge to 0 V and a 52 kOhm ``res_high_po`` load),
 a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
 VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
-program-verify tap near 0.257 VDDR, and a copy at a tenth of its resistance that charges VREF
+program-verify tap near 0.257 VDDR (divider block run of the ``model`` bench, schematic, CI run of
+commit 3b2dde3), and a copy at a tenth of its resistance that charges VREF
 during the first cycles of a read. SAEN fires from a replica bitline through an eight-tap delay
 line. The sequencer, the output flip-flops and the trim register are synthesised logic on VDDC.
 
 .. image:: layout.png
    :width: 45 %
 
-The drawn sense column, 175.28 by 282.96 um: the sixteen cells, the front end, the latch, the
-divider taps and the replica bitline (``layout/sense_column.tcl``).
+The drawn sense column, 175.28 by 282.96 um (49,597 um2 in the CI run of commit 3b2dde3): the
+sixteen cells, the front end, the latch, the divider taps and the replica bitline
+(``layout/sense_column.tcl``).
 
 Pins
 ----

@@ -1224,6 +1224,12 @@ the threshold by about 6 % and leaves it inside 5 to 10 kOhm at every corner, so
 here and not changed in this release. Its source in the drawn latch (an input or SAEN wire that
 couples more to one side) has not been found.
 
+The first mismatch samples of the latch all gave the same offset, 5.51 mV. Each sample's deck
+set its own ``.option seed`` after the header, but ngspice keeps the first seed option of a deck,
+and the header carries one. The sample's seed now goes ahead of the header's include, and the
+kit's mismatch switch (``MC_MM_SWITCH``) after it; the ten samples then spread over 7.4 to 8.6 mV
+(CI run of commit 3b2dde3).
+
 The model takes the kit's fully-on nfet_g5v0d10v5 out of the noise deck and puts a resistor of
 the cell path's value in its place, because the kit gives that device negative thermal noise.
 The estimate covers the bitline and VREF networks that the latch samples (0.23 to 0.32 mV rms).
