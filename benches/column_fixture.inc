@@ -144,7 +144,7 @@ xwell0 sld0 sl0 well_series
 csl0 sl0 0 15f
 
 * sense timing
-xsaen trip tap0_h tap1_h tap2_h en_h saen vddr 0 saen_delay
+xsaen trip tap0_h tap1_h tap2_h en_h 0 saen vddr 0 saen_delay
 
 * Capture buffer of the core, with 5 fF for its flip-flop and wire (estimated)
 xrx0 q0 0 0 vddc vddc qc0 sky130_fd_sc_hd__buf_1

@@ -36,7 +36,7 @@ vtap1 tap1_s 0 0
 rtap1 tap1_s tap1 1k
 vtap2 tap2_s 0 0
 rtap2 tap2_s tap2 1k
-xsaen trip tap0 tap1 tap2 en saen vddr 0 saen_delay
+xsaen trip tap0 tap1 tap2 en 0 saen vddr 0 saen_delay
 
 * Unselected read word lines held by their drivers' pull-downs
 rrwl1 low_s rwl1 500

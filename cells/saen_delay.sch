@@ -9,6 +9,7 @@ C {ipin.sym} -600 -370 0 0 {name=p2 lab=TAP0}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=TAP1}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=TAP2}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=EN}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=HOLD}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=SAEN}
 C {iopin.sym} -600 -220 0 0 {name=p7 lab=VDDR}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=VSS}
@@ -371,12 +372,12 @@ C {lab_pin.sym} 3220 110 0 1 {name=l285 sel=true lab=s1_1}
 C {lab_pin.sym} 3180 140 0 0 {name=l286 sel=true lab=TAP2B}
 C {lab_pin.sym} 3220 170 0 1 {name=l287 sel=true lab=sel}
 C {lab_pin.sym} 3220 140 0 1 {name=l288 sel=true lab=VDDR}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 280 0 0 {name=MNAP1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 250 0 1 {name=l289 sel=true lab=VDDR}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 280 0 0 {name=MNAP1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 250 0 1 {name=l289 sel=true lab=y1}
 C {lab_pin.sym} 3180 280 0 0 {name=l290 sel=true lab=sel}
 C {lab_pin.sym} 3220 310 0 1 {name=l291 sel=true lab=nen}
 C {lab_pin.sym} 3220 280 0 1 {name=l292 sel=true lab=VDDR}
-T {nand, minimum} 3260 260 0 0 0.2 0.2 {}
+T {EN and (sel or held SAEN), inverted} 3260 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 420 0 0 {name=MNAP2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 390 0 1 {name=l293 sel=true lab=VDDR}
 C {lab_pin.sym} 3180 420 0 0 {name=l294 sel=true lab=EN}
@@ -425,4 +426,49 @@ C {lab_pin.sym} 3620 250 0 1 {name=l325 sel=true lab=SAEN}
 C {lab_pin.sym} 3580 280 0 0 {name=l326 sel=true lab=b2}
 C {lab_pin.sym} 3620 310 0 1 {name=l327 sel=true lab=VSS}
 C {lab_pin.sym} 3620 280 0 1 {name=l328 sel=true lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 0 0 0 {name=MH0P W=1.3 L=4 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l400 sel=true lab=VDDR}
+C {lab_pin.sym} 3980 0 0 0 {name=l401 sel=true lab=HOLD}
+C {lab_pin.sym} 4020 30 0 1 {name=l402 sel=true lab=mh}
+C {lab_pin.sym} 4020 0 0 1 {name=l403 sel=true lab=VDDR}
+T {one delay stage stretches the fall of HOLD past LOAD} 4060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 140 0 0 {name=MH0N W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 110 0 1 {name=l404 sel=true lab=mh}
+C {lab_pin.sym} 3980 140 0 0 {name=l405 sel=true lab=HOLD}
+C {lab_pin.sym} 4020 170 0 1 {name=l406 sel=true lab=VSS}
+C {lab_pin.sym} 4020 140 0 1 {name=l407 sel=true lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 280 0 0 {name=CH W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4000 250 0 1 {name=l408 sel=true lab=mh}
+C {lab_pin.sym} 4000 310 0 1 {name=l409 sel=true lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 420 0 0 {name=MHRP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 390 0 1 {name=l410 sel=true lab=VDDR}
+C {lab_pin.sym} 3980 420 0 0 {name=l411 sel=true lab=mh}
+C {lab_pin.sym} 4020 450 0 1 {name=l412 sel=true lab=hs}
+C {lab_pin.sym} 4020 420 0 1 {name=l413 sel=true lab=VDDR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 560 0 0 {name=MHRN W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 530 0 1 {name=l414 sel=true lab=hs}
+C {lab_pin.sym} 3980 560 0 0 {name=l415 sel=true lab=mh}
+C {lab_pin.sym} 4020 590 0 1 {name=l416 sel=true lab=VSS}
+C {lab_pin.sym} 4020 560 0 1 {name=l417 sel=true lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 700 0 0 {name=MPH1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 670 0 1 {name=l418 sel=true lab=VDDR}
+C {lab_pin.sym} 3980 700 0 0 {name=l419 sel=true lab=hs}
+C {lab_pin.sym} 4020 730 0 1 {name=l420 sel=true lab=y1}
+C {lab_pin.sym} 4020 700 0 1 {name=l421 sel=true lab=VDDR}
+T {SAEN holds itself while hs is high} 4060 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 840 0 0 {name=MPH2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 810 0 1 {name=l422 sel=true lab=VDDR}
+C {lab_pin.sym} 3980 840 0 0 {name=l423 sel=true lab=b1}
+C {lab_pin.sym} 4020 870 0 1 {name=l424 sel=true lab=y1}
+C {lab_pin.sym} 4020 840 0 1 {name=l425 sel=true lab=VDDR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 980 0 0 {name=MNH1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 950 0 1 {name=l426 sel=true lab=nen}
+C {lab_pin.sym} 3980 980 0 0 {name=l427 sel=true lab=hs}
+C {lab_pin.sym} 4020 1010 0 1 {name=l428 sel=true lab=x2}
+C {lab_pin.sym} 4020 980 0 1 {name=l429 sel=true lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 1120 0 0 {name=MNH2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4020 1090 0 1 {name=l430 sel=true lab=x2}
+C {lab_pin.sym} 3980 1120 0 0 {name=l431 sel=true lab=b1}
+C {lab_pin.sym} 4020 1150 0 1 {name=l432 sel=true lab=x1}
+C {lab_pin.sym} 4020 1120 0 1 {name=l433 sel=true lab=VSS}
 T {SAEN delay} -600 -480 0 0 0.4 0.4 {}

@@ -19,6 +19,7 @@ module achene_logic #(
     output logic         vsel,
     output logic         pcg,
     output logic         load,
+    output logic         hold,
     output logic         prog,
     output logic [2:0]   tap,
     output logic [15:0]  row,
@@ -72,6 +73,8 @@ module achene_logic #(
     logic [7:0] addr_held;
     logic din_held;
 
+    logic reset_meta, reset_n;
+    logic wake_meta, wake_sync;
     logic wake_last, rd_last, pgm_last;
     logic accept_wake, accept_rd, accept_pgm;
 
@@ -96,32 +99,58 @@ module achene_logic #(
     logic calibrated;
     logic ref_ok;
 
-    // Detect request edges
-    // The last-seen levels reset high, so that a request held high through reset starts nothing.
+    // Synchronise the reset release
+    // RSTN clears the sequencer at once and is released through two flip-flops, so a release
+    // near a clock edge never leaves a state register metastable.
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // Synchronise WAKE
+    // WAKE comes from the sleep controller, which may run on another clock. RD and PGM are
+    // synchronous to CLK and are taken directly.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            wake_meta <= 1'b1;
+            wake_sync <= 1'b1;
+        end else begin
+            wake_meta <= wake;
+            wake_sync <= wake_meta;
+        end
+    end
+
+    // Detect request edges
+    // The last-seen levels reset high, so that a request held high through reset starts nothing.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             wake_last <= 1'b1;
             rd_last   <= 1'b1;
             pgm_last  <= 1'b1;
         end else begin
-            wake_last <= wake;
+            wake_last <= wake_sync;
             rd_last   <= rd;
             pgm_last  <= pgm;
         end
     end
 
     assign accept_pgm  = pgm && !pgm_last && !busy;
-    assign accept_wake = wake && !wake_last && !busy && !pgm;
+    assign accept_wake = wake_sync && !wake_last && !busy && !pgm;
     assign accept_rd   = rd && !rd_last && !busy && !pgm && !accept_wake;
 
     assign held_row     = addr_held[7:4];
     assign next_tap     = cal_next[2:0];
     assign cal_launched = cal_next[3];
 
-    // Hold launches until the capture edge
-    // A new read's PCG resets the latches that the output flip-flops take, so a read launches
-    // only once the previous one has passed its capture edge.
-    assign sensing = first || second;
+    // Launch reads two cycles apart
+    // Read k + 1 launches at read k's capture edge. HOLD keeps SAEN, and so the latch outputs,
+    // up through read k + 1's precharge, so the capture needs no idle cycle.
+    assign sensing = first;
 
     // Choose the next read launch
     always_comb begin
@@ -171,10 +200,9 @@ module achene_logic #(
 
     // Track reads in flight
     // A read launched at edge k is first, second and pending in the three cycles that follow.
-    // Its output flip-flops capture at edge k + 2, so en, vsel, tap and row change no earlier
-    // than edge k + 3, where pending ends.
-    always_ff @(posedge clk or negedge rstn) begin
-        if (!rstn) begin
+    // Its output flip-flops capture at edge k + 2, where the next read of a sequence launches.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             first         <= 1'b0;
             second        <= 1'b0;
             pending       <= 1'b0;
@@ -198,17 +226,23 @@ module achene_logic #(
 
             if (launch)
                 row <= 16'(1) << launch_row;
-            else if (!sensing)
+            else if (!first && !second)
                 row <= '0;
         end
     end
 
-    // Mark the second half of the launch cycle
-    always_ff @(negedge clk or negedge rstn) begin
-        if (!rstn)
+    // Mark the second half of the launch cycle, and hold SAEN
+    // HOLD rises in the middle of a read's second cycle, after its SAEN has fired, and falls
+    // with the next read's LOAD. The SAEN delay stretches its fall, so the latches reset only
+    // after that precharge and before the replica trips again.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             half <= 1'b0;
-        else
+            hold <= 1'b0;
+        end else begin
             half <= first;
+            hold <= second;
+        end
     end
 
     // Drive the read strobes
@@ -219,10 +253,10 @@ module achene_logic #(
     assign cap  = second;
 
     // Capture the latch outputs
-    // The latches hold from SAEN until the next precharge, which starts one edge after this
-    // capture edge, so q needs no synchroniser here.
-    always_ff @(posedge clk or negedge rstn) begin
-        if (!rstn)
+    // The latches hold from SAEN until HOLD falls, half a cycle after this capture edge, so q
+    // needs no synchroniser here.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             captured <= '0;
         else if (cap)
             captured <= q;
@@ -233,8 +267,8 @@ module achene_logic #(
     // Take the result of each read
     assign ref_ok = !captured[14] && captured[15];
 
-    always_ff @(posedge clk or negedge rstn) begin
-        if (!rstn) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             calibrated <= 1'b0;
             cal_fail   <= 1'b0;
             cal_tap    <= 3'd7;
@@ -275,8 +309,8 @@ module achene_logic #(
     end
 
     // Step the sequencer
-    always_ff @(posedge clk or negedge rstn) begin
-        if (!rstn) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state         <= IDLE;
             count         <= '0;
             wake_sequence <= 1'b0;
@@ -352,7 +386,7 @@ module achene_logic #(
                 end
 
                 DRAIN: begin
-                    if (pending) begin
+                    if (pending && !first && !second) begin
                         en    <= 1'b0;
                         tap   <= '0;
                         state <= FINISH;
@@ -365,7 +399,7 @@ module achene_logic #(
                 end
 
                 READ: begin
-                    if (pending) begin
+                    if (pending && !first && !second) begin
                         en    <= 1'b0;
                         vsel  <= 1'b0;
                         tap   <= '0;

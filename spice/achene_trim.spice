@@ -1,6 +1,6 @@
 * achene-trim macro
 
-.subckt achene_trim EN FAST VSEL PCG LOAD PROG TAP0 TAP1 TAP2 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5
+.subckt achene_trim EN FAST VSEL PCG LOAD HOLD PROG TAP0 TAP1 TAP2 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5
 + ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 WHI0 WHI1 WHI2 WHI3 WHI4 WHI5 WHI6 WHI7
 + WHI8 WHI9 WHI10 WHI11 WHI12 WHI13 WHI14 WHI15 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7
 + SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9 QC10 QC11 QC12
@@ -12,6 +12,7 @@ xb_fast FAST VSS VSS VDDC VDDC fast_c sky130_fd_sc_hd__buf_1
 xb_vsel VSEL VSS VSS VDDC VDDC vsel_c sky130_fd_sc_hd__buf_1
 xb_pcg PCG VSS VSS VDDC VDDC pcg_c sky130_fd_sc_hd__buf_1
 xb_load LOAD VSS VSS VDDC VDDC load_c sky130_fd_sc_hd__buf_1
+xb_hold HOLD VSS VSS VDDC VDDC hold_c sky130_fd_sc_hd__buf_1
 xb_prog PROG VSS VSS VDDC VDDC prog_c sky130_fd_sc_hd__buf_1
 xb_tap0 TAP0 VSS VSS VDDC VDDC tap0_c sky130_fd_sc_hd__buf_1
 xb_tap1 TAP1 VSS VSS VDDC VDDC tap1_c sky130_fd_sc_hd__buf_1
@@ -69,6 +70,7 @@ xup_fast fast_c fast_h VDDC VDDR VSS ls_up
 xup_vsel vsel_c vsel_h VDDC VDDR VSS ls_up
 xup_pcg pcg_c pcg_h VDDC VDDR VSS ls_up
 xup_load load_c load_h VDDC VDDR VSS ls_up
+xup_hold hold_c hold_h VDDC VDDR VSS ls_up
 xup_prog prog_c prog_h VDDC VDDR VSS ls_up
 xup_tap0 tap0_c tap0_h VDDC VDDR VSS ls_up
 xup_tap1 tap1_c tap1_h VDDC VDDR VSS ls_up
@@ -83,7 +85,7 @@ xarray row0_c row1_c row2_c row3_c row4_c row5_c row6_c row7_c row8_c row9_c row
 + VSS array
 
 * sense enable timing
-xsaen trip tap0_h tap1_h tap2_h en_h saen VDDR VSS saen_delay
+xsaen trip tap0_h tap1_h tap2_h en_h hold_h saen VDDR VSS saen_delay
 
 * Receive each latch output in the core with the buffer that the flow places on a logic input,
 * so that the down-shifter sees the load and switching threshold of the silicon. The 5 fF are the

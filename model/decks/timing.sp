@@ -2,7 +2,7 @@
 * The replica bitline and the delay line see the same controls as the bitline, and SAEN drives
 * one latch.
 xrep pcg load en trip vddr vpp 0 rbl replica_bl
-xdelay trip tap0 tap1 tap2 en saen vddr 0 saen_delay
+xdelay trip tap0 tap1 tap2 en 0 saen vddr 0 saen_delay
 xlatch vref vref saen q qb vddr 0 sa_latch
 vref vref 0 @VREF@
 

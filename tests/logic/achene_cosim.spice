@@ -1,7 +1,7 @@
 * achene-trim logic through d_cosim
 
 .subckt achene_logic_cosim clk rstn wake rd verify pgm addr7 addr6 addr5 addr4 addr3 addr2 addr1
-+ addr0 din q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 en fast vsel pcg load prog
++ addr0 din q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 en fast vsel pcg load hold prog
 + tap2 tap1 tap0 row15 row14 row13 row12 row11 row10 row9 row8 row7 row6 row5 row4 row3 row2
 + row1 row0 whi15 whi14 whi13 whi12 whi11 whi10 whi9 whi8 whi7 whi6 whi5 whi4 whi3 whi2 whi1
 + whi0 slen13 slen12 slen11 slen10 slen9 slen8 slen7 slen6 slen5 slen4 slen3 slen2 slen1 slen0
@@ -20,7 +20,7 @@ ainputs [ clk rstn wake rd verify pgm addr7 addr6 addr5 addr4 addr3 addr2 addr1 
 * Vector ports reach d_cosim most significant bit first, and trim row r column c is trim<14r+c>.
 asequencer [ d_clk d_rstn d_wake d_rd d_verify d_pgm d_addr7 d_addr6 d_addr5 d_addr4 d_addr3
 + d_addr2 d_addr1 d_addr0 d_din d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5
-+ d_q4 d_q3 d_q2 d_q1 d_q0 ] [ d_en d_fast d_vsel d_pcg d_load d_prog d_tap2 d_tap1 d_tap0
++ d_q4 d_q3 d_q2 d_q1 d_q0 ] [ d_en d_fast d_vsel d_pcg d_load d_hold d_prog d_tap2 d_tap1 d_tap0
 + d_row15 d_row14 d_row13 d_row12 d_row11 d_row10 d_row9 d_row8 d_row7 d_row6 d_row5 d_row4
 + d_row3 d_row2 d_row1 d_row0 d_whi15 d_whi14 d_whi13 d_whi12 d_whi11 d_whi10 d_whi9 d_whi8
 + d_whi7 d_whi6 d_whi5 d_whi4 d_whi3 d_whi2 d_whi1 d_whi0 d_slen13 d_slen12 d_slen11 d_slen10
@@ -48,13 +48,13 @@ asequencer [ d_clk d_rstn d_wake d_rd d_verify d_pgm d_addr7 d_addr6 d_addr5 d_a
 + trim213 trim212 trim211 trim210 d_capture ] achene_cosim
 
 * Bridge the outputs
-aoutputs [ d_en d_fast d_vsel d_pcg d_load d_prog d_tap2 d_tap1 d_tap0 d_row15 d_row14
+aoutputs [ d_en d_fast d_vsel d_pcg d_load d_hold d_prog d_tap2 d_tap1 d_tap0 d_row15 d_row14
 + d_row13 d_row12 d_row11 d_row10 d_row9 d_row8 d_row7 d_row6 d_row5 d_row4 d_row3 d_row2 d_row1
 + d_row0 d_whi15 d_whi14 d_whi13 d_whi12 d_whi11 d_whi10 d_whi9 d_whi8 d_whi7 d_whi6 d_whi5
 + d_whi4 d_whi3 d_whi2 d_whi1 d_whi0 d_slen13 d_slen12 d_slen11 d_slen10 d_slen9 d_slen8 d_slen7
 + d_slen6 d_slen5 d_slen4 d_slen3 d_slen2 d_slen1 d_slen0 d_dout13 d_dout12 d_dout11 d_dout10
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_busy d_valid
-+ d_cal_fail d_ref_err d_cal_tap2 d_cal_tap1 d_cal_tap0 d_capture ] [ en fast vsel pcg load prog
++ d_cal_fail d_ref_err d_cal_tap2 d_cal_tap1 d_cal_tap0 d_capture ] [ en fast vsel pcg load hold prog
 + tap2 tap1 tap0 row15 row14 row13 row12 row11 row10 row9 row8 row7 row6 row5 row4 row3 row2 row1
 + row0 whi15 whi14 whi13 whi12 whi11 whi10 whi9 whi8 whi7 whi6 whi5 whi4 whi3 whi2 whi1 whi0
 + slen13 slen12 slen11 slen10 slen9 slen8 slen7 slen6 slen5 slen4 slen3 slen2 slen1 slen0 dout13 dout12 dout11 dout10

@@ -19,6 +19,7 @@ module achene_cosim #(
     output logic        vsel,
     output logic        pcg,
     output logic        load,
+    output logic        hold,
     output logic        prog,
     output logic [2:0]  tap,
     output logic [15:0] row,
