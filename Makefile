@@ -1,6 +1,8 @@
 # achene-trim build
 
-PDK_ROOT ?= /opt/pdk
+# Magic's rc file falls back to a path under HOME without these, so pass them to every tool
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
