@@ -14,7 +14,9 @@ rclk clk_s clk 50
 
 * Reads of rows 5, 4 and 5 with no WAKE, so the reset tap 7 is in use. Rows 4 and 5 of the
 * stored pattern are complements, so every DOUT bit changes in the last two reads.
-vrstn rstn_s 0 pwl(0 0 300n 0 301n {vcore})
+* RSTN spans one clock edge, its release passes two flip-flops, and a request must be seen low
+* after that
+vrstn rstn_s 0 pwl(0 0 250n 0 251n {vcore})
 rrstn rstn_s rstn 100
 vrd rd_s 0 pwl(0 0 500n 0 501n {vcore} 1000n {vcore} 1001n 0 1200n 0 1201n {vcore} 1700n {vcore} 1701n 0
 + 1900n 0 1901n {vcore} 2400n {vcore} 2401n 0)

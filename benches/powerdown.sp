@@ -14,7 +14,7 @@ vclk clk_s 0 pulse(0 {vcore} 199.5n 1n 1n 49n 100n 108)
 rclk clk_s clk 50
 
 * user inputs
-vrstn rstn_s 0 pwl(0 0 3000n 0 3001n {vcore} 11u {vcore} 11.001u 0)
+vrstn rstn_s 0 pwl(0 0 2850n 0 2851n {vcore} 11u {vcore} 11.001u 0)
 rrstn rstn_s rstn 100
 vwake wake_s 0 pwl(0 0 3220n 0 3221n {vcore} 3720n {vcore} 3721n 0)
 rwake wake_s wake 100

@@ -77,7 +77,7 @@ def programmed_links(rows, first):
 def schedule(operations):
     """Return each pin's level changes as (time_ns, level) and the end of programming."""
     changes = {pin: [(0.0, 0)] for pin in PINS}
-    changes["rstn"].append((300.0, 1))
+    changes["rstn"].append((250.0, 1))
 
     def drive(pin, time, level):
         changes[pin].append((time, level))

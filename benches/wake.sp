@@ -13,7 +13,9 @@ vclk clk_s 0 pulse(0 {vcore} 199.5n 1n 1n 49n 100n)
 rclk clk_s clk 50
 
 * user inputs, changed just after a clock edge
-vrstn rstn_s 0 pwl(0 0 300n 0 301n {vcore})
+* RSTN spans one clock edge, its release passes two flip-flops, and a request must be seen low
+* after that
+vrstn rstn_s 0 pwl(0 0 250n 0 251n {vcore})
 rrstn rstn_s rstn 100
 vwake wake_s 0 pwl(0 0 520n 0 521n {vcore} 1020n {vcore} 1021n 0)
 rwake wake_s wake 100
@@ -65,6 +67,12 @@ foreach name busy valid cal_fail ref_err
     let last = level[length(level) - 1]
     echo "$name = $&last"
 end
+let kept_tap = 0
+foreach bit 2 1 0
+    let level = xlogic.d_cal_tap$bit
+    let kept_tap = 2 * kept_tap + level[length(level) - 1]
+end
+echo "kept_tap = $&kept_tap"
 let r = 0
 repeat 16
     let word = 0

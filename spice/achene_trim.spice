@@ -4,7 +4,7 @@
 + ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 WHI0 WHI1 WHI2 WHI3 WHI4 WHI5 WHI6 WHI7
 + WHI8 WHI9 WHI10 WHI11 WHI12 WHI13 WHI14 WHI15 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7
 + SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9 QC10 QC11 QC12
-+ QC13 QC14 QC15 VDDR VPP VDDC VSS
++ QC13 QC14 QC15 VDDR VPP VDDC VSS cbl_added=0
 
 * core buffers on every logic output
 xb_en EN VSS VSS VDDC VDDC en_c sky130_fd_sc_hd__buf_1
@@ -82,7 +82,7 @@ xarray row0_c row1_c row2_c row3_c row4_c row5_c row6_c row7_c row8_c row9_c row
 + whi10_c whi11_c whi12_c whi13_c whi14_c whi15_c slen0_c slen1_c slen2_c slen3_c slen4_c slen5_c
 + slen6_c slen7_c slen8_c slen9_c slen10_c slen11_c slen12_c slen13_c en_h pcg_h load_h prog_h
 + fast_h vsel_h saen trip vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDDR VPP VDDC
-+ VSS array
++ VSS array cbl_added={cbl_added}
 
 * sense enable timing
 xsaen trip tap0_h tap1_h tap2_h en_h hold_h saen VDDR VSS saen_delay

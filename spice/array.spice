@@ -3,7 +3,7 @@
 .subckt array SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + ENC HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 HI13 HI14 HI15 SLEN0 SLEN1 SLEN2 SLEN3
 + SLEN4 SLEN5 SLEN6 SLEN7 SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 EN PCG LOAD PROG FAST VSEL SAEN
-+ TRIP VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDR VPP VDDC VSS
++ TRIP VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDR VPP VDDC VSS cbl_added=0
 
 * sense column, data column 0
 xsense BL0 RBL SL0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -92,6 +92,25 @@ cwire14 BL14 VSS 146.6f
 cvref14 BL14 VREF 0.9f
 cwire15 BL15 VSS 146.6f
 cvref15 BL15 VREF 0.9f
+
+* Bitline capacitance added by a bench, 0 in the design. A bitline slower than the replica
+* makes the early taps fail, so a wake bench can show calibration keeping a later tap.
+cadded0 BL0 VSS {cbl_added}
+cadded1 BL1 VSS {cbl_added}
+cadded2 BL2 VSS {cbl_added}
+cadded3 BL3 VSS {cbl_added}
+cadded4 BL4 VSS {cbl_added}
+cadded5 BL5 VSS {cbl_added}
+cadded6 BL6 VSS {cbl_added}
+cadded7 BL7 VSS {cbl_added}
+cadded8 BL8 VSS {cbl_added}
+cadded9 BL9 VSS {cbl_added}
+cadded10 BL10 VSS {cbl_added}
+cadded11 BL11 VSS {cbl_added}
+cadded12 BL12 VSS {cbl_added}
+cadded13 BL13 VSS {cbl_added}
+cadded14 BL14 VSS {cbl_added}
+cadded15 BL15 VSS {cbl_added}
 
 * Link path of each cell (heads, contacts and straps, which extraction drops) and the programmed
 * part of its link, row r and column c, between the link end and WWLb. The programmed part is a
