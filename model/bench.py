@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -18,6 +19,12 @@ KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 LATCH_SAMPLES = 10
 LATCH_SPAN = 0.06
 LATCH_STEPS = 10
+
+# Confidence of the offset sigma that the error rates use
+SIGMA_CONFIDENCE = 0.95
+
+# Assumed post-program distribution, copied into the run folder with the figures
+FUSE_DISTRIBUTION = os.path.join(ROOT, "model", "fuse_distribution.toml")
 
 # Figure lines that a deck prints
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -174,6 +181,17 @@ def main():
     vdd = runner.supply
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDDR {vdd:g} V, work in {work}")
 
+    # Assumed post-program distribution
+    try:
+        fuses = fuse_read.load_distribution(FUSE_DISTRIBUTION)
+    except (OSError, ValueError) as error:
+        sys.exit(f"model: no usable fuse distribution, {error}")
+    shutil.copyfile(FUSE_DISTRIBUTION, os.path.join(work, os.path.basename(FUSE_DISTRIBUTION)))
+    print(f"model: assumed post-program distribution, blown links {fuses.blown_median / 1e3:g} kOhm "
+          f"(sigma {fuses.blown_sigma:g}) with a low tail of {fuses.tail_weight:g} at "
+          f"{fuses.tail_median / 1e3:g} kOhm (sigma {fuses.tail_sigma:g}), unblown links "
+          f"{fuses.unblown_median:g} Ohm (sigma {fuses.unblown_sigma:g})")
+
     # Divider taps
     taps = runner.run("divider", runner.deck("divider"), expect=["k_read", "k_verify"])
     vref = taps["k_read"] * vdd
@@ -223,11 +241,14 @@ def main():
     r_path = fuse_read.path_resistance(column, r_threshold)
     noise = runner.run("noise", runner.deck("noise"), {"CWIRE": c_wire, "RPATH": r_path},
                        ["noise_rms"])["noise_rms"]
-    column.sigma = math.sqrt(offset_sigma ** 2 + noise ** 2)
+    offset_sigma_upper = fuse_read.sigma_upper_bound(offset_sigma, LATCH_SAMPLES, SIGMA_CONFIDENCE)
+    column.sigma = math.sqrt(offset_sigma_upper ** 2 + noise ** 2)
     print(f"model: VREF at SAEN {column.v_reference:.4f} V against {vref:.4f} V settled")
     print(f"model: latch offset {offset * 1e3:.2f} mV in the drawn column, {offset_sigma * 1e3:.2f} mV "
           f"sigma over {LATCH_SAMPLES} samples; noise at the latch inputs {noise * 1e3:.3f} mV rms "
           "(a .noise estimate)")
+    print(f"model: offset sigma at its upper {SIGMA_CONFIDENCE * 100:g} % confidence bound "
+          f"{offset_sigma_upper * 1e3:.2f} mV (chi-square, {LATCH_SAMPLES - 1} degrees of freedom)")
 
     # Verify threshold on the same column
     verify = fuse_read.Column(**{**column.__dict__, "v_reference":
@@ -235,7 +256,7 @@ def main():
     r_verify = fuse_read.threshold(verify)
 
     # Error rates
-    fuses = fuse_read.FuseDistribution()
+    margin_weakest = fuse_read.margin_blown(column, fuse_read.WEAKEST_BLOWN_OHM)
     ber_weakest = fuse_read.error_rate_blown(column, fuse_read.WEAKEST_BLOWN_OHM)
     ber_tail = fuse_read.error_rate_blown_population(column, fuses)
     ber_unblown = fuse_read.error_rate_unblown_population(column, fuses)
@@ -248,7 +269,17 @@ def main():
           f"t_sense {column.t_sense * 1e9:.2f} ns")
     print(f"model: threshold {r_threshold / 1e3:.3f} kOhm, settled and without offset "
           f"{fuse_read.steady_threshold(column) / 1e3:.3f} kOhm, transistors {r_transistor / 1e3:.3f} kOhm")
-    print("model: error rates use the offset sigma and the noise estimate together")
+    print(f"model: error rates use the offset sigma's upper bound and the noise estimate together, "
+          f"{column.sigma * 1e3:.2f} mV")
+    print(f"model: a blown link at {fuse_read.WEAKEST_BLOWN_OHM / 1e3:g} kOhm sits "
+          f"{margin_weakest:.1f} sigma above the decision level")
+    rates = {}
+    for name, rate in (("ber_weakest", ber_weakest), ("ber_tail", ber_tail),
+                       ("ber_unblown", ber_unblown)):
+        rates[name], bound = fuse_read.stated_rate(rate)
+        if bound:
+            print(f"model: {name} lies below {fuse_read.RATE_FLOOR:g} and is printed as "
+                  f"{fuse_read.RATE_FLOOR:g}, an extrapolated bound")
     figures = {
         "rth_error_pct": abs(error),
         "rth_error_signed_pct": error,
@@ -267,15 +298,12 @@ def main():
         "vref_at_saen_v": column.v_reference,
         "offset_mv": offset * 1e3,
         "offset_sigma_mv": offset_sigma * 1e3,
+        "offset_sigma_upper_mv": offset_sigma_upper * 1e3,
         "noise_estimate_mv": noise * 1e3,
         "sigma_mv": column.sigma * 1e3,
-        "ber_weakest": max(ber_weakest, 1e-300),
-        "ber_tail": max(ber_tail, 1e-300),
-        "ber_unblown": max(ber_unblown, 1e-300),
+        "margin_weakest_sigma": margin_weakest,
+        **rates,
     }
-    for name in ("ber_weakest", "ber_tail", "ber_unblown"):
-        if figures[name] == 1e-300:
-            print(f"model: {name} is below 1e-300 and is printed as that bound")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,12 +9,22 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import fuse_read  # noqa: E402
 from fuse_read import LINK_OHM, Column  # noqa: E402
 
+DISTRIBUTION = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model",
+                            "fuse_distribution.toml")
+
 
 def column(**changes):
     values = dict(supply=3.3, v_reference=0.66, r_load=50e3, r_cell=1000.0, c_bitline=1e-12,
                   t_sense=1e-6, offset=0.0, sigma=0.01)
     values.update(changes)
     return Column(**values)
+
+
+def distribution(**changes):
+    values = dict(blown_median=100e3, blown_sigma=0.5, tail_weight=1e-4, tail_median=12e3,
+                  tail_sigma=0.2, unblown_median=53.0, unblown_sigma=0.32)
+    values.update(changes)
+    return fuse_read.FuseDistribution(**values)
 
 
 class Settling(unittest.TestCase):
@@ -71,6 +81,8 @@ class ErrorRate(unittest.TestCase):
         # A blown link whose bitline sits one sigma (10 mV) above VREF reads 0 with P = 0.1587
         r_path = (0.67 * 50e3) / (3.3 - 0.67)
         rate = fuse_read.error_rate_blown(c, r_path - 1000 + LINK_OHM)
+        self.assertAlmostEqual(fuse_read.margin_blown(c, r_path - 1000 + LINK_OHM), 1.0, places=6)
+        self.assertAlmostEqual(fuse_read.margin_unblown(c, r_path - 1000 + LINK_OHM), -1.0, places=6)
         self.assertAlmostEqual(rate, 0.158655, places=5)
         self.assertAlmostEqual(fuse_read.error_rate_unblown(c, r_path - 1000 + LINK_OHM), 0.841345,
                                places=5)
@@ -80,16 +92,54 @@ class ErrorRate(unittest.TestCase):
         c = column()
         r_path = (0.67 * 50e3) / (3.3 - 0.67)
         median = r_path - 1000 + LINK_OHM
-        fuses = fuse_read.FuseDistribution(blown_median=median, blown_sigma=1e-4, tail_weight=0.0)
+        fuses = distribution(blown_median=median, blown_sigma=1e-4, tail_weight=0.0)
         self.assertAlmostEqual(fuse_read.error_rate_blown_population(c, fuses), 0.158655, places=4)
 
     def test_tail_weight_counts(self):
         print("model test: the low tail's weight")
         c = column()
-        fuses = fuse_read.FuseDistribution(blown_median=1e6, blown_sigma=0.1, tail_weight=0.01,
-                                           tail_median=5000.0, tail_sigma=1e-4)
+        fuses = distribution(blown_median=1e6, blown_sigma=0.1, tail_weight=0.01,
+                             tail_median=5000.0, tail_sigma=1e-4)
         # the body never errs, the tail sits far below the threshold and always does
         self.assertAlmostEqual(fuse_read.error_rate_blown_population(c, fuses), 0.01, places=6)
+
+    def test_rate_floor(self):
+        print("model test: rates below the floor are stated as the bound")
+        self.assertEqual(fuse_read.stated_rate(2e-69), (1e-12, True))
+        self.assertEqual(fuse_read.stated_rate(1e-12), (1e-12, False))
+        self.assertEqual(fuse_read.stated_rate(2.2e-7), (2.2e-7, False))
+
+
+class Confidence(unittest.TestCase):
+    def test_chi_square_quantiles(self):
+        print("model test: chi-square quantiles against the tables")
+        for probability, dof, expected in ((0.05, 1, 0.003932), (0.05, 4, 0.711), (0.05, 9, 3.325),
+                                           (0.05, 29, 17.708), (0.95, 9, 16.919),
+                                           (0.975, 4, 11.143)):
+            with self.subTest(probability=probability, dof=dof):
+                quantile = fuse_read.chi_square_quantile(probability, dof)
+                self.assertAlmostEqual(quantile / expected, 1.0, places=3)
+
+    def test_two_degrees_of_freedom(self):
+        print("model test: chi-square with two degrees of freedom")
+        # P(chi2 < x) = 1 - exp(-x / 2) at two degrees of freedom
+        self.assertAlmostEqual(fuse_read.chi_square_cdf(3.0, 2), 1 - math.exp(-1.5), places=12)
+
+    def test_upper_bound_of_sigma(self):
+        print("model test: upper 95 % bound of a sample sigma")
+        # sqrt(9 / 3.325) and sqrt(29 / 17.708)
+        self.assertAlmostEqual(fuse_read.sigma_upper_bound(8e-3, 10) / 8e-3, 1.6452, places=3)
+        self.assertAlmostEqual(fuse_read.sigma_upper_bound(8e-3, 30) / 8e-3, 1.2797, places=3)
+
+    def test_bad_confidence_input_fails(self):
+        print("model test: a quantile or bound out of range fails")
+        for call in (lambda: fuse_read.chi_square_quantile(0.0, 9),
+                     lambda: fuse_read.chi_square_quantile(1.0, 9),
+                     lambda: fuse_read.chi_square_quantile(0.05, 0),
+                     lambda: fuse_read.sigma_upper_bound(8e-3, 1),
+                     lambda: fuse_read.sigma_upper_bound(8e-3, 10, confidence=1.0)):
+            with self.assertRaises(ValueError):
+                call()
 
 
 class Calibration(unittest.TestCase):
@@ -115,6 +165,31 @@ class Inputs(unittest.TestCase):
                             ("t_sense", -1e-9), ("v_reference", 3.5)):
             with self.subTest(name=name), self.assertRaises(ValueError):
                 column(**{name: value})
+
+    def test_shipped_distribution(self):
+        print("model test: the shipped fuse distribution")
+        fuses = fuse_read.load_distribution(DISTRIBUTION)
+        self.assertEqual(fuses, distribution())
+
+    def test_missing_or_garbled_distribution_fails(self):
+        print("model test: missing and garbled fuse distributions")
+        with open(DISTRIBUTION) as handle:
+            shipped = handle.read()
+        for name, text in (("empty", ""),
+                           ("no table", shipped.replace("[unblown]", "")),
+                           ("no key", shipped.replace("sigma = 0.5\n", "")),
+                           ("misspelt key", shipped.replace("weight =", "wieght =")),
+                           ("text value", shipped.replace("= 0.2", '= "0.2"')),
+                           ("negative sigma", shipped.replace("= 0.32", "= -0.32")),
+                           ("weight above one", shipped.replace("= 1e-4", "= 1.5")),
+                           ("broken syntax", shipped.replace("= 100e3", "= 100 kOhm"))):
+            with self.subTest(name=name), tempfile.TemporaryDirectory() as folder:
+                self.assertNotEqual(text, shipped)
+                path = os.path.join(folder, "fuses.toml")
+                with open(path, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(ValueError):
+                    fuse_read.load_distribution(path)
 
     def test_netlist_without_bitline_fails(self):
         print("model test: a netlist with no bitline capacitance")
