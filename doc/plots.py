@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Datasheet curves from a sign-off run
 import csv
+import dataclasses
 import os
 import re
 import sys
@@ -53,6 +54,15 @@ def model_figures(run, corner):
     return figures
 
 
+def model_column(figures):
+    """The read column that the model bench found at one corner."""
+    return fuse_read.Column(
+        supply=figures["supply_v"], v_reference=figures["vref_at_saen_v"],
+        r_load=figures["r_load_kohm"] * 1e3, r_cell=figures["r_cell_ohm"],
+        c_bitline=figures["c_bitline_ff"] * 1e-15, t_sense=figures["t_sense_ns"] * 1e-9,
+        offset=figures["offset_mv"] * 1e-3, sigma=figures["sigma_mv"] * 1e-3)
+
+
 def small_figure():
     figure, axes = plt.subplots(figsize=(4.8, 3.2), dpi=100)
     axes.grid(True, alpha=0.3)
@@ -103,12 +113,7 @@ def error_rate_plot(run, out):
     figure, axes = small_figure()
     resistance = np.logspace(math_log10(3e3), math_log10(20e3), 200)
     for corner in CORNERS:
-        f = model_figures(run, corner)
-        column = fuse_read.Column(
-            supply=f["supply_v"], v_reference=f["vref_at_saen_v"], r_load=f["r_load_kohm"] * 1e3,
-            r_cell=f["r_cell_ohm"], c_bitline=f["c_bitline_ff"] * 1e-15,
-            t_sense=f["t_sense_ns"] * 1e-9, offset=f["offset_mv"] * 1e-3,
-            sigma=f["sigma_mv"] * 1e-3)
+        column = model_column(model_figures(run, corner))
         rates = [max(fuse_read.error_rate_blown(column, r), 1e-30) for r in resistance]
         axes.semilogy(resistance / 1e3, rates, label=corner)
     axes.axvline(12, color="black", linewidth=1, linestyle="--")
@@ -120,6 +125,38 @@ def error_rate_plot(run, out):
     figure.savefig(out)
 
 
+def tail_weight_plot(run, out):
+    """Error rate of blown links at tt against the weight of the low tail of the run's
+    distribution, with the body's and the tail's parts."""
+    figures = model_figures(run, "tt")
+    column = model_column(figures)
+    path = os.path.join(run, "spec", "model", "tt", "fuse_distribution.toml")
+    if not os.path.exists(path):
+        sys.exit(f"plots: no fuse distribution in the run at {path}")
+    fuses = fuse_read.load_distribution(path)
+    weights = np.logspace(-6, -2, 41)
+    rates = [fuse_read.error_rate_blown_population(column, dataclasses.replace(fuses, tail_weight=w))
+             for w in weights]
+    body, tail = fuse_read.error_rate_blown_parts(column, fuses)
+
+    # Draw the rate, its parts, the stated weight and the row's limit
+    figure, axes = small_figure()
+    axes.loglog(weights, rates, color="C0", label="blown links")
+    axes.loglog(weights, (1 - weights) * body, color="C1", linestyle=":", label="body")
+    axes.loglog(weights, weights * tail, color="C2", linestyle=":", label="low tail")
+    axes.plot([fuses.tail_weight], [figures["ber_tail"]], "ko", markersize=4)
+    axes.annotate(f"ber_tail {figures['ber_tail']:.2g}", (fuses.tail_weight, figures["ber_tail"]),
+                  (6, -12), textcoords="offset points", fontsize=7)
+    axes.axvline(fuses.tail_weight, color="black", linewidth=1, linestyle="--")
+    axes.axhline(1e-5, color="red", linewidth=1, label="row limit")
+    axes.set_ylim(1e-9, 1e-4)
+    axes.set_xlabel(f"weight of the low tail at {fuses.tail_median / 1e3:g} kOhm (assumed)")
+    axes.set_ylabel("bit-error rate at tt (model)")
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def math_log10(value):
     return float(np.log10(value))
 
@@ -127,6 +164,7 @@ def math_log10(value):
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/achene_trim"
     out = argv[2] if len(argv) > 2 else "doc"
+    chosen = argv[3:]
     rows = read_values(run)
     plots = [("threshold_temperature.png", lambda path: temperature_plot(
                  rows, "read_threshold", "normal-read threshold (kOhm)", (5, 10), "upper center", path)),
@@ -134,8 +172,14 @@ def main(argv):
                  rows, "read_current", "read current, unblown fuse (uA)", (None, 100), "lower center",
                  path)),
              ("wake_sequence.png", lambda path: wake_plot(rows, path)),
-             ("bit_error_rate.png", lambda path: error_rate_plot(run, path))]
+             ("bit_error_rate.png", lambda path: error_rate_plot(run, path)),
+             ("tail_weight_error_rate.png", lambda path: tail_weight_plot(run, path))]
+    unknown = set(chosen) - {name for name, _ in plots}
+    if unknown:
+        sys.exit(f"plots: no curve named {', '.join(sorted(unknown))}")
     for name, draw in plots:
+        if chosen and name not in chosen:
+            continue
         path = os.path.join(out, name)
         draw(path)
         print(f"plots: wrote {path}")
