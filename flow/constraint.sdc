@@ -5,7 +5,7 @@ create_clock -name CLK -period 100 [get_ports clk]
 # Name the port groups
 set sense_outputs [get_ports {q[*]}]
 set chip_inputs [get_ports {wake rd pgm verify addr[*] din rstn}]
-set strobe_outputs [get_ports {pcg load}]
+set strobe_outputs [get_ports {pcg load hold}]
 set analog_outputs [get_ports {en fast vsel prog tap[*] row[*] whi[*] slen[*]}]
 set chip_outputs [get_ports {dout[*] busy valid cal_fail ref_err cal_tap[*] trim[*]}]
 
@@ -34,18 +34,23 @@ set_input_delay {*}$outside -max 80 $sense_outputs
 set_input_delay {*}$outside -min 50 $sense_outputs
 
 # Budget the chip-side inputs
-# The chip launches them from CLK and keeps 30 ns for its own logic and wiring. WAKE, RD and
-# PGM reach the edge detectors without a synchroniser, so their pin requirement is reported.
-# RSTN is asserted asynchronously but released from a CLK register, because the sequencer has
-# no reset synchroniser. It keeps this budget, so its release is timed for recovery and removal.
+# The chip launches them from CLK and keeps 30 ns for its own logic and wiring. RD and PGM reach
+# the edge detectors without a synchroniser, so their pin requirement is reported. WAKE passes a
+# two-flop synchroniser and may come from another clock, where a violation of this budget only
+# delays its acceptance by a cycle. It keeps the budget rather than a false path, because the
+# path is one flip-flop input that meets it easily and the flow then still reports its pin
+# requirement for a WAKE launched from CLK.
+# RSTN is asserted asynchronously and released through two flip-flops, which clear every other
+# register. It keeps this budget too, so its release is still timed for recovery and removal at
+# those two flip-flops.
 set_input_delay {*}$outside -max 30 $chip_inputs
 set_input_delay {*}$outside -min 0 $chip_inputs
 
 # Budget the analog-facing outputs
 # The read benches launch these about 1 ns after the clock edge, and their worst capture setup
 # (28.4 ns) is 8.4 ns above the 20 ns taken for q, so each output must switch within 5 ns of
-# the edge that launches it. PCG and LOAD also switch on the falling edge, so they are held to
-# both edges.
+# the edge that launches it. PCG, LOAD and HOLD also switch on the falling edge, so they are
+# held to both edges.
 set_output_delay {*}$outside -max 95 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 set_output_delay {*}$outside -max 45 $strobe_outputs
