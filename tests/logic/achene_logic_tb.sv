@@ -3,9 +3,21 @@
 
 module achene_logic_tb;
 
-    localparam int SHORT_PULSE = 7;
-    localparam int TEST_COUNT  = 17;
-    localparam int READ_CYCLES = 3;
+    localparam int SHORT_PULSE  = 7;
+    localparam int TEST_COUNT   = 21;
+    localparam int READ_CYCLES  = 3;
+    localparam int READ_SPACING = 2;
+    localparam int FAST_CYCLES  = 2;
+    localparam int SYNC_EDGES   = 3;
+    localparam int RELEASE_EDGES = 2;
+
+    localparam realtime PERIOD        = 100.0;
+    localparam realtime FIRST_EDGE    = 50.0;
+    localparam realtime SAEN_DELAY    = 130.0;
+    localparam realtime LATCH_RESET   = 5.0;
+    localparam realtime CAPTURE_SETUP = 50.0;
+    localparam realtime CAPTURE_HOLD  = 50.0;
+    localparam realtime WAKE_LIMIT    = 20000.0;
 
     typedef struct packed {
         logic        en;
@@ -13,6 +25,7 @@ module achene_logic_tb;
         logic        vsel;
         logic        pcg;
         logic        load;
+        logic        hold;
         logic        cap;
         logic        prog;
         logic        busy;
@@ -30,6 +43,10 @@ module achene_logic_tb;
         logic       vsel;
     } launch_t;
 
+    localparam int REQUEST_WAKE = 0;
+    localparam int REQUEST_RD   = 1;
+    localparam int REQUEST_PGM  = 2;
+
     logic         clk = 1'b0;
     logic         rstn = 1'b1;
     logic         wake = 1'b0;
@@ -40,7 +57,7 @@ module achene_logic_tb;
     logic         din = 1'b0;
     logic [15:0]  q;
 
-    logic         en, fast, vsel, pcg, load, prog;
+    logic         en, fast, vsel, pcg, load, hold, prog;
     logic [2:0]   tap;
     logic [15:0]  row, whi;
     logic [13:0]  slen;
@@ -49,7 +66,7 @@ module achene_logic_tb;
     logic [2:0]   cal_tap;
     logic [223:0] trim;
 
-    logic         short_en, short_fast, short_vsel, short_pcg, short_load, short_prog;
+    logic         short_en, short_fast, short_vsel, short_pcg, short_load, short_hold, short_prog;
     logic [2:0]   short_tap;
     logic [15:0]  short_row, short_whi;
     logic [13:0]  short_slen;
@@ -62,7 +79,7 @@ module achene_logic_tb;
     int tests_done = 0;
     int cycle = 0;
     int reads_timed = 0;
-    int captures_held = 0;
+    int captures_quiet = 0;
     int captures_checked = 0;
     int resets = 0;
     bit tracing = 1'b0;
@@ -70,6 +87,8 @@ module achene_logic_tb;
     launch_t launches [0:255];
     int trace_size = 0;
     int launch_size = 0;
+    int last_launch_cycle = -100;
+    int last_launch_resets = -1;
 
     logic [13:0] pattern [16];
     logic [13:0] marginal [16];
@@ -78,18 +97,26 @@ module achene_logic_tb;
     int bad_ref_row = -1;
     int settle_reads = 0;
     int reads_powered = 0;
-    logic [15:0] sensed = '0;
     logic [15:0] latches = '0;
     int precharges = 0;
     bit cap_seen = 1'b0;
-    bit capture_hold = 1'b0;
-    bit hold_moved = 1'b0;
-    logic [21:0] hold_controls = '0;
+    bit capture_edge = 1'b0;
     logic [13:0] capture_value = '0;
     realtime capture_time = -1000.0;
     realtime latch_time = -1000.0;
+    realtime fall_time = -1000.0;
+
+    int wake_starts = 0;
+    int read_starts = 0;
+    int program_starts = 0;
+    int valid_falls = 0;
+    int last_wake_edges = 0;
+    realtime request_time = 0;
+    realtime busy_rise = -1000.0, busy_fall = -1000.0, valid_rise = -1000.0;
+    realtime reset_rise = -1000.0;
 
     realtime slen_rise = 0, slen_fall = 0, short_rise = 0, short_fall = 0;
+    int phases [6] = '{0, 1, 49, 50, 51, 99};
 
     achene_logic dut (.*);
 
@@ -98,9 +125,10 @@ module achene_logic_tb;
     ) short_dut (
         .clk, .rstn, .wake, .rd, .verify, .pgm, .addr, .din, .q,
         .en(short_en), .fast(short_fast), .vsel(short_vsel), .pcg(short_pcg), .load(short_load),
-        .prog(short_prog), .tap(short_tap), .row(short_row), .whi(short_whi), .slen(short_slen),
-        .dout(short_dout), .busy(short_busy), .valid(short_valid), .cal_fail(short_cal_fail),
-        .ref_err(short_ref_err), .cal_tap(short_cal_tap), .trim(short_trim)
+        .hold(short_hold), .prog(short_prog), .tap(short_tap), .row(short_row), .whi(short_whi),
+        .slen(short_slen), .dout(short_dout), .busy(short_busy), .valid(short_valid),
+        .cal_fail(short_cal_fail), .ref_err(short_ref_err), .cal_tap(short_cal_tap),
+        .trim(short_trim)
     );
 
     // Run the 10 MHz clock
@@ -108,6 +136,9 @@ module achene_logic_tb;
 
     always @(posedge clk)
         cycle++;
+
+    always @(negedge clk)
+        fall_time = $realtime;
 
     // Count and report checks
     task automatic check(input bit condition, input string message);
@@ -122,6 +153,11 @@ module achene_logic_tb;
             if (lines === 16'(1) << r)
                 return r;
         return -1;
+    endfunction
+
+    // Count the rising CLK edges after one time, up to and including another
+    function automatic int edges_between(input realtime from_time, input realtime to_time);
+        return $rtoi((to_time - FIRST_EDGE) / PERIOD) - $rtoi((from_time - FIRST_EDGE) / PERIOD);
     endfunction
 
     // Answer a read as the array does
@@ -140,39 +176,46 @@ module achene_logic_tb;
     endfunction
 
     // Drive the sense latches
-    // Each latch output falls when a precharge starts and takes the read's decision at SAEN.
     task automatic set_latches(input logic [15:0] value);
+        realtime since;
+        since = $realtime - capture_time;
+        if (rstn === 1'b1 && since < CAPTURE_HOLD)
+            check(1'b0, $sformatf("latch outputs moved %0.1f ns after the capture edge", since));
+        else if (rstn === 1'b1 && capture_time > latch_time)
+            captures_quiet++;
         latches = value;
         latch_time = $realtime;
-        if (rstn === 1'b1 && $realtime - capture_time < 100.0)
-            check(1'b0, $sformatf("latch outputs moved %0.1f ns after the capture edge",
-                                  $realtime - capture_time));
     endtask
 
     assign q = latches;
 
-    // Hold the read controls through every capture
-    // The capture edge is the rising edge after a cycle with cap high. From it to the next rising
-    // edge the latches must see the same read, so en, vsel, tap, row and pcg may not move. The
-    // controls are taken at the edge before the design's own updates of that edge, and each
-    // capture reports at most one move.
+    // Reset the latches when SAEN falls
+    // SAEN follows the replica while LOAD is high and is kept high by HOLD. The SAEN delay
+    // stretches its fall, so the latches reset a few ns after the later of the two ends.
+    task automatic reset_latches();
+        #(LATCH_RESET);
+        set_latches('0);
+    endtask
+
+    always @(negedge hold)
+        reset_latches();
+
+    always @(negedge load)
+        if (hold !== 1'b1)
+            reset_latches();
+
+    // Take the latch outputs at each capture edge
+    // The capture edge is the rising edge after a cycle with cap high. SAEN fires 70 ns before
+    // it, so the latches must have settled half a cycle before it.
     always @(negedge clk)
         cap_seen = dut.cap === 1'b1;
 
     always @(posedge clk) begin
-        if (capture_hold && !hold_moved && rstn === 1'b1)
-            captures_held++;
-        capture_hold = cap_seen && rstn === 1'b1;
-        hold_moved = 1'b0;
-        hold_controls = {en, vsel, tap, row, pcg};
-
-        // Take the latch outputs at the capture edge
-        // SAEN fires about 70 ns before the capture edge, so the latches must have settled half
-        // a cycle before it.
-        if (capture_hold) begin
+        capture_edge = cap_seen && rstn === 1'b1;
+        if (capture_edge) begin
             capture_time = $realtime;
             capture_value = q[13:0];
-            check($realtime - latch_time >= 50.0,
+            check($realtime - latch_time >= CAPTURE_SETUP,
                   $sformatf("latch outputs moved %0.1f ns before the capture edge",
                             $realtime - latch_time));
         end
@@ -180,7 +223,7 @@ module achene_logic_tb;
 
     // Check the RTL capture
     always @(negedge clk)
-        if (capture_hold && rstn === 1'b1) begin
+        if (capture_edge && rstn === 1'b1) begin
             captures_checked++;
             check(dout === capture_value,
                   $sformatf("dout %h after the capture edge, latches %h", dout, capture_value));
@@ -188,30 +231,64 @@ module achene_logic_tb;
 
     always @(dout)
         if (rstn === 1'b1)
-            check(capture_hold && $realtime == capture_time,
+            check(capture_edge && $realtime == capture_time,
                   $sformatf("dout moved to %h off a capture edge", dout));
 
-    always @(en or vsel or tap or row or pcg)
-        if (capture_hold && !hold_moved && rstn === 1'b1
-                && {en, vsel, tap, row, pcg} !== hold_controls) begin
-            hold_moved = 1'b1;
-            check(1'b0, $sformatf({"en %b vsel %b tap %0d row %h pcg %b moved to ",
-                                   "%b %b %0d %h %b after the capture edge"},
-                                  hold_controls[21], hold_controls[20], hold_controls[19:17],
-                                  hold_controls[16:1], hold_controls[0], en, vsel, tap, row, pcg));
-        end
+    // Check that HOLD moves only on falling edges
+    always @(hold)
+        if (rstn === 1'b1)
+            check(clk === 1'b0 && $realtime == fall_time,
+                  $sformatf("hold moved to %b off a falling edge", hold));
 
+    // Follow the sequences
+    // A VALID that falls must fall at the edge that accepts a wake.
     always @(negedge rstn)
         resets++;
 
     always @(posedge en)
         reads_powered = 0;
 
+    always @(posedge dut.reset_n)
+        reset_rise = $realtime;
+
+    always @(negedge busy)
+        busy_fall = $realtime;
+
+    always @(posedge valid)
+        valid_rise = $realtime;
+
+    always @(posedge busy) begin : start_monitor
+        busy_rise = $realtime;
+        #1;
+        if (rstn === 1'b1) begin
+            if (prog === 1'b1)
+                program_starts++;
+            else if (dut.wake_sequence === 1'b1)
+                wake_starts++;
+            else
+                read_starts++;
+        end
+    end
+
+    always @(negedge valid) begin : valid_monitor
+        realtime fall;
+        bit in_reset;
+        fall = $realtime;
+        in_reset = rstn !== 1'b1;
+        #2;
+        if (!in_reset) begin
+            valid_falls++;
+            check(busy_rise == fall && busy === 1'b1 && dut.wake_sequence === 1'b1,
+                  "valid cleared without a wake");
+        end
+    end
+
     // Follow every read launch
+    // Reads of a sequence launch two cycles apart, each at the capture edge of the one before.
     always @(posedge pcg) begin : launch_monitor
         launch_t entry;
+        bit chained;
         precharges++;
-        set_latches('0);
         entry.cycle = cycle;
         entry.row   = 4'(row_index(row));
         entry.tap   = tap;
@@ -220,10 +297,15 @@ module achene_logic_tb;
             launches[launch_size] = entry;
         launch_size++;
         check(row_index(row) >= 0, $sformatf("launch with row %h not one-hot", row));
-        check(load === 1'b0 && dut.cap === 1'b0, "load or cap high at launch");
-        check(!capture_hold, "launch on a capture edge");
+        chained = resets == last_launch_resets && cycle - last_launch_cycle == READ_SPACING;
+        if (resets == last_launch_resets)
+            check(cycle - last_launch_cycle >= READ_SPACING,
+                  $sformatf("launch %0d cycles after the one before", cycle - last_launch_cycle));
+        check(chained == capture_edge, "launch off the capture edge of the read before");
+        last_launch_cycle = cycle;
+        last_launch_resets = resets;
         fork
-            follow_read(row, tap, vsel);
+            follow_read(row, tap, vsel, chained);
         join_none
     end
 
@@ -235,15 +317,20 @@ module achene_logic_tb;
 
     // The first settle_reads reads after en rises return 0 everywhere, as from an unsettled VREF.
     task automatic follow_read(input logic [15:0] lines, input logic [2:0] delay_tap,
-                               input logic verify_tap);
+                               input logic verify_tap, input bit chained);
         int r, start, number, precharge;
+        logic [15:0] sensed;
         r = row_index(lines);
         start = resets;
         number = reads_powered;
         precharge = precharges;
         reads_powered++;
 
-        #40;
+        #1;
+        check_read(start, load === 1'b0 && dut.cap === 1'b0, "load or cap high at launch");
+        check_read(start, hold === chained, "hold of the read before not high through the launch");
+
+        #39;
         check_read(start, row === lines && tap === delay_tap && vsel === verify_tap,
                    "row, tap or vsel moved before sensing");
         check_read(start, en === 1'b1 && fast === 1'b0 && prog === 1'b0,
@@ -254,35 +341,50 @@ module achene_logic_tb;
             sensed = 'x;
 
         #9;
-        check_read(start, pcg === 1'b1 && load === 1'b0 && dut.cap === 1'b0,
-                   "pcg low or load high before t0+50");
+        check_read(start, pcg === 1'b1 && load === 1'b0 && dut.cap === 1'b0 && hold === chained,
+                   "pcg low, load high or hold wrong before t0+50");
         #2;
         check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0,
                    "pcg or load wrong after t0+50");
+        check_read(start, hold === 1'b0, "hold did not fall with load's rise at t0+50");
         #48;
-        check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0,
-                   "cap high before t0+100");
+        check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0 && hold === 1'b0,
+                   "cap or hold high before t0+100");
         #2;
         check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b1,
                    "cap low after t0+100");
 
         // Fire SAEN
         // A latch whose precharge a later read has already started keeps that read's zeros.
-        #29;
+        #(SAEN_DELAY - 101.0);
         if (resets == start && precharges == precharge)
             set_latches(sensed);
 
-        #69;
+        #19;
+        check_read(start, hold === 1'b0 && load === 1'b1, "hold high before SAEN's half cycle");
+        #2;
+        check_read(start, hold === 1'b1 && load === 1'b1 && dut.cap === 1'b1,
+                   "hold low in the middle of the second cycle");
+
+        #48;
         check_read(start, load === 1'b1 && dut.cap === 1'b1 && row === lines && tap === delay_tap
                           && en === 1'b1, "read ended before t0+200");
+        check_read(start, pcg === 1'b0, "next read launched before t0+200");
         #2;
         check_read(start, load === 1'b0 && dut.cap === 1'b0, "load or cap still high after t0+200");
+        check_read(start, hold === 1'b1, "hold fell at the capture edge");
 
-        // Check the read holds past its capture edge
-        #96;
-        check_read(start, row === lines && tap === delay_tap && vsel === verify_tap && en === 1'b1,
-                   "row, tap, vsel or en moved before t0+300");
-        check_read(start, pcg === 1'b0, "next read launched before t0+300");
+        // Check the latches are held past the capture edge
+        #48;
+        check_read(start, hold === 1'b1 && en === 1'b1, "hold or en fell before t0+250");
+        #2;
+        check_read(start, hold === 1'b0, "hold still high after t0+250");
+
+        // Check the last read of a sequence holds its controls to the end
+        #45;
+        if (precharges == precharge)
+            check_read(start, row === lines && tap === delay_tap && vsel === verify_tap
+                              && en === 1'b1, "row, tap, vsel or en moved before t0+300");
         reads_timed++;
     endtask
 
@@ -303,7 +405,7 @@ module achene_logic_tb;
     always @(posedge clk) begin
         #25;
         if (tracing && trace_size < 1024) begin
-            trace[trace_size] = {en, fast, vsel, pcg, load, dut.cap, prog, busy, tap, cal_tap,
+            trace[trace_size] = {en, fast, vsel, pcg, load, hold, dut.cap, prog, busy, tap, cal_tap,
                                  row, whi, slen};
             trace_size++;
         end
@@ -317,17 +419,21 @@ module achene_logic_tb;
         check_invariants();
     end
 
+    function automatic logic output_parity();
+        return ^{en, fast, vsel, pcg, load, hold, prog, tap, row, whi, slen, dout, busy, valid,
+                 cal_fail, ref_err, cal_tap, trim};
+    endfunction
+
     task automatic check_invariants();
         if (rstn !== 1'b1)
             return;
-        check((^{en, fast, vsel, pcg, load, prog, tap, dut.cap, row, whi, slen, dout, busy})
-              !== 1'bx, "unknown output");
+        check(output_parity() !== 1'bx && dut.cap !== 1'bx, "unknown output");
         check($countones(row) <= 1, $sformatf("row %h has more than one line", row));
         check(row === '0 || (en === 1'b1 && prog === 1'b0), "row high without en or with prog");
         check(!(fast === 1'b1 && en !== 1'b1), "fast without en");
         check(!(vsel === 1'b1 && en !== 1'b1), "vsel without en");
-        check(!((pcg | load | dut.cap) === 1'b1 && en !== 1'b1), "read strobe without en");
-        check(!(prog === 1'b1 && (en | fast | pcg | load | dut.cap) !== 1'b0),
+        check(!((pcg | load | hold | dut.cap) === 1'b1 && en !== 1'b1), "read strobe without en");
+        check(!(prog === 1'b1 && (en | fast | pcg | load | hold | dut.cap) !== 1'b0),
               "read controls during program");
         check(whi === '0 || prog === 1'b1, "whi without prog");
         check(slen === '0 || (prog === 1'b1 && $countones(slen) == 1 && $countones(whi) == 15),
@@ -347,13 +453,22 @@ module achene_logic_tb;
 
     // Check the reset state at once
     task automatic check_reset_state(input string where);
-        check({en, fast, vsel, pcg, load, prog, tap, dut.cap, row, whi, slen} === '0,
+        check({en, fast, vsel, pcg, load, hold, prog, tap, dut.cap, row, whi, slen} === '0,
               {where, ": an analog control is not 0"});
         check(dout === '0, {where, ": dout is not 0"});
         check(busy === 1'b0 && valid === 1'b0 && cal_fail === 1'b0 && ref_err === 1'b0,
               {where, ": busy or a flag is not 0"});
         check(cal_tap === 3'd7, {where, ": cal_tap is not 7"});
         check(trim === '0, {where, ": trim is not 0"});
+    endtask
+
+    // Release RSTN and wait until a request can count
+    // The release passes two flip-flops, and the edge detectors then need one edge that sees
+    // every request low.
+    task automatic release_reset();
+        rstn = 1'b1;
+        ticks(RELEASE_EDGES + 1);
+        check(dut.reset_n === 1'b1, "sequencer still in reset after its release");
     endtask
 
     task automatic reset_macro();
@@ -363,12 +478,8 @@ module achene_logic_tb;
         check_reset_state("reset");
         ticks(3);
         quiet();
-        rstn = 1'b1;
+        release_reset();
     endtask
-
-    localparam int REQUEST_WAKE = 0;
-    localparam int REQUEST_RD   = 1;
-    localparam int REQUEST_PGM  = 2;
 
     task automatic drive(input int request, input logic level);
         case (request)
@@ -387,12 +498,39 @@ module achene_logic_tb;
     endtask
 
     // Raise a request and run it to idle
-    task automatic run_request(input int request, input int limit, output int cycles);
+    // A negative offset raises it in the middle of a low phase, otherwise that many ns after a
+    // rising edge. A positive width lowers it again after that many ns.
+    task automatic run_request(input int request, input int limit, input realtime offset,
+                               input realtime width, output int cycles);
+        int edges, expected;
         start_trace();
+        if (offset >= 0.0) begin
+            @(posedge clk);
+            #(offset);
+        end
+        request_time = $realtime;
         drive(request, 1'b1);
-        @(posedge clk);
-        #25;
-        check(busy === 1'b1, "request not accepted");
+        if (width > 0.0) begin
+            #(width);
+            drive(request, 1'b0);
+        end
+
+        // Wait for the acceptance
+        // WAKE passes two synchroniser flip-flops before its edge detector. A rise at the very
+        // instant of an edge may be taken at that edge, one edge sooner.
+        edges = 0;
+        while (busy !== 1'b1 && edges <= SYNC_EDGES) begin
+            @(posedge clk);
+            #25;
+            edges++;
+        end
+        check(busy === 1'b1 && busy_rise > request_time, "request not accepted");
+        expected = request == REQUEST_WAKE ? SYNC_EDGES : 1;
+        edges = edges_between(request_time, busy_rise);
+        check(edges == expected || (offset == 0.0 && edges == expected - 1),
+              $sformatf("request accepted %0d edges after its rise, expected %0d", edges,
+                        expected));
+
         cycles = 0;
         while (busy === 1'b1 && cycles < limit) begin
             @(posedge clk);
@@ -403,20 +541,34 @@ module achene_logic_tb;
         ticks(3);
         tracing = 1'b0;
         quiet();
-        drive(request, 1'b0);
+        if (width <= 0.0)
+            drive(request, 1'b0);
     endtask
+
+    // Find the first sample of the sequence
+    function automatic int first_busy();
+        sample_t s;
+        for (int i = 0; i < trace_size; i++) begin
+            s = trace[i];
+            if (s.busy)
+                return i;
+        end
+        return trace_size;
+    endfunction
 
     // Count the fast-start cycles before the first launch
     task automatic check_fast_start(input int expected);
-        int index;
+        int index, start;
         sample_t s;
-        index = 0;
-        s = trace[0];
+        start = first_busy();
+        index = start;
+        s = trace[index];
         while (index < trace_size && s.en && s.fast && !s.pcg) begin
             index++;
             s = trace[index];
         end
-        check(index == expected, $sformatf("fast start of %0d cycles, expected %0d", index, expected));
+        check(index - start == expected,
+              $sformatf("fast start of %0d cycles, expected %0d", index - start, expected));
         check(index < trace_size && s.pcg && !s.fast && s.en, "no launch right after the fast start");
         for (int i = index; i < trace_size; i++) begin
             s = trace[i];
@@ -426,15 +578,20 @@ module achene_logic_tb;
 
     // Check that en stays high without a gap and falls at the end
     task automatic check_power(input int expected_reads);
-        int last;
+        int last, start;
         sample_t s;
+        start = first_busy();
         last = -1;
-        for (int i = 0; i < trace_size; i++) begin
+        for (int i = 0; i < start; i++) begin
+            s = trace[i];
+            check(!s.en, "en high before the sequence was accepted");
+        end
+        for (int i = start; i < trace_size; i++) begin
             s = trace[i];
             if (s.en)
                 last = i;
         end
-        for (int i = 0; i <= last; i++) begin
+        for (int i = start; i <= last; i++) begin
             s = trace[i];
             check(s.en, "en dropped inside a sequence");
         end
@@ -445,6 +602,7 @@ module achene_logic_tb;
     endtask
 
     // Work out what a wake should give
+    // A calibration read launched before an earlier tap's result is in passes or fails unseen.
     task automatic expect_wake(output logic [2:0] tap_out, output logic fail_out,
                                output logic error_out, output logic [223:0] trim_out,
                                output int cal_reads, output int boot_wait);
@@ -460,10 +618,10 @@ module achene_logic_tb;
         tap_out = fail_out ? 3'd7 : (first_pass == 7 ? 3'd7 : 3'(first_pass + 1));
         cal_reads = fail_out || first_pass > 5 ? 8 : first_pass + 2;
 
-        // Wait one more cycle for the tap 7 result
+        // Wait two more cycles for the tap 7 result
         // When the tap 7 read decides, no later calibration read covers the wait for its result,
-        // so the boot-load starts one cycle later.
-        boot_wait = fail_out || first_pass == 7 ? 1 : 0;
+        // so the boot-load starts two cycles later.
+        boot_wait = fail_out || first_pass == 7 ? READ_SPACING : 0;
 
         error_out = 1'b0;
         for (int r = 0; r < 16; r++) begin
@@ -474,36 +632,79 @@ module achene_logic_tb;
         end
     endtask
 
-    // Run one wake and check it against the model
-    task automatic wake_and_check(input string name, output int cycles);
+    // Run one wake at a phase of CLK and check it against the model
+    task automatic wake_at_phase(input string name, input realtime offset, input realtime width,
+                                 output int cycles);
         logic [2:0] expected_tap;
         logic expected_fail, expected_error;
         logic [223:0] expected_trim;
         logic [2:0] previous_tap;
-        int boot_first, cal_reads, boot_wait, expected_cycles;
+        int boot_first, cal_reads, boot_wait, expected_cycles, expected_edges;
+        int wakes, reads, programs, falls, to_valid, to_idle, first;
+        bit was_valid;
         sample_t s;
         launch_t entry, prior;
 
         expect_wake(expected_tap, expected_fail, expected_error, expected_trim, cal_reads,
                     boot_wait);
         previous_tap = cal_tap;
-        run_request(REQUEST_WAKE, 400, cycles);
-        $display("  %s: %0d cycles, cal_tap %0d, valid %b, cal_fail %b, ref_err %b",
-                 name, cycles, cal_tap, valid, cal_fail, ref_err);
+        was_valid = valid;
+        wakes = wake_starts;
+        reads = read_starts;
+        programs = program_starts;
+        falls = valid_falls;
+        run_request(REQUEST_WAKE, 400, offset, width, cycles);
 
-        check(cycles < 200, $sformatf("%s: wake took %0d cycles", name, cycles));
+        // Count the sequences that ran
+        check(wake_starts - wakes == 1 && read_starts == reads && program_starts == programs,
+              $sformatf("%s: %0d wakes, %0d reads and %0d programs started, expected one wake",
+                        name, wake_starts - wakes, read_starts - reads, program_starts - programs));
+        check(valid_falls - falls == (was_valid ? 1 : 0),
+              $sformatf("%s: valid fell %0d times", name, valid_falls - falls));
+
+        // Count the edges from WAKE to VALID
+        // They are the synchroniser and the acceptance, the fast start, the reads two cycles
+        // apart and the last read's result. BUSY falls one edge later.
+        expected_edges = SYNC_EDGES + FAST_CYCLES + READ_SPACING * (cal_reads + 15) + boot_wait
+                         + READ_CYCLES;
+        to_idle = edges_between(request_time, busy_fall);
+        check(to_idle == expected_edges + 1 || (offset == 0.0 && to_idle == expected_edges),
+              $sformatf("%s: BUSY fell %0d edges after WAKE, expected %0d", name, to_idle,
+                        expected_edges + 1));
+        check(busy_fall - request_time <= WAKE_LIMIT,
+              $sformatf("%s: wake took %0.1f ns", name, busy_fall - request_time));
+        if (valid === 1'b1) begin
+            to_valid = edges_between(request_time, valid_rise);
+            check(valid_rise > request_time && (to_valid == expected_edges
+                  || (offset == 0.0 && to_valid == expected_edges - 1)),
+                  $sformatf("%s: VALID rose %0d edges after WAKE, expected %0d", name, to_valid,
+                            expected_edges));
+            check(valid_rise - request_time <= WAKE_LIMIT,
+                  $sformatf("%s: WAKE to VALID took %0.1f ns", name, valid_rise - request_time));
+            last_wake_edges = to_valid;
+            $display("  %s: %0d cycles from WAKE to VALID (%0.2f us), %0d busy, cal_tap %0d",
+                     name, to_valid, (valid_rise - request_time) / 1000.0, cycles, cal_tap);
+        end else begin
+            last_wake_edges = to_idle - 1;
+            $display({"  %s: %0d cycles from WAKE to the last result, %0d busy, cal_tap %0d, ",
+                      "valid %b, cal_fail %b, ref_err %b"}, name, to_idle - 1, cycles, cal_tap,
+                     valid, cal_fail, ref_err);
+        end
 
         // Expect the fast start, every read in turn and the finish cycle
-        expected_cycles = 2 + READ_CYCLES * (cal_reads + 16) + boot_wait + 1;
+        check(cycles < 200, $sformatf("%s: wake took %0d cycles", name, cycles));
+        expected_cycles = FAST_CYCLES + READ_SPACING * (cal_reads + 15) + boot_wait + READ_CYCLES
+                          + 1;
         check(cycles == expected_cycles,
               $sformatf("%s: wake took %0d cycles, expected %0d", name, cycles, expected_cycles));
         check(launch_size == cal_reads + 16,
               $sformatf("%s: %0d reads, expected %0d calibration and 16 boot", name, launch_size,
                         cal_reads));
-        s = trace[0];
-        check(trace_size > 0 && s.cal_tap === previous_tap,
+        first = first_busy();
+        s = trace[first];
+        check(first < trace_size && s.cal_tap === previous_tap,
               $sformatf("%s: cal_tap changed before calibration finished", name));
-        check_fast_start(2);
+        check_fast_start(FAST_CYCLES);
         check_power(launch_size);
         check(cal_tap === expected_tap, $sformatf("%s: cal_tap %0d, expected %0d", name, cal_tap,
                                                   expected_tap));
@@ -522,7 +723,7 @@ module achene_logic_tb;
                             entry.tap));
             if (i > 0) begin
                 prior = launches[i - 1];
-                check(entry.cycle - prior.cycle == READ_CYCLES,
+                check(entry.cycle - prior.cycle == READ_SPACING,
                       $sformatf("%s: calibration reads %0d and %0d %0d cycles apart", name, i - 1,
                                 i, entry.cycle - prior.cycle));
             end
@@ -534,7 +735,7 @@ module achene_logic_tb;
             prior = launches[boot_first + r - 1];
             check(entry.row == 4'(r) && entry.tap == expected_tap && !entry.vsel,
                   $sformatf("%s: boot read %0d at row %0d tap %0d", name, r, entry.row, entry.tap));
-            check(entry.cycle - prior.cycle == READ_CYCLES + (r == 0 ? boot_wait : 0),
+            check(entry.cycle - prior.cycle == READ_SPACING + (r == 0 ? boot_wait : 0),
                   $sformatf("%s: boot read %0d %0d cycles after the read before", name, r,
                             entry.cycle - prior.cycle));
         end
@@ -543,6 +744,35 @@ module achene_logic_tb;
             s = trace[i];
             check(!s.vsel && !s.prog, $sformatf("%s: vsel or prog during wake", name));
         end
+    endtask
+
+    task automatic wake_and_check(input string name, output int cycles);
+        wake_at_phase(name, -1.0, -1.0, cycles);
+    endtask
+
+    // Pulse WAKE where no rising edge samples it
+    task automatic wake_glitch(input string name, input realtime offset, input realtime width);
+        int wakes, reads, programs, falls;
+        logic was_valid;
+        was_valid = valid;
+        wakes = wake_starts;
+        reads = read_starts;
+        programs = program_starts;
+        falls = valid_falls;
+        start_trace();
+        @(posedge clk);
+        #(offset);
+        wake = 1'b1;
+        #(width);
+        wake = 1'b0;
+        ticks(SYNC_EDGES + 5);
+        tracing = 1'b0;
+        check(wake_starts == wakes && read_starts == reads && program_starts == programs
+              && launch_size == 0 && busy === 1'b0,
+              $sformatf("%s: a sequence started from a pulse no edge sampled", name));
+        check(valid === was_valid && valid_falls == falls, $sformatf("%s: valid changed", name));
+        $display("  %s: %0.1f ns pulse %0.1f ns after an edge started nothing, valid %b", name,
+                 width, offset, valid);
     endtask
 
     // Run one RD and check DOUT
@@ -558,7 +788,7 @@ module achene_logic_tb;
         quiet();
         addr = address;
         verify = with_verify;
-        run_request(REQUEST_RD, 20, cycles);
+        run_request(REQUEST_RD, 20, -1.0, -1.0, cycles);
         verify = 1'b0;
         check(cycles == 1 + READ_CYCLES,
               $sformatf("%s: RD took %0d cycles, expected %0d", name, cycles, 1 + READ_CYCLES));
@@ -658,6 +888,7 @@ module achene_logic_tb;
                  name, r, c, data, cycles, slen_cycles, whi_after);
     endtask
 
+
     // Hold a request high through reset release
     task automatic hold_through_reset(input int request, input string name);
         sample_t s;
@@ -680,12 +911,49 @@ module achene_logic_tb;
         ticks(2);
         quiet();
         drive(request, 1'b1);
-        @(posedge clk);
+        ticks(request == REQUEST_WAKE ? SYNC_EDGES : 1);
         #25;
         check(busy === 1'b1, {name, " raised again after reset not accepted"});
         quiet();
         drive(request, 1'b0);
         reset_macro();
+    endtask
+
+    // Release RSTN near a rising edge and check the sequencer leaves reset cleanly
+    // A negative offset releases it that many ns before the edge.
+    task automatic release_near_edge(input string name, input realtime offset);
+        realtime release_time;
+        int edges, cycles;
+        bit unknown;
+        quiet();
+        rstn = 1'b0;
+        #0.001;
+        check_reset_state(name);
+        ticks(2);
+        @(posedge clk);
+        #(offset < 0.0 ? PERIOD + offset : offset);
+        release_time = $realtime;
+        rstn = 1'b1;
+
+        // Watch every output for four cycles
+        unknown = 1'b0;
+        for (int i = 0; i < 400; i++) begin
+            #1;
+            if (output_parity() === 1'bx && !unknown) begin
+                unknown = 1'b1;
+                check(1'b0, $sformatf("%s: an output is unknown %0d ns after the release", name,
+                                      i + 1));
+            end
+        end
+        edges = edges_between(release_time, reset_rise);
+        check(reset_rise > release_time && (edges == RELEASE_EDGES
+              || (offset == 0.0 && edges == RELEASE_EDGES - 1)),
+              $sformatf("%s: reset ended %0d edges after the release, expected %0d", name, edges,
+                        RELEASE_EDGES));
+        check_reset_state({name, " after the release"});
+        wake_and_check({name, "_wake"}, cycles);
+        check(valid === 1'b1 && cal_tap === 3'd3, {name, ": wake after the release not valid"});
+        $display("  %s: reset ended %0d edges after the release", name, edges);
     endtask
 
     task automatic test_done(input string name);
@@ -711,7 +979,7 @@ module achene_logic_tb;
             failures++;
         end
         $display("reads timed = %0d", reads_timed);
-        $display("captures held = %0d", captures_held);
+        $display("captures quiet = %0d", captures_quiet);
         $display("captures checked = %0d", captures_checked);
         $display("failures = %0d", failures);
     endtask
@@ -726,7 +994,7 @@ module achene_logic_tb;
     end
 
     initial begin
-        int cycles;
+        int cycles, starts;
         sample_t s;
         launch_t entry;
         load_pattern();
@@ -740,8 +1008,7 @@ module achene_logic_tb;
         check_reset_state("power-up reset");
         ticks(3);
         quiet();
-        rstn = 1'b1;
-        ticks(2);
+        release_reset();
         check_reset_state("after release");
         test_done("reset_state");
 
@@ -762,14 +1029,35 @@ module achene_logic_tb;
         pass_low = 0;
         wake_and_check("wake_tap0", cycles);
         check(cal_tap === 3'd1 && valid === 1'b1, "wake_tap0: expected cal_tap 1");
+        check(last_wake_edges == 42,
+              $sformatf("wake_tap0: %0d cycles to VALID, expected 42", last_wake_edges));
         pass_low = 6;
         wake_and_check("wake_tap6", cycles);
         check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap6: expected cal_tap 7");
         pass_low = 7;
         wake_and_check("wake_tap7", cycles);
         check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap7: expected cal_tap 7");
+        check(last_wake_edges == 56,
+              $sformatf("wake_tap7: %0d cycles to VALID, expected 56", last_wake_edges));
         pass_low = 2;
         test_done("wake_taps");
+
+        // Test calibration reads still in flight when a tap passes
+        // Each tap's result is taken after the next tap's read has launched, so that read must be
+        // ignored whether it passes or fails.
+        $display("test wake_in_flight");
+        pass_low = 6;
+        pass_high = 6;
+        wake_and_check("wake_tap6_only", cycles);
+        check(cal_tap === 3'd7 && cal_fail === 1'b0,
+              "wake_tap6_only: the failing tap 7 read in flight was taken");
+        pass_low = 4;
+        pass_high = 7;
+        wake_and_check("wake_tap4", cycles);
+        check(cal_tap === 3'd5 && cal_fail === 1'b0 && valid === 1'b1,
+              "wake_tap4: the passing tap 5 read in flight was taken");
+        pass_low = 2;
+        test_done("wake_in_flight");
 
         // Test a wake with no passing tap
         $display("test wake_no_pass");
@@ -884,8 +1172,7 @@ module achene_logic_tb;
         addr = 8'h00;
         ticks(2);
         quiet();
-        rstn = 1'b1;
-        ticks(2);
+        release_reset();
         test_done("pgm_reset");
 
         // Test requests held high through reset
@@ -946,6 +1233,7 @@ module achene_logic_tb;
         // Test requests while a sequence runs
         $display("test busy_requests");
         wake_and_check("wake_before_busy", cycles);
+        starts = wake_starts + read_starts + program_starts;
         start_trace();
         addr = 8'h5F;
         din = 1'b1;
@@ -974,6 +1262,8 @@ module achene_logic_tb;
         entry = launches[launch_size - 1];
         check(launch_size == 20 && entry.row == 4'd15,
               $sformatf("busy_requests: %0d reads, expected 4 calibration and 16 boot", launch_size));
+        check(wake_starts + read_starts + program_starts == starts + 1,
+              "busy_requests: a request started a second sequence");
         for (int i = 0; i < trace_size; i++) begin
             s = trace[i];
             check(!s.prog && !s.vsel, "busy_requests: PGM, RD or VERIFY taken during a wake");
@@ -981,10 +1271,13 @@ module achene_logic_tb;
         check(valid === 1'b1, "busy_requests: wake not valid");
         test_done("busy_requests");
 
-        // Test that a wake clears VALID at once
+        // Test that a wake clears VALID at its acceptance
         $display("test wake_clears");
         quiet();
         wake = 1'b1;
+        ticks(SYNC_EDGES - 1);
+        #1;
+        check(valid === 1'b1 && busy === 1'b0, "wake_clears: valid cleared before acceptance");
         @(posedge clk);
         #1;
         check(valid === 1'b0 && busy === 1'b1, "wake_clears: valid not cleared at acceptance");
@@ -994,15 +1287,70 @@ module achene_logic_tb;
         check(valid === 1'b1, "wake_clears: valid not set again");
         test_done("wake_clears");
 
+        // Test WAKE raised at several phases of CLK
+        // WAKE is asynchronous to CLK. Each rise must start exactly one wake, and its fall nothing.
+        $display("test wake_phases");
+        foreach (phases[i]) begin
+            starts = wake_starts + read_starts + program_starts;
+            wake_at_phase($sformatf("wake_at_%0d_ns", phases[i]), 1.0 * phases[i], -1.0,
+                          cycles);
+            check(valid === 1'b1 && cal_tap === 3'd3,
+                  $sformatf("wake_at_%0d_ns: expected cal_tap 3 and valid", phases[i]));
+            ticks(SYNC_EDGES + 3);
+            check(wake_starts + read_starts + program_starts == starts + 1,
+                  $sformatf("wake_at_%0d_ns: the fall of WAKE started a sequence", phases[i]));
+        end
+        test_done("wake_phases");
+
+        // Test short WAKE pulses
+        // A pulse longer than a period always spans a rising edge. A shorter one starts a wake
+        // only when an edge samples it.
+        $display("test wake_pulses");
+        wake_at_phase("pulse_110_ns_at_1_ns", 1.0, 110.0, cycles);
+        wake_at_phase("pulse_110_ns_at_50_ns", 50.0, 110.0, cycles);
+        wake_at_phase("pulse_110_ns_at_99_ns", 99.0, 110.0, cycles);
+        wake_at_phase("pulse_20_ns_across_an_edge", 90.0, 20.0, cycles);
+        check(valid === 1'b1 && cal_tap === 3'd3, "wake_pulses: expected cal_tap 3 and valid");
+        wake_glitch("pulse_20_ns_between_edges", 30.0, 20.0);
+        test_done("wake_pulses");
+
+        // Test RSTN released near a rising edge
+        $display("test reset_release");
+        release_near_edge("release_1_ns_before", -1.0);
+        release_near_edge("release_1_ps_before", -0.001);
+        release_near_edge("release_at_the_edge", 0.0);
+        release_near_edge("release_1_ps_after", 0.001);
+        release_near_edge("release_1_ns_after", 1.0);
+
+        // Raise RD before the sequencer has seen it low after reset, which starts nothing
+        quiet();
+        rstn = 1'b0;
+        ticks(2);
+        quiet();
+        rstn = 1'b1;
+        wait (dut.reset_n === 1'b1);
+        #10;
+        starts = wake_starts + read_starts + program_starts;
+        addr = 8'h30;
+        rd = 1'b1;
+        ticks(4);
+        check(wake_starts + read_starts + program_starts == starts && busy === 1'b0,
+              "reset_release: an RD raised as reset ended was taken");
+        quiet();
+        rd = 1'b0;
+        read_and_check("rd_after_release", 8'h30, 1'b0, 3'd7);
+        test_done("reset_release");
+
         // Test the read timing over every read so far
         $display("test read_timing");
         ticks(4);
         check(reads_timed > 100, $sformatf("read_timing: only %0d reads timed", reads_timed));
-        check(captures_held > 100, $sformatf("read_timing: only %0d captures held", captures_held));
+        check(captures_quiet > 100,
+              $sformatf("read_timing: only %0d captures quiet", captures_quiet));
         check(captures_checked > 100,
               $sformatf("read_timing: only %0d captures checked", captures_checked));
-        $display("  read_timing: %0d reads timed, %0d captures held, %0d captures checked",
-                 reads_timed, captures_held, captures_checked);
+        $display("  read_timing: %0d reads timed, %0d captures quiet, %0d captures checked",
+                 reads_timed, captures_quiet, captures_checked);
         test_done("read_timing");
 
         report();

@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_COUNT = 17;
+    localparam int OUTPUT_COUNT = 18;
     localparam int RUN_CYCLES   = 700;
 
     logic         clk = 1'b0;
@@ -16,7 +16,7 @@ module reset_tb;
     logic         din = 1'b0;
     logic [15:0]  q = '0;
 
-    logic         en, fast, vsel, pcg, load, prog;
+    logic         en, fast, vsel, pcg, load, hold, prog;
     logic [2:0]   tap;
     logic [15:0]  row, whi;
     logic [13:0]  slen;
@@ -29,6 +29,7 @@ module reset_tb;
     bit checking = 1'b0;
     int samples = 0;
     int cycles = 0;
+    real release_offsets [4] = '{0.0, 0.001, 1.0, 99.999};
 
     achene_logic dut (.*);
 
@@ -36,11 +37,16 @@ module reset_tb;
     always #50 clk = ~clk;
 
     // Answer every read with a passing word
-    // The latches fall at the precharge and take REF0 0, REF1 1 and a fixed data word at SAEN.
+    // The latches take REF0 0, REF1 1 and a fixed data word at SAEN, and reset a few ns after
+    // HOLD falls.
     always @(posedge pcg) begin
-        q = '0;
         #130;
         q = 16'hAD5A;
+    end
+
+    always @(negedge hold) begin
+        #5;
+        q = '0;
     end
 
     function automatic string output_name(input int index);
@@ -50,18 +56,19 @@ module reset_tb;
             2:  return "vsel";
             3:  return "pcg";
             4:  return "load";
-            5:  return "prog";
-            6:  return "tap";
-            7:  return "row";
-            8:  return "whi";
-            9:  return "slen";
-            10: return "dout";
-            11: return "busy";
-            12: return "valid";
-            13: return "cal_fail";
-            14: return "ref_err";
-            15: return "cal_tap";
-            16: return "trim";
+            5:  return "hold";
+            6:  return "prog";
+            7:  return "tap";
+            8:  return "row";
+            9:  return "whi";
+            10: return "slen";
+            11: return "dout";
+            12: return "busy";
+            13: return "valid";
+            14: return "cal_fail";
+            15: return "ref_err";
+            16: return "cal_tap";
+            17: return "trim";
             default: return "?";
         endcase
     endfunction
@@ -82,18 +89,19 @@ module reset_tb;
         mark(2, ^vsel);
         mark(3, ^pcg);
         mark(4, ^load);
-        mark(5, ^prog);
-        mark(6, ^tap);
-        mark(7, ^row);
-        mark(8, ^whi);
-        mark(9, ^slen);
-        mark(10, ^dout);
-        mark(11, ^busy);
-        mark(12, ^valid);
-        mark(13, ^cal_fail);
-        mark(14, ^ref_err);
-        mark(15, ^cal_tap);
-        mark(16, ^trim);
+        mark(5, ^hold);
+        mark(6, ^prog);
+        mark(7, ^tap);
+        mark(8, ^row);
+        mark(9, ^whi);
+        mark(10, ^slen);
+        mark(11, ^dout);
+        mark(12, ^busy);
+        mark(13, ^valid);
+        mark(14, ^cal_fail);
+        mark(15, ^ref_err);
+        mark(16, ^cal_tap);
+        mark(17, ^trim);
         samples++;
     endtask
 
@@ -165,8 +173,26 @@ module reset_tb;
         @(negedge clk);
         rstn = 1'b1;
         $display("running WAKE after reset");
+        repeat (3) @(posedge clk);
         pulse(0, 3);
         wait (busy === 1'b0);
+
+        // Release RSTN close to a rising edge, then wake
+        // The release passes two flip-flops, so even a release at the edge itself leaves no
+        // register unknown.
+        foreach (release_offsets[i]) begin
+            $display("releasing RSTN %0.3f ns after a rising edge", release_offsets[i]);
+            @(negedge clk);
+            rstn = 1'b0;
+            #0.001;
+            sample_outputs();
+            repeat (2) @(posedge clk);
+            #(release_offsets[i]);
+            rstn = 1'b1;
+            repeat (3) @(posedge clk);
+            pulse(0, 3);
+            wait (busy === 1'b0);
+        end
         while (cycles < RUN_CYCLES)
             @(posedge clk);
         #80;
