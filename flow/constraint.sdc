@@ -49,8 +49,8 @@ set_input_delay {*}$outside -min 0 $chip_inputs
 # Budget the analog-facing outputs
 # The read benches launch these about 1 ns after the clock edge, and their worst capture setup
 # (28.4 ns) is 8.4 ns above the 20 ns taken for q, so each output must switch within 5 ns of
-# the edge that launches it. PCG, LOAD and HOLD also switch on the falling edge, so they are
-# held to both edges.
+# the edge that launches it. PCG and LOAD also switch on the falling edge and HOLD switches
+# only on it, so the three are held to both edges.
 set_output_delay {*}$outside -max 95 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 set_output_delay {*}$outside -max 45 $strobe_outputs
