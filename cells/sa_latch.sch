@@ -100,6 +100,14 @@ C {lab_pin.sym} 380 -120 0 0 {name=l49 sig_type=std_logic lab=INNF}
 C {lab_pin.sym} 420 -90 0 1 {name=l50 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 420 -120 0 1 {name=l51 sig_type=std_logic lab=VDDR}
 T {4/1.5: 6 um2 per side, offset sigma 7 mV with the latch pairs} 470 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 360 0 0 {name=MP10
+W=1 L=1.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 330 0 1 {name=l153 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 780 360 0 0 {name=l154 sig_type=std_logic lab=VDDR}
+C {lab_pin.sym} 820 390 0 1 {name=l155 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 820 360 0 1 {name=l156 sig_type=std_logic lab=VDDR}
+T {1/1.5, 2 fingers: the input pair's end dummies, held off on VDDR} 870 315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 60 0 0 {name=MP8
 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}

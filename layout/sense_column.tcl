@@ -653,10 +653,15 @@ proc frontends {} {
         {BL VSS}
 }
 
-# StrongARM latch; the input pair shares one diffusion, AABBBBAA between dummies on TAIL.
-# The inputs, the filtered inputs and the two sides of the latch run between VSS shields: a
-# switching net beside one side only would feed the decision back into one input, and INP beside
-# INN coupled every bitline to the shared VREF.
+# StrongARM latch; the input pair shares one diffusion, AABBBBAA between dummies held off on
+# VDDR. A dummy gate on TAIL lies beside INPF alone and couples the tail's step at SAEN into one
+# input. The inputs, the filtered inputs and the two sides of the latch run between VSS shields:
+# a switching net beside one side only would feed the decision back into one input, and INP
+# beside INN coupled every bitline to the shared VREF.
+#
+# Each pair of the latch is drawn side by side and mirrored, so that the two sides reach the
+# spine on tracks of nearly equal length and carry the same load. The nfet pairs on OUTA and
+# OUTB face their drains inward, which puts MN9's source and not OUTA beside X2.
 proc latch {} {
     lassign [unit_strings 4 {1} {INP INPF} {2} {INN INNF}] tops bottoms
     block sa_latch [list {
@@ -664,9 +669,9 @@ proc latch {} {
         {mos MP2 pfet {w 4 l 0.5} {CKB VDDR} DONEB VDDR}
         {mos MP5 pfet {w 1 l 2} {TAIL VDDR} CKB VDDR}
         {mos MP67 pfet {w 1 l 1.5 nf 10} {TAIL TAIL X1 TAIL X2 TAIL X2 TAIL X1 TAIL TAIL}
-            {TAIL INPF INPF INNF INNF INNF INNF INPF INPF TAIL} VDDR}
+            {VDDR INPF INPF INNF INNF INNF INNF INPF INPF VDDR} VDDR}
         {mos MP8 pfet {w 4 l 1} {OUTA X1} OUTB VDDR}
-        {mos MP9 pfet {w 4 l 1} {OUTB X2} OUTA VDDR}
+        {mos MP9 pfet {w 4 l 1} {X2 OUTB} OUTA VDDR}
         {mos MP3 pfet {w 2 l 0.5} {DONEA VDDR} Q VDDR}
         {mos MP4 pfet {w 2 l 0.5} {DONEB DONEA} QB VDDR}
         {mos MP12 pfet {w 2 l 0.5} {QA VDDR} OUTB VDDR}
@@ -683,11 +688,11 @@ proc latch {} {
         {mos MN3 nfet {w 1 l 0.5} {DONEB VSS} Q VSS}
         {mos MN4 nfet {w 1 l 0.5} {DONEB VSS} QB VSS}
         {mos MN7 nfet {w 1 l 0.5} {X1 VSS} CKB VSS}
-        {mos MN9 nfet {w 1 l 0.5} {OUTA VSS} CKB VSS}
-        {mos MN5 nfet {w 2 l 1} {OUTA VSS} OUTB VSS}
-        {mos MN6 nfet {w 2 l 1} {OUTB VSS} OUTA VSS}
+        {mos MN8 nfet {w 1 l 0.5} {VSS X2} CKB VSS}
+        {mos MN9 nfet {w 1 l 0.5} {VSS OUTA} CKB VSS}
         {mos MN10 nfet {w 1 l 0.5} {OUTB VSS} CKB VSS}
-        {mos MN8 nfet {w 1 l 0.5} {X2 VSS} CKB VSS}
+        {mos MN5 nfet {w 2 l 1} {VSS OUTA} OUTB VSS}
+        {mos MN6 nfet {w 2 l 1} {OUTB VSS} OUTA VSS}
         {mos MN11 nfet {w 1 l 0.5} {QN QS} OUTB VSS}
         {mos MN12 nfet {w 1 l 0.5} {QN QS} Q VSS}
         {mos MN13 nfet {w 2 l 0.5} {QS VSS} SAEN VSS}
