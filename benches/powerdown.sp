@@ -1,22 +1,29 @@
-read-domain power-down current in three cases
+read-domain power-down current in three cases, two runs
 .include $ROOT/build/cases/stored_pattern.spice
 .include $ROOT/build/rtl/achene_logic.inc
 .include $ROOT/benches/macro_logic.inc
 
-* VDDC first, then the read supply ramps with the logic in reset. After a full wake the macro
-* returns to power-down, and last VDDC is removed with the read supply still up.
-vddc vddc 0 pwl(0 0 100n {vcore} 11u {vcore} 12u 0)
+* Case 1 ramps the read supply with the logic in reset and ends there. Case 2 ramps it in reset
+* too, wakes, returns to power-down and then removes VDDC with the read supply still up.
+.param pd_case=2
+.param t_release={pd_case == 1 ? 20u : 1451n}
+.param t_core_off={pd_case == 1 ? 20u : 8u}
+.param t_end={pd_case == 1 ? 3u : 11u}
+vcase pd_case 0 {pd_case}
+rcase pd_case 0 1meg
+vddc vddc 0 pwl(0 0 100n {vcore} {t_core_off} {vcore} {t_core_off + 1u} 0)
 vddr vddr 0 pwl(0 0 200n 0 1200n {vdd})
 vpp vpp 0 pwl(0 0 200n 0 1200n {vdd})
 
-* 10 MHz clock through the pad's 50 Ohm, stopped with VDDC
-vclk clk_s 0 pulse(0 {vcore} 199.5n 1n 1n 49n 100n 108)
+* 10 MHz clock through the pad's 50 Ohm, stopped before VDDC falls
+vclk clk_s 0 pulse(0 {vcore} 199.5n 1n 1n 49n 100n {floor((t_core_off - 200n) / 100n)})
 rclk clk_s clk 50
 
 * user inputs
-vrstn rstn_s 0 pwl(0 0 2850n 0 2851n {vcore} 11u {vcore} 11.001u 0)
+vrstn rstn_s 0 pwl(0 0 {t_release - 1n} 0 {t_release} {vcore} {t_core_off} {vcore} {t_core_off + 1n} 0)
 rrstn rstn_s rstn 100
-vwake wake_s 0 pwl(0 0 3220n 0 3221n {vcore} 3720n {vcore} 3721n 0)
+vwake wake_s 0 pwl(0 0 {t_release + 269n} 0 {t_release + 270n} {vcore} {t_release + 769n} {vcore}
++ {t_release + 770n} 0)
 rwake wake_s wake 100
 vlow user_low 0 0
 rrd user_low rd 100
@@ -37,39 +44,39 @@ raddr0 user_low addr0 100
 * bypass (design notes).
 .options klu method=gear xtrtol=7 bypass=1
 
-.tran 5n 14u
+.tran 5n {t_end}
 .control
 set num_threads=1
-save vddc valid i(vddr) i(vpp)
+save vddc valid pd_case i(vddr) i(vpp)
 run
 
 * Average the read-domain current once each case has settled
 let iread = -(i(vddr) + i(vpp))
-meas tran ipd_reset avg iread from=2.5u to=2.9u
-meas tran t_valid when v(valid)=0.9 rise=1
-meas tran ipd_wake avg iread from=10u to=10.9u
-meas tran ipd_core_off avg iread from=13.5u to=14u
-let ipd_reset_ua = ipd_reset * 1e6
-let ipd_wake_ua = ipd_wake * 1e6
-let ipd_core_off_ua = ipd_core_off * 1e6
-echo "ipd_reset_ua = $&ipd_reset_ua"
-echo "ipd_wake_ua = $&ipd_wake_ua"
-echo "ipd_core_off_ua = $&ipd_core_off_ua"
-
-* Report the worst of the three
-let ipd_read_ua = ipd_reset_ua
-if ipd_wake_ua gt ipd_read_ua
-    let ipd_read_ua = ipd_wake_ua
-end
-if ipd_core_off_ua gt ipd_read_ua
-    let ipd_read_ua = ipd_core_off_ua
-end
-
-* The after-wake case needs the wake over, and the macro idle, before its window at 10 us
-if t_valid lt 9.5u
-    echo "ipd_read_ua = $&ipd_read_ua"
+let pd_case = v(pd_case)[0]
+if pd_case lt 1.5
+    meas tran ipd_reset avg iread from=2.5u to=2.9u
+    let ipd_reset_ua = ipd_reset * 1e6
+    echo "ipd_reset_ua = $&ipd_reset_ua"
+    echo "ipd_read_ua = $&ipd_reset_ua"
 else
-    echo "powerdown: VALID rose at $&t_valid s, too late for the window after the wake"
+    meas tran t_valid when v(valid)=0.9 rise=1
+    meas tran ipd_wake avg iread from=7u to=7.9u
+    meas tran ipd_core_off avg iread from=10.5u to=11u
+    let ipd_wake_ua = ipd_wake * 1e6
+    let ipd_core_off_ua = ipd_core_off * 1e6
+    echo "ipd_wake_ua = $&ipd_wake_ua"
+    echo "ipd_core_off_ua = $&ipd_core_off_ua"
+
+    * Report the worse of the two, once the wake is over and the macro idle before its window
+    let ipd_read_ua = ipd_wake_ua
+    if ipd_core_off_ua gt ipd_read_ua
+        let ipd_read_ua = ipd_core_off_ua
+    end
+    if t_valid lt 6.6u
+        echo "ipd_read_ua = $&ipd_read_ua"
+    else
+        echo "powerdown: VALID rose at $&t_valid s, too late for the window after the wake"
+    end
 end
 .endc
 .end
