@@ -7,7 +7,7 @@ column read of an unblown cell
 .tran 5n 800n
 .control
 set num_threads=1
-save @rgap0[i] v(bl0) v(q0) v(saen)
+save @rgap0[i] v(saen)
 run
 
 * Peak current of the row 0 link over the whole read, EN high from 300 to 700 ns, latch kickback
