@@ -43,6 +43,7 @@ raddr0 user_low addr0 100
 set num_threads=1
 save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc) clk capture
 save qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
+save en cal_tap2 cal_tap1 cal_tap0 xdut.saen xdut.vref xdut.xarray.bl0
 * Nothing is measured after VALID, so the run ends once VALID is high at the lowest core supply
 * (1.4 V is above half of the highest); a wake that never sets VALID runs to 7.5 us and fails.
 stop when v(valid) > 1.4
@@ -92,5 +93,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(capture) v(vddc) v(qc0) v(qc1) v(qc2) v(qc3) v(qc4) v(qc5) v(qc6)
 + v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15)
+
+* Write the datasheet's wake waveforms, column 0 as the drawn column sees it
+wrdata wake_waves.txt v(wake) v(en) v(xdut.saen) v(xdut.xarray.bl0) v(xdut.vref) v(qc0)
++ v(cal_tap2) v(cal_tap1) v(cal_tap0) v(valid)
 .endc
 .end

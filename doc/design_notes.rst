@@ -1400,3 +1400,194 @@ still running on one core during the first 35 minutes of this CI run. The model 
 corner gave the model's threshold within 0.86 to 1.71 % of the transistor search (tt 0.86, ss
 1.43, ff 1.01, sf 1.71, fs 1.18 %), and the load fault's copy moved it to 11.8 to 12.5 % at
 the five corners, where the row failed as it must.
+
+Reads two cycles apart
+----------------------
+
+The reads of a wake now launch two cycles apart, each at the capture edge of the read before.
+The next read's precharge starts on that edge and pulls the replica bitline down, so TRIP and the
+selected tap fall within a few nanoseconds and would reset the latches before the output
+flip-flops have held them long enough. The logic therefore drives a new strobe, HOLD, from a
+falling-edge register: it rises in the middle of each read's second cycle, after SAEN has fired
+at any tap, and falls at the falling edge where the next read's LOAD rises. In the SAEN delay the
+enable gate became EN and (sel or HOLD and SAEN), so HOLD alone never fires SAEN but keeps it up
+once it has fired. HOLD reaches that gate through one starved delay stage like those of the tap
+line (about 6 ns at tt), so the latches reset a few nanoseconds after LOAD rises and before the
+replica trips again. HOLD and LOAD leave the same falling-edge register through equal buffers and
+up-shifters, so the hold margin is half a cycle plus read-domain delays and does not rest on the
+logic's own delays. The latch's output stage holds its state while SAEN is high, with the input
+pair off after its self-timed reset, so the bitline and VREF may swing through the precharge
+underneath it.
+
+The wake bench measures the hold margin at every capture of the wake, so each corner's run shows
+that a resolved latch holds through the next read's precharge. Runs of ``signoff sim
+signoff/achene_trim.toml wake`` on the tree of this change, before the latch repair below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake time
+     - Mean boot current
+     - Setup, worst capture
+     - Hold, worst capture
+     - Bit errors
+   * - tt
+     - 4.184 us
+     - 0.626 mA
+     - 105.7 ns
+     - 60.59 ns
+     - 0
+   * - ss
+     - 4.184 us
+     - 0.524 mA
+     - 99.4 ns
+     - 61.92 ns
+     - 0
+   * - ff
+     - 4.184 us
+     - 0.756 mA
+     - 110.1 ns
+     - 60.03 ns
+     - 0
+
+The wake took 5.68 us before (CI run of commit 3b2dde3), and it now takes 42 cycles from the WAKE
+rise to VALID with tap 0 passing, three of them in the WAKE synchroniser and the edge detector.
+The mean boot current rises because the same reads take less time: at tt 0.626 mA over 4.184 us
+is 2.62 nC a wake, against 0.465 mA over 5.68 us, 2.64 nC, before. The access bench's three
+reads from power-down are single reads, in which HOLD falls with no precharge behind it and SAEN
+stays up until EN falls, so its figures did not move (403.95 ns, 60.70 to 86.29 ns of setup and
+107.42 to 108.00 ns of hold at tt, ``signoff sim ... access --corner tt``).
+
+RSTN has to span a clock edge
+-----------------------------
+
+The first wake with the reset synchroniser never started. The benches released RSTN at 301 ns,
+so the sequencer left reset at the 500 ns edge and first sampled WAKE at 600 ns, after its rise
+at 521 ns. The synchroniser resets high, as the edge detector does, so that a request held high
+through reset starts nothing, and a WAKE that is already high when reset ends is therefore never
+seen. An earlier release at 151 ns failed too, because the clock starts at 200 ns: the release
+flip-flops never saw RSTN low at a clock edge, so the rest of the sequencer was never reset and
+stayed unknown. The benches now release RSTN at 251 ns, after one clock edge, and raise their
+first request at least two edges after the release (the memory stimulus in
+``benches/stimulus.py`` likewise, and ``powerdown`` at 2851 ns before its wake). The datasheet
+states both conditions.
+
+The drawn latch's systematic offset
+-----------------------------------
+
+The drawn latch's offset came from its nfet row, which put X1's reset device about 17 um further
+from the riser spine than X2's. X1 therefore extracted at 35.99 fF against 34.09 fF for X2, and
+the model bench read -20.4 mV in the drawn column (``signoff sim ... model --corner tt`` on
+commit f6768f5). Each pair of the latch is now drawn side by side and mirrored in the order MN7
+MN8 MN9 MN10 MN5 MN6, and MP9 mirrors MP8. The order of the review's trial alone, with the
+dummies moved, left the drawn latch 4.1 mV from the schematic at tt, because OUTB then carried
+1.08 fF more than OUTA and X2 coupled to OUTA more than X1 to OUTB. The pairs on OUTA and OUTB
+therefore face their drains inward, so that X2 lies beside MN9's source rather than OUTA. The
+input pair's dummies are held off on VDDR, because on TAIL their gates coupled the tail's step
+into INPF alone (0.78 fF more than into INNF), and the schematic latch carries them as MP10 so
+that LVS matches. X1 and X2 now extract at 35.95 and 35.96 fF, and ``signoff run
+signoff/sense_column.toml`` passes with a column threshold of 5.98 to 7.87 kOhm on the tree of
+commit c8179a2. The column is 175.3 by 283.3 um, 0.3 um taller for the dummies' VDDR track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn latch
+     - Schematic latch, mismatch off
+     - rth_error_pct
+   * - tt
+     - -1.55 mV
+     - -2.40 mV
+     - 1.27 %
+   * - ss
+     - -1.16 mV
+     - -1.70 mV
+     - 0.95 %
+   * - ff
+     - -1.85 mV
+     - -3.22 mV
+     - 0.99 %
+   * - sf
+     - -2.13 mV
+     - -2.05 mV
+     - 1.83 %
+   * - fs
+     - -0.97 mV
+     - -2.52 mV
+     - 0.91 %
+
+The drawn figures are from ``signoff sim signoff/achene_trim.toml model --corner
+tt,ss,ff,sf,fs`` on commit c8179a2, and the schematic latch's from its deck in the model bench run
+by hand with mismatch off in the same run folders. The drawn latch is within 1.6 mV of the
+schematic latch at every corner.
+
+Error rates as bounds
+---------------------
+
+The latch offset sigma rests on ten fixed-seed mismatch samples, and a sigma measured from ten
+draws can be as much as 1.645 times too small at 95 % confidence. The model therefore uses the
+upper bound s sqrt((n - 1) / chi2_0.05(n - 1)), with the chi-square quantile found by bisection
+on the regularised lower incomplete gamma function. At tt the sample sigma of 7.92 mV becomes
+13.02 mV, and 13.03 mV with the 0.28 mV noise estimate. The margin of a 12 kOhm blown link falls
+from 29.0 to 17.6 sigma, and the normal tail gives 5e-70 in place of 1.7e-185. Neither rate
+rests on anything the samples show, so the bench states any rate below 1e-12 as that bound, says
+so in its log and prints the margin in sigma (``margin_weakest_sigma``) beside it. ``ber_tail``
+moves only from 2.24e-7 to 2.47e-7 at tt and from 9.39e-7 to 1.01e-6 at ss, because most of it
+comes from the assumed tail and not from the latch. The post-program distribution is now read
+from ``model/fuse_distribution.toml`` with its earlier values, and the bench copies the file into
+its run folder so that the tail-weight curve is drawn from the run's own input. The figures are
+from ``signoff sim ... model`` at tt on commit f6768f5 before the change and at all five corners
+on commit 502be46 after it, where the margin was 13.9 (ss) to 22.1 (ff) sigma.
+
+Calibration on slow bitlines
+----------------------------
+
+The bitline settles in a few nanoseconds at this size, so tap 0 passed in every wake and
+calibration had only ever kept tap 1 on transistors. The wake bench takes a parameter
+``cbl_added`` that puts the same capacitance on every bitline of the array, data and reference
+columns alike, and none on the replica, so the bitlines settle slower than the replica trips.
+Wakes at tt on the tree of this change (``signoff sim ... wake --corner tt --at cbl_added=X``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added capacitance
+     - Taps that failed
+     - Kept tap
+     - Wake time
+     - Bit errors
+   * - 0
+     - none
+     - 1
+     - 4.184 us
+     - 0
+   * - 2 pF
+     - 0 and 1
+     - 3
+     - 4.584 us
+     - 0
+   * - 4 pF
+     - 0 to 5
+     - 7
+     - 5.384 us
+     - 0
+
+Every calibration read that failed read REF1 as 0 with REF0 right, as a slow bitline must. The
+2 pF case is an own row at tt (calibration_late_tap, kept tap at least 2, and
+calibration_late_tap_errors, no bit error with VALID high), and the kept tap is printed as
+``kept_tap`` in every wake.
+
+The power-down cases in two runs
+--------------------------------
+
+The powerdown bench ran its three cases in one 14 us transient, 19 CPU minutes in the CI run of
+commit 3b2dde3. It now takes a parameter ``pd_case``. Case 1 ramps the read supply with the logic
+in reset and ends at 3 us, and case 2 ramps it in reset too, wakes, returns to power-down and
+then removes VDDC with the read supply still up, as the old run did after its wake. The locked row
+powerdown_current runs case 2 and prints the worse of its two windows, and an own row,
+powerdown_reset_ramp, holds case 1 to the same 1 uA. ``signoff sim ... powerdown --corner ff``
+gave 0.1164 uA in case 1 (0.8 CPU minutes) and 0.1155 uA after the wake and 0.1092 uA with VDDC
+at 0 V in case 2 (10.1 CPU minutes), where the CI run of commit 3b2dde3 gave 0.114 uA as the worst
+of the three.
