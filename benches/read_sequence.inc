@@ -1,10 +1,12 @@
 * Read of row 0 from power-down at core levels, as the sequencer drives it
 * Needs .param vsel_level, tap0_level, tap1_level, tap2_level (0 or 1).
 
-* supplies, VPP tied to the read supply outside program mode
-vddr vddr 0 pwl(0 0 50n {vdd})
-vpp vpp 0 pwl(0 0 50n {vdd})
-vddc vddc 0 pwl(0 0 50n {vcore})
+* Supplies, VPP tied to the read supply outside program mode. They stand at their levels from
+* the operating point on, with EN low, so that every run starts in power-down without simulating
+* a supply ramp, which took a fifth of a read's time points.
+vddr vddr 0 {vdd}
+vpp vpp 0 {vdd}
+vddc vddc 0 {vcore}
 
 * EN and FAST one cycle ahead of the launch at 400 ns, 1 ns edges through 100 Ohm
 ven en_s 0 pwl(0 0 300n 0 301n {vcore} 700n {vcore} 701n 0)
