@@ -5,10 +5,11 @@ column reads under mismatch, fuses at 500 Ohm and 12 kOhm
 .param vsel_level=0 tap0_level=1 tap1_level=0 tap2_level=0
 .include $ROOT/benches/column_fixture.inc
 
-* supplies, VPP tied to the read supply outside program mode
-vddr vddr 0 pwl(0 0 50n {vdd})
-vpp vpp 0 pwl(0 0 50n {vdd})
-vddc vddc 0 pwl(0 0 50n {vcore})
+* Supplies, VPP tied to the read supply outside program mode. They stand at their levels from
+* the operating point on, with EN low, so each sample starts in power-down without a supply ramp.
+vddr vddr 0 {vdd}
+vpp vpp 0 {vdd}
+vddc vddc 0 {vcore}
 
 * EN and FAST one cycle ahead, then reads launched at 400 ns (row 0) and 600 ns (row 1)
 ven en_s 0 pwl(0 0 300n 0 301n {vcore} 900n {vcore} 901n 0)
