@@ -66,11 +66,12 @@ Pins
    * - RSTN
      - in
      - core
-     - reset, active low, asynchronous assertion; holds the macro in power-down
+     - reset, active low, asserted at once and released through two flip-flops; holds the
+       macro in power-down
    * - WAKE
      - in
      - core
-     - a rising edge starts calibration and boot-load
+     - a rising edge starts calibration and boot-load; may be asynchronous to CLK
    * - RD
      - in
      - core
@@ -191,6 +192,14 @@ BUSY is low, and each must be seen low after reset before a rise counts. ADDR, D
 are registered at the edge that accepts PGM or RD. WAKE, RD and VERIFY are ignored while PGM is
 high.
 
+WAKE passes a two-flop synchroniser, so you may drive it from the sleep controller's own clock.
+A rise of WAKE is accepted at the third rising CLK edge after it, when BUSY is low at that edge.
+Keep WAKE high for at least one CLK period, because a shorter pulse starts a wake only when an
+edge happens to sample it. RD and PGM are taken at once, so an RD raised together with WAKE runs
+and the WAKE is lost. RSTN clears the macro at once and is released through two flip-flops:
+hold it low across at least one rising CLK edge, and raise WAKE, RD or PGM only after the third
+edge that follows its release.
+
 Power-down
     After reset and after every sequence the read domain draws almost nothing: the divider and
     the front ends are gated off, every row line is low and the latches are reset. VDDC may be
@@ -202,8 +211,10 @@ Wake
     tap plus one, at most 7, is kept in CAL_TAP. If no tap passes, CAL_FAIL is set and tap 7 is
     used. The 16 rows are then read into TRIM and the reference bits of every row are checked.
     VALID rises if calibration passed and no reference bit was wrong (otherwise REF_ERR), and
-    the macro returns to power-down. A wake takes 57 cycles when tap 0 passes and 76 when only
-    tap 7 does.
+    the macro returns to power-down. The reads of a wake launch two cycles apart, each at the
+    capture edge of the one before, while HOLD keeps the latches through the next read's
+    precharge. A wake takes 42 cycles from the WAKE rise to VALID when tap 0 passes and 56 when
+    only tap 7 does, three of them in the synchroniser and the edge detector.
 
 Read
     A rising edge of RD reads row ADDR[7:4] at CAL_TAP into DOUT, from power-down, in four
@@ -230,11 +241,12 @@ Program
 Timing
 ------
 
-Every core input is sampled on the rising edge of CLK. WAKE, RD and PGM reach their edge
-detectors without a synchroniser, so you must meet their setup and hold times. The figures are
-from the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
-3b2dde3).
+Every core input is sampled on the rising edge of CLK. RD, PGM, VERIFY, ADDR and DIN are
+synchronous, so you must meet their setup and hold times. WAKE passes a synchroniser and may
+change at any time; its figures below hold for a WAKE launched from CLK. The figures are from
+the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries with a 5 % derate, the worse corner of each (``flow`` bench, ``signoff sim`` on commit
+cd62fc5).
 
 .. list-table::
    :header-rows: 1
@@ -248,30 +260,38 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      - 100 ns
      -
      - specification
-   * - WAKE setup to CLK
-     - 5.73 ns
+   * - WAKE setup to CLK, launched from CLK
+     - 0.43 ns
      -
      - routed logic
-   * - WAKE hold after CLK
-     - 0.01 ns
+   * - WAKE hold after CLK, launched from CLK
+     - 0.14 ns
      -
      - routed logic
    * - RD setup to CLK
-     - 4.31 ns
+     - 4.30 ns
      -
      - routed logic
    * - RD hold after CLK
-     - 0.01 ns
+     - 0.07 ns
      -
      - routed logic
    * - PGM setup to CLK
-     - 4.72 ns
+     - 3.97 ns
      -
      - routed logic
    * - PGM hold after CLK
-     - 0.89 ns
+     - 0.84 ns
      -
      - routed logic
+   * - RSTN low, across a rising CLK edge
+     - 1 cycle
+     -
+     - sequencer
+   * - RSTN release to the first request
+     - 3 edges
+     -
+     - sequencer
    * - ADDR, DIN, VERIFY, RSTN release: valid after CLK
      -
      - 30 ns
@@ -293,7 +313,7 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      - 21.5 us
      - sequencer count
 
-The hold figures round up the worst of the two corners (0.004 ns for WAKE and 0.007 ns for RD).
+The hold figures round up the worst of the two corners (0.136 ns for WAKE and 0.065 ns for RD).
 The access time counts one cycle to sample RD, one cycle of VREF fast start and 205 ns from the
 read's launch to DOUT, and it is the same at every corner because DOUT changes on a clock edge.
 

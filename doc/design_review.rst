@@ -398,6 +398,112 @@ pull-down's saturation, which stays open with its analysis.
        within 0.12 % and 0.5 ns, in 42 minutes.
      - ``make step-check``, recorded in the design notes ("The step-tolerance check")
 
+Review of the signed-off macro and of the plan's next steps
+-----------------------------------------------------------
+
+Commit 49ac1e7, on which both configurations end ``SIGNOFF PASS``, was reviewed by reading its
+layout script, extracted netlist, model, flow, logic and datasheet, with the latch deck and the
+model bench run at tt. The plan's next steps (reads two cycles apart, the synchronisers, the
+spare column and the byte program loop, and the sign-off budget) were reviewed by reading and
+hand arithmetic. The rows below are those taken with reads two cycles apart. R5-3, R5-6 and the
+other rows of the plan's review belong to the spare column and the program loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The drawn latch has about -20 mV of systematic offset against -2 to -6 mV for the
+       schematic latch, from its internal drain nodes X1 and X2 (35.99 against 34.09 fF): the
+       nfet row put X1's reset device 17.4 um further from the riser spine than X2's.
+     - serious
+     - Each latch pair is drawn side by side and mirrored (MN7 MN8 MN9 MN10 MN5 MN6, MP9 mirroring
+       MP8), the OUTA and OUTB pairs face their drains inward, and the input pair's dummies sit
+       on VDDR (MP10 in the schematic). X1 and X2 extract at 35.95 and 35.96 fF, and the drawn
+       latch is within 1.6 mV of the schematic latch at every corner, with model_agreement at
+       0.91 to 1.83 % (``signoff sim ... model`` at five corners on commit c8179a2; design notes,
+       "The drawn latch's systematic offset"). The sense column's configuration ends ``SIGNOFF
+       PASS`` with 5.98 to 7.87 kOhm.
+     - ``model`` (model_agreement, the drawn latch's offset printed at every corner); the sense
+       column's configuration (DRC, LVS, column_threshold)
+   * - R5-2
+     - Tap 0 passes at every corner, so calibration has only ever kept tap 1 on transistors; the
+       search past tap 0 and CAL_FAIL ran only in the logic bench.
+     - serious
+     - A wake case with 2 pF added to every bitline of the array (bench parameter
+       ``cbl_added``): taps 0 and 1 fail, tap 3 is kept, every bit reads right and VALID rises
+       (4.584 us). With 4 pF taps 0 to 5 fail and tap 7 is kept, also with every bit right
+       (``signoff sim ... wake --corner tt --at cbl_added=2p`` and ``4p``; design notes,
+       "Calibration on slow bitlines").
+     - ``wake`` (own rows calibration_late_tap, kept tap at least 2, and
+       calibration_late_tap_errors, at tt)
+   * - R5-4
+     - WAKE and the release of RSTN reach about 14 flip-flops unsynchronised, so a WAKE from a
+       sleep controller on another clock could clear VALID without a wake or start a plain read.
+     - moderate
+     - A two-flop synchroniser on WAKE, reset high; RSTN asserted at once and released through two
+       flip-flops. RD, PGM, ADDR, DIN and VERIFY stay synchronous, with their setup and hold from
+       the flow in the datasheet. The logic bench raises WAKE at six phases of CLK and in four
+       short pulses, each starting exactly one wake, and releases RSTN at five offsets within
+       1 ns of an edge with every output known (logic bench of commit 138dae1).
+     - ``logic`` (logic_bench, logic_reset); ``flow`` (pin requirements)
+   * - R5-5
+     - ber_weakest was printed as 2.2e-287 to 2.1e-116 from an offset sigma of ten samples, and
+       ber_tail is mostly the assumed tail weight.
+     - moderate
+     - The offset sigma is taken at its upper 95 % bound (1.645 times the sample sigma for ten
+       samples), a rate below 1e-12 is stated as an extrapolated bound of 1e-12, the margin is
+       printed in sigma (13.9 to 22.1), the distribution is an input
+       (``model/fuse_distribution.toml``), and the datasheet draws the error rate against the
+       tail weight (``signoff sim ... model`` at five corners on commit 502be46).
+     - ``model`` (model_ber_weakest, model_ber_tail); the datasheet's tail-weight curve
+   * - R5-7
+     - The datasheet gives the boot current min, typical and max all as 0.465 mA and the CI aim
+       as 45 minutes where the specification says 30; the wake figure is a bar chart of phases,
+       not a simulation.
+     - minor
+     - The datasheet gives the boot current over the corners, the CI aim of 30 minutes, which
+       pins are synchronous, and the wake drawn from the tt wake's own waveforms
+       (``wake_waves.txt`` written by the wake bench, drawn by ``doc/plots.py``). The couplings
+       under the latch risers are not carried in the schematic columns; that part stays open.
+     - reading the datasheet; ``wake`` at tt
+   * - R5-8
+     - In a shell without PDK_ROOT, Magic's rc file falls back to a path under HOME, cannot find
+       its technology file and exits 0, so ``make layout`` passes without a GDS.
+     - minor
+     - The Makefile exports PDK_ROOT and PDK with their defaults, and the layout rule removes the
+       GDS first and fails when Magic has not written it. On a fresh clone in a shell without
+       PDK_ROOT and PDK, with an empty HOME, ``make layout`` wrote the GDS; with PDK_ROOT set to
+       a folder without the kit it failed with "magic wrote no build/layout/sense_column.gds".
+     - ``make layout`` on a fresh clone
+   * - P2-3
+     - The benches that reads two cycles apart do not touch already take 108 of a 150-minute
+       budget, and two-cycle reads save only a few percent of a wake.
+     - serious
+     - Measured first (design notes, "Where a run's time goes, measured again"): device
+       evaluation is about three quarters of every run, netlist expansion a few seconds, and a
+       read costs the same whether it is one or two cycles from the next. Trials start from an
+       operating point in power-down in place of a supply ramp, the powerdown cases run as two
+       runs, and the figures of the CI run are in the design notes. The budget is not met on
+       this machine; the attempts and the best figure are recorded there and in
+       ``signoff/pending``.
+     - CPU minutes of each bench in the CI run (design notes)
+   * - P2-5
+     - HOLD released at the falling edge would give 50 ns plus the reset delay against the 50 ns
+       rows, partly on the co-simulation's interface delays.
+     - moderate
+     - HOLD and LOAD leave the same falling-edge register, and HOLD reaches the SAEN gate
+       through a read-domain delay stage (about 6 ns), so the latches reset after the next
+       read's LOAD rises and before its replica trips. The wake's worst hold margin is 60.0 to
+       61.9 ns at tt, ss and ff (``signoff sim ... wake``; design notes, "Reads two cycles
+       apart").
+     - ``wake`` (own row wake_capture_hold, every corner); ``access`` (capture_hold)
+
 Run times
 ---------
 

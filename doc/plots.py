@@ -18,12 +18,6 @@ import fuse_read  # noqa: E402
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
-# Sequencer cycles of a wake when tap 0 passes, 57 in all
-CLOCK_NS = 100
-PHASES = [("VREF fast start", 2), ("calibration, one read", 3), ("boot-load, 16 reads", 48),
-          ("drain and finish", 4)]
-
-
 def read_values(run):
     """Rows of spec/values.csv as {row: [(where, value)]}."""
     path = os.path.join(run, "spec", "values.csv")
@@ -88,23 +82,53 @@ def temperature_plot(rows, row, label, limits, legend, out):
     figure.savefig(out)
 
 
-def wake_plot(rows, out):
-    figure, axes = small_figure()
-    start = 0.0
-    for index, (name, cycles) in enumerate(PHASES):
-        length = cycles * CLOCK_NS / 1000
-        axes.barh(0, length, left=start, color=f"C{index}", label=name)
-        start += length
-    measured = [value for _, value in rows["wake_time"]]
-    axes.plot(measured, [0.6] * len(measured), "kv")
-    axes.annotate(f"wake_time, 5 corners: {min(measured):.2f} to {max(measured):.2f} us",
-                  (min(measured) + 0.3, 0.75), fontsize=7, ha="left")
-    axes.axvline(20, color="red", linewidth=1)
-    axes.set_xlim(0, 21)
-    axes.set_ylim(-0.6, 1.2)
-    axes.set_yticks([])
-    axes.set_xlabel("time from WAKE (us)")
-    axes.legend(fontsize=7, loc="upper right")
+def read_waves(path):
+    """Columns of an ngspice wrdata file with one time scale, by vector name."""
+    if not os.path.exists(path):
+        sys.exit(f"plots: no wake waveforms at {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        sys.exit(f"plots: {path} does not hold one column a name")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def wake_plot(run, out):
+    """The tt wake from its own run: requests and flags, SAEN, column 0's bitline against VREF,
+    its received latch output and the kept tap."""
+    waves = read_waves(os.path.join(run, "spec", "wake", "tt", "wake_waves.txt"))
+    wake = waves["v(wake)"]
+    start = waves["time"][np.argmax(wake > 0.5 * wake.max())]
+    time = (waves["time"] - start) * 1e6
+    tap = 4 * (waves["v(cal_tap2)"] > 0.9) + 2 * (waves["v(cal_tap1)"] > 0.9) + (waves["v(cal_tap0)"] > 0.9)
+
+    # Stack the traces on one time axis
+    figure, axes = plt.subplots(5, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
+    axes[0].plot(time, waves["v(wake)"], label="WAKE")
+    axes[0].plot(time, waves["v(en)"], label="EN")
+    axes[0].plot(time, waves["v(valid)"], label="VALID")
+    axes[0].set_ylabel("core (V)")
+    axes[1].plot(time, waves["v(xdut.saen)"], color="C3", label="SAEN")
+    axes[1].set_ylabel("read (V)")
+    axes[2].plot(time, waves["v(xdut.xarray.bl0)"], color="C4", label="BL, column 0")
+    axes[2].plot(time, waves["v(xdut.vref)"], color="black", linewidth=0.8, label="VREF")
+    axes[2].set_ylabel("bitline (V)")
+    axes[3].plot(time, waves["v(qc0)"], color="C5", label="received Q, column 0")
+    axes[3].set_ylabel("core (V)")
+    axes[4].step(time, tap, where="post", color="C6", label="CAL_TAP")
+    axes[4].set_ylabel("tap")
+    axes[4].set_ylim(-0.5, 7.5)
+    axes[4].set_xlabel("time from WAKE (us), tt")
+    valid = waves["v(valid)"]
+    finish = time[np.argmax(valid > 0.5 * valid.max())]
+    for row in axes:
+        row.axvline(finish, color="green", linewidth=0.8, linestyle="--")
+        row.grid(True, alpha=0.3)
+        row.legend(fontsize=7, loc="upper right", ncol=3)
+    axes[0].annotate(f"VALID at {finish:.2f} us", (finish, 0.9), (-70, 0), textcoords="offset points",
+                     fontsize=7)
+    axes[4].set_xlim(-0.2, time[-1] + 0.1)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -171,7 +195,7 @@ def main(argv):
              ("read_current.png", lambda path: temperature_plot(
                  rows, "read_current", "read current, unblown fuse (uA)", (None, 100), "lower center",
                  path)),
-             ("wake_sequence.png", lambda path: wake_plot(rows, path)),
+             ("wake_sequence.png", lambda path: wake_plot(run, path)),
              ("bit_error_rate.png", lambda path: error_rate_plot(run, path)),
              ("tail_weight_error_rate.png", lambda path: tail_weight_plot(run, path))]
     unknown = set(chosen) - {name for name, _ in plots}

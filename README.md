@@ -156,17 +156,24 @@ VDDR.
 
 ## Operation
 
+WAKE passes a two-flop synchroniser, so it may come from a clock other than CLK. RSTN clears the
+sequencer at once and is released through two flip-flops; hold it low across at least one CLK
+edge, and raise a request only after the third edge that follows its release. RD, PGM, VERIFY,
+ADDR and DIN are synchronous to CLK.
+
 A wake raises the read domain with the VREF divider's fast copy for two cycles, reads row 0 at
 taps 0 to 7 until REF0 reads 0 and REF1 reads 1, keeps the first passing tap plus one (at most 7),
 reads the 16 rows into TRIM, checks every row's reference bits and returns to power-down. It takes
-57 cycles when tap 0 passes and 76 when only tap 7 does. A read launches on a rising edge: PCG
-precharges the bitlines for the first half cycle, LOAD then connects the 52 kOhm `res_high_po`
-loads, the replica bitline trips, the selected tap fires SAEN, and the latches hold until the
-next precharge. Each latch output is shifted down to the core supply and received by a kit
-buffer in the logic, whose 16 output flip-flops take it on the second edge after the launch
-(an enable, not a gated clock). EN, VSEL, the tap and the row line change only one edge after
-that capture, where the next read of a sequence launches, so reads start three cycles apart and
-the latches hold for a cycle after each capture. An RD keeps BUSY high for four cycles.
+42 cycles from the WAKE rise to VALID when tap 0 passes and 56 when only tap 7 does. A read
+launches on a rising edge: PCG precharges the bitlines for the first half cycle, LOAD then
+connects the 52 kOhm `res_high_po` loads, the replica bitline trips, the selected tap fires SAEN,
+and the latches decide. Each latch output is shifted down to the core supply and received by a
+kit buffer in the logic, whose 16 output flip-flops take it on the second edge after the launch
+(an enable, not a gated clock). The reads of a wake launch two cycles apart, each at the capture
+edge of the one before. HOLD, from a falling-edge register of the logic, keeps SAEN up from the
+middle of a read's second cycle through the next read's precharge; it falls with the next read's
+LOAD and reaches the SAEN gate through a read-domain delay stage, so the latches reset after that
+LOAD rises and before the replica trips again. An RD keeps BUSY high for four cycles.
 
 A program operation raises WWLb on the 15 unselected rows, drives SL of the addressed column for
 `PULSE_CYCLES` cycles when DIN is 1, drops SL first and releases WWLb later. The shipped pulse is
