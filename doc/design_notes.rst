@@ -1450,6 +1450,22 @@ signoff/achene_trim.toml wake`` on the tree of this change, before the latch rep
      - 110.1 ns
      - 60.03 ns
      - 0
+   * - sf
+     - 4.184 us
+     - 0.697 mA
+     - 115.9 ns
+     - 59.68 ns
+     - 0
+   * - fs
+     - 4.184 us
+     - 0.556 mA
+     - 96.5 ns
+     - 62.28 ns
+     - 0
+
+The same runs at sf and fs also ran the calibration case below with 2 pF added, where
+calibration kept tap 5 at sf and tap 2 at fs with every bit right. On the tree with the latch
+repair the tt wake gave 4.184 us, 0.626 mA and 60.60 ns of hold, the same to the printed digit.
 
 The wake took 5.68 us before (CI run of commit 3b2dde3), and it now takes 42 cycles from the WAKE
 rise to VALID with tap 0 passing, three of them in the WAKE synchroniser and the edge detector.
@@ -1591,3 +1607,88 @@ powerdown_reset_ramp, holds case 1 to the same 1 uA. ``signoff sim ... powerdown
 gave 0.1164 uA in case 1 (0.8 CPU minutes) and 0.1155 uA after the wake and 0.1092 uA with VDDC
 at 0 V in case 2 (10.1 CPU minutes), where the CI run of commit 3b2dde3 gave 0.114 uA as the worst
 of the three.
+
+Where a run's time goes, measured again
+---------------------------------------
+
+Each run below is a copy of a ``signoff sim`` run folder of this change, run again with ngspice
+alone, ``rusage all`` after each ``run`` and signoff's own start-up file, on an otherwise lightly
+loaded machine. The CPU time is the process's user time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points (rejected)
+     - Newton iterations
+     - Analysis
+     - Device evaluation
+     - Factor and solve
+     - CPU time
+   * - wake, tt, whole macro to VALID (4.7 us)
+     - 12,144 (3,294)
+     - 55,150
+     - 585 s
+     - 394 s
+     - 96 s
+     - 533 s
+   * - threshold, tt and 85 C, 12 reads of 0.6 us
+     - 8,399 (2,288)
+     - 36,439
+     - 256 s
+     - 186 s
+     - 31 s
+     - 258 s
+   * - mismatch, ss, one sample, two reads in 0.85 us
+     - 1,380 (395)
+     - 6,141
+     - 49 s
+     - 36 s
+     - 6.6 s
+     - 51 s
+   * - vddc_loss, tt, VDDC falling over 1 ms
+     - 2,272 (53)
+     - 7,109
+     - 35 s
+     - 24 s
+     - 7.7 s
+     - 35 s
+
+The wake's analysis time is longer than its CPU time because the machine was shared for part of
+the run. Device evaluation is two thirds to three quarters of every run and the linear solve a
+few percent. Netlist expansion is not a lever: the mismatch deck expanded in 6 s with signoff's
+start-up file, which sets ``ngbehavior=hsa`` and ``ng_nomodcheck``. Without that file the same
+deck spent 108 s in expansion, most of it in string compares, and the first profile of this
+change, made that way, wrongly put two thirds of the fixture's time there. The threshold search
+expands its netlist once a run, since each trial changes the link with ``alter``, and it saves
+two vectors.
+
+The wake's 8,850 accepted points over 4.7 us come to about 470 for each read of 200 ns. Of
+them, 1,014 fall within 3 ns of a clock edge, where the co-simulation's bridges switch. Rejected
+steps are 27 % of the points in the wake and the column fixture and 2 % in vddc_loss, whose
+program path holds no latch. One threshold trial spent 113 of its 504 accepted points in the
+0 to 100 ns supply ramp, 58 at the EN and FAST rise, 54 at the launch and about 200 in the read
+itself, with about 5 points for every 25 ns of idle time.
+
+The levers, each measured:
+
+- Column-fixture reads from an operating point in power-down, with the supplies at their levels
+  from the start and EN low, in place of the supply ramp. One trial took 537 points and 14.4 s in
+  place of 689 points and 20.4 s. A first trial of this on the tree before the latch repair made
+  one decision differently at ss and -40 C (a trial at 7225.9 Ohm, about 1 % from that search's
+  threshold), so it was dropped there. On the tree with the latch repair, ``signoff sim ...
+  threshold`` at every corner and both temperatures, run once with the ramp and once with the
+  operating point side by side, gave all thirty thresholds equal to the printed digit, in 34.7
+  CPU minutes for the ten runs against 46.6 with the ramp. ``threshold``, ``column_read`` and
+  ``mismatch`` now start this way.
+- A coarser step for vddc_loss (t_fall/1000 to t_fall/200 in place of t_fall/2000) moved its
+  figures by far more than a few percent and was dropped. The same runs showed that the largest
+  unselected link current at t_fall = 1 us reads 5.37 uA with the shipped 0.5 ns step and
+  6.55 uA with any step of 2 ns or more, over a first microsecond that is the same in every run,
+  and that the loss-time current and the VDDC at which WWLb falls also move with the step at
+  1 ms (0.015 to 0.73 uA, 0.57 to 0.72 V). All stay far inside 100 uA. The bench keeps its step,
+  and these three figures should be checked with a tighter one.
+- The powerdown cases run as two runs (above), which halves the longest run of that bench but
+  not its CPU time.
+- Reads two cycles apart shorten the wake from 5.68 to 4.18 us, but the reads cost the same, so
+  the tt wake took 8.7 CPU minutes on a lightly loaded machine.

@@ -7,7 +7,9 @@ could show. The plan was fixed before the first circuit was drawn, and no limit 
 specification was eased. A second review of the plan added six cases (R2-1 to R2-6), which
 were taken up with the first whole-macro build. A review of that build (commit 0d61b83) added
 seven more (R3-1 to R3-7), a review of the drawn sense column (commit 2d6808b) five more (R4-1
-to R4-5), and a review of the plan's changes after the drawn column five (P-1 to P-5).
+to R4-5), a review of the plan's changes after the drawn column five (P-1 to P-5), and a
+review of the signed-off macro (commit 49ac1e7) and of the plan's next steps the R5 and P2
+rows, of which those taken with reads two cycles apart are in the last table.
 
 Each row gives the failing case, its severity, the fix, and the bench and row that cover it.
 "Open" means the fix is not in the design yet and the case stands in ``signoff/pending``.
