@@ -72,13 +72,13 @@ unit-test:
 logic-test: rtl
 	bash tests/logic/run_logic.sh
 
-# Main job: one wake of the whole macro at typical
+# Main job: one wake of the whole macro at typical, and its late-tap case beside it
 # The sequencer's lines in the run log show each read as the co-simulation reaches it.
 WAKE_RUN := $(BUILD)/signoff/achene_trim.sim.wake
 wake: all
 	@rm -rf $(WAKE_RUN)
 	@echo "wake: signoff sim $(CONFIG) wake --corner tt, progress from the sequencer follows"
-	@signoff sim $(CONFIG) wake --corner tt > $(BUILD)/wake.log 2>&1 & sim=$$!; \
+	@signoff sim $(CONFIG) wake --corner tt -j 2 > $(BUILD)/wake.log 2>&1 & sim=$$!; \
 	  tail --pid=$$sim -n +1 -F $(WAKE_RUN)/spec/wake/tt/run.log 2>/dev/null \
 	    | grep --line-buffered '^logic:'; \
 	  wait $$sim; status=$$?; cat $(BUILD)/wake.log; exit $$status

@@ -4,7 +4,8 @@ import re
 import sys
 
 # Figures that are decisions: they must agree exactly
-DECISIONS = ("bit_errors", "valid", "cal_fail", "ref_err", "busy", "blown_links", "disturbed_links")
+DECISIONS = ("bit_errors", "valid", "cal_fail", "ref_err", "busy", "kept_tap", "blown_links",
+             "disturbed_links")
 
 RESULT = re.compile(r"^(\w+) (\w+)(?: ([^:]+))?: (.+)$")
 

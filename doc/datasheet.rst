@@ -37,14 +37,14 @@ fuse. Each column has a bitline front end (precharge to 0 V and a 52 kOhm ``res_
 a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
 VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
 program-verify tap near 0.257 VDDR (divider block run of the ``model`` bench, schematic, CI run of
-commit 3b2dde3), and a copy at a tenth of its resistance that charges VREF
+commit 575e352), and a copy at a tenth of its resistance that charges VREF
 during the first cycles of a read. SAEN fires from a replica bitline through an eight-tap delay
 line. The sequencer, the output flip-flops and the trim register are synthesised logic on VDDC.
 
 .. image:: layout.png
    :width: 45 %
 
-The drawn sense column, 175.28 by 282.96 um (49,597 um2 in the CI run of commit 3b2dde3): the
+The drawn sense column, 175.3 by 283.3 um (49,650 um2 in the CI run of commit 575e352): the
 sixteen cells, the front end, the latch, the divider taps and the replica bitline
 (``layout/sense_column.tcl``).
 
@@ -245,8 +245,8 @@ Every core input is sampled on the rising edge of CLK. RD, PGM, VERIFY, ADDR and
 synchronous, so you must meet their setup and hold times. WAKE passes a synchroniser and may
 change at any time; its figures below hold for a WAKE launched from CLK. The figures are from
 the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-libraries with a 5 % derate, the worse corner of each (``flow`` bench, ``signoff sim`` on commit
-cd62fc5).
+libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
+575e352).
 
 .. list-table::
    :header-rows: 1
@@ -302,11 +302,11 @@ cd62fc5).
      - constraint of the flow, met
    * - RD to DOUT (access time), from an RD change just after a CLK edge
      -
-     - 403.95 ns
+     - 404.22 ns
      - extracted column
    * - WAKE to VALID (wake time)
      -
-     - 5.68 us
+     - 4.18 us
      - extracted column
    * - PGM to BUSY low (program operation)
      -
@@ -315,17 +315,20 @@ cd62fc5).
 
 The hold figures round up the worst of the two corners (0.136 ns for WAKE and 0.065 ns for RD).
 The access time counts one cycle to sample RD, one cycle of VREF fast start and 205 ns from the
-read's launch to DOUT, and it is the same at every corner because DOUT changes on a clock edge.
+read's launch to DOUT. Because DOUT changes on a clock edge, it is 403.95 ns at every corner and
+temperature but sf at 85 C, where the slowest DOUT bit crossed 0.27 ns later (404.22 ns).
 
 Results
 -------
 
-Every figure is from the CI run of commit 3b2dde3 (a clean clone with an empty HOME, 82.4
-minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are over the
-five corners and, where a row asks for them, over -40 and 85 C; typical is tt. "Extracted" means
-the drawn sense column's extracted netlist with the other blocks as schematics, "schematic" the
-program path from schematics with its named series parts, "model" the bit-error model,
-"routed logic" the sequencer after the flow, and "RTL" the sequencer in Icarus.
+Every figure is from the CI run of commit 575e352 (a clean clone with an empty HOME, eight cores,
+40.1 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are over
+the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
+current and the charge of a wake at corners other than tt come from the same run's wake logs,
+where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
+other blocks as schematics, "schematic" the program path from schematics with its named series
+parts, "model" the bit-error model, "routed logic" the sequencer after the flow, and "RTL" the
+sequencer in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -339,58 +342,65 @@ program path from schematics with its named series parts, "model" the bit-error 
      - Limit
      - Source
    * - Read current, unblown fuse
-     - 51.0
-     - 63.5 to 67.8
+     - 51.3
+     - 63.8 to 68.0
      - 86.2
      - uA
      - at most 100
      - extracted
    * - Normal-read threshold
-     - 5.76
-     - 6.55 to 7.01
-     - 7.58
+     - 6.14
+     - 6.99 to 7.37
+     - 7.98
      - kOhm
      - 5 to 10
      - extracted
    * - Normal-read threshold, sense column alone
-     - 5.67
-     - 6.57 to 6.72
-     - 7.46
+     - 5.98
+     - 6.93 to 7.16
+     - 7.87
      - kOhm
      - 5 to 10
      - extracted
    * - Program-verify threshold (stretch)
-     - 14.29
-     - 15.69 to 15.80
-     - 16.86
+     - 14.60
+     - 16.26 to 16.38
+     - 17.10
      - kOhm
      - 12 to 18
      - extracted
    * - Access time, RD to DOUT
      - 403.95
      - 403.95
-     - 403.95
+     - 404.22
      - ns
      - at most 500
      - extracted
    * - Wake to VALID
-     - 5.68
-     - 5.68
-     - 5.68
+     - 4.18
+     - 4.18
+     - 4.18
      - us
      - at most 20
      - extracted
    * - Mean boot-load current
-     - 0.465
-     - 0.465
-     - 0.465
+     - 0.524
+     - 0.626
+     - 0.756
      - mA
      - at most 2 at tt
      - extracted
-   * - Read-domain power-down current
-     - 0.114
+   * - Charge of one wake
+     - 2.19
+     - 2.62
+     - 3.16
+     - nC
      -
-     - 0.114
+     - extracted
+   * - Read-domain power-down current
+     - 0.109
+     -
+     - 0.116
      - uA
      - at most 1 at ff
      - extracted
@@ -415,24 +425,31 @@ program path from schematics with its named series parts, "model" the bit-error 
      -
      - 0
      - extracted
+   * - Tap kept with 2 pF on every bitline
+     -
+     - 3
+     -
+     -
+     - at least 2 at tt
+     - extracted
    * - Capture setup at the logic
-     - 28.4
-     - 61.0 to 86.4
-     - 101.4
+     - 30.5
+     - 62.2 to 87.3
+     - 102.0
      - ns
      - at least 20
      - extracted
    * - Capture hold at the logic
-     - 106.8
-     - 107.3 to 107.9
-     - 108.7
+     - 106.9
+     - 107.4 to 108.0
+     - 108.9
      - ns
      - at least 50
      - extracted
    * - Capture hold, every capture of a wake
-     - 116.8
-     - 120.4
-     - 124.6
+     - 59.7
+     - 60.6
+     - 62.3
      - ns
      - at least 50
      - extracted
@@ -458,37 +475,37 @@ program path from schematics with its named series parts, "model" the bit-error 
      - at most 100
      - schematic
    * - Model threshold against transistors
-     - 0.86
-     - 0.86
-     - 1.71
+     - 0.91
+     - 1.27
+     - 1.83
      - %
      - at most 10
      - model
-   * - Bit-error rate, blown fuse at 12 kOhm
-     - 2.2e-287
-     - 7.3e-185
-     - 2.1e-116
+   * - Bit-error rate, blown fuse at 12 kOhm, extrapolated bound
+     - 1e-12
+     - 1e-12
+     - 1e-12
      -
      - at most 1e-9
      - model
    * - Bit-error rate, stated blown distribution
-     - 3e-08
-     - 2.2e-07
-     - 9.4e-07
+     - 9.0e-08
+     - 5.5e-07
+     - 1.8e-06
      -
      - at most 1e-5
      - model
    * - Setup slack, routed logic
-     - 2.572
-     - 2.572
-     - 2.572
+     - 2.674
+     - 2.674
+     - 2.674
      - ns
      - at least 0
      - routed logic
    * - Hold slack, routed logic
-     - 0.152
-     - 0.152
-     - 0.152
+     - 0.108
+     - 0.108
+     - 0.108
      - ns
      - at least 0
      - routed logic
@@ -529,13 +546,15 @@ chance that a link of a given resistance is read wrong. Its parameters come from
 simulations made at each corner (``model`` bench): the divider tap and VREF at SAEN, the load,
 the unblown cell's path, the bitline capacitance, the SAEN time at each tap, the latch offset in
 the drawn column, the latch's offset spread over ten mismatch samples, and a ``.noise``
-estimate of the noise at the latch inputs. The noise figure is an estimate: ngspice has no
+estimate of the noise at the latch inputs. Ten samples leave the spread uncertain, so the model
+takes the upper 95 % confidence bound of the offset sigma, 1.645 times the sample sigma for ten
+samples (chi-square with nine degrees of freedom), and joins it with the noise estimate. The noise figure is an estimate: ngspice has no
 periodic noise analysis, so it is the noise of the networks that the latch samples, and the
 input pair's own noise during the decision is not in it.
 
 Post-program resistance is not given by the references for this fuse, so the distribution below
-is an assumption. Use your own process data in its place where you have it
-(``FuseDistribution`` in the model).
+is an assumption. The model reads it from ``model/fuse_distribution.toml``, where you can put
+your own process data in its place.
 
 .. list-table::
    :header-rows: 1
@@ -560,73 +579,76 @@ is an assumption. Use your own process data in its place where you have it
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 15 15 12 14 14 10 10
+   :widths: 8 13 13 9 12 16 14 15
 
    * - Corner
      - Model threshold (kOhm)
      - Transistors (kOhm)
      - Error (%)
      - Latch offset (mV)
-     - Offset sigma (mV)
-     - BER at 12 kOhm
+     - Offset sigma, sample / upper 95 % (mV)
+     - Margin at 12 kOhm (sigma)
      - BER, distribution
    * - tt
-     - 6.701
-     - 6.644
-     - 0.86
-     - -20.4
-     - 7.92
-     - 7.3e-185
-     - 2.2e-7
+     - 7.094
+     - 7.005
+     - 1.27
+     - -1.55
+     - 7.53 / 12.40
+     - 17.0
+     - 5.5e-7
    * - ss
-     - 7.413
-     - 7.308
-     - 1.43
-     - -15.8
-     - 7.38
-     - 2.1e-116
-     - 9.4e-7
+     - 7.778
+     - 7.705
+     - 0.95
+     - -1.16
+     - 7.51 / 12.35
+     - 12.5
+     - 1.8e-6
    * - ff
-     - 5.912
-     - 5.852
-     - 1.01
-     - -24.5
-     - 8.64
-     - 2.2e-287
-     - 3.0e-8
+     - 6.297
+     - 6.236
+     - 0.99
+     - -1.85
+     - 7.44 / 12.24
+     - 23.8
+     - 9.0e-8
    * - sf
-     - 6.687
-     - 6.575
-     - 1.71
-     - -21.7
-     - 7.96
-     - 1.1e-201
-     - 2.2e-7
+     - 7.058
+     - 6.932
+     - 1.83
+     - -2.13
+     - 7.56 / 12.43
+     - 17.9
+     - 5.0e-7
    * - fs
-     - 6.723
-     - 6.644
-     - 1.18
-     - -18.9
-     - 8.02
-     - 6.6e-147
-     - 2.4e-7
+     - 7.144
+     - 7.080
+     - 0.91
+     - -0.97
+     - 7.46 / 12.27
+     - 15.4
+     - 6.2e-7
 
 The transistor threshold is the sense column's own search on its extracted netlist at the same
-corner and at the corner's temperature (CI run of commit 3b2dde3, ``model`` bench). The noise
-estimate at the latch inputs is 0.23 to 0.32 mV rms, some 25 times below the offset sigma.
+corner and at the corner's temperature, and the latch offset is the drawn latch's (CI run of
+commit 575e352, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
+some 40 times below the upper bound of the offset sigma.
 
 The model's threshold agrees with the threshold search on the extracted column to within
-1.71 % at every corner (locked row model_agreement, at most 10 %). A blown fuse at the
-weakest accepted value, 12 kOhm, is read wrong with a probability of at most 2.1e-116
-(``model.ber_weakest``), and a blown fuse drawn from the distribution above with at most
-9.4e-7 (``model.ber_tail``, at ss), which the low tail sets. With 112 blown bits in a trim word
-that is about 1 in 10,000 of parts with a bit error.
+1.83 % at every corner (locked row model_agreement, at most 10 %). A blown fuse at the
+weakest accepted value, 12 kOhm, sits 12.5 (ss) to 23.8 (ff) sigma above the decision level. A
+normal tail that far out is extrapolated well beyond what ten samples show, so the model states
+any rate below 1e-12 as 1e-12, and ``model.ber_weakest`` is that extrapolated bound at every
+corner. A blown fuse drawn from the distribution above is read wrong with a probability of at
+most 1.8e-6 (``model.ber_tail``, at ss), most of it from the assumed low tail. With 112 blown
+bits in a trim word that is about 2 in 10,000 of parts with a bit error.
 
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from the values and logs that
-``signoff run`` wrote in the CI run of commit 3b2dde3.
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the values, logs and waveforms that
+``signoff run`` wrote in the CI run of commit 575e352.
 
 .. image:: threshold_temperature.png
    :width: 48 %
@@ -639,14 +661,27 @@ each corner, extracted sense column, with the neighbours unblown. The search at 
 ended on the same bracket, so the two threshold lines lie on each other.
 
 .. image:: wake_sequence.png
-   :width: 48 %
+   :width: 90 %
+
+A wake at tt, from the wake bench's own waveforms: WAKE, EN and VALID in the core domain, SAEN,
+the bitline of column 0 (the drawn column) against VREF, that column's latch output as the core
+receives it, and CAL_TAP. After the synchroniser and two cycles of VREF fast start, two
+calibration reads (taps 0 and 1) and sixteen boot reads follow two cycles apart, and SAEN stays
+up between them until each next read's LOAD has risen. Calibration keeps tap 1, and VALID rises
+at 4.18 us.
 
 .. image:: bit_error_rate.png
    :width: 48 %
 
-The wake's phases in sequencer cycles with the measured wake time at the five corners (left),
-and the model's chance that a blown fuse of a given resistance reads 0 at each corner (right).
-The dashed line is the weakest accepted blown fuse, 12 kOhm.
+The model's chance that a blown fuse of a given resistance reads 0 at each corner. The dashed
+line is the weakest accepted blown fuse, 12 kOhm.
+
+.. image:: tail_weight_error_rate.png
+   :width: 48 %
+
+The error rate of blown links at tt against the weight of the distribution's low tail at
+12 kOhm, with the parts of the body and of the tail (model bench at tt). It reaches the row's
+limit of 1e-5 at a weight of about 2.2e-3, some 22 times the assumed 1e-4.
 
 Stability and start-up
 ----------------------
@@ -667,9 +702,6 @@ The rows and records below are not met or not covered in this release.
   3.0 V) and 9.66 mA (ff transistors). Program at 3.9 V and verify every fuse.
 - The WWLb pull-down is not in saturation during a pulse at ss and -40 C (0.125 V left against
   a VDSAT of 0.91 V), so the series path, not the pull-down, sets the program current.
-- The drawn latch carries about 18 mV of systematic offset that the schematic latch does not.
-  It lowers the normal-read threshold by about 6 %, which stays inside 5 to 10 kOhm, and its
-  source in the drawn latch has not been found.
 - Only the sense column is drawn. The other columns, the drivers, the level shifters and the
   core buffers are simulated from schematics with estimated wire loads, and the sequencer is
   the RTL in co-simulation. The routed sequencer is timed in the flow but not simulated with the
@@ -678,5 +710,11 @@ The rows and records below are not met or not covered in this release.
   figure is a ``.noise`` estimate without the latch input pair's own noise.
 - The full 224-bit program-and-read pattern ran at tt only, in eight parts, each programming two
   rows with the rows before it preset as blown at 12 kOhm, outside CI.
+- The couplings of the unshielded tracks under the drawn latch's input risers (about 0.3 to
+  1.1 fF from VREF and BL to SAEN, the latch output and RBL) are not carried in the schematic
+  columns.
+- The unselected-link current of the VDDC-loss bench moves with the simulator's step (5.37 uA at
+  the shipped step and 6.55 uA with a coarser one at the 1 us fall), far inside its 100 uA.
 - No redundancy column and no byte-wide program-verify loop (later work).
-- CI took longer than its 45-minute aim on the machine that made these runs.
+- The sign-off takes longer than the specification's 30-minute aim for CI, and more CPU time
+  than the plan's budget, on the machine that made these runs (see the design notes).

@@ -1692,3 +1692,98 @@ The levers, each measured:
   not its CPU time.
 - Reads two cycles apart shorten the wake from 5.68 to 4.18 us, but the reads cost the same, so
   the tt wake took 8.7 CPU minutes on a lightly loaded machine.
+
+Run times of the CI run of commit 575e352
+-----------------------------------------
+
+The CI run of commit 575e352 (a clean clone with ../shared beside it, an empty HOME, eight
+cores) took 40.1 minutes: 39.7 for the macro's configuration, its three faults included, and
+19 s for the sense column's. Both ended ``SIGNOFF PASS``. The CPU time of each ngspice process
+was read from ``/proc`` every 5 s during the run, so each run is up to 5 s short. The model
+bench's many short block runs are counted only where a sample caught them, and the flow, whose
+tools run in the flow scripts' own folder, was not sampled: its flow took 173 s on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 25 20
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - CPU minutes in all
+   * - wake, with the late-tap case
+     - 6
+     - 8.2 to 9.6
+     - 52.0
+   * - vddc_loss
+     - 45
+     - 0.5 to 2.2
+     - 37.6
+   * - threshold
+     - 10
+     - 3.5 to 3.9
+     - 36.3
+   * - access
+     - 10
+     - 2.5 to 2.9
+     - 27.0
+   * - mismatch
+     - 30
+     - 0.6 to 0.8
+     - 21.6
+   * - memory
+     - 1
+     - 15.1
+     - 15.1
+   * - column_read, with the load fault's reruns
+     - 20
+     - 0.5 to 0.7
+     - 12.1
+   * - powerdown
+     - 2
+     - 0.8 and 9.5
+     - 10.3
+   * - model, with the load fault's reruns
+     - 10
+     - 0.4 to 0.8 (sampled)
+     - 6.4
+   * - program
+     - 5
+     - 0.5 to 0.7
+     - 2.8
+   * - sense_read (sense column's configuration)
+     - 6
+     - 0.15
+     - 0.9
+   * - flow
+     - 1
+     - at most 5.8 (173 s on two cores)
+     - at most 5.8
+
+That is about 228 CPU minutes with the faults. On this machine the tt access bench of commit
+49ac1e7 took 4.8 CPU minutes for its two temperatures (``signoff sim signoff/achene_trim.toml
+access --corner tt`` on a clean checkout of that commit, at the start of this work), against the
+4 of the plan's reference machine, so the goal of at most 160 CPU minutes scales to about 192
+here, and the cap of 12 minutes a run to about 14. The longest run, a wake, took 9.6 minutes and
+meets that cap. The whole sign-off misses the CPU goal by about 19 % and the 30-minute wall-time
+goal by 10 minutes. The spec runs took 36.5 minutes and the faults' reruns, which signoff starts
+after every spec run, 3.2 minutes more. The late-tap wake, whose rows follow the locked rows,
+started 26 minutes in and ran its last 9 minutes alone with the last faults.
+
+The attempts on the budget, each recorded above ("Where a run's time goes, measured again"):
+
+1. Reads two cycles apart: the wake from 5.68 to 4.18 us, with the reads' cost unchanged.
+2. The column-fixture reads from an operating point in power-down: 25 % less CPU for the
+   threshold bench with every threshold unchanged, kept.
+3. A coarser step for vddc_loss: its figures moved, dropped.
+4. The powerdown cases in two runs: that bench's longest run from one 14 us run to 9.5 minutes,
+   kept.
+
+The CI run of commit 3b2dde3 on this machine took about 505 CPU minutes. Its access runs, the
+same three reads from power-down, took 5.4 to 6.3 CPU minutes against 2.5 to 2.9 here, and its
+wake runs 17.7 to 20.1 against 8.2 to 9.6, so much of that was load on the machine (one
+tail-sweep run shared the first 35 minutes of that run). The wake and access runs here took
+about what they take alone. The
+levers that remain are the order of the runs, which signoff sets from the rows, so that the
+late-tap wake starts with the other long runs, and fewer reads in the vddc_loss samples and the
+threshold searches.

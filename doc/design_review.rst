@@ -427,10 +427,10 @@ other rows of the plan's review belong to the spare column and the program loop.
      - Each latch pair is drawn side by side and mirrored (MN7 MN8 MN9 MN10 MN5 MN6, MP9 mirroring
        MP8), the OUTA and OUTB pairs face their drains inward, and the input pair's dummies sit
        on VDDR (MP10 in the schematic). X1 and X2 extract at 35.95 and 35.96 fF, and the drawn
-       latch is within 1.6 mV of the schematic latch at every corner, with model_agreement at
-       0.91 to 1.83 % (``signoff sim ... model`` at five corners on commit c8179a2; design notes,
-       "The drawn latch's systematic offset"). The sense column's configuration ends ``SIGNOFF
-       PASS`` with 5.98 to 7.87 kOhm.
+       latch is within 1.6 mV of the schematic latch at every corner (``signoff sim ... model``
+       at five corners on commit c8179a2; design notes, "The drawn latch's systematic offset").
+       In the CI run of commit 575e352 model_agreement is 0.91 to 1.83 % and the sense column's
+       configuration ends ``SIGNOFF PASS`` with 5.98 to 7.87 kOhm.
      - ``model`` (model_agreement, the drawn latch's offset printed at every corner); the sense
        column's configuration (DRC, LVS, column_threshold)
    * - R5-2
@@ -439,9 +439,9 @@ other rows of the plan's review belong to the spare column and the program loop.
      - serious
      - A wake case with 2 pF added to every bitline of the array (bench parameter
        ``cbl_added``): taps 0 and 1 fail, tap 3 is kept, every bit reads right and VALID rises
-       (4.584 us). With 4 pF taps 0 to 5 fail and tap 7 is kept, also with every bit right
-       (``signoff sim ... wake --corner tt --at cbl_added=2p`` and ``4p``; design notes,
-       "Calibration on slow bitlines").
+       (4.584 us, CI run of commit 575e352). With 4 pF taps 0 to 5 fail and tap 7 is kept, also
+       with every bit right (``signoff sim ... wake --corner tt --at cbl_added=4p``; design
+       notes, "Calibration on slow bitlines").
      - ``wake`` (own rows calibration_late_tap, kept tap at least 2, and
        calibration_late_tap_errors, at tt)
    * - R5-4
@@ -488,12 +488,15 @@ other rows of the plan's review belong to the spare column and the program loop.
        budget, and two-cycle reads save only a few percent of a wake.
      - serious
      - Measured first (design notes, "Where a run's time goes, measured again"): device
-       evaluation is about three quarters of every run, netlist expansion a few seconds, and a
-       read costs the same whether it is one or two cycles from the next. Trials start from an
-       operating point in power-down in place of a supply ramp, the powerdown cases run as two
-       runs, and the figures of the CI run are in the design notes. The budget is not met on
-       this machine; the attempts and the best figure are recorded there and in
-       ``signoff/pending``.
+       evaluation is two thirds to three quarters of every run, netlist expansion a few seconds,
+       and a read costs the same whether it is one or two cycles from the next. The column
+       fixture's reads start from an operating point in power-down in place of a supply ramp
+       (25 % less CPU for the threshold bench, every threshold unchanged), and the powerdown
+       cases run as two runs. The CI run of commit 575e352 took about 228 CPU minutes with the
+       faults, against the goal of 160 scaled to about 192 on this machine, 9.6 minutes for its
+       longest run, and 40.1 minutes of wall time against 30. The CPU and wall-time goals are not
+       met; the four attempts and the best figures are in the design notes ("Run times of the
+       CI run of commit 575e352") and in ``signoff/pending``.
      - CPU minutes of each bench in the CI run (design notes)
    * - P2-5
      - HOLD released at the falling edge would give 50 ns plus the reset delay against the 50 ns
@@ -501,8 +504,8 @@ other rows of the plan's review belong to the spare column and the program loop.
      - moderate
      - HOLD and LOAD leave the same falling-edge register, and HOLD reaches the SAEN gate
        through a read-domain delay stage (about 6 ns), so the latches reset after the next
-       read's LOAD rises and before its replica trips. The wake's worst hold margin is 60.0 to
-       61.9 ns at tt, ss and ff (``signoff sim ... wake``; design notes, "Reads two cycles
+       read's LOAD rises and before its replica trips. The wake's worst hold margin is 59.7 to
+       62.3 ns at the five corners (CI run of commit 575e352; design notes, "Reads two cycles
        apart").
      - ``wake`` (own row wake_capture_hold, every corner); ``access`` (capture_hold)
 

@@ -27,8 +27,8 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 3b2dde3 (a
-clean clone with an empty HOME, eight cores, 82.4 minutes), in which both configurations ended
+the drawn sense column on its own. Every figure below is from the CI run of commit 575e352 (a
+clean clone with an empty HOME, eight cores, 40.1 minutes), in which both configurations ended
 `SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same figures
 with their min, typical and max.
 
@@ -37,46 +37,47 @@ LVS match, and its normal-read threshold on the extracted netlist.
 
 | Row (sense column) | Limit | Result (extracted) |
 |---|---|---|
-| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.67 to 7.46 kOhm, met |
+| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.98 to 7.87 kOhm, met |
 
 In the macro's benches the sense column is the drawn column's extracted netlist; the other
 columns, the drivers, the level shifters and the core buffers are schematics, and the
 sequencer, with the output flip-flops, is the RTL in co-simulation. `signoff/achene_trim.toml`
 ended `SIGNOFF PASS`: every row is met and all three of its planted faults were caught.
 
-| Row | Limit | Result (CI run of commit 3b2dde3) |
+| Row | Limit | Result (CI run of commit 575e352) |
 |---|---|---|
-| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.0 to 86.2 uA, met (86.18 uA at ff and -40 C) |
-| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 5.76 to 7.58 kOhm with the neighbours unblown and open, met |
-| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 ns at every corner and temperature, met |
-| wake_time (whole macro, extracted column) | at most 20 us, every corner | 5.68 us at every corner, met |
-| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.465 mA, met (0.39 to 0.56 mA over the corners) |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.3 to 86.2 uA, met |
+| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.14 to 7.98 kOhm with the neighbours unblown and open, met |
+| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 to 404.22 ns, met |
+| wake_time (whole macro, extracted column) | at most 20 us, every corner | 4.18 us at every corner, met |
+| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.626 mA, 2.62 nC a wake, met (0.52 to 0.76 mA over the corners) |
 | function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 152.4 to 160.0 mV of bitline margin, met |
-| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.114 uA worst of three cases (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
+| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 152.0 to 157.2 mV of bitline margin, met |
+| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.116 uA worst of three cases in two runs (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
 | function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met (with the drawn program path) |
-| model_agreement (model against extracted) | at most 10 % | 0.86 to 1.71 %, met (model 5.91 to 7.41 kOhm against 5.85 to 7.31 kOhm) |
+| model_agreement (model against extracted) | at most 10 % | 0.91 to 1.83 %, met (model 6.30 to 7.78 kOhm against 6.24 to 7.71 kOhm) |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
-| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.572 ns setup, 0.152 ns hold, met |
+| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.674 ns setup, 0.108 ns hold, met |
 | flow_violations (routed logic) | 0 | 0, met |
-| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 28.4 to 101.4 ns (28.4 ns at ss and 85 C), met |
-| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.8 to 108.7 ns, met |
-| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 116.8 to 124.6 ns, met |
+| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 30.5 to 102.0 ns, met |
+| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.9 to 108.9 ns, met |
+| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 59.7 to 62.3 ns with reads two cycles apart, met |
+| calibration_late_tap, calibration_late_tap_errors (own rows, whole macro, extracted column) | with 2 pF on every bitline at tt: kept tap at least 2, no bit error | taps 0 and 1 failed, tap 3 kept, 0 errors, met |
+| powerdown_reset_ramp (own row, whole macro, extracted column) | at most 1 uA at ff, 85 C, after the VDDR ramp in reset | 0.116 uA, met |
 | vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 5.2 to 7.3 uA, met |
 | vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 5.6 to 6.7 uA, met |
-| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 14.29 to 16.86 kOhm, met |
+| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 14.60 to 17.10 kOhm, met |
 | program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 10.65 to 12.81 mA (10.65 mA at ss and -40 C), all from SL, with the link heads, contacts and p-well as named parts and estimated wires, met |
-| model_ber_weakest (own row, model) | at most 1e-9 | 2.1e-116 at worst (ss), met |
-| model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 3.0e-8 to 9.4e-7, met |
+| model_ber_weakest (own row, model) | at most 1e-9 | 1e-12 at every corner, an extrapolated bound (12.5 to 23.8 sigma of margin with the offset sigma's upper 95 % bound), met |
+| model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 9.0e-8 to 1.8e-6, met |
 
 All four planted faults were caught (three in the macro's configuration, one in the sense
-column's). CI took 82.4 minutes (80.8 for the macro, 88 s for the sense column), over the
-45-minute aim. The macro's benches took about 505 CPU minutes with the faults' reruns, of which the model bench took
-1.8 to 2.9 a corner and the flow 10.5 with its 7.3-minute flow run (design notes, "Run times of
-the CI run of commit 3b2dde3"). Every bench took about twice the CPU time of the CI run of
-commit 8f6b5bb (32.8 minutes), while the access and wake benches of commit 6c09b32, the same
-circuits as 8f6b5bb, ran as long on this machine as later commits' under the same load, so most
-of the time is this machine's (design review, "Run times"). The
+column's). CI took 40.1 minutes (39.7 for the macro, 19 s for the sense column), over the
+specification's 30-minute aim, and the macro's benches took about 230 CPU minutes with the
+faults' reruns, over the plan's budget (design notes, "Run times of the CI run of commit
+575e352"). The reads of a wake launch two cycles apart, so the wake takes 4.18 us in place of
+5.68 us, and the drawn latch's systematic offset of about -20 mV is gone (within 1.6 mV of the
+schematic latch at every corner), which raised the normal-read thresholds by about 6 %. The
 program path is the drawn one: dog-bone links, the cell's own source junction as the program
 diode, and the series resistance that extraction drops carried as named parts. program_current
 is met at every corner, but with the WWLb pull-down in triode, not in the saturation that the
@@ -204,13 +205,13 @@ link carried 10 to 30 mA for that whole pulse while every other link stayed belo
 
 | Bench | Figures | Circuit |
 |---|---|---|
-| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and the core buffer that receives it, read of an unblown cell; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
+| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and the core buffer that receives it, read of an unblown cell from an operating point in power-down; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
 | `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open |
 | `access` | t_row_to_dout_ns, t_setup_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; setup runs from a received latch output settling within 10 % of its rail to the capture edge, hold from the capture edge to its first move out of that band, the worst of every bit at every capture (`benches/capture_margins.py`) |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
-| `wake` | t_wake_us, iboot_mean_ma, bit_errors, t_setup_ns, t_hold_ns | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high; setup and hold as in `access`, at every capture of the wake |
+| `wake` | t_wake_us, iboot_mean_ma, bit_errors, kept_tap, t_setup_ns, t_hold_ns | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high; setup and hold as in `access`, at every capture of the wake; `cbl_added` puts capacitance on every bitline (2 pF in the late-tap case, where taps 0 and 1 fail); the run writes `wake_waves.txt` for the datasheet |
 | `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
-| `powerdown` | ipd_read_ua | whole macro after a VDDR ramp in reset, after a wake, and with VDDC at 0 V |
+| `powerdown` | ipd_read_ua | whole macro in two runs: `pd_case` 1 after a VDDR ramp in reset, `pd_case` 2 after a wake and then with VDDC at 0 V |
 | `program` | iprog_ma | program path of one column: row 0's cell with its source junction, the WWLb, SL and RWL drivers, 15 unselected cells, the named parts that extraction drops (`link_series` at each row port: link heads, poly and source contacts; `well_series` on SL: p+ tap and p-well spreading, `spice/link_series.spice`) and estimated wires; it also prints the drop over each part of the 3.9 V and the SL and VPP currents |
 | `vddc_loss` | ilink_other_max_ua, ilink_loss_max_ua, sl_off_vddc_v, wwlb_off_vddc_v | the same program path with VDDC falling to 0 V over 1 us, 10 us or 1 ms during the pulse, the SL driver 50 mV late |
 | `logic` | failures, reset_unknown_outputs | the sequencer's self-checking bench and reset test in Icarus |
