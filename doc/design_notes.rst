@@ -1784,6 +1784,7 @@ same three reads from power-down, took 5.4 to 6.3 CPU minutes against 2.5 to 2.9
 wake runs 17.7 to 20.1 against 8.2 to 9.6, so much of that was load on the machine (one
 tail-sweep run shared the first 35 minutes of that run). The wake and access runs here took
 about what they take alone. The
-levers that remain are the order of the runs, which signoff sets from the rows, so that the
-late-tap wake starts with the other long runs, and fewer reads in the vddc_loss samples and the
-threshold searches.
+levers that remain are the order of the runs and fewer reads. signoff starts the runs of the
+locked rows first and those of the configuration's own rows after them, so the late-tap wake
+can start with the other long runs only if the lock names it. The vddc_loss samples and the
+threshold searches hold most of the remaining reads.
