@@ -481,8 +481,10 @@ other rows of the plan's review belong to the spare column and the program loop.
      - The Makefile exports PDK_ROOT and PDK with their defaults, and the layout rule removes the
        GDS first and fails when Magic has not written it. On a fresh clone in a shell without
        PDK_ROOT and PDK, with an empty HOME, ``make layout`` wrote the GDS; with PDK_ROOT set to
-       a folder without the kit it failed with "magic wrote no build/layout/sense_column.gds".
-     - ``make layout`` on a fresh clone
+       a folder without the kit it failed with "magic wrote no build/layout/sense_column.gds". ``make
+       wake`` on a fresh clone of the tree of commit 575e352 in such a shell ran to the end in
+       11.0 minutes.
+     - ``make layout`` and ``make wake`` on a fresh clone
    * - P2-3
      - The benches that reads two cycles apart do not touch already take 108 of a 150-minute
        budget, and two-cycle reads save only a few percent of a wake.

@@ -101,8 +101,10 @@ Run the main job, one wake of the whole macro at the typical corner:
     make wake
 
 It prints a line from the sequencer for each calibration and boot read as the co-simulation
-reaches it, about one every 30 s, and the wake's figures at the end. On a fresh clone it took
-10.0 minutes, the build included, on the tree of commit 8f6b5bb.
+reaches it, about one every 30 s, and the wake's figures at the end. It also runs the late-tap
+calibration case (2 pF on every bitline) beside it on a second core. On a fresh clone of the
+tree of commit 575e352, in a shell without PDK_ROOT and PDK and with an empty HOME, it took
+11.0 minutes, the build included.
 
 Run the tests of the project's own code (pattern, bit-count, capture-margin and step-check
 scripts, the sequencer's self-checking bench and its reset test):
