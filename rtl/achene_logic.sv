@@ -112,27 +112,20 @@ module achene_logic #(
         end
     end
 
-    // Synchronise WAKE
-    // WAKE comes from the sleep controller, which may run on another clock. RD and PGM are
-    // synchronous to CLK and are taken directly.
+    // Synchronise WAKE and detect request edges
+    // WAKE comes from the sleep controller, which may run on another clock, so it passes two
+    // flip-flops first. RD and PGM are synchronous to CLK and are taken directly. Every stage
+    // resets high, so that a request held high through reset starts nothing.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             wake_meta <= 1'b1;
             wake_sync <= 1'b1;
-        end else begin
-            wake_meta <= wake;
-            wake_sync <= wake_meta;
-        end
-    end
-
-    // Detect request edges
-    // The last-seen levels reset high, so that a request held high through reset starts nothing.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
             wake_last <= 1'b1;
             rd_last   <= 1'b1;
             pgm_last  <= 1'b1;
         end else begin
+            wake_meta <= wake;
+            wake_sync <= wake_meta;
             wake_last <= wake_sync;
             rd_last   <= rd;
             pgm_last  <= pgm;
@@ -233,8 +226,8 @@ module achene_logic #(
 
     // Mark the second half of the launch cycle, and hold SAEN
     // HOLD rises in the middle of a read's second cycle, after its SAEN has fired, and falls
-    // with the next read's LOAD. The SAEN delay stretches its fall, so the latches reset only
-    // after that precharge and before the replica trips again.
+    // with the next read's LOAD. The SAEN delay passes it through one delay stage, so the latches
+    // reset only after that precharge and before the replica trips again.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             half <= 1'b0;
