@@ -37,14 +37,14 @@ fuse. Each column has a bitline front end (precharge to 0 V and a 52 kOhm ``res_
 a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
 VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
 program-verify tap near 0.257 VDDR (divider block run of the ``model`` bench, schematic, CI run of
-commit 575e352), and a copy at a tenth of its resistance that charges VREF
+commit 339649f), and a copy at a tenth of its resistance that charges VREF
 during the first cycles of a read. SAEN fires from a replica bitline through an eight-tap delay
 line. The sequencer, the output flip-flops and the trim register are synthesised logic on VDDC.
 
 .. image:: layout.png
    :width: 45 %
 
-The drawn sense column, 175.3 by 283.3 um (49,650 um2 in the CI run of commit 575e352): the
+The drawn sense column, 175.3 by 283.3 um (49,650 um2 in the CI run of commit 339649f): the
 sixteen cells, the front end, the latch, the divider taps and the replica bitline
 (``layout/sense_column.tcl``).
 
@@ -246,7 +246,7 @@ synchronous, so you must meet their setup and hold times. WAKE passes a synchron
 change at any time; its figures below hold for a WAKE launched from CLK. The figures are from
 the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
-575e352).
+339649f).
 
 .. list-table::
    :header-rows: 1
@@ -261,27 +261,27 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      -
      - specification
    * - WAKE setup to CLK, launched from CLK
-     - 0.43 ns
+     - 0.46 ns
      -
      - routed logic
    * - WAKE hold after CLK, launched from CLK
-     - 0.14 ns
+     - 0.10 ns
      -
      - routed logic
    * - RD setup to CLK
-     - 4.30 ns
+     - 3.80 ns
      -
      - routed logic
    * - RD hold after CLK
-     - 0.07 ns
+     - 0.08 ns
      -
      - routed logic
    * - PGM setup to CLK
-     - 3.97 ns
+     - 3.32 ns
      -
      - routed logic
    * - PGM hold after CLK
-     - 0.84 ns
+     - 0.96 ns
      -
      - routed logic
    * - RSTN low, across a rising CLK edge
@@ -313,7 +313,7 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      - 21.5 us
      - sequencer count
 
-The hold figures round up the worst of the two corners (0.136 ns for WAKE and 0.065 ns for RD).
+The hold figures round up the worst of the two corners (0.098 ns for WAKE and 0.074 ns for RD).
 The access time counts one cycle to sample RD, one cycle of VREF fast start and 205 ns from the
 read's launch to DOUT. Because DOUT changes on a clock edge, it is 403.95 ns at every corner and
 temperature but sf at 85 C, where the slowest DOUT bit crossed 0.27 ns later (404.22 ns).
@@ -321,8 +321,8 @@ temperature but sf at 85 C, where the slowest DOUT bit crossed 0.27 ns later (40
 Results
 -------
 
-Every figure is from the CI run of commit 575e352 (a clean clone with an empty HOME, eight cores,
-40.1 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are over
+Every figure is from the CI run of commit 339649f (a clean clone with an empty HOME, eight cores,
+31.7 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are over
 the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
 current and the charge of a wake at corners other than tt come from the same run's wake logs,
 where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
@@ -496,16 +496,16 @@ sequencer in Icarus.
      - at most 1e-5
      - model
    * - Setup slack, routed logic
-     - 2.674
-     - 2.674
-     - 2.674
+     - 2.667
+     - 2.667
+     - 2.667
      - ns
      - at least 0
      - routed logic
    * - Hold slack, routed logic
-     - 0.108
-     - 0.108
-     - 0.108
+     - 0.111
+     - 0.111
+     - 0.111
      - ns
      - at least 0
      - routed logic
@@ -632,7 +632,7 @@ your own process data in its place.
 
 The transistor threshold is the sense column's own search on its extracted netlist at the same
 corner and at the corner's temperature, and the latch offset is the drawn latch's (CI run of
-commit 575e352, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
+commit 339649f, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
 some 40 times below the upper bound of the offset sigma.
 
 The model's threshold agrees with the threshold search on the extracted column to within
@@ -648,7 +648,7 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the values, logs and waveforms that
-``signoff run`` wrote in the CI run of commit 575e352.
+``signoff run`` wrote in the CI run of commit 339649f.
 
 .. image:: threshold_temperature.png
    :width: 48 %

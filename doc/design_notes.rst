@@ -1693,8 +1693,8 @@ The levers, each measured:
 - Reads two cycles apart shorten the wake from 5.68 to 4.18 us, but the reads cost the same, so
   the tt wake took 8.7 CPU minutes on a lightly loaded machine.
 
-Run times of the CI run of commit 575e352
------------------------------------------
+Run times of the CI runs of commits 575e352 and 339649f
+-------------------------------------------------------
 
 The CI run of commit 575e352 (a clean clone with ../shared beside it, an empty HOME, eight
 cores) took 40.1 minutes: 39.7 for the macro's configuration, its three faults included, and
@@ -1788,3 +1788,17 @@ levers that remain are the order of the runs and fewer reads. signoff starts the
 locked rows first and those of the configuration's own rows after them, so the late-tap wake
 can start with the other long runs only if the lock names it. The vddc_loss samples and the
 threshold searches hold most of the remaining reads.
+
+The CI run of commit 339649f, whose sequencer holds the WAKE synchroniser in the edge detectors'
+register block with the same behaviour, took 31.7 minutes (31.4 for the macro, 16 s for the sense
+column) and ended ``SIGNOFF PASS`` on both configurations. Every figure of the analog benches was
+the same as in the run of commit 575e352 to the printed digit; the routed logic's setup slack was
+2.667 ns and its hold slack 0.111 ns. Sampled in the same way, its benches took about 183 CPU
+minutes and the flow at most 6 more (179 s on two cores), so about 189 with the faults: wake
+47.7 (5.97 to 8.61 a run), threshold 30.5, vddc_loss 23.0, access 22.4, mismatch 18.6, memory
+13.5, powerdown 9.9 (0.65 and 9.22), column_read 9.8 with the load fault's reruns, model 5.3
+with its fault's reruns (sampled), program 2.1 and sense_read 0.6. The same decks took about
+17 % less CPU time than in the run of commit 575e352, which ran on the same machine, so the
+machine's load moves these figures by that much. This run meets the goal of this release (160
+CPU minutes, about 192 here) but not the plan's budget of 150 (about 180 here), and it misses the
+30-minute wall time by 1.7 minutes; its longest run took 8.6 minutes.

@@ -482,7 +482,7 @@ other rows of the plan's review belong to the spare column and the program loop.
        GDS first and fails when Magic has not written it. On a fresh clone in a shell without
        PDK_ROOT and PDK, with an empty HOME, ``make layout`` wrote the GDS; with PDK_ROOT set to
        a folder without the kit it failed with "magic wrote no build/layout/sense_column.gds". ``make
-       wake`` on a fresh clone of the tree of commit 575e352 in such a shell ran to the end in
+       wake`` on a fresh clone of the tree of commit 47ca958 in such a shell ran to the end in
        11.0 minutes.
      - ``make layout`` and ``make wake`` on a fresh clone
    * - P2-3
@@ -494,11 +494,12 @@ other rows of the plan's review belong to the spare column and the program loop.
        and a read costs the same whether it is one or two cycles from the next. The column
        fixture's reads start from an operating point in power-down in place of a supply ramp
        (25 % less CPU for the threshold bench, every threshold unchanged), and the powerdown
-       cases run as two runs. The CI run of commit 575e352 took about 228 CPU minutes with the
-       faults, against the goal of 160 scaled to about 192 on this machine, 9.6 minutes for its
-       longest run, and 40.1 minutes of wall time against 30. The CPU and wall-time goals are not
-       met; the four attempts and the best figures are in the design notes ("Run times of the
-       CI run of commit 575e352") and in ``signoff/pending``.
+       cases run as two runs. The CI runs of commits 575e352 and 339649f took about 228 and 189
+       CPU minutes with the faults, against this release's goal of 160 scaled to about 192 on
+       this machine and the plan's 150 scaled to about 180, 9.6 and 8.6 minutes for their
+       longest runs, and 40.1 and 31.7 minutes of wall time against 30. The plan's budget and the
+       wall-time goal are not met; the four attempts and the best figures are in the design notes
+       ("Run times of the CI runs of commits 575e352 and 339649f") and in ``signoff/pending``.
      - CPU minutes of each bench in the CI run (design notes)
    * - P2-5
      - HOLD released at the falling edge would give 50 ns plus the reset delay against the 50 ns

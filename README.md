@@ -27,8 +27,8 @@ and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blow
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 575e352 (a
-clean clone with an empty HOME, eight cores, 40.1 minutes), in which both configurations ended
+the drawn sense column on its own. Every figure below is from the CI run of commit 339649f (a
+clean clone with an empty HOME, eight cores, 31.7 minutes), in which both configurations ended
 `SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same figures
 with their min, typical and max.
 
@@ -44,7 +44,7 @@ columns, the drivers, the level shifters and the core buffers are schematics, an
 sequencer, with the output flip-flops, is the RTL in co-simulation. `signoff/achene_trim.toml`
 ended `SIGNOFF PASS`: every row is met and all three of its planted faults were caught.
 
-| Row | Limit | Result (CI run of commit 575e352) |
+| Row | Limit | Result (CI run of commit 339649f) |
 |---|---|---|
 | read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.3 to 86.2 uA, met |
 | read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.14 to 7.98 kOhm with the neighbours unblown and open, met |
@@ -57,7 +57,7 @@ ended `SIGNOFF PASS`: every row is met and all three of its planted faults were 
 | function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met (with the drawn program path) |
 | model_agreement (model against extracted) | at most 10 % | 0.91 to 1.83 %, met (model 6.30 to 7.78 kOhm against 6.24 to 7.71 kOhm) |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
-| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.674 ns setup, 0.108 ns hold, met |
+| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.667 ns setup, 0.111 ns hold, met |
 | flow_violations (routed logic) | 0 | 0, met |
 | capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 30.5 to 102.0 ns, met |
 | capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.9 to 108.9 ns, met |
@@ -72,10 +72,10 @@ ended `SIGNOFF PASS`: every row is met and all three of its planted faults were 
 | model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 9.0e-8 to 1.8e-6, met |
 
 All four planted faults were caught (three in the macro's configuration, one in the sense
-column's). CI took 40.1 minutes (39.7 for the macro, 19 s for the sense column), over the
-specification's 30-minute aim, and the macro's benches took about 230 CPU minutes with the
-faults' reruns, over the plan's budget (design notes, "Run times of the CI run of commit
-575e352"). The reads of a wake launch two cycles apart, so the wake takes 4.18 us in place of
+column's). CI took 31.7 minutes (31.4 for the macro, 16 s for the sense column), over the
+specification's 30-minute aim, and the macro's benches took about 189 CPU minutes with the
+faults' reruns, over the plan's budget (design notes, "Run times of the CI runs of commits
+575e352 and 339649f"). The reads of a wake launch two cycles apart, so the wake takes 4.18 us in place of
 5.68 us, and the drawn latch's systematic offset of about -20 mV is gone (within 1.6 mV of the
 schematic latch at every corner), which raised the normal-read thresholds by about 6 %. The
 program path is the drawn one: dog-bone links, the cell's own source junction as the program
@@ -103,7 +103,7 @@ Run the main job, one wake of the whole macro at the typical corner:
 It prints a line from the sequencer for each calibration and boot read as the co-simulation
 reaches it, about one every 30 s, and the wake's figures at the end. It also runs the late-tap
 calibration case (2 pF on every bitline) beside it on a second core. On a fresh clone of the
-tree of commit 575e352, in a shell without PDK_ROOT and PDK and with an empty HOME, it took
+tree of commit 47ca958, in a shell without PDK_ROOT and PDK and with an empty HOME, it took
 11.0 minutes, the build included.
 
 Run the tests of the project's own code (pattern, bit-count, capture-margin and step-check
