@@ -11,7 +11,7 @@ PYTHON ?= python3
 CONFIG := signoff/achene_trim.toml
 
 .PHONY: all netlists rtl cases column crossings test logic-test unit-test wake step-check signoff clean \
-  full-pattern tail-sweep plots
+  full-pattern repair-record tail-sweep plots
 
 all: netlists rtl cases column layout
 
@@ -38,30 +38,34 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # Compile the sequencer for d_cosim
-rtl: $(BUILD)/rtl/achene_logic.vvp $(BUILD)/rtl/achene_logic_short.vvp
+rtl: $(BUILD)/rtl/achene_logic.vvp $(BUILD)/rtl/memory_cosim.vvp
 
 $(BUILD)/rtl/achene_logic.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv tests/logic/build_cosim.sh
 	sh tests/logic/build_cosim.sh $@
 
-# Short program pulse for the memory bench, see the README
-$(BUILD)/rtl/achene_logic_short.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv tests/logic/build_cosim.sh
-	sh tests/logic/build_cosim.sh --pulse 10 $@
+# The memory bench's tester around the sequencer, with its program and a 10-cycle pulse (README)
+MEMORY_PULSE := 10
+$(BUILD)/rtl/memory_cosim.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv benches/memory_tester.sv   $(BUILD)/cases/memory_program.svh
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s memory_cosim -Pmemory_cosim.PULSE_CYCLES=$(MEMORY_PULSE) \
+	  -I $(BUILD)/cases -o $@ $(filter %.sv,$^)
+	printf '%s\n' '* d_cosim model of the memory tester and the logic' \
+	  '.model memory_cosim d_cosim simulation="ivlng" delay=3n irreversible=1' \
+	  '+ sim_args=["$(abspath $@)"]' > $(@:.vvp=.inc)
 
 # Write the stored and programmed patterns as parameters
-cases: $(BUILD)/cases/stored_pattern.spice $(BUILD)/cases/unblown_pattern.spice \
-  $(BUILD)/cases/memory_stimulus.spice
+cases: $(BUILD)/cases/stored_pattern.spice $(BUILD)/cases/memory_links.spice
 
-$(BUILD)/cases/memory_stimulus.spice: tests/cases/memory_ops.txt benches/stimulus.py
+$(BUILD)/cases/memory_program.svh $(BUILD)/cases/memory_links.spice &: tests/cases/memory_ops.txt \
+  benches/stimulus.py benches/pattern.py
 	@mkdir -p $(BUILD)/cases
-	$(PYTHON) benches/stimulus.py $< $@
+	$(PYTHON) benches/stimulus.py $< $(BUILD)/cases/memory_program.svh $(BUILD)/cases/memory_links.spice
 
+# The stored pattern carries a preset repair, S in place of column 6
 $(BUILD)/cases/stored_pattern.spice: tests/cases/stored_pattern.txt benches/pattern.py
 	@mkdir -p $(BUILD)/cases
-	$(PYTHON) benches/pattern.py params $< $@
+	$(PYTHON) benches/pattern.py params $< $@ --repair 6
 
-$(BUILD)/cases/unblown_pattern.spice: benches/pattern.py
-	@mkdir -p $(BUILD)/cases
-	$(PYTHON) benches/pattern.py unblown $@
 
 # Tests of the project's own code
 test: unit-test logic-test
@@ -116,29 +120,52 @@ signoff: all
 crossings: all
 	signoff run crossings/achene_trim_crossings.toml | tee $(BUILD)/crossings.log
 
+# A memory deck of its own, outside CI: $(1) the stimulus arguments, $(2) its folder, $(3) its name.
+# The folder gets the tester's program and links, an image of the tester with that program, and
+# benches/memory.sp reading both.
+define memory_deck
+	@mkdir -p $(2)
+	$(PYTHON) benches/stimulus.py $(1) $(2)/memory_program.svh $(2)/links.spice
+	iverilog -g2012 -Wall -s memory_cosim -Pmemory_cosim.PULSE_CYCLES=$(MEMORY_PULSE) -I $(2) \
+	  -o $(2)/memory_cosim.vvp rtl/achene_logic.sv tests/logic/achene_cosim.sv benches/memory_tester.sv
+	printf '%s\n' '* d_cosim model of the memory tester and the logic' \
+	  '.model memory_cosim d_cosim simulation="ivlng" delay=3n irreversible=1' \
+	  '+ sim_args=["$(abspath $(2))/memory_cosim.vvp"]' > $(2)/memory_cosim.inc
+	sed -e "s|build/cases/memory_links.spice|$(2)/links.spice|" \
+	  -e "s|build/rtl/memory_cosim.inc|$(2)/memory_cosim.inc|" benches/memory.sp > $(2)/$(3).sp
+	@if [ $$(grep -c "$(2)/" $(2)/$(3).sp) -ne 2 ]; then \
+	  echo "benches/memory.sp no longer includes the links and the tester that $(3) replaces"; exit 1; fi
+endef
+
 # Full pattern, outside CI: tests/cases/full_pattern.txt in eight parts of two rows, each deck
-# the memory bench with the part's links and stimulus (records/full_pattern.toml)
+# the memory bench with the part's links and program (records/full_pattern.toml)
 FULL := $(BUILD)/full_pattern
 FULL_PARTS := 0_1 2_3 4_5 6_7 8_9 10_11 12_13 14_15
 # Three parts run at once by default, about 1.8 GB each, so that one tail-sweep run fits beside
 # them on four cores
 FULL_JOBS ?= 3
-full-pattern: all
-	@mkdir -p $(FULL)
-	for part in $(FULL_PARTS); do \
-	  $(PYTHON) benches/stimulus.py tests/cases/full_pattern.txt $(FULL)/rows_$${part}_stimulus.spice \
-	    --rows $${part%_*}-$${part#*_} --links $(FULL)/rows_$${part}_links.spice || exit 1; \
-	  sed -e "s|build/cases/unblown_pattern.spice|build/full_pattern/rows_$${part}_links.spice|" \
-	    -e "s|build/cases/memory_stimulus.spice|build/full_pattern/rows_$${part}_stimulus.spice|" \
-	    benches/memory.sp > $(FULL)/rows_$$part.sp; \
-	  if [ $$(grep -c "build/full_pattern/rows_$${part}_" $(FULL)/rows_$$part.sp) -ne 2 ]; then \
-	    echo "full-pattern: benches/memory.sp no longer includes the links and stimulus it replaces"; exit 1; fi; \
-	done
+FULL_DECKS := $(foreach part,$(FULL_PARTS),$(FULL)/rows_$(part)/rows_$(part).sp)
+full-pattern: all $(FULL_DECKS)
+	cp $(FULL_DECKS) $(FULL)/
 
 # Keep signoff's exit status through tee
 	{ signoff run -j $(FULL_JOBS) records/full_pattern.toml; echo $$? > $(FULL)/status; } 2>&1 \
 	  | tee $(BUILD)/full_pattern.log
 	@exit $$(cat $(FULL)/status)
+
+$(FULL)/%.sp: tests/cases/full_pattern.txt benches/stimulus.py benches/memory.sp benches/memory_tester.sv \
+  rtl/achene_logic.sv tests/logic/achene_cosim.sv
+	$(call memory_deck,$< --rows $(subst _,-,$(patsubst rows_%,%,$(notdir $*))),$(FULL)/$(notdir $*),$(notdir $*))
+
+# Repair of a dead link on transistors, outside CI (records/repair_record.toml): byte 7 bit 6 never
+# blows, its column is copied to S, the code is written and a wake reads the byte and the copied
+# ones through S. About 40 pulses and 80 reads, so it runs for close to an hour on one core.
+REPAIR := $(BUILD)/repair_record
+repair-record: all
+	$(call memory_deck,tests/cases/repair_ops.txt,$(REPAIR),repair)
+	{ signoff run records/repair_record.toml; echo $$? > $(REPAIR)/status; } 2>&1 \
+	  | tee $(BUILD)/repair_record.log
+	@exit $$(cat $(REPAIR)/status)
 
 # Read decisions at fixed links over the tails of the blown and unblown distributions, outside CI
 TAIL_JOBS ?= 1

@@ -29,7 +29,15 @@ vlow user_low 0 0
 rwake user_low wake 100
 rverify user_low verify 100
 rpgm user_low pgm 100
-rdin user_low din 100
+rbyte user_low byte_mode 100
+rdin7 user_low din7 100
+rdin6 user_low din6 100
+rdin5 user_low din5 100
+rdin4 user_low din4 100
+rdin3 user_low din3 100
+rdin2 user_low din2 100
+rdin1 user_low din1 100
+rdin0 user_low din0 100
 raddr7 user_low addr7 100
 raddr5 user_low addr5 100
 raddr3 user_low addr3 100
@@ -45,7 +53,7 @@ raddr0 user_low addr0 100
 .tran 5n 2600n
 .control
 set num_threads=1
-save vddc clk capture addr4 qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
+save vddc clk capture addr4 qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15 qc16
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 run
 let vhalf = v(vddc)[length(v(vddc)) - 1] / 2
@@ -77,6 +85,6 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(capture) v(vddc) v(qc0) v(qc1) v(qc2) v(qc3) v(qc4) v(qc5) v(qc6)
-+ v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15)
++ v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15) v(qc16)
 .endc
 .end

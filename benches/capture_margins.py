@@ -8,6 +8,9 @@ import sys
 READ_WINDOW = 200e-9
 BAND = 0.1
 
+# Latch outputs: 14 data columns, S and the two references
+COLUMNS = 17
+
 
 def read_table(path):
     """Return the columns of an ngspice wrdata table with vector names, by name."""
@@ -113,8 +116,8 @@ def main(argv):
     path = argv[1] if len(argv) == 2 else os.path.join(os.environ["SIGNOFF_DIR"], "capture.txt")
     columns = read_table(path)
     signals = sorted((name for name in columns if name.startswith("v(qc")), key=lambda n: int(n[4:-1]))
-    if len(signals) != 16:
-        sys.exit(f"capture_margins: {path} holds {len(signals)} latch outputs, not 16")
+    if len(signals) != COLUMNS:
+        sys.exit(f"capture_margins: {path} holds {len(signals)} latch outputs, not {COLUMNS}")
     setup, hold, count = worst_margins(columns, signals)
     print(f"capture_margins: {count} capture edges in {path}", file=sys.stderr)
     if setup is None:

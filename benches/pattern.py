@@ -5,6 +5,13 @@ import sys
 ROWS = 16
 COLUMNS = 14
 
+# Physical array: the spare column S after the data columns, the repair row after the data rows
+SPARE = 14
+REPAIR_ROW = 16
+ARRAY_ROWS = 17
+ARRAY_COLUMNS = 15
+CODE_BITS = 5
+
 # Drawn link of an unblown fuse, from cells/efuse_cell.sch
 UNBLOWN_OHM = 50.44
 
@@ -26,6 +33,33 @@ def read_pattern(path):
     if len(rows) != ROWS:
         raise ValueError(f"{path}: expected {ROWS} rows, got {len(rows)}")
     return rows
+
+
+def repair_code(column):
+    """Return the enabled 5-bit repair code that maps S onto a data column."""
+    if not 0 <= column < COLUMNS:
+        raise ValueError(f"a repair names a data column 0 to {COLUMNS - 1}, got {column}")
+    return 1 << (CODE_BITS - 1) | column
+
+
+def array_bits(rows, repair=None, complement=False):
+    """Return the 17 x 15 bits that the array holds for a trim pattern.
+
+    With a repair, S holds the pattern's bits of the replaced column and the repair row holds the
+    code three times, copy k in columns 5k to 5k + 4 with code bit j in column 5k + j. The
+    replaced column keeps the pattern, or holds its complement with complement set.
+    """
+    bits = [list(row) + [0] for row in rows] + [[0] * ARRAY_COLUMNS]
+    if repair is not None:
+        code = repair_code(repair)
+        for r in range(ROWS):
+            bits[r][SPARE] = rows[r][repair]
+            if complement:
+                bits[r][repair] = 1 - rows[r][repair]
+        for copy in range(3):
+            for j in range(CODE_BITS):
+                bits[REPAIR_ROW][CODE_BITS * copy + j] = code >> j & 1
+    return bits
 
 
 def link_resistances(rows):
@@ -52,18 +86,27 @@ def parameter_lines(values):
 
 
 def main(argv):
+    usage = "usage: pattern.py params PATTERN OUT [--repair COLUMN] | pattern.py unblown OUT"
+    repair = None
+    if len(argv) == 6 and argv[4] == "--repair":
+        try:
+            repair = int(argv[5])
+        except ValueError:
+            sys.exit(usage)
+        argv = argv[:4]
     if len(argv) == 4 and argv[1] == "params":
-        values = link_resistances(read_pattern(argv[2]))
+        values = link_resistances(array_bits(read_pattern(argv[2]), repair, complement=True))
         out = argv[3]
     elif len(argv) == 3 and argv[1] == "unblown":
-        values = link_resistances([[0] * COLUMNS for _ in range(ROWS)])
+        values = link_resistances([[0] * ARRAY_COLUMNS for _ in range(ARRAY_ROWS)])
         out = argv[2]
     else:
-        sys.exit("usage: pattern.py params PATTERN OUT | pattern.py unblown OUT")
+        sys.exit(usage)
     with open(out, "w") as handle:
         handle.write("* Link resistances written by benches/pattern.py\n")
         handle.write(parameter_lines(values))
-    print(f"pattern: wrote {out}")
+    state = f"S in place of column {repair}, which holds the complement" if repair is not None else "no repair"
+    print(f"pattern: {state}, wrote {out}")
 
 
 if __name__ == "__main__":

@@ -29,7 +29,15 @@ vlow user_low 0 0
 rrd user_low rd 100
 rverify user_low verify 100
 rpgm user_low pgm 100
-rdin user_low din 100
+rbyte user_low byte_mode 100
+rdin7 user_low din7 100
+rdin6 user_low din6 100
+rdin5 user_low din5 100
+rdin4 user_low din4 100
+rdin3 user_low din3 100
+rdin2 user_low din2 100
+rdin1 user_low din1 100
+rdin0 user_low din0 100
 raddr7 user_low addr7 100
 raddr6 user_low addr6 100
 raddr5 user_low addr5 100

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Memory bench stimulus from program operations or a pattern's rows
+# Memory bench program and links from a list of operations
 import argparse
 import os
 import sys
@@ -7,39 +7,170 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pattern  # noqa: E402
 
-PERIOD_NS = 100.0
-EDGE_NS = 1.0
-SLOT_CYCLES = 28
-START_NS = 500.0
-WAKE_CYCLES = 80
-SETTLE_CYCLES = 20
+EVENTS = {"": "EVENT_NONE", "reset": "EVENT_RESET", "wake": "EVENT_WAKE"}
+CASES = (1, 2)
 
-PINS = ["rstn", "wake", "pgm", "din"] + [f"addr{bit}" for bit in range(8)]
+# Upper bounds of simulated time, used only to end a run whose program hangs
+BYTE_US = 25.0
+PULSE_US = 4.0
+READ_US = 1.0
+WAKE_US = 8.0
+REPAIR_US = 400.0
+START_US = 1.0
 
-# Weakest accepted blown fuse, as the memory bench sets a link it has blown
-PROGRAMMED_OHM = pattern.BLOWN_OHM[0]
+# Links a bench may name: a weak link needs a second full pulse, a dead one never blows
+NEEDED_PULSES = {"weak": 2, "dead": 0}
+
+
+class Operations:
+    """Program operations of the memory bench, in two cases that run separately."""
+
+    def __init__(self):
+        self.repair = None
+        self.links = {}
+        self.blown = set()
+        self.cases = {case: [] for case in CASES}
+
+
+def parse_bits(text, width):
+    if len(text) != width or set(text) - {"0", "1"}:
+        raise ValueError(f"expected {width} characters of 0 and 1, got {text!r}")
+    return int(text, 2)
 
 
 def read_operations(path):
-    """Return (row, column, din, event) for each program operation."""
-    operations = []
+    """Read the operations of each case, the preset repair and the weak and dead links."""
+    operations = Operations()
+    case = None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split("#", 1)[0].split()
             if not words:
                 continue
-            if words[0] != "pgm" or len(words) not in (4, 5):
-                raise ValueError(f"{path}:{number}: expected 'pgm ROW COLUMN DIN [EVENT]'")
-            row, column, din = (int(word) for word in words[1:4])
-            event = words[4] if len(words) == 5 else ""
-            if not (0 <= row < 16 and 0 <= column < 16 and din in (0, 1)):
-                raise ValueError(f"{path}:{number}: row, column or din out of range")
-            if event not in ("", "reset", "wake"):
-                raise ValueError(f"{path}:{number}: unknown event {event!r}")
-            operations.append((row, column, din, event))
-    if not operations:
-        raise ValueError(f"{path}: no operation")
+            where = f"{path}:{number}"
+            try:
+                kind, arguments = words[0], words[1:]
+                if kind == "repair" and len(arguments) == 1:
+                    operations.repair = int(arguments[0])
+                    pattern.repair_code(operations.repair)
+                elif kind == "blown" and len(arguments) == 2:
+                    r, c = (int(word) for word in arguments)
+                    if not (0 <= r < pattern.ROWS and 0 <= c < pattern.COLUMNS):
+                        raise ValueError(f"no data link at row {r} column {c}")
+                    operations.blown.add((r, c))
+                elif kind in NEEDED_PULSES and len(arguments) == 2:
+                    r, c = (int(word) for word in arguments)
+                    if not (0 <= r < pattern.ARRAY_ROWS and 0 <= c < pattern.ARRAY_COLUMNS):
+                        raise ValueError(f"no link at row {r} column {c}")
+                    operations.links[(r, c)] = NEEDED_PULSES[kind]
+                elif kind == "case" and len(arguments) == 1:
+                    case = int(arguments[0])
+                    if case not in CASES:
+                        raise ValueError(f"case {case} is not one of {CASES}")
+                elif case is None:
+                    raise ValueError(f"{kind!r} before the first case line")
+                elif kind == "byte" and len(arguments) in (2, 3):
+                    index = int(arguments[0])
+                    if not 0 <= index < pattern.ROWS * pattern.COLUMNS // 8:
+                        raise ValueError(f"byte {index} is outside 0 to 27")
+                    data = parse_bits(arguments[1], 8)
+                    event = arguments[2] if len(arguments) == 3 else ""
+                    if event not in EVENTS:
+                        raise ValueError(f"unknown event {event!r}")
+                    operations.cases[case].append(("byte", index, data, event))
+                elif kind == "pgm" and len(arguments) in (3, 4):
+                    r, c, din = (int(word) for word in arguments[:3])
+                    if not (0 <= r < pattern.ROWS and 0 <= c <= pattern.SPARE and din in (0, 1)):
+                        raise ValueError("row, column or din out of range")
+                    event = arguments[3] if len(arguments) == 4 else ""
+                    if event not in EVENTS:
+                        raise ValueError(f"unknown event {event!r}")
+                    operations.cases[case].append(("pgm", r, c, din, event))
+                elif kind == "wake" and not arguments:
+                    operations.cases[case].append(("wake",))
+                elif kind == "read" and len(arguments) == 1:
+                    r = int(arguments[0])
+                    if not 0 <= r < pattern.ROWS:
+                        raise ValueError(f"row {r} is outside 0 to {pattern.ROWS - 1}")
+                    operations.cases[case].append(("read", r))
+                else:
+                    raise ValueError(f"cannot read {' '.join(words)!r}")
+            except ValueError as error:
+                raise ValueError(f"{where}: {error}") from None
+    if not operations.cases[CASES[0]]:
+        raise ValueError(f"{path}: case {CASES[0]} has no operation")
+    for case, steps in operations.cases.items():
+        if len([step for step in steps if step[0] == "read"]) > 4:
+            raise ValueError(f"{path}: case {case} reads more than four rows")
     return operations
+
+
+def byte_bits(index, data):
+    """Return (row, column) of each bit of a byte that DIN sets."""
+    bits = []
+    for i in range(8):
+        if data >> i & 1:
+            n = 8 * index + i
+            bits.append((n // pattern.COLUMNS, n % pattern.COLUMNS))
+    return bits
+
+
+def program_lines(operations):
+    """Write each case as calls of the tester's tasks."""
+    lines = ["// Written by benches/stimulus.py"]
+    for case in CASES:
+        lines.append(f"        {'if' if case == 1 else 'else if'} (program_case == 1'b{case - 1}) begin")
+        for step in operations.cases[case]:
+            if step[0] == "byte":
+                _, index, data, event = step
+                lines.append(f"            byte_program(5'd{index}, 8'b{data:08b}, {EVENTS[event]});")
+            elif step[0] == "pgm":
+                _, r, c, din, event = step
+                lines.append(f"            single_program(4'd{r}, 4'd{c}, 1'b{din}, {EVENTS[event]});")
+            elif step[0] == "wake":
+                lines.append("            wake_up();")
+            else:
+                lines.append(f"            read_back(4'd{step[1]});")
+        lines.append("        end")
+    return lines
+
+
+def stop_time_us(steps, dead_links=False):
+    """Bound the simulated time of a case."""
+    total = START_US
+    for step in steps:
+        if step[0] == "byte":
+            total += BYTE_US + PULSE_US * len(byte_bits(step[1], step[2]))
+        elif step[0] == "pgm":
+            total += PULSE_US
+        elif step[0] == "wake":
+            total += WAKE_US
+        else:
+            total += READ_US
+    # A dead link brings a repair: reads of every row, the copy to S and the code
+    if any(step[0] == "byte" for step in steps) and dead_links:
+        total += REPAIR_US
+    return total
+
+
+def link_lines(operations):
+    """Write the array's links, those blown before the run, the preset repair, and the pulses that
+    each link needs."""
+    blown = [[int((r, c) in operations.blown) for c in range(pattern.COLUMNS)] for r in range(pattern.ROWS)]
+    bits = pattern.array_bits(blown, operations.repair)
+
+    # S holds nothing before the run: a preset repair only names the column
+    for r in range(pattern.ROWS):
+        bits[r][pattern.SPARE] = 0
+    values = pattern.link_resistances(bits)
+    lines = ["* Written by benches/stimulus.py", pattern.parameter_lines(values).rstrip("\n")]
+    for r in range(pattern.ARRAY_ROWS):
+        words = [f"need_{r}_{c}={operations.links.get((r, c), 1)}" for c in range(pattern.ARRAY_COLUMNS)]
+        lines.append(".csparam " + " ".join(words))
+    dead = 0 in operations.links.values()
+    stops = [stop_time_us(operations.cases[case], dead) for case in CASES]
+    lines.append(".param " + " ".join(f"t_stop_{case}={stop:g}u" for case, stop in zip(CASES, stops)))
+    return lines
 
 
 def parse_rows(text):
@@ -54,129 +185,50 @@ def parse_rows(text):
 
 
 def pattern_operations(rows, first, last):
-    """Return one operation for each 1 of rows first to last, and one DIN = 0 operation."""
-    operations = []
+    """Program the ones of rows first to last by single pulses, address one 0 of the first row
+    with DIN = 0, and wake; rows before first are already programmed."""
+    operations = Operations()
+    operations.blown = {(r, c) for r in range(first) for c, bit in enumerate(rows[r]) if bit}
+    steps = operations.cases[CASES[0]]
     for r in range(first, last + 1):
-        operations += [(r, c, 1, "") for c, bit in enumerate(rows[r]) if bit]
-
-        # Address the first 0 of the range's first row with DIN = 0, which must leave it unblown
+        steps += [("pgm", r, c, 1, "") for c, bit in enumerate(rows[r]) if bit]
         if r == first:
             zeros = [c for c, bit in enumerate(rows[r]) if not bit]
             if not zeros:
                 raise ValueError(f"row {r} holds no 0 for the DIN = 0 operation")
-            operations.append((r, zeros[0], 0, ""))
+            steps.append(("pgm", r, zeros[0], 0, ""))
+    steps.append(("wake",))
     return operations
-
-
-def programmed_links(rows, first):
-    """Map each bit to a link resistance, with the ones of the rows before first programmed."""
-    return [[PROGRAMMED_OHM if r < first and bit else pattern.UNBLOWN_OHM for bit in row]
-            for r, row in enumerate(rows)]
-
-
-def schedule(operations):
-    """Return each pin's level changes as (time_ns, level) and the end of programming."""
-    changes = {pin: [(0.0, 0)] for pin in PINS}
-    changes["rstn"].append((250.0, 1))
-
-    def drive(pin, time, level):
-        changes[pin].append((time, level))
-
-    def address(time, row, column):
-        code = (row % 16) << 4 | (column % 16)
-        for bit in range(8):
-            drive(f"addr{bit}", time, code >> bit & 1)
-
-    for index, (row, column, din, event) in enumerate(operations):
-        start = START_NS + index * SLOT_CYCLES * PERIOD_NS + 0.5
-        address(start, row, column)
-        drive("din", start, din)
-        drive("pgm", start, 1)
-
-        # Change ADDR and DIN while busy; the registered command must stand
-        address(start + 2 * PERIOD_NS, row + 1, column + 1)
-        drive("din", start + 2 * PERIOD_NS, 1 - din)
-
-        if event == "reset":
-            drive("rstn", start + 7 * PERIOD_NS, 0)
-            drive("rstn", start + 8 * PERIOD_NS, 1)
-            drive("pgm", start + 15 * PERIOD_NS, 0)
-        elif event == "wake":
-            drive("wake", start + 5 * PERIOD_NS, 1)
-            drive("wake", start + 7 * PERIOD_NS, 0)
-            drive("pgm", start + 15 * PERIOD_NS, 0)
-        else:
-            drive("pgm", start + 3 * PERIOD_NS, 0)
-
-    # Wake once VPP is back at the read supply
-    end = START_NS + len(operations) * SLOT_CYCLES * PERIOD_NS
-    wake = end + SETTLE_CYCLES * PERIOD_NS + 0.5
-    drive("wake", wake, 1)
-    drive("wake", wake + 5 * PERIOD_NS, 0)
-    return changes, end
-
-
-def pwl(points, high):
-    """Write level changes as a PWL with EDGE_NS edges."""
-    value = {0: "0", 1: high}
-    level = points[0][1]
-    words = [f"0 {value[level]}"]
-    for time, new in sorted(points[1:], key=lambda item: item[0]):
-        if new == level:
-            continue
-        words.append(f"{time:g}n {value[level]}")
-        words.append(f"{time + EDGE_NS:g}n {value[new]}")
-        level = new
-    return " ".join(words)
-
-
-def deck_lines(changes, end):
-    stop = end + (SETTLE_CYCLES + WAKE_CYCLES) * PERIOD_NS
-    lines = ["* Written by benches/stimulus.py", f".csparam t_program_end={end * 1e-9:g}",
-             f".param t_program_end={end * 1e-9:g} t_stop={stop * 1e-9:g}"]
-    for pin in PINS:
-        lines.append(f"v{pin} {pin}_s 0 pwl({pwl(changes[pin], '{vcore}')})")
-        lines.append(f"r{pin} {pin}_s {pin} 100")
-    return lines
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="stimulus.py")
-    parser.add_argument("source", help="list of program operations, or a pattern with --rows")
-    parser.add_argument("out", help="stimulus deck to write")
+    parser.add_argument("operations", help="list of program operations, or a pattern with --rows")
+    parser.add_argument("program", help="tester program to write (SystemVerilog include)")
+    parser.add_argument("links", help="link resistances and needed pulses to write (SPICE)")
     parser.add_argument("--rows", metavar="FIRST-LAST",
-                        help="program the ones of these rows of the pattern SOURCE")
-    parser.add_argument("--links", metavar="FILE",
-                        help="with --rows, write the link resistances with rows 0 to FIRST - 1 programmed")
+                        help="program the ones of these rows of the pattern OPERATIONS, then wake")
     arguments = parser.parse_args(argv[1:])
-    if arguments.links and not arguments.rows:
-        parser.error("--links needs --rows")
-
-    # Read the operations, from a list or from a pattern's rows
-    if arguments.rows:
-        try:
+    try:
+        if arguments.rows:
             first, last = parse_rows(arguments.rows)
-        except ValueError as error:
-            parser.error(str(error))
-        rows = pattern.read_pattern(arguments.source)
-        operations = pattern_operations(rows, first, last)
-    else:
-        operations = read_operations(arguments.source)
+            operations = pattern_operations(pattern.read_pattern(arguments.operations), first, last)
+        else:
+            operations = read_operations(arguments.operations)
+    except (OSError, ValueError) as error:
+        parser.error(str(error))
 
-    # Write the stimulus
-    changes, end = schedule(operations)
-    with open(arguments.out, "w") as handle:
-        handle.write("\n".join(deck_lines(changes, end)) + "\n")
-    print(f"stimulus: {len(operations)} operations, programming ends at {end:g} ns, wrote {arguments.out}")
+    # Write the tester's program
+    with open(arguments.program, "w") as handle:
+        handle.write("\n".join(program_lines(operations)) + "\n")
+    counts = ", ".join(f"case {case} {len(operations.cases[case])} operations" for case in CASES)
+    print(f"stimulus: {counts}, wrote {arguments.program}")
 
-    # Write the links, rows before the range at their programmed value
-    if arguments.links:
-        state = f"rows 0 to {first - 1} programmed" if first else "no row programmed"
-        with open(arguments.links, "w") as handle:
-            handle.write(f"* Link resistances written by benches/stimulus.py, {state}\n")
-            handle.write(pattern.parameter_lines(programmed_links(rows, first)))
-        programmed = sum(sum(row) for row in rows[:first])
-        print(f"stimulus: {state}, {programmed} links at {PROGRAMMED_OHM:g} Ohm, wrote {arguments.links}")
+    # Write the links
+    with open(arguments.links, "w") as handle:
+        handle.write("\n".join(link_lines(operations)) + "\n")
+    repair = f"S in place of column {operations.repair}" if operations.repair is not None else "no repair"
+    print(f"stimulus: {repair}, {len(operations.links)} weak or dead links, wrote {arguments.links}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 wake of the whole macro with the stored pattern
+* The array holds the pattern with a preset repair: column 6 holds its complement, S its bits,
+* and row 16 the code, so every bit of column 6 reads right only through the substitution.
 .include $ROOT/build/cases/stored_pattern.spice
 .include $ROOT/build/rtl/achene_logic.inc
 .include $ROOT/benches/macro_logic.inc
@@ -23,7 +25,15 @@ vlow user_low 0 0
 rrd user_low rd 100
 rverify user_low verify 100
 rpgm user_low pgm 100
-rdin user_low din 100
+rbyte user_low byte_mode 100
+rdin7 user_low din7 100
+rdin6 user_low din6 100
+rdin5 user_low din5 100
+rdin4 user_low din4 100
+rdin3 user_low din3 100
+rdin2 user_low din2 100
+rdin1 user_low din1 100
+rdin0 user_low din0 100
 raddr7 user_low addr7 100
 raddr6 user_low addr6 100
 raddr5 user_low addr5 100
@@ -42,7 +52,7 @@ raddr0 user_low addr0 100
 .control
 set num_threads=1
 save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc) clk capture
-save qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15
+save qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15 qc16
 save en cal_tap2 cal_tap1 cal_tap0 xdut.saen xdut.vref xdut.xarray.bl0
 * Nothing is measured after VALID, so the run ends once VALID is high at the lowest core supply
 * (1.4 V is above half of the highest); a wake that never sets VALID runs to 7.5 us and fails.
@@ -74,6 +84,12 @@ foreach bit 2 1 0
     let kept_tap = 2 * kept_tap + level[length(level) - 1]
 end
 echo "kept_tap = $&kept_tap"
+let repair = 0
+foreach bit 4 3 2 1 0
+    let level = xlogic.d_repair$bit
+    let repair = 2 * repair + level[length(level) - 1]
+end
+echo "repair = $&repair"
 let r = 0
 repeat 16
     let word = 0
@@ -92,7 +108,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata capture.txt v(clk) v(capture) v(vddc) v(qc0) v(qc1) v(qc2) v(qc3) v(qc4) v(qc5) v(qc6)
-+ v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15)
++ v(qc7) v(qc8) v(qc9) v(qc10) v(qc11) v(qc12) v(qc13) v(qc14) v(qc15) v(qc16)
 
 * Write the datasheet's wake waveforms, column 0 as the drawn column sees it
 wrdata wake_waves.txt v(wake) v(en) v(xdut.saen) v(xdut.xarray.bl0) v(xdut.vref) v(qc0)

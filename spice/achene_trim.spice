@@ -1,10 +1,10 @@
 * achene-trim macro
 
 .subckt achene_trim EN FAST VSEL PCG LOAD HOLD PROG TAP0 TAP1 TAP2 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5
-+ ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 WHI0 WHI1 WHI2 WHI3 WHI4 WHI5 WHI6 WHI7
-+ WHI8 WHI9 WHI10 WHI11 WHI12 WHI13 WHI14 WHI15 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7
-+ SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9 QC10 QC11 QC12
-+ QC13 QC14 QC15 VDDR VPP VDDC VSS cbl_added=0
++ ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 ROW16 WHI0 WHI1 WHI2 WHI3 WHI4 WHI5 WHI6
++ WHI7 WHI8 WHI9 WHI10 WHI11 WHI12 WHI13 WHI14 WHI15 WHI16 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6
++ SLEN7 SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 SLEN14 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9 QC10
++ QC11 QC12 QC13 QC14 QC15 QC16 VDDR VPP VDDC VSS cbl_added=0
 
 * core buffers on every logic output
 xb_en EN VSS VSS VDDC VDDC en_c sky130_fd_sc_hd__buf_1
@@ -33,6 +33,7 @@ xb_row12 ROW12 VSS VSS VDDC VDDC row12_c sky130_fd_sc_hd__buf_1
 xb_row13 ROW13 VSS VSS VDDC VDDC row13_c sky130_fd_sc_hd__buf_1
 xb_row14 ROW14 VSS VSS VDDC VDDC row14_c sky130_fd_sc_hd__buf_1
 xb_row15 ROW15 VSS VSS VDDC VDDC row15_c sky130_fd_sc_hd__buf_1
+xb_row16 ROW16 VSS VSS VDDC VDDC row16_c sky130_fd_sc_hd__buf_1
 xb_whi0 WHI0 VSS VSS VDDC VDDC whi0_c sky130_fd_sc_hd__buf_1
 xb_whi1 WHI1 VSS VSS VDDC VDDC whi1_c sky130_fd_sc_hd__buf_1
 xb_whi2 WHI2 VSS VSS VDDC VDDC whi2_c sky130_fd_sc_hd__buf_1
@@ -49,6 +50,7 @@ xb_whi12 WHI12 VSS VSS VDDC VDDC whi12_c sky130_fd_sc_hd__buf_1
 xb_whi13 WHI13 VSS VSS VDDC VDDC whi13_c sky130_fd_sc_hd__buf_1
 xb_whi14 WHI14 VSS VSS VDDC VDDC whi14_c sky130_fd_sc_hd__buf_1
 xb_whi15 WHI15 VSS VSS VDDC VDDC whi15_c sky130_fd_sc_hd__buf_1
+xb_whi16 WHI16 VSS VSS VDDC VDDC whi16_c sky130_fd_sc_hd__buf_1
 xb_slen0 SLEN0 VSS VSS VDDC VDDC slen0_c sky130_fd_sc_hd__buf_1
 xb_slen1 SLEN1 VSS VSS VDDC VDDC slen1_c sky130_fd_sc_hd__buf_1
 xb_slen2 SLEN2 VSS VSS VDDC VDDC slen2_c sky130_fd_sc_hd__buf_1
@@ -63,6 +65,7 @@ xb_slen10 SLEN10 VSS VSS VDDC VDDC slen10_c sky130_fd_sc_hd__buf_1
 xb_slen11 SLEN11 VSS VSS VDDC VDDC slen11_c sky130_fd_sc_hd__buf_1
 xb_slen12 SLEN12 VSS VSS VDDC VDDC slen12_c sky130_fd_sc_hd__buf_1
 xb_slen13 SLEN13 VSS VSS VDDC VDDC slen13_c sky130_fd_sc_hd__buf_1
+xb_slen14 SLEN14 VSS VSS VDDC VDDC slen14_c sky130_fd_sc_hd__buf_1
 
 * shift controls up to the read domain
 xup_en en_c en_h VDDC VDDR VSS ls_up
@@ -78,18 +81,18 @@ xup_tap2 tap2_c tap2_h VDDC VDDR VSS ls_up
 
 * array
 xarray row0_c row1_c row2_c row3_c row4_c row5_c row6_c row7_c row8_c row9_c row10_c row11_c row12_c
-+ row13_c row14_c row15_c en_c whi0_c whi1_c whi2_c whi3_c whi4_c whi5_c whi6_c whi7_c whi8_c whi9_c
-+ whi10_c whi11_c whi12_c whi13_c whi14_c whi15_c slen0_c slen1_c slen2_c slen3_c slen4_c slen5_c
-+ slen6_c slen7_c slen8_c slen9_c slen10_c slen11_c slen12_c slen13_c en_h pcg_h load_h prog_h
-+ fast_h vsel_h saen trip vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 VDDR VPP VDDC
-+ VSS array cbl_added={cbl_added}
++ row13_c row14_c row15_c row16_c en_c whi0_c whi1_c whi2_c whi3_c whi4_c whi5_c whi6_c whi7_c
++ whi8_c whi9_c whi10_c whi11_c whi12_c whi13_c whi14_c whi15_c whi16_c slen0_c slen1_c slen2_c
++ slen3_c slen4_c slen5_c slen6_c slen7_c slen8_c slen9_c slen10_c slen11_c slen12_c slen13_c
++ slen14_c en_h pcg_h load_h prog_h fast_h vsel_h saen trip vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10
++ q11 q12 q13 q14 q15 q16 VDDR VPP VDDC VSS array cbl_added={cbl_added}
 
 * sense enable timing
 xsaen trip tap0_h tap1_h tap2_h en_h hold_h saen VDDR VSS saen_delay
 
 * Receive each latch output in the core with the buffer that the flow places on a logic input,
 * so that the down-shifter sees the load and switching threshold of the silicon. The 5 fF are the
-* capture flip-flop's D input and its wire, estimated.
+* capture flip-flop's D input and its wire, estimated. Q14 is S, Q15 and Q16 the references.
 xrx0 q0 VSS VSS VDDC VDDC QC0 sky130_fd_sc_hd__buf_1
 xrx1 q1 VSS VSS VDDC VDDC QC1 sky130_fd_sc_hd__buf_1
 xrx2 q2 VSS VSS VDDC VDDC QC2 sky130_fd_sc_hd__buf_1
@@ -106,6 +109,7 @@ xrx12 q12 VSS VSS VDDC VDDC QC12 sky130_fd_sc_hd__buf_1
 xrx13 q13 VSS VSS VDDC VDDC QC13 sky130_fd_sc_hd__buf_1
 xrx14 q14 VSS VSS VDDC VDDC QC14 sky130_fd_sc_hd__buf_1
 xrx15 q15 VSS VSS VDDC VDDC QC15 sky130_fd_sc_hd__buf_1
+xrx16 q16 VSS VSS VDDC VDDC QC16 sky130_fd_sc_hd__buf_1
 cqc0 QC0 VSS 5f
 cqc1 QC1 VSS 5f
 cqc2 QC2 VSS 5f
@@ -122,4 +126,5 @@ cqc12 QC12 VSS 5f
 cqc13 QC13 VSS 5f
 cqc14 QC14 VSS 5f
 cqc15 QC15 VSS 5f
+cqc16 QC16 VSS 5f
 .ends achene_trim

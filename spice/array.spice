@@ -1,97 +1,113 @@
 * Fuse array
 
 .subckt array SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ ENC HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 HI13 HI14 HI15 SLEN0 SLEN1 SLEN2 SLEN3
-+ SLEN4 SLEN5 SLEN6 SLEN7 SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 EN PCG LOAD PROG FAST VSEL SAEN
-+ TRIP VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDR VPP VDDC VSS cbl_added=0
++ SEL16 ENC HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 HI13 HI14 HI15 HI16 SLEN0 SLEN1
++ SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7 SLEN8 SLEN9 SLEN10 SLEN11 SLEN12 SLEN13 SLEN14 EN PCG LOAD
++ PROG FAST VSEL SAEN TRIP VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 VDDR VPP
++ VDDC VSS cbl_added=0
 
 * sense column, data column 0
-xsense BL0 RBL SL0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_0 LINK1_0 LINK2_0 LINK3_0 LINK4_0 LINK5_0 LINK6_0 LINK7_0 LINK8_0 LINK9_0 LINK10_0 LINK11_0
-+ LINK12_0 LINK13_0 LINK14_0 LINK15_0 PCG LOAD EN PROG FAST VSEL SAEN VREF TRIP Q0 VDDR VPP VDDC VSS
-+ sense_column
+xsense BL0 RBL SL0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
++ RWL15 RWL16 LINK0_0 LINK1_0 LINK2_0 LINK3_0 LINK4_0 LINK5_0 LINK6_0 LINK7_0 LINK8_0 LINK9_0
++ LINK10_0 LINK11_0 LINK12_0 LINK13_0 LINK14_0 LINK15_0 LINK16_0 PCG LOAD EN PROG FAST VSEL SAEN
++ VREF TRIP Q0 VDDR VPP VDDC VSS sense_column
 
-* data columns 1 to 13
+* data columns 1 to 13, and the spare column S as column 14
 xcol1 BL1 SL1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_1 LINK1_1 LINK2_1 LINK3_1 LINK4_1 LINK5_1 LINK6_1 LINK7_1 LINK8_1 LINK9_1 LINK10_1 LINK11_1
-+ LINK12_1 LINK13_1 LINK14_1 LINK15_1 PCG LOAD EN PROG SAEN VREF Q1 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_1 LINK1_1 LINK2_1 LINK3_1 LINK4_1 LINK5_1 LINK6_1 LINK7_1 LINK8_1 LINK9_1 LINK10_1
++ LINK11_1 LINK12_1 LINK13_1 LINK14_1 LINK15_1 LINK16_1 PCG LOAD EN PROG SAEN VREF Q1 VDDR VPP VDDC
++ VSS bit_column
 xcol2 BL2 SL2 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_2 LINK1_2 LINK2_2 LINK3_2 LINK4_2 LINK5_2 LINK6_2 LINK7_2 LINK8_2 LINK9_2 LINK10_2 LINK11_2
-+ LINK12_2 LINK13_2 LINK14_2 LINK15_2 PCG LOAD EN PROG SAEN VREF Q2 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_2 LINK1_2 LINK2_2 LINK3_2 LINK4_2 LINK5_2 LINK6_2 LINK7_2 LINK8_2 LINK9_2 LINK10_2
++ LINK11_2 LINK12_2 LINK13_2 LINK14_2 LINK15_2 LINK16_2 PCG LOAD EN PROG SAEN VREF Q2 VDDR VPP VDDC
++ VSS bit_column
 xcol3 BL3 SL3 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_3 LINK1_3 LINK2_3 LINK3_3 LINK4_3 LINK5_3 LINK6_3 LINK7_3 LINK8_3 LINK9_3 LINK10_3 LINK11_3
-+ LINK12_3 LINK13_3 LINK14_3 LINK15_3 PCG LOAD EN PROG SAEN VREF Q3 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_3 LINK1_3 LINK2_3 LINK3_3 LINK4_3 LINK5_3 LINK6_3 LINK7_3 LINK8_3 LINK9_3 LINK10_3
++ LINK11_3 LINK12_3 LINK13_3 LINK14_3 LINK15_3 LINK16_3 PCG LOAD EN PROG SAEN VREF Q3 VDDR VPP VDDC
++ VSS bit_column
 xcol4 BL4 SL4 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_4 LINK1_4 LINK2_4 LINK3_4 LINK4_4 LINK5_4 LINK6_4 LINK7_4 LINK8_4 LINK9_4 LINK10_4 LINK11_4
-+ LINK12_4 LINK13_4 LINK14_4 LINK15_4 PCG LOAD EN PROG SAEN VREF Q4 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_4 LINK1_4 LINK2_4 LINK3_4 LINK4_4 LINK5_4 LINK6_4 LINK7_4 LINK8_4 LINK9_4 LINK10_4
++ LINK11_4 LINK12_4 LINK13_4 LINK14_4 LINK15_4 LINK16_4 PCG LOAD EN PROG SAEN VREF Q4 VDDR VPP VDDC
++ VSS bit_column
 xcol5 BL5 SL5 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_5 LINK1_5 LINK2_5 LINK3_5 LINK4_5 LINK5_5 LINK6_5 LINK7_5 LINK8_5 LINK9_5 LINK10_5 LINK11_5
-+ LINK12_5 LINK13_5 LINK14_5 LINK15_5 PCG LOAD EN PROG SAEN VREF Q5 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_5 LINK1_5 LINK2_5 LINK3_5 LINK4_5 LINK5_5 LINK6_5 LINK7_5 LINK8_5 LINK9_5 LINK10_5
++ LINK11_5 LINK12_5 LINK13_5 LINK14_5 LINK15_5 LINK16_5 PCG LOAD EN PROG SAEN VREF Q5 VDDR VPP VDDC
++ VSS bit_column
 xcol6 BL6 SL6 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_6 LINK1_6 LINK2_6 LINK3_6 LINK4_6 LINK5_6 LINK6_6 LINK7_6 LINK8_6 LINK9_6 LINK10_6 LINK11_6
-+ LINK12_6 LINK13_6 LINK14_6 LINK15_6 PCG LOAD EN PROG SAEN VREF Q6 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_6 LINK1_6 LINK2_6 LINK3_6 LINK4_6 LINK5_6 LINK6_6 LINK7_6 LINK8_6 LINK9_6 LINK10_6
++ LINK11_6 LINK12_6 LINK13_6 LINK14_6 LINK15_6 LINK16_6 PCG LOAD EN PROG SAEN VREF Q6 VDDR VPP VDDC
++ VSS bit_column
 xcol7 BL7 SL7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_7 LINK1_7 LINK2_7 LINK3_7 LINK4_7 LINK5_7 LINK6_7 LINK7_7 LINK8_7 LINK9_7 LINK10_7 LINK11_7
-+ LINK12_7 LINK13_7 LINK14_7 LINK15_7 PCG LOAD EN PROG SAEN VREF Q7 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_7 LINK1_7 LINK2_7 LINK3_7 LINK4_7 LINK5_7 LINK6_7 LINK7_7 LINK8_7 LINK9_7 LINK10_7
++ LINK11_7 LINK12_7 LINK13_7 LINK14_7 LINK15_7 LINK16_7 PCG LOAD EN PROG SAEN VREF Q7 VDDR VPP VDDC
++ VSS bit_column
 xcol8 BL8 SL8 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_8 LINK1_8 LINK2_8 LINK3_8 LINK4_8 LINK5_8 LINK6_8 LINK7_8 LINK8_8 LINK9_8 LINK10_8 LINK11_8
-+ LINK12_8 LINK13_8 LINK14_8 LINK15_8 PCG LOAD EN PROG SAEN VREF Q8 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_8 LINK1_8 LINK2_8 LINK3_8 LINK4_8 LINK5_8 LINK6_8 LINK7_8 LINK8_8 LINK9_8 LINK10_8
++ LINK11_8 LINK12_8 LINK13_8 LINK14_8 LINK15_8 LINK16_8 PCG LOAD EN PROG SAEN VREF Q8 VDDR VPP VDDC
++ VSS bit_column
 xcol9 BL9 SL9 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ LINK0_9 LINK1_9 LINK2_9 LINK3_9 LINK4_9 LINK5_9 LINK6_9 LINK7_9 LINK8_9 LINK9_9 LINK10_9 LINK11_9
-+ LINK12_9 LINK13_9 LINK14_9 LINK15_9 PCG LOAD EN PROG SAEN VREF Q9 VDDR VPP VDDC VSS bit_column
++ RWL16 LINK0_9 LINK1_9 LINK2_9 LINK3_9 LINK4_9 LINK5_9 LINK6_9 LINK7_9 LINK8_9 LINK9_9 LINK10_9
++ LINK11_9 LINK12_9 LINK13_9 LINK14_9 LINK15_9 LINK16_9 PCG LOAD EN PROG SAEN VREF Q9 VDDR VPP VDDC
++ VSS bit_column
 xcol10 BL10 SL10 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 LINK0_10 LINK1_10 LINK2_10 LINK3_10 LINK4_10 LINK5_10 LINK6_10 LINK7_10 LINK8_10 LINK9_10
-+ LINK10_10 LINK11_10 LINK12_10 LINK13_10 LINK14_10 LINK15_10 PCG LOAD EN PROG SAEN VREF Q10 VDDR
-+ VPP VDDC VSS bit_column
++ RWL15 RWL16 LINK0_10 LINK1_10 LINK2_10 LINK3_10 LINK4_10 LINK5_10 LINK6_10 LINK7_10 LINK8_10
++ LINK9_10 LINK10_10 LINK11_10 LINK12_10 LINK13_10 LINK14_10 LINK15_10 LINK16_10 PCG LOAD EN PROG
++ SAEN VREF Q10 VDDR VPP VDDC VSS bit_column
 xcol11 BL11 SL11 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 LINK0_11 LINK1_11 LINK2_11 LINK3_11 LINK4_11 LINK5_11 LINK6_11 LINK7_11 LINK8_11 LINK9_11
-+ LINK10_11 LINK11_11 LINK12_11 LINK13_11 LINK14_11 LINK15_11 PCG LOAD EN PROG SAEN VREF Q11 VDDR
-+ VPP VDDC VSS bit_column
++ RWL15 RWL16 LINK0_11 LINK1_11 LINK2_11 LINK3_11 LINK4_11 LINK5_11 LINK6_11 LINK7_11 LINK8_11
++ LINK9_11 LINK10_11 LINK11_11 LINK12_11 LINK13_11 LINK14_11 LINK15_11 LINK16_11 PCG LOAD EN PROG
++ SAEN VREF Q11 VDDR VPP VDDC VSS bit_column
 xcol12 BL12 SL12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 LINK0_12 LINK1_12 LINK2_12 LINK3_12 LINK4_12 LINK5_12 LINK6_12 LINK7_12 LINK8_12 LINK9_12
-+ LINK10_12 LINK11_12 LINK12_12 LINK13_12 LINK14_12 LINK15_12 PCG LOAD EN PROG SAEN VREF Q12 VDDR
-+ VPP VDDC VSS bit_column
++ RWL15 RWL16 LINK0_12 LINK1_12 LINK2_12 LINK3_12 LINK4_12 LINK5_12 LINK6_12 LINK7_12 LINK8_12
++ LINK9_12 LINK10_12 LINK11_12 LINK12_12 LINK13_12 LINK14_12 LINK15_12 LINK16_12 PCG LOAD EN PROG
++ SAEN VREF Q12 VDDR VPP VDDC VSS bit_column
 xcol13 BL13 SL13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 LINK0_13 LINK1_13 LINK2_13 LINK3_13 LINK4_13 LINK5_13 LINK6_13 LINK7_13 LINK8_13 LINK9_13
-+ LINK10_13 LINK11_13 LINK12_13 LINK13_13 LINK14_13 LINK15_13 PCG LOAD EN PROG SAEN VREF Q13 VDDR
-+ VPP VDDC VSS bit_column
++ RWL15 RWL16 LINK0_13 LINK1_13 LINK2_13 LINK3_13 LINK4_13 LINK5_13 LINK6_13 LINK7_13 LINK8_13
++ LINK9_13 LINK10_13 LINK11_13 LINK12_13 LINK13_13 LINK14_13 LINK15_13 LINK16_13 PCG LOAD EN PROG
++ SAEN VREF Q13 VDDR VPP VDDC VSS bit_column
+xcol14 BL14 SL14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
++ RWL15 RWL16 LINK0_14 LINK1_14 LINK2_14 LINK3_14 LINK4_14 LINK5_14 LINK6_14 LINK7_14 LINK8_14
++ LINK9_14 LINK10_14 LINK11_14 LINK12_14 LINK13_14 LINK14_14 LINK15_14 LINK16_14 PCG LOAD EN PROG
++ SAEN VREF Q14 VDDR VPP VDDC VSS bit_column
 
-* Bitline wires of the data and reference columns, the drawn sense column's extracted bitline
-* wiring (147.5 fF, signoff extract of layout/sense_column.tcl: 0.9 fF of it to the shared VREF,
-* the rest taken to VSS), kept out of the column subcircuits
-* because bit_column is also part of the drawn column's schematic; the cell drains come from the
-* cells' junction areas. The sense column and its replica bitline carry their own extracted
-* wiring. The references load like the data columns, so that calibration sees their bitline.
-cwire1 BL1 VSS 146.6f
+* Bitline wires of the data, spare and reference columns, the drawn sense column's extracted
+* bitline wiring (156.7 fF, signoff extract of layout/sense_column.tcl: 0.9 fF of it to the
+* shared VREF, the rest taken to VSS), kept out of the column subcircuits because bit_column is
+* also part of the drawn column's schematic; the cell drains come from the cells' junction areas.
+* The sense column and its replica bitline carry their own extracted wiring. The references load
+* like the data columns, so that calibration sees their bitline.
+cwire1 BL1 VSS 155.8f
 cvref1 BL1 VREF 0.9f
-cwire2 BL2 VSS 146.6f
+cwire2 BL2 VSS 155.8f
 cvref2 BL2 VREF 0.9f
-cwire3 BL3 VSS 146.6f
+cwire3 BL3 VSS 155.8f
 cvref3 BL3 VREF 0.9f
-cwire4 BL4 VSS 146.6f
+cwire4 BL4 VSS 155.8f
 cvref4 BL4 VREF 0.9f
-cwire5 BL5 VSS 146.6f
+cwire5 BL5 VSS 155.8f
 cvref5 BL5 VREF 0.9f
-cwire6 BL6 VSS 146.6f
+cwire6 BL6 VSS 155.8f
 cvref6 BL6 VREF 0.9f
-cwire7 BL7 VSS 146.6f
+cwire7 BL7 VSS 155.8f
 cvref7 BL7 VREF 0.9f
-cwire8 BL8 VSS 146.6f
+cwire8 BL8 VSS 155.8f
 cvref8 BL8 VREF 0.9f
-cwire9 BL9 VSS 146.6f
+cwire9 BL9 VSS 155.8f
 cvref9 BL9 VREF 0.9f
-cwire10 BL10 VSS 146.6f
+cwire10 BL10 VSS 155.8f
 cvref10 BL10 VREF 0.9f
-cwire11 BL11 VSS 146.6f
+cwire11 BL11 VSS 155.8f
 cvref11 BL11 VREF 0.9f
-cwire12 BL12 VSS 146.6f
+cwire12 BL12 VSS 155.8f
 cvref12 BL12 VREF 0.9f
-cwire13 BL13 VSS 146.6f
+cwire13 BL13 VSS 155.8f
 cvref13 BL13 VREF 0.9f
-cwire14 BL14 VSS 146.6f
+cwire14 BL14 VSS 155.8f
 cvref14 BL14 VREF 0.9f
-cwire15 BL15 VSS 146.6f
+cwire15 BL15 VSS 155.8f
 cvref15 BL15 VREF 0.9f
+cwire16 BL16 VSS 155.8f
+cvref16 BL16 VREF 0.9f
 
 * Bitline capacitance added by a bench, 0 in the design. A bitline slower than the replica
 * makes the early taps fail, so a wake bench can show calibration keeping a later tap.
@@ -111,10 +127,12 @@ cadded12 BL12 VSS {cbl_added}
 cadded13 BL13 VSS {cbl_added}
 cadded14 BL14 VSS {cbl_added}
 cadded15 BL15 VSS {cbl_added}
+cadded16 BL16 VSS {cbl_added}
 
 * Link path of each cell (heads, contacts and straps, which extraction drops) and the programmed
 * part of its link, row r and column c, between the link end and WWLb. The programmed part is a
 * state that a deck sets (rf_r_c, or alter on rgap_r_c), so both stay outside the drawn cells.
+* Row 16 holds the repair code, column 14 is S.
 xpath_0_0 LINK0_0 PATH0_0 link_series
 rgap_0_0 PATH0_0 WWLB0 'max(rf_0_0 - 50.44, 1m)'
 xpath_0_1 LINK0_1 PATH0_1 link_series
@@ -143,6 +161,8 @@ xpath_0_12 LINK0_12 PATH0_12 link_series
 rgap_0_12 PATH0_12 WWLB0 'max(rf_0_12 - 50.44, 1m)'
 xpath_0_13 LINK0_13 PATH0_13 link_series
 rgap_0_13 PATH0_13 WWLB0 'max(rf_0_13 - 50.44, 1m)'
+xpath_0_14 LINK0_14 PATH0_14 link_series
+rgap_0_14 PATH0_14 WWLB0 'max(rf_0_14 - 50.44, 1m)'
 xpath_1_0 LINK1_0 PATH1_0 link_series
 rgap_1_0 PATH1_0 WWLB1 'max(rf_1_0 - 50.44, 1m)'
 xpath_1_1 LINK1_1 PATH1_1 link_series
@@ -171,6 +191,8 @@ xpath_1_12 LINK1_12 PATH1_12 link_series
 rgap_1_12 PATH1_12 WWLB1 'max(rf_1_12 - 50.44, 1m)'
 xpath_1_13 LINK1_13 PATH1_13 link_series
 rgap_1_13 PATH1_13 WWLB1 'max(rf_1_13 - 50.44, 1m)'
+xpath_1_14 LINK1_14 PATH1_14 link_series
+rgap_1_14 PATH1_14 WWLB1 'max(rf_1_14 - 50.44, 1m)'
 xpath_2_0 LINK2_0 PATH2_0 link_series
 rgap_2_0 PATH2_0 WWLB2 'max(rf_2_0 - 50.44, 1m)'
 xpath_2_1 LINK2_1 PATH2_1 link_series
@@ -199,6 +221,8 @@ xpath_2_12 LINK2_12 PATH2_12 link_series
 rgap_2_12 PATH2_12 WWLB2 'max(rf_2_12 - 50.44, 1m)'
 xpath_2_13 LINK2_13 PATH2_13 link_series
 rgap_2_13 PATH2_13 WWLB2 'max(rf_2_13 - 50.44, 1m)'
+xpath_2_14 LINK2_14 PATH2_14 link_series
+rgap_2_14 PATH2_14 WWLB2 'max(rf_2_14 - 50.44, 1m)'
 xpath_3_0 LINK3_0 PATH3_0 link_series
 rgap_3_0 PATH3_0 WWLB3 'max(rf_3_0 - 50.44, 1m)'
 xpath_3_1 LINK3_1 PATH3_1 link_series
@@ -227,6 +251,8 @@ xpath_3_12 LINK3_12 PATH3_12 link_series
 rgap_3_12 PATH3_12 WWLB3 'max(rf_3_12 - 50.44, 1m)'
 xpath_3_13 LINK3_13 PATH3_13 link_series
 rgap_3_13 PATH3_13 WWLB3 'max(rf_3_13 - 50.44, 1m)'
+xpath_3_14 LINK3_14 PATH3_14 link_series
+rgap_3_14 PATH3_14 WWLB3 'max(rf_3_14 - 50.44, 1m)'
 xpath_4_0 LINK4_0 PATH4_0 link_series
 rgap_4_0 PATH4_0 WWLB4 'max(rf_4_0 - 50.44, 1m)'
 xpath_4_1 LINK4_1 PATH4_1 link_series
@@ -255,6 +281,8 @@ xpath_4_12 LINK4_12 PATH4_12 link_series
 rgap_4_12 PATH4_12 WWLB4 'max(rf_4_12 - 50.44, 1m)'
 xpath_4_13 LINK4_13 PATH4_13 link_series
 rgap_4_13 PATH4_13 WWLB4 'max(rf_4_13 - 50.44, 1m)'
+xpath_4_14 LINK4_14 PATH4_14 link_series
+rgap_4_14 PATH4_14 WWLB4 'max(rf_4_14 - 50.44, 1m)'
 xpath_5_0 LINK5_0 PATH5_0 link_series
 rgap_5_0 PATH5_0 WWLB5 'max(rf_5_0 - 50.44, 1m)'
 xpath_5_1 LINK5_1 PATH5_1 link_series
@@ -283,6 +311,8 @@ xpath_5_12 LINK5_12 PATH5_12 link_series
 rgap_5_12 PATH5_12 WWLB5 'max(rf_5_12 - 50.44, 1m)'
 xpath_5_13 LINK5_13 PATH5_13 link_series
 rgap_5_13 PATH5_13 WWLB5 'max(rf_5_13 - 50.44, 1m)'
+xpath_5_14 LINK5_14 PATH5_14 link_series
+rgap_5_14 PATH5_14 WWLB5 'max(rf_5_14 - 50.44, 1m)'
 xpath_6_0 LINK6_0 PATH6_0 link_series
 rgap_6_0 PATH6_0 WWLB6 'max(rf_6_0 - 50.44, 1m)'
 xpath_6_1 LINK6_1 PATH6_1 link_series
@@ -311,6 +341,8 @@ xpath_6_12 LINK6_12 PATH6_12 link_series
 rgap_6_12 PATH6_12 WWLB6 'max(rf_6_12 - 50.44, 1m)'
 xpath_6_13 LINK6_13 PATH6_13 link_series
 rgap_6_13 PATH6_13 WWLB6 'max(rf_6_13 - 50.44, 1m)'
+xpath_6_14 LINK6_14 PATH6_14 link_series
+rgap_6_14 PATH6_14 WWLB6 'max(rf_6_14 - 50.44, 1m)'
 xpath_7_0 LINK7_0 PATH7_0 link_series
 rgap_7_0 PATH7_0 WWLB7 'max(rf_7_0 - 50.44, 1m)'
 xpath_7_1 LINK7_1 PATH7_1 link_series
@@ -339,6 +371,8 @@ xpath_7_12 LINK7_12 PATH7_12 link_series
 rgap_7_12 PATH7_12 WWLB7 'max(rf_7_12 - 50.44, 1m)'
 xpath_7_13 LINK7_13 PATH7_13 link_series
 rgap_7_13 PATH7_13 WWLB7 'max(rf_7_13 - 50.44, 1m)'
+xpath_7_14 LINK7_14 PATH7_14 link_series
+rgap_7_14 PATH7_14 WWLB7 'max(rf_7_14 - 50.44, 1m)'
 xpath_8_0 LINK8_0 PATH8_0 link_series
 rgap_8_0 PATH8_0 WWLB8 'max(rf_8_0 - 50.44, 1m)'
 xpath_8_1 LINK8_1 PATH8_1 link_series
@@ -367,6 +401,8 @@ xpath_8_12 LINK8_12 PATH8_12 link_series
 rgap_8_12 PATH8_12 WWLB8 'max(rf_8_12 - 50.44, 1m)'
 xpath_8_13 LINK8_13 PATH8_13 link_series
 rgap_8_13 PATH8_13 WWLB8 'max(rf_8_13 - 50.44, 1m)'
+xpath_8_14 LINK8_14 PATH8_14 link_series
+rgap_8_14 PATH8_14 WWLB8 'max(rf_8_14 - 50.44, 1m)'
 xpath_9_0 LINK9_0 PATH9_0 link_series
 rgap_9_0 PATH9_0 WWLB9 'max(rf_9_0 - 50.44, 1m)'
 xpath_9_1 LINK9_1 PATH9_1 link_series
@@ -395,6 +431,8 @@ xpath_9_12 LINK9_12 PATH9_12 link_series
 rgap_9_12 PATH9_12 WWLB9 'max(rf_9_12 - 50.44, 1m)'
 xpath_9_13 LINK9_13 PATH9_13 link_series
 rgap_9_13 PATH9_13 WWLB9 'max(rf_9_13 - 50.44, 1m)'
+xpath_9_14 LINK9_14 PATH9_14 link_series
+rgap_9_14 PATH9_14 WWLB9 'max(rf_9_14 - 50.44, 1m)'
 xpath_10_0 LINK10_0 PATH10_0 link_series
 rgap_10_0 PATH10_0 WWLB10 'max(rf_10_0 - 50.44, 1m)'
 xpath_10_1 LINK10_1 PATH10_1 link_series
@@ -423,6 +461,8 @@ xpath_10_12 LINK10_12 PATH10_12 link_series
 rgap_10_12 PATH10_12 WWLB10 'max(rf_10_12 - 50.44, 1m)'
 xpath_10_13 LINK10_13 PATH10_13 link_series
 rgap_10_13 PATH10_13 WWLB10 'max(rf_10_13 - 50.44, 1m)'
+xpath_10_14 LINK10_14 PATH10_14 link_series
+rgap_10_14 PATH10_14 WWLB10 'max(rf_10_14 - 50.44, 1m)'
 xpath_11_0 LINK11_0 PATH11_0 link_series
 rgap_11_0 PATH11_0 WWLB11 'max(rf_11_0 - 50.44, 1m)'
 xpath_11_1 LINK11_1 PATH11_1 link_series
@@ -451,6 +491,8 @@ xpath_11_12 LINK11_12 PATH11_12 link_series
 rgap_11_12 PATH11_12 WWLB11 'max(rf_11_12 - 50.44, 1m)'
 xpath_11_13 LINK11_13 PATH11_13 link_series
 rgap_11_13 PATH11_13 WWLB11 'max(rf_11_13 - 50.44, 1m)'
+xpath_11_14 LINK11_14 PATH11_14 link_series
+rgap_11_14 PATH11_14 WWLB11 'max(rf_11_14 - 50.44, 1m)'
 xpath_12_0 LINK12_0 PATH12_0 link_series
 rgap_12_0 PATH12_0 WWLB12 'max(rf_12_0 - 50.44, 1m)'
 xpath_12_1 LINK12_1 PATH12_1 link_series
@@ -479,6 +521,8 @@ xpath_12_12 LINK12_12 PATH12_12 link_series
 rgap_12_12 PATH12_12 WWLB12 'max(rf_12_12 - 50.44, 1m)'
 xpath_12_13 LINK12_13 PATH12_13 link_series
 rgap_12_13 PATH12_13 WWLB12 'max(rf_12_13 - 50.44, 1m)'
+xpath_12_14 LINK12_14 PATH12_14 link_series
+rgap_12_14 PATH12_14 WWLB12 'max(rf_12_14 - 50.44, 1m)'
 xpath_13_0 LINK13_0 PATH13_0 link_series
 rgap_13_0 PATH13_0 WWLB13 'max(rf_13_0 - 50.44, 1m)'
 xpath_13_1 LINK13_1 PATH13_1 link_series
@@ -507,6 +551,8 @@ xpath_13_12 LINK13_12 PATH13_12 link_series
 rgap_13_12 PATH13_12 WWLB13 'max(rf_13_12 - 50.44, 1m)'
 xpath_13_13 LINK13_13 PATH13_13 link_series
 rgap_13_13 PATH13_13 WWLB13 'max(rf_13_13 - 50.44, 1m)'
+xpath_13_14 LINK13_14 PATH13_14 link_series
+rgap_13_14 PATH13_14 WWLB13 'max(rf_13_14 - 50.44, 1m)'
 xpath_14_0 LINK14_0 PATH14_0 link_series
 rgap_14_0 PATH14_0 WWLB14 'max(rf_14_0 - 50.44, 1m)'
 xpath_14_1 LINK14_1 PATH14_1 link_series
@@ -535,6 +581,8 @@ xpath_14_12 LINK14_12 PATH14_12 link_series
 rgap_14_12 PATH14_12 WWLB14 'max(rf_14_12 - 50.44, 1m)'
 xpath_14_13 LINK14_13 PATH14_13 link_series
 rgap_14_13 PATH14_13 WWLB14 'max(rf_14_13 - 50.44, 1m)'
+xpath_14_14 LINK14_14 PATH14_14 link_series
+rgap_14_14 PATH14_14 WWLB14 'max(rf_14_14 - 50.44, 1m)'
 xpath_15_0 LINK15_0 PATH15_0 link_series
 rgap_15_0 PATH15_0 WWLB15 'max(rf_15_0 - 50.44, 1m)'
 xpath_15_1 LINK15_1 PATH15_1 link_series
@@ -563,16 +611,48 @@ xpath_15_12 LINK15_12 PATH15_12 link_series
 rgap_15_12 PATH15_12 WWLB15 'max(rf_15_12 - 50.44, 1m)'
 xpath_15_13 LINK15_13 PATH15_13 link_series
 rgap_15_13 PATH15_13 WWLB15 'max(rf_15_13 - 50.44, 1m)'
+xpath_15_14 LINK15_14 PATH15_14 link_series
+rgap_15_14 PATH15_14 WWLB15 'max(rf_15_14 - 50.44, 1m)'
+xpath_16_0 LINK16_0 PATH16_0 link_series
+rgap_16_0 PATH16_0 WWLB16 'max(rf_16_0 - 50.44, 1m)'
+xpath_16_1 LINK16_1 PATH16_1 link_series
+rgap_16_1 PATH16_1 WWLB16 'max(rf_16_1 - 50.44, 1m)'
+xpath_16_2 LINK16_2 PATH16_2 link_series
+rgap_16_2 PATH16_2 WWLB16 'max(rf_16_2 - 50.44, 1m)'
+xpath_16_3 LINK16_3 PATH16_3 link_series
+rgap_16_3 PATH16_3 WWLB16 'max(rf_16_3 - 50.44, 1m)'
+xpath_16_4 LINK16_4 PATH16_4 link_series
+rgap_16_4 PATH16_4 WWLB16 'max(rf_16_4 - 50.44, 1m)'
+xpath_16_5 LINK16_5 PATH16_5 link_series
+rgap_16_5 PATH16_5 WWLB16 'max(rf_16_5 - 50.44, 1m)'
+xpath_16_6 LINK16_6 PATH16_6 link_series
+rgap_16_6 PATH16_6 WWLB16 'max(rf_16_6 - 50.44, 1m)'
+xpath_16_7 LINK16_7 PATH16_7 link_series
+rgap_16_7 PATH16_7 WWLB16 'max(rf_16_7 - 50.44, 1m)'
+xpath_16_8 LINK16_8 PATH16_8 link_series
+rgap_16_8 PATH16_8 WWLB16 'max(rf_16_8 - 50.44, 1m)'
+xpath_16_9 LINK16_9 PATH16_9 link_series
+rgap_16_9 PATH16_9 WWLB16 'max(rf_16_9 - 50.44, 1m)'
+xpath_16_10 LINK16_10 PATH16_10 link_series
+rgap_16_10 PATH16_10 WWLB16 'max(rf_16_10 - 50.44, 1m)'
+xpath_16_11 LINK16_11 PATH16_11 link_series
+rgap_16_11 PATH16_11 WWLB16 'max(rf_16_11 - 50.44, 1m)'
+xpath_16_12 LINK16_12 PATH16_12 link_series
+rgap_16_12 PATH16_12 WWLB16 'max(rf_16_12 - 50.44, 1m)'
+xpath_16_13 LINK16_13 PATH16_13 link_series
+rgap_16_13 PATH16_13 WWLB16 'max(rf_16_13 - 50.44, 1m)'
+xpath_16_14 LINK16_14 PATH16_14 link_series
+rgap_16_14 PATH16_14 WWLB16 'max(rf_16_14 - 50.44, 1m)'
 
 * reference columns
-xref0 BL14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q14 VDDR VPP VDDC VSS ref0_column
-xref1 BL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14
-+ WWLB15 PCG LOAD EN PROG SAEN VREF Q15 VDDR VPP VDDC VSS ref1_column
+xref0 BL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RWL16 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13
++ WWLB14 WWLB15 WWLB16 PCG LOAD EN PROG SAEN VREF Q15 VDDR VPP VDDC VSS ref0_column
+xref1 BL16 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RWL16 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13
++ WWLB14 WWLB15 WWLB16 PCG LOAD EN PROG SAEN VREF Q16 VDDR VPP VDDC VSS ref1_column
 
-* row drivers
+* row drivers, row 16 the repair row
 xrwl0 SEL0 ENC RWL0 VDDC VDDR VSS rwl_driver
 xrwl1 SEL1 ENC RWL1 VDDC VDDR VSS rwl_driver
 xrwl2 SEL2 ENC RWL2 VDDC VDDR VSS rwl_driver
@@ -589,6 +669,7 @@ xrwl12 SEL12 ENC RWL12 VDDC VDDR VSS rwl_driver
 xrwl13 SEL13 ENC RWL13 VDDC VDDR VSS rwl_driver
 xrwl14 SEL14 ENC RWL14 VDDC VDDR VSS rwl_driver
 xrwl15 SEL15 ENC RWL15 VDDC VDDR VSS rwl_driver
+xrwl16 SEL16 ENC RWL16 VDDC VDDR VSS rwl_driver
 xwwlb0 HI0 RWL0 WWLB0 VDDC VPP VSS wwlb_driver
 xwwlb1 HI1 RWL1 WWLB1 VDDC VPP VSS wwlb_driver
 xwwlb2 HI2 RWL2 WWLB2 VDDC VPP VSS wwlb_driver
@@ -605,8 +686,9 @@ xwwlb12 HI12 RWL12 WWLB12 VDDC VPP VSS wwlb_driver
 xwwlb13 HI13 RWL13 WWLB13 VDDC VPP VSS wwlb_driver
 xwwlb14 HI14 RWL14 WWLB14 VDDC VPP VSS wwlb_driver
 xwwlb15 HI15 RWL15 WWLB15 VDDC VPP VSS wwlb_driver
+xwwlb16 HI16 RWL16 WWLB16 VDDC VPP VSS wwlb_driver
 
-* source-line drivers, each through its column's tap contacts and p-well
+* source-line drivers, each through its column's tap contacts and p-well, S's as column 14
 xsl0 SLEN0 SLD0 VDDC VPP VSS sl_driver
 xwell0 SLD0 SL0 well_series
 xsl1 SLEN1 SLD1 VDDC VPP VSS sl_driver
@@ -635,54 +717,59 @@ xsl12 SLEN12 SLD12 VDDC VPP VSS sl_driver
 xwell12 SLD12 SL12 well_series
 xsl13 SLEN13 SLD13 VDDC VPP VSS sl_driver
 xwell13 SLD13 SL13 well_series
+xsl14 SLEN14 SLD14 VDDC VPP VSS sl_driver
+xwell14 SLD14 SL14 well_series
 
-* estimated row wire loads, 16 pitches of 6 um at 0.2 fF/um plus vias
-crwl0 RWL0 VSS 25f
-cwwlb0 WWLB0 VSS 25f
-crwl1 RWL1 VSS 25f
-cwwlb1 WWLB1 VSS 25f
-crwl2 RWL2 VSS 25f
-cwwlb2 WWLB2 VSS 25f
-crwl3 RWL3 VSS 25f
-cwwlb3 WWLB3 VSS 25f
-crwl4 RWL4 VSS 25f
-cwwlb4 WWLB4 VSS 25f
-crwl5 RWL5 VSS 25f
-cwwlb5 WWLB5 VSS 25f
-crwl6 RWL6 VSS 25f
-cwwlb6 WWLB6 VSS 25f
-crwl7 RWL7 VSS 25f
-cwwlb7 WWLB7 VSS 25f
-crwl8 RWL8 VSS 25f
-cwwlb8 WWLB8 VSS 25f
-crwl9 RWL9 VSS 25f
-cwwlb9 WWLB9 VSS 25f
-crwl10 RWL10 VSS 25f
-cwwlb10 WWLB10 VSS 25f
-crwl11 RWL11 VSS 25f
-cwwlb11 WWLB11 VSS 25f
-crwl12 RWL12 VSS 25f
-cwwlb12 WWLB12 VSS 25f
-crwl13 RWL13 VSS 25f
-cwwlb13 WWLB13 VSS 25f
-crwl14 RWL14 VSS 25f
-cwwlb14 WWLB14 VSS 25f
-crwl15 RWL15 VSS 25f
-cwwlb15 WWLB15 VSS 25f
+* estimated row wire loads, 17 pitches of 6 um at 0.2 fF/um plus vias
+crwl0 RWL0 VSS 26.5f
+cwwlb0 WWLB0 VSS 26.5f
+crwl1 RWL1 VSS 26.5f
+cwwlb1 WWLB1 VSS 26.5f
+crwl2 RWL2 VSS 26.5f
+cwwlb2 WWLB2 VSS 26.5f
+crwl3 RWL3 VSS 26.5f
+cwwlb3 WWLB3 VSS 26.5f
+crwl4 RWL4 VSS 26.5f
+cwwlb4 WWLB4 VSS 26.5f
+crwl5 RWL5 VSS 26.5f
+cwwlb5 WWLB5 VSS 26.5f
+crwl6 RWL6 VSS 26.5f
+cwwlb6 WWLB6 VSS 26.5f
+crwl7 RWL7 VSS 26.5f
+cwwlb7 WWLB7 VSS 26.5f
+crwl8 RWL8 VSS 26.5f
+cwwlb8 WWLB8 VSS 26.5f
+crwl9 RWL9 VSS 26.5f
+cwwlb9 WWLB9 VSS 26.5f
+crwl10 RWL10 VSS 26.5f
+cwwlb10 WWLB10 VSS 26.5f
+crwl11 RWL11 VSS 26.5f
+cwwlb11 WWLB11 VSS 26.5f
+crwl12 RWL12 VSS 26.5f
+cwwlb12 WWLB12 VSS 26.5f
+crwl13 RWL13 VSS 26.5f
+cwwlb13 WWLB13 VSS 26.5f
+crwl14 RWL14 VSS 26.5f
+cwwlb14 WWLB14 VSS 26.5f
+crwl15 RWL15 VSS 26.5f
+cwwlb15 WWLB15 VSS 26.5f
+crwl16 RWL16 VSS 26.5f
+cwwlb16 WWLB16 VSS 26.5f
 
-* estimated source-line wire loads, 16 cell pitches
-csl0 SL0 VSS 15f
-csl1 SL1 VSS 15f
-csl2 SL2 VSS 15f
-csl3 SL3 VSS 15f
-csl4 SL4 VSS 15f
-csl5 SL5 VSS 15f
-csl6 SL6 VSS 15f
-csl7 SL7 VSS 15f
-csl8 SL8 VSS 15f
-csl9 SL9 VSS 15f
-csl10 SL10 VSS 15f
-csl11 SL11 VSS 15f
-csl12 SL12 VSS 15f
-csl13 SL13 VSS 15f
+* estimated source-line wire loads, 17 cell pitches
+csl0 SL0 VSS 16f
+csl1 SL1 VSS 16f
+csl2 SL2 VSS 16f
+csl3 SL3 VSS 16f
+csl4 SL4 VSS 16f
+csl5 SL5 VSS 16f
+csl6 SL6 VSS 16f
+csl7 SL7 VSS 16f
+csl8 SL8 VSS 16f
+csl9 SL9 VSS 16f
+csl10 SL10 VSS 16f
+csl11 SL11 VSS 16f
+csl12 SL12 VSS 16f
+csl13 SL13 VSS 16f
+csl14 SL14 VSS 16f
 .ends array

@@ -11,6 +11,8 @@ import bit_errors  # noqa: E402
 import pattern  # noqa: E402
 
 STORED = os.path.join(os.path.dirname(__file__), "cases", "stored_pattern.txt")
+MEMORY = os.path.join(os.path.dirname(__file__), "cases", "memory_pattern.txt")
+OPERATIONS = os.path.join(os.path.dirname(__file__), "cases", "memory_ops.txt")
 
 
 def words(rows):
@@ -110,6 +112,65 @@ class BitErrorTest(unittest.TestCase):
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
             bit_errors.main(["bit_errors.py", STORED, path])
         self.assertEqual(output.getvalue().strip(), f"bit_errors = {sum(sum(row) for row in self.rows[2:])}")
+
+
+
+class ReadBackTest(unittest.TestCase):
+    def setUp(self):
+        import stimulus
+        self.rows = pattern.read_pattern(MEMORY)
+        self.operations = stimulus.read_operations(OPERATIONS)
+
+    def log(self, case, rows, flags=None, order=None):
+        lines = [f"memory_case = {case}"]
+        for name, value in (flags or {"busy": 0, "pgm_fail": 0}).items():
+            lines.append(f"{name} = {value}")
+        for r in order if order is not None else rows:
+            word = sum(bit << c for c, bit in enumerate(rows[r]))
+            lines.append(f"read_row{r} = {word}")
+        return write_log({}, "\n".join(lines) + "\n")
+
+    def count(self, path):
+        reads, flags = bit_errors.read_back_state(path)
+        return bit_errors.count_read_errors(reads, flags, self.rows, self.operations)
+
+    def test_case_one_reads_rows_zero_and_one(self):
+        self.assertEqual(self.count(self.log(1, self.rows, order=[0, 1])), 0)
+
+    def test_case_two_reads_row_two(self):
+        self.assertEqual(self.count(self.log(2, self.rows, order=[2])), 0)
+
+    def test_a_bit_from_a_missed_substitution_counts(self):
+        # Row 0 column 9 goes to S; a read without the substitution gives 0 there
+        rows = [list(row) for row in self.rows]
+        rows[0][9] = 0
+        rows[1][13] = 1
+        self.assertEqual(self.count(self.log(1, rows, order=[0, 1])), 2)
+
+    def test_wrong_or_missing_rows_fail_every_bit(self):
+        self.assertEqual(self.count(self.log(1, self.rows, order=[1, 0])), 28)
+        self.assertEqual(self.count(self.log(1, self.rows, order=[0])), 28)
+        self.assertEqual(self.count(self.log(2, self.rows, order=[0, 1])), 14)
+
+    def test_pgm_fail_or_busy_fails_every_bit(self):
+        self.assertEqual(self.count(self.log(1, self.rows, {"busy": 0, "pgm_fail": 1}, [0, 1])), 28)
+        self.assertEqual(self.count(self.log(1, self.rows, {"busy": 1, "pgm_fail": 0}, [0, 1])), 28)
+
+    def test_missing_flag_or_case_fails(self):
+        with self.assertRaises(ValueError):
+            self.count(self.log(1, self.rows, {"busy": 0}, [0, 1]))
+        with self.assertRaises(ValueError):
+            self.count(self.log(3, self.rows, order=[0]))
+        path = write_log({}, "read_row0 = 512\n")
+        with self.assertRaises(ValueError):
+            self.count(path)
+
+    def test_command_prints_the_count(self):
+        path = self.log(1, self.rows, order=[0, 1])
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            bit_errors.main(["bit_errors.py", MEMORY, path, "--operations", OPERATIONS])
+        self.assertEqual(output.getvalue().strip(), "bit_errors = 0")
 
 
 if __name__ == "__main__":

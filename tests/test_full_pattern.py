@@ -57,7 +57,7 @@ class FullPatternTest(unittest.TestCase):
         for bench in self.record["bench"]:
             first, last = (int(word) for word in bench["name"].split("_")[1:])
             operations = stimulus.pattern_operations(self.rows, first, last)
-            zeros += sum(1 for operation in operations if operation[2] == 0)
+            zeros += sum(1 for step in operations.cases[1] if step[0] == "pgm" and step[3] == 0)
         self.assertGreaterEqual(zeros, 1)
 
 

@@ -42,6 +42,36 @@ class PatternTest(unittest.TestCase):
         self.assertIn("rf_2_7=12000", text)
         self.assertIn("rf_7_2=50.44", text)
 
+    def test_repair_row_holds_three_copies_of_the_code(self):
+        rows = [[0] * 14 for _ in range(16)]
+        bits = pattern.array_bits(rows, 6)
+        # Code 1_0110, bit j of copy k in column 5k + j
+        self.assertEqual(bits[16], [0, 1, 1, 0, 1] * 3)
+        self.assertEqual(len(bits), 17)
+        self.assertEqual({len(row) for row in bits}, {15})
+
+    def test_spare_takes_the_replaced_column(self):
+        rows = [[0] * 14 for _ in range(16)]
+        rows[3][6] = rows[9][6] = rows[9][7] = 1
+        bits = pattern.array_bits(rows, 6, complement=True)
+        self.assertEqual([bits[r][14] for r in range(16)], [row[6] for row in rows])
+        self.assertEqual([bits[r][6] for r in range(16)], [1 - row[6] for row in rows])
+        self.assertEqual(bits[9][7], 1)
+        kept = pattern.array_bits(rows, 6)
+        self.assertEqual([kept[r][6] for r in range(16)], [row[6] for row in rows])
+
+    def test_no_repair_leaves_spare_and_repair_row_unblown(self):
+        rows = [[1] * 14 for _ in range(16)]
+        bits = pattern.array_bits(rows)
+        self.assertEqual(bits[16], [0] * 15)
+        self.assertEqual({row[14] for row in bits}, {0})
+
+    def test_repair_of_a_column_above_13_fails(self):
+        rows = [[0] * 14 for _ in range(16)]
+        for column in (14, 15, -1):
+            with self.assertRaises(ValueError):
+                pattern.array_bits(rows, column)
+
     def test_short_line_fails(self):
         path = write("1011001001101\n" * 16)
         with self.assertRaises(ValueError):

@@ -1,14 +1,19 @@
-# Tests of the memory bench stimulus
+# Tests of the memory bench program and links
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import pattern  # noqa: E402
 import stimulus  # noqa: E402
 
-OPERATIONS = os.path.join(os.path.dirname(__file__), "cases", "memory_ops.txt")
-FULL = os.path.join(os.path.dirname(__file__), "cases", "full_pattern.txt")
+CASES = os.path.join(ROOT, "tests", "cases")
+OPERATIONS = os.path.join(CASES, "memory_ops.txt")
+REPAIR = os.path.join(CASES, "repair_ops.txt")
+FULL = os.path.join(CASES, "full_pattern.txt")
 
 
 def write(text):
@@ -18,148 +23,133 @@ def write(text):
     return handle.name
 
 
-def level_at(points, time):
-    level = points[0][1]
-    for when, new in sorted(points, key=lambda item: item[0]):
-        if when <= time:
-            level = new
-    return level
+def ones_of(operations, case):
+    """Return (row, column) of every bit that a case's byte programs set."""
+    bits = set()
+    for step in operations.cases[case]:
+        if step[0] == "byte":
+            bits |= set(stimulus.byte_bits(step[1], step[2]))
+    return bits
 
 
 class StimulusTest(unittest.TestCase):
-    def test_memory_operations_match_the_intended_pattern(self):
-        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-        import pattern
+    def test_memory_cases_program_the_intended_pattern(self):
         operations = stimulus.read_operations(OPERATIONS)
-        ones = {(row, column) for row, column, din, event in operations if din == 1}
-        intended = pattern.read_pattern(os.path.join(os.path.dirname(OPERATIONS), "memory_pattern.txt"))
+        intended = pattern.read_pattern(os.path.join(CASES, "memory_pattern.txt"))
         expected = {(r, c) for r in range(16) for c in range(14) if intended[r][c]}
-        self.assertEqual(ones, expected)
-        self.assertEqual(sum(1 for operation in operations if operation[2] == 0), 1)
-        self.assertIn("reset", [operation[3] for operation in operations])
-        self.assertIn("wake", [operation[3] for operation in operations])
+        self.assertEqual(ones_of(operations, 1) | ones_of(operations, 2), expected)
+        reads = {step[1] for case in (1, 2) for step in operations.cases[case] if step[0] == "read"}
+        self.assertEqual(reads, {r for r, _ in expected})
 
-    def test_first_operation_addresses_row_and_column(self):
-        changes, end = stimulus.schedule([(5, 9, 1, "")])
-        start = stimulus.START_NS + 0.5
-        code = sum(level_at(changes[f"addr{bit}"], start + 1) << bit for bit in range(8))
-        self.assertEqual(code, 0x59)
-        self.assertEqual(level_at(changes["pgm"], start + 1), 1)
-        self.assertEqual(level_at(changes["pgm"], start + 3 * stimulus.PERIOD_NS + 1), 0)
-        self.assertEqual(level_at(changes["din"], start + 1), 1)
+    def test_memory_cases_hold_the_required_events(self):
+        operations = stimulus.read_operations(OPERATIONS)
+        events = [step[3] for step in operations.cases[1] + operations.cases[2] if step[0] == "byte"]
+        self.assertIn("wake", events)
+        self.assertIn("reset", events)
+        rows = {r for r, _ in ones_of(operations, 1)}
+        self.assertEqual(len(rows), 2, "case 1's byte spans two rows")
+        self.assertIn(operations.repair, {c for _, c in ones_of(operations, 1)})
+        weak = [link for link, needed in operations.links.items() if needed == 2]
+        self.assertTrue(set(weak) & ones_of(operations, 1))
 
-    def test_address_changes_while_busy(self):
-        changes, end = stimulus.schedule([(5, 9, 1, "")])
-        later = stimulus.START_NS + 0.5 + 2 * stimulus.PERIOD_NS + 1
-        code = sum(level_at(changes[f"addr{bit}"], later) << bit for bit in range(8))
-        self.assertEqual(code, 0x6A)
-        self.assertEqual(level_at(changes["din"], later), 0)
+    def test_byte_bits_follow_trim_order(self):
+        # Byte 1 bit 1 is trim bit 9 (row 0 column 9), bit 7 is trim bit 15 (row 1 column 1)
+        self.assertEqual(stimulus.byte_bits(1, 0b10000010), [(0, 9), (1, 1)])
+        self.assertEqual(stimulus.byte_bits(27, 0b10000000), [(15, 13)])
+        self.assertEqual(stimulus.byte_bits(0, 0), [])
 
-    def test_reset_event_pulses_rstn_with_pgm_high(self):
-        changes, end = stimulus.schedule([(3, 3, 1, "reset")])
-        start = stimulus.START_NS + 0.5
-        self.assertEqual(level_at(changes["rstn"], start + 7.5 * stimulus.PERIOD_NS), 0)
-        self.assertEqual(level_at(changes["rstn"], start + 9 * stimulus.PERIOD_NS), 1)
-        self.assertEqual(level_at(changes["pgm"], start + 9 * stimulus.PERIOD_NS), 1)
+    def test_program_calls_the_tester_tasks(self):
+        operations = stimulus.read_operations(OPERATIONS)
+        text = "\n".join(stimulus.program_lines(operations))
+        self.assertIn("byte_program(5'd1, 8'b10000010, EVENT_WAKE);", text)
+        self.assertIn("byte_program(5'd5, 8'b00000001, EVENT_RESET);", text)
+        self.assertIn("read_back(4'd2);", text)
+        self.assertLess(text.index("program_case == 1'b0"), text.index("program_case == 1'b1"))
 
-    def test_slots_follow_each_other(self):
-        changes, end = stimulus.schedule([(0, 0, 1, ""), (1, 1, 0, "")])
-        self.assertEqual(end, stimulus.START_NS + 2 * stimulus.SLOT_CYCLES * stimulus.PERIOD_NS)
-        second = stimulus.START_NS + stimulus.SLOT_CYCLES * stimulus.PERIOD_NS + 1.5
-        self.assertEqual(level_at(changes["addr4"], second), 1)
-        self.assertEqual(level_at(changes["din"], second), 0)
+    def test_links_hold_the_preset_repair_and_the_weak_link(self):
+        operations = stimulus.read_operations(OPERATIONS)
+        text = "\n".join(stimulus.link_lines(operations))
+        # Code 1_1001: copies in columns 0, 3, 4 / 5, 8, 9 / 10, 13, 14 of row 16
+        for c in (0, 3, 4, 5, 8, 9, 10, 13, 14):
+            self.assertNotIn(f"rf_16_{c}=50.44", text)
+        for c in (1, 2, 6, 7, 11, 12):
+            self.assertIn(f"rf_16_{c}=50.44", text)
+        self.assertIn("rf_0_9=50.44", text)
+        self.assertIn("need_1_1=2", text)
+        self.assertIn("need_0_0=1", text)
 
-    def test_pwl_has_one_nanosecond_edges(self):
-        text = stimulus.pwl([(0.0, 0), (100.0, 1), (200.0, 0)], "{vcore}")
-        self.assertEqual(text, "0 0 100n 0 101n {vcore} 200n {vcore} 201n 0")
+    def test_repair_record_has_a_dead_link_and_copies(self):
+        operations = stimulus.read_operations(REPAIR)
+        text = "\n".join(stimulus.link_lines(operations))
+        self.assertIn("need_4_6=0", text)
+        self.assertIn("rf_1_6=12000", text)
+        self.assertNotIn("rf_9_6=50.44", text)
+        self.assertIn((4, 6), ones_of(operations, 1))
+        self.assertEqual(operations.cases[1][-1], ("wake",))
 
     def test_garbled_operation_fails(self):
-        with self.assertRaises(ValueError):
-            stimulus.read_operations(write("pgm 3 3\n"))
-        with self.assertRaises(ValueError):
-            stimulus.read_operations(write("pgm 3 3 2\n"))
-        with self.assertRaises(ValueError):
-            stimulus.read_operations(write("pgm 16 3 1\n"))
-        with self.assertRaises(ValueError):
-            stimulus.read_operations(write("pgm 3 3 1 twice\n"))
+        for text in ("case 1\nbyte 1 1000001\n", "case 1\nbyte 28 00000001\n",
+                     "case 1\nbyte 1 00000002\n", "byte 1 00000001\n", "case 3\nread 0\n",
+                     "case 1\nread 16\n", "case 1\nbyte 1 00000001 later\n", "repair 14\ncase 1\nread 0\n",
+                     "weak 17 0\ncase 1\nread 0\n", "case 1\nfly 1\n"):
+            with self.assertRaises(ValueError, msg=text):
+                stimulus.read_operations(write(text))
 
-    def test_empty_list_fails(self):
+    def test_empty_first_case_fails(self):
         with self.assertRaises(ValueError):
-            stimulus.read_operations(write("# nothing\n"))
-
-
-class PatternStimulusTest(unittest.TestCase):
-    def setUp(self):
-        import pattern
-        self.pattern = pattern
-        self.rows = pattern.read_pattern(FULL)
+            stimulus.read_operations(write("# nothing\ncase 2\nread 0\n"))
 
     def test_every_one_of_the_rows_is_programmed(self):
-        operations = stimulus.pattern_operations(self.rows, 2, 3)
-        ones = {(row, column) for row, column, din, event in operations if din == 1}
-        expected = {(r, c) for r in (2, 3) for c in range(14) if self.rows[r][c]}
-        self.assertEqual(ones, expected)
-        self.assertEqual(len(operations), len(expected) + 1)
+        rows = pattern.read_pattern(FULL)
+        operations = stimulus.pattern_operations(rows, 2, 3)
+        ones = {(step[1], step[2]) for step in operations.cases[1] if step[0] == "pgm" and step[3] == 1}
+        self.assertEqual(ones, {(r, c) for r in (2, 3) for c in range(14) if rows[r][c]})
+        self.assertEqual(operations.cases[1][-1], ("wake",))
 
     def test_one_din_zero_operation_on_a_zero_of_the_first_row(self):
-        operations = stimulus.pattern_operations(self.rows, 4, 5)
-        zeros = [(row, column) for row, column, din, event in operations if din == 0]
+        rows = pattern.read_pattern(FULL)
+        operations = stimulus.pattern_operations(rows, 4, 5)
+        zeros = [step for step in operations.cases[1] if step[0] == "pgm" and step[3] == 0]
         self.assertEqual(len(zeros), 1)
-        row, column = zeros[0]
-        self.assertEqual(row, 4)
-        self.assertEqual(self.rows[row][column], 0)
+        self.assertEqual(zeros[0][1], 4)
+        self.assertEqual(rows[4][zeros[0][2]], 0)
+
+    def test_earlier_rows_start_programmed(self):
+        rows = pattern.read_pattern(FULL)
+        operations = stimulus.pattern_operations(rows, 4, 5)
+        self.assertEqual(operations.blown, {(r, c) for r in range(4) for c in range(14) if rows[r][c]})
 
     def test_row_without_zero_fails(self):
         rows = [[1] * 14 for _ in range(16)]
         with self.assertRaises(ValueError):
             stimulus.pattern_operations(rows, 0, 1)
 
-    def test_earlier_rows_start_programmed(self):
-        values = stimulus.programmed_links(self.rows, 4)
-        for r in range(16):
-            for c in range(14):
-                blown = r < 4 and self.rows[r][c]
-                expected = 12e3 if blown else self.pattern.UNBLOWN_OHM
-                self.assertEqual(values[r][c], expected, f"row {r} column {c}")
-
-    def test_first_part_starts_unblown(self):
-        values = stimulus.programmed_links(self.rows, 0)
-        self.assertEqual({value for line in values for value in line}, {self.pattern.UNBLOWN_OHM})
-
     def test_row_range_reads(self):
-        self.assertEqual(stimulus.parse_rows("14-15"), (14, 15))
-        for text in ("3", "5-4", "15-16", "a-b", "-1-2"):
+        self.assertEqual(stimulus.parse_rows("4-7"), (4, 7))
+        for text in ("7-4", "4", "a-b", "15-16"):
             with self.assertRaises(ValueError):
                 stimulus.parse_rows(text)
 
-    def test_command_writes_stimulus_and_links(self):
+    def test_command_writes_program_and_links(self):
         folder = tempfile.mkdtemp()
-        out = os.path.join(folder, "stimulus.spice")
+        program = os.path.join(folder, "memory_program.svh")
         links = os.path.join(folder, "links.spice")
-        stimulus.main(["stimulus.py", FULL, out, "--rows", "2-3", "--links", links])
-        with open(out) as handle:
-            text = handle.read()
-        end = stimulus.START_NS + 15 * stimulus.SLOT_CYCLES * stimulus.PERIOD_NS
-        self.assertIn(f".param t_program_end={end * 1e-9:g}", text)
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "stimulus.py"), OPERATIONS,
+                                 program, links], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(program) as handle:
+            self.assertIn("byte_program", handle.read())
         with open(links) as handle:
             text = handle.read()
-        self.assertIn("rf_0_2=12000", text)
-        self.assertIn("rf_0_0=50.44", text)
-        self.assertIn("rf_2_1=50.44", text)
+        self.assertIn(" need_16_14=1", text)
+        self.assertIn("t_stop_1=", text)
 
-    def test_command_keeps_the_operations_list(self):
+    def test_command_fails_on_a_missing_list(self):
         folder = tempfile.mkdtemp()
-        out = os.path.join(folder, "stimulus.spice")
-        stimulus.main(["stimulus.py", OPERATIONS, out])
-        with open(out) as handle:
-            text = handle.read()
-        self.assertIn(".param t_program_end=2.29e-05", text)
-
-    def test_links_without_rows_fail(self):
-        folder = tempfile.mkdtemp()
-        with self.assertRaises(SystemExit):
-            stimulus.main(["stimulus.py", OPERATIONS, os.path.join(folder, "out.spice"),
-                           "--links", os.path.join(folder, "links.spice")])
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "stimulus.py"),
+                                 os.path.join(folder, "none.txt"), os.path.join(folder, "p.svh"),
+                                 os.path.join(folder, "l.spice")], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
 
 
 if __name__ == "__main__":
