@@ -40,6 +40,7 @@ save @r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 run
 
 * preset every measure, since a failed one keeps its old value
@@ -65,7 +66,7 @@ meas tran v_drain find v(wwlb0) at=1.25u
 meas tran v_dsat find @m.xwwlb0.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=1.25u
 
 * find the largest link current of the unselected rows over the run
-let other = vector(15) * 0 - 1
+let other = vector(16) * 0 - 1
 let other[0] = vecmax(abs(@r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[1] = vecmax(abs(@r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[2] = vecmax(abs(@r.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]))
@@ -81,6 +82,7 @@ let other[11] = vecmax(abs(@r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[12] = vecmax(abs(@r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[13] = vecmax(abs(@r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[14] = vecmax(abs(@r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[15] = vecmax(abs(@r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]))
 
 * report only what was measured
 if run_end > -1e29

@@ -1,7 +1,7 @@
-* Program path of one column: the logic's kit buffers, the RWL, WWLb and SL drivers, sixteen
+* Program path of one column: the logic's kit buffers, the RWL, WWLb and SL drivers, seventeen
 * unblown cells with row 0 selected, and wire estimates. Shared by the program and vddc_loss benches.
 * Needs the nodes vddr, vddc, vpp_row, vpp_sl and vpp_array, vddc_sl (the core supply of the SL
-* driver and its buffer), and the logic outputs row_high_in (rows 1 to 15) and sl_enable_in.
+* driver and its buffer), and the logic outputs row_high_in (rows 1 to 16) and sl_enable_in.
 
 * link path parts that extraction drops
 .include $ROOT/spice/link_series.spice
@@ -23,6 +23,7 @@ xbuf_hi12 row_high_in 0 0 vddc vddc hi12 sky130_fd_sc_hd__buf_2
 xbuf_hi13 row_high_in 0 0 vddc vddc hi13 sky130_fd_sc_hd__buf_2
 xbuf_hi14 row_high_in 0 0 vddc vddc hi14 sky130_fd_sc_hd__buf_2
 xbuf_hi15 row_high_in 0 0 vddc vddc hi15 sky130_fd_sc_hd__buf_2
+xbuf_hi16 row_high_in 0 0 vddc vddc hi16 sky130_fd_sc_hd__buf_2
 
 * read word lines held low by their drivers
 xrwl0 logic_low logic_low rwl0 vddc vddr 0 rwl_driver
@@ -41,6 +42,7 @@ xrwl12 logic_low logic_low rwl12 vddc vddr 0 rwl_driver
 xrwl13 logic_low logic_low rwl13 vddc vddr 0 rwl_driver
 xrwl14 logic_low logic_low rwl14 vddc vddr 0 rwl_driver
 xrwl15 logic_low logic_low rwl15 vddc vddr 0 rwl_driver
+xrwl16 logic_low logic_low rwl16 vddc vddr 0 rwl_driver
 
 * row drivers, row 0 selected
 xwwlb0 logic_low rwl0 wwlb0 vddc vpp_row 0 wwlb_driver
@@ -59,6 +61,7 @@ xwwlb12 hi12 rwl12 wwlb12 vddc vpp_row 0 wwlb_driver
 xwwlb13 hi13 rwl13 wwlb13 vddc vpp_row 0 wwlb_driver
 xwwlb14 hi14 rwl14 wwlb14 vddc vpp_row 0 wwlb_driver
 xwwlb15 hi15 rwl15 wwlb15 vddc vpp_row 0 wwlb_driver
+xwwlb16 hi16 rwl16 wwlb16 vddc vpp_row 0 wwlb_driver
 
 * column SL driver
 xsl sl_enable sl vddc_sl vpp_sl 0 sl_driver
@@ -86,6 +89,7 @@ rwwlb12 wwlb12 link12 6
 rwwlb13 wwlb13 link13 6
 rwwlb14 wwlb14 link14 6
 rwwlb15 wwlb15 link15 6
+rwwlb16 wwlb16 link16 6
 
 * one column of unblown cells with their link paths, the bitline left floating
 xcell0 rwl0 cell_link0 bl sl_column vpp_ring 0 efuse_cell
@@ -120,6 +124,8 @@ xcell14 rwl14 cell_link14 bl sl_column vpp_ring 0 efuse_cell
 xseries14 cell_link14 link14 link_series
 xcell15 rwl15 cell_link15 bl sl_column vpp_ring 0 efuse_cell
 xseries15 cell_link15 link15 link_series
+xcell16 rwl16 cell_link16 bl sl_column vpp_ring 0 efuse_cell
+xseries16 cell_link16 link16 link_series
 
 * wire estimates, WWLb lines also carry the other columns' links
 csl sl 0 60f
@@ -140,3 +146,4 @@ cwwlb12 wwlb12 0 100f
 cwwlb13 wwlb13 0 100f
 cwwlb14 wwlb14 0 100f
 cwwlb15 wwlb15 0 100f
+cwwlb16 wwlb16 0 100f

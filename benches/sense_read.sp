@@ -54,6 +54,7 @@ rrwl12 low_s rwl12 500
 rrwl13 low_s rwl13 500
 rrwl14 low_s rwl14 500
 rrwl15 low_s rwl15 500
+rrwl16 low_s rwl16 500
 
 * Link path and programmed part of row 0's link, then every row line through its WWLb read
 * pull-down
@@ -75,6 +76,7 @@ rwwlb12 link12 0 50
 rwwlb13 link13 0 50
 rwwlb14 link14 0 50
 rwwlb15 link15 0 50
+rwwlb16 link16 0 50
 
 * Output into the core buffer that receives it, and that buffer's estimated load
 xrx q 0 0 vddc vddc qc sky130_fd_sc_hd__buf_1
@@ -82,8 +84,8 @@ cqc qc 0 5f
 
 * the drawn column
 xdut bl rbl sl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14
-+ rwl15 link0 link1 link2 link3 link4 link5 link6 link7 link8 link9 link10 link11 link12 link13
-+ link14 link15 pcg load en prog fast vsel saen vref trip q vddr vpp vddc 0 sense_column
++ rwl15 rwl16 link0 link1 link2 link3 link4 link5 link6 link7 link8 link9 link10 link11 link12
++ link13 link14 link15 link16 pcg load en prog fast vsel saen vref trip q vddr vpp vddc 0 sense_column
 
 .options klu method=gear
 .tran 5n 650n

@@ -45,6 +45,7 @@ save @r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]
+save @r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 run
 
 * preset every measure, since a failed one keeps its old value
@@ -63,7 +64,7 @@ let t_last = time[length(time) - 1] - 10n
 meas tran sl_end find v(sl) at=$&t_last
 
 * the largest link current of the unselected rows over the whole run
-let other = vector(15) * 0 - 1
+let other = vector(16) * 0 - 1
 let other[0] = vecmax(abs(@r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[1] = vecmax(abs(@r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[2] = vecmax(abs(@r.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]))
@@ -79,10 +80,11 @@ let other[11] = vecmax(abs(@r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[12] = vecmax(abs(@r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[13] = vecmax(abs(@r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]))
 let other[14] = vecmax(abs(@r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[15] = vecmax(abs(@r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]))
 
 * the same from the start of the loss at t_loss = 1 us on
 let after = time gt 1u
-let lossmax = vector(15) * 0 - 1
+let lossmax = vector(16) * 0 - 1
 let lossmax[0] = vecmax(abs(@r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
 let lossmax[1] = vecmax(abs(@r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
 let lossmax[2] = vecmax(abs(@r.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
@@ -98,6 +100,7 @@ let lossmax[11] = vecmax(abs(@r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]) * 
 let lossmax[12] = vecmax(abs(@r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
 let lossmax[13] = vecmax(abs(@r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
 let lossmax[14] = vecmax(abs(@r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
+let lossmax[15] = vecmax(abs(@r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]) * after)
 
 * report only what was measured
 if ilink_mid > -1e29

@@ -136,9 +136,15 @@ C {lab_pin.sym} 1240 200 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 160 0 1 {name=l92 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1360 180 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 200 0 1 {name=l94 sig_type=std_logic lab=VPP}
+C {cells/efuse_cell.sym} 1600 180 0 0 {name=x18}
+C {lab_pin.sym} 1540 180 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 160 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 200 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 160 0 1 {name=l120 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 1660 180 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 200 0 1 {name=l122 sig_type=std_logic lab=VPP}
 C {lab_pin.sym} 0 370 0 1 {name=l95 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 0 430 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {estimated wire load of a bitline, 16 pitches at 1 fF plus the run to the latch} 70 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=MP1
 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0}

@@ -85,7 +85,7 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-# Fuse array: sixteen cells in one deep n-well on VPP, their channels in one p-well (SL)
+# Fuse array: seventeen cells in one deep n-well on VPP, their channels in one p-well (SL)
 #
 # A cell runs left to right: the link between its two heads, the drain (BL), the gate (RWL),
 # the source (N1) and a p+ tap butted against the source (SL). The link and the transistor are
@@ -93,6 +93,8 @@ proc place {cell x y} {
 # about 760 Ohm in series with the link, and its transistor cannot butt a tap. The heads'
 # first contacts sit 0.05 um from the body, the least poly overlap of a contact.
 set array_pitch 8.03
+set array_rows 17
+set array_height [expr {$array_rows * $array_pitch}]
 set well_right 6.0
 set link_x 1.605
 set head_gap 0.05
@@ -201,20 +203,21 @@ proc fuse_cell {y} {
 }
 
 proc efuse_array {name} {
-    global array_pitch well_right bitline_x sl_left sl_right
+    global array_pitch array_rows array_height well_right bitline_x sl_left sl_right
     edit $name
-    set last [expr {15 * $array_pitch + 4.81}]
+    set last [expr {($array_rows - 1) * $array_pitch + 4.81}]
 
     # Draw the deep n-well with its ring and p-well
-    box values 0um [um 0.2] [um $well_right] [um 129.8]
+    set well_top [expr {$array_height + 1.32}]
+    box values 0um [um 0.2] [um $well_right] [um $well_top]
     sky130::mvdeep_nwell_draw
-    rect pwell 1.03 1.23 [expr {$well_right - 1.03}] 128.77
+    rect pwell 1.03 1.23 [expr {$well_right - 1.03}] [expr {$array_height + 0.29}]
     set ring [expr {$well_right + 0.03}]
-    via mcon $ring 65.0 0.17 128.0
-    vwire m1 $ring 0.2 129.83 0.23
+    via mcon $ring [expr {($well_top + 0.2) / 2.0}] 0.17 [expr {$well_top - 1.8}]
+    vwire m1 $ring 0.2 [expr {$array_height + 1.35}] 0.23
 
     # Draw the cells and label their row ports
-    for {set row 0} {$row < 16} {incr row} {
+    for {set row 0} {$row < $array_rows} {incr row} {
         set y [expr {$row * $array_pitch + 4.81}]
         fuse_cell $y
         label_at LINK$row m3 -0.35 [expr {$y - 2.52}]
@@ -223,15 +226,16 @@ proc efuse_array {name} {
 
     # Run BL, and SL on m1 over the taps and on m2, down the column
     vwire m2 $bitline_x -1.4 [expr {$last + 2.0}] 0.3
-    rect m1 $sl_left 1.4 [expr {$sl_left + 0.59}] 128.3
-    rect m2 $sl_left -1.4 $sl_right 128.3
+    rect m1 $sl_left 1.4 [expr {$sl_left + 0.59}] [expr {$array_height - 0.18}]
+    rect m2 $sl_left -1.4 $sl_right [expr {$array_height - 0.18}]
     label_at BL m2 $bitline_x -1.2
     label_at SL m2 [expr {($sl_left + $sl_right) / 2.0}] -1.2
 
     # Strap the ring (VPP) at its top right corner
-    stack $ring 129.83 1 3
-    vwire m3 $ring 129.5 130.3 1.2
-    label_at VPP m3 $ring 129.83
+    set strap_y [expr {$array_height + 1.35}]
+    stack $ring $strap_y 1 3
+    vwire m3 $ring [expr {$strap_y - 0.33}] [expr {$strap_y + 0.47}] 1.2
+    label_at VPP m3 $ring $strap_y
 }
 
 # Bounding box of a cell in um, found from a trial instance
@@ -771,7 +775,7 @@ proc riser_x {block net} {
 }
 
 proc sense_column {} {
-    global bus_nets bus_wide routes array_pitch well_right bitline_x sl_left sl_right out
+    global bus_nets bus_wide routes array_pitch array_rows array_height well_right bitline_x sl_left sl_right out
     frontends
     latch
     shifter
@@ -841,30 +845,31 @@ proc sense_column {} {
             }
             dict lappend reach $net $lx
         }
-        vwire m3 [expr {$x + $well_right + 0.03}] [expr {$array_y + 129.5}] [expr {$array_y + 133.3}] 1.2
+        vwire m3 [expr {$x + $well_right + 0.03}] [expr {$array_y + $array_height + 1.02}] \
+            [expr {$array_y + $array_height + 4.82}] 1.2
     }
 
     # Join the two arrays' VPP above them
-    set vpp_y [expr {$array_y + 133.0}]
+    set vpp_y [expr {$array_y + $array_height + 4.52}]
     set ring [expr {$well_right + 0.03}]
     hwire m3 $vpp_y [expr {$data_x + $ring - 0.6}] [expr {$replica_x + $ring + 0.6}] 0.8
     label_at VPP m3 [expr {$data_x + $ring}] $vpp_y
 
     # Tie the replica's word lines and link ends to VSS
     set strap [expr {$replica_x - 1.5}]
-    for {set row 0} {$row < 16} {incr row} {
+    for {set row 0} {$row < $array_rows} {incr row} {
         set y [expr {$array_y + $row * $array_pitch + 4.81}]
         hwire m1 [expr {$y + 3.275}] $strap [expr {$replica_x - 0.4}] 0.23
         via 1 $strap [expr {$y + 3.275}]
         hwire m3 [expr {$y - 2.52}] $strap [expr {$replica_x - 0.4}] 1.0
         via 2 $strap [expr {$y - 2.52}]
     }
-    vwire m2 $strap $lowest [expr {$array_y + 15 * $array_pitch + 8.3}] 0.3
+    vwire m2 $strap $lowest [expr {$array_y + ($array_rows - 1) * $array_pitch + 8.3}] 0.3
     foreach ty $grounds { via 2 $strap $ty }
     dict lappend reach VSS $strap
 
     # Label the data column's row ports on stubs where the array brings them out
-    for {set row 0} {$row < 16} {incr row} {
+    for {set row 0} {$row < $array_rows} {incr row} {
         set y [expr {$array_y + $row * $array_pitch + 4.81}]
         hwire m1 [expr {$y + 3.275}] [expr {$data_x - 1.0}] [expr {$data_x - 0.3}] 0.23
         hwire m3 [expr {$y - 2.52}] [expr {$data_x - 1.0}] [expr {$data_x - 0.3}] 1.0

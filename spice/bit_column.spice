@@ -2,10 +2,10 @@
 
 * Data column; each link end LINKr meets its row line WWLBr through the programmed part, one level up
 .subckt bit_column BL SL RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
-+ RWL14 RWL15 LINK0 LINK1 LINK2 LINK3 LINK4 LINK5 LINK6 LINK7 LINK8 LINK9 LINK10 LINK11 LINK12
-+ LINK13 LINK14 LINK15 PCG LOAD EN PROG SAEN VREF Q VDDR VPP VDDC VSS
++ RWL14 RWL15 RWL16 LINK0 LINK1 LINK2 LINK3 LINK4 LINK5 LINK6 LINK7 LINK8 LINK9 LINK10 LINK11 LINK12
++ LINK13 LINK14 LINK15 LINK16 PCG LOAD EN PROG SAEN VREF Q VDDR VPP VDDC VSS
 
-* Cells, row 0 nearest the front end
+* Cells, row 0 nearest the front end, row 16 the repair row
 xcell0 RWL0 LINK0 BL SL VPP VSS efuse_cell
 xcell1 RWL1 LINK1 BL SL VPP VSS efuse_cell
 xcell2 RWL2 LINK2 BL SL VPP VSS efuse_cell
@@ -22,6 +22,7 @@ xcell12 RWL12 LINK12 BL SL VPP VSS efuse_cell
 xcell13 RWL13 LINK13 BL SL VPP VSS efuse_cell
 xcell14 RWL14 LINK14 BL SL VPP VSS efuse_cell
 xcell15 RWL15 LINK15 BL SL VPP VSS efuse_cell
+xcell16 RWL16 LINK16 BL SL VPP VSS efuse_cell
 
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend
@@ -31,8 +32,8 @@ xshift LATCHQ Q VDDC VSS ls_down
 
 * Reference column of unblown fuses, each with its link path (spice/link_series.spice)
 .subckt ref0_column BL RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
-+ RWL14 RWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12
-+ WWLB13 WWLB14 WWLB15 PCG LOAD EN PROG SAEN VREF Q VDDR VPP VDDC VSS
++ RWL14 RWL15 RWL16 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12
++ WWLB13 WWLB14 WWLB15 WWLB16 PCG LOAD EN PROG SAEN VREF Q VDDR VPP VDDC VSS
 
 * Cells with their p-wells on VSS
 xcell0 RWL0 CL0 BL VSS VPP VSS efuse_cell
@@ -67,6 +68,8 @@ xcell14 RWL14 CL14 BL VSS VPP VSS efuse_cell
 xpath14 CL14 WWLB14 link_series
 xcell15 RWL15 CL15 BL VSS VPP VSS efuse_cell
 xpath15 CL15 WWLB15 link_series
+xcell16 RWL16 CL16 BL VSS VPP VSS efuse_cell
+xpath16 CL16 WWLB16 link_series
 
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend
@@ -76,8 +79,8 @@ xshift LATCHQ Q VDDC VSS ls_down
 
 * Reference column of 12 kOhm resistors
 .subckt ref1_column BL RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
-+ RWL14 RWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12
-+ WWLB13 WWLB14 WWLB15 PCG LOAD EN PROG SAEN VREF Q VDDR VPP VDDC VSS
++ RWL14 RWL15 RWL16 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12
++ WWLB13 WWLB14 WWLB15 WWLB16 PCG LOAD EN PROG SAEN VREF Q VDDR VPP VDDC VSS
 
 * Cells with their p-wells on VSS
 xcell0 RWL0 WWLB0 BL VSS VPP VSS ref12k_cell
@@ -96,6 +99,7 @@ xcell12 RWL12 WWLB12 BL VSS VPP VSS ref12k_cell
 xcell13 RWL13 WWLB13 BL VSS VPP VSS ref12k_cell
 xcell14 RWL14 WWLB14 BL VSS VPP VSS ref12k_cell
 xcell15 RWL15 WWLB15 BL VSS VPP VSS ref12k_cell
+xcell16 RWL16 WWLB16 BL VSS VPP VSS ref12k_cell
 
 * Front end, latch and down-shifter
 xfront BL PCG LOAD EN PROG VDDR VSS bl_frontend

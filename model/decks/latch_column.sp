@@ -1,8 +1,8 @@
 * Latch offset in the drawn column, with the impedances of its two inputs
 * BL comes from a source of the bitline's resistance at the threshold, with the load and every row
 * off, and VREF from the column's own divider. SAEN rises at 20 ns and Q is read at 70 ns.
-xcol bl rbl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xcol bl rbl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 en 0 0 0 saen vref trip q vddr vddr vddc 0 sense_column
 cq q 0 5f
 vbl bl_s 0 @VREF@
