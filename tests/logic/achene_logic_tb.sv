@@ -4,12 +4,14 @@
 module achene_logic_tb;
 
     localparam int SHORT_PULSE  = 7;
-    localparam int TEST_COUNT   = 21;
+    localparam int TEST_COUNT   = 35;
     localparam int READ_CYCLES  = 3;
     localparam int READ_SPACING = 2;
     localparam int FAST_CYCLES  = 2;
     localparam int SYNC_EDGES   = 3;
     localparam int RELEASE_EDGES = 2;
+    localparam int HOLD_CYCLES   = 5;
+    localparam int BYTE_LIMIT    = 40000;
 
     localparam realtime PERIOD        = 100.0;
     localparam realtime FIRST_EDGE    = 50.0;
@@ -18,6 +20,13 @@ module achene_logic_tb;
     localparam realtime CAPTURE_SETUP = 50.0;
     localparam realtime CAPTURE_HOLD  = 50.0;
     localparam realtime WAKE_LIMIT    = 20000.0;
+
+    localparam int LINK_UNBLOWN   = 0;
+    localparam int LINK_BLOWN     = 1;
+    localparam int LINK_WEAK      = 2;
+    localparam int LINK_DEAD      = 3;
+    localparam int LINK_BETWEEN   = 4;
+    localparam int LINK_DISTURBED = 5;
 
     typedef struct packed {
         logic        en;
@@ -31,14 +40,14 @@ module achene_logic_tb;
         logic        busy;
         logic [2:0]  tap;
         logic [2:0]  cal_tap;
-        logic [15:0] row;
-        logic [15:0] whi;
-        logic [13:0] slen;
+        logic [16:0] row;
+        logic [16:0] whi;
+        logic [14:0] slen;
     } sample_t;
 
     typedef struct packed {
         int         cycle;
-        logic [3:0] row;
+        logic [4:0] row;
         logic [2:0] tap;
         logic       vsel;
     } launch_t;
@@ -53,26 +62,29 @@ module achene_logic_tb;
     logic         rd = 1'b0;
     logic         verify = 1'b0;
     logic         pgm = 1'b0;
+    logic         byte_mode = 1'b0;
     logic [7:0]   addr = 8'h00;
-    logic         din = 1'b0;
-    logic [15:0]  q;
+    logic [7:0]   din = 8'h00;
+    logic [16:0]  q;
 
     logic         en, fast, vsel, pcg, load, hold, prog;
     logic [2:0]   tap;
-    logic [15:0]  row, whi;
-    logic [13:0]  slen;
+    logic [16:0]  row, whi;
+    logic [14:0]  slen;
     logic [13:0]  dout;
-    logic         busy, valid, cal_fail, ref_err;
+    logic         busy, valid, cal_fail, ref_err, pgm_fail;
     logic [2:0]   cal_tap;
+    logic [4:0]   repair;
     logic [223:0] trim;
 
     logic         short_en, short_fast, short_vsel, short_pcg, short_load, short_hold, short_prog;
     logic [2:0]   short_tap;
-    logic [15:0]  short_row, short_whi;
-    logic [13:0]  short_slen;
+    logic [16:0]  short_row, short_whi;
+    logic [14:0]  short_slen;
     logic [13:0]  short_dout;
-    logic         short_busy, short_valid, short_cal_fail, short_ref_err;
+    logic         short_busy, short_valid, short_cal_fail, short_ref_err, short_pgm_fail;
     logic [2:0]   short_cal_tap;
+    logic [4:0]   short_repair;
     logic [223:0] short_trim;
 
     int failures = 0;
@@ -92,13 +104,18 @@ module achene_logic_tb;
 
     logic [13:0] pattern [16];
     logic [13:0] marginal [16];
+    int links [17][15];
+    int link_pulses [17][15];
+    logic [223:0] intended = '0;
     int pass_low = 2;
     int pass_high = 7;
     int bad_ref_row = -1;
     int settle_reads = 0;
     int reads_powered = 0;
-    logic [15:0] latches = '0;
+    logic [16:0] latches = '0;
     int precharges = 0;
+    int en_rise_cycle = 0;
+    int fast_cycles = 0;
     bit cap_seen = 1'b0;
     bit capture_edge = 1'b0;
     logic [13:0] capture_value = '0;
@@ -109,6 +126,7 @@ module achene_logic_tb;
     int wake_starts = 0;
     int read_starts = 0;
     int program_starts = 0;
+    int byte_starts = 0;
     int valid_falls = 0;
     int last_wake_edges = 0;
     realtime request_time = 0;
@@ -118,17 +136,35 @@ module achene_logic_tb;
     realtime slen_rise = 0, slen_fall = 0, short_rise = 0, short_fall = 0;
     int phases [6] = '{0, 1, 49, 50, 51, 99};
 
+    realtime pulse_start = 0.0;
+    int pulse_row = -1;
+    int pulse_column = -1;
+    int pulse_resets = 0;
+    bit pulse_clean = 1'b0;
+    int full_pulses = 0;
+    int blown_row = -1;
+    int blown_column = -1;
+    event blown;
+
+    int window_sample = -1;
+    int window_resets = 0;
+    int window_slen_rise = -1;
+    int window_slen_fall = -1;
+    int window_whi_fall = -1;
+    logic [16:0] window_whi = '0;
+    int windows_checked = 0;
+
     achene_logic dut (.*);
 
     achene_logic #(
         .PULSE_CYCLES(SHORT_PULSE)
     ) short_dut (
-        .clk, .rstn, .wake, .rd, .verify, .pgm, .addr, .din, .q,
+        .clk, .rstn, .wake, .rd, .verify, .pgm, .byte_mode, .addr, .din, .q,
         .en(short_en), .fast(short_fast), .vsel(short_vsel), .pcg(short_pcg), .load(short_load),
         .hold(short_hold), .prog(short_prog), .tap(short_tap), .row(short_row), .whi(short_whi),
         .slen(short_slen), .dout(short_dout), .busy(short_busy), .valid(short_valid),
-        .cal_fail(short_cal_fail), .ref_err(short_ref_err), .cal_tap(short_cal_tap),
-        .trim(short_trim)
+        .cal_fail(short_cal_fail), .ref_err(short_ref_err), .pgm_fail(short_pgm_fail),
+        .cal_tap(short_cal_tap), .repair(short_repair), .trim(short_trim)
     );
 
     // Run the 10 MHz clock
@@ -148,11 +184,41 @@ module achene_logic_tb;
         end
     endtask
 
-    function automatic int row_index(input logic [15:0] lines);
-        for (int r = 0; r < 16; r++)
-            if (lines === 16'(1) << r)
+    function automatic int row_index(input logic [16:0] lines);
+        for (int r = 0; r < 17; r++)
+            if (lines === 17'(1) << r)
                 return r;
         return -1;
+    endfunction
+
+    // Find the one row that a pulse leaves low
+    function automatic int pulse_row_index(input logic [16:0] lines);
+        return row_index(~lines);
+    endfunction
+
+    function automatic int column_index(input logic [14:0] lines);
+        for (int c = 0; c < 15; c++)
+            if (lines === 15'(1) << c)
+                return c;
+        return -1;
+    endfunction
+
+    // Vote on the three copies of the repair code
+    function automatic logic [4:0] majority(input logic [16:0] word);
+        logic [4:0] vote;
+        for (int j = 0; j < 5; j++)
+            vote[j] = (word[j] & word[5 + j]) | (word[j] & word[10 + j])
+                      | (word[5 + j] & word[10 + j]);
+        return vote;
+    endfunction
+
+    // Put S in place of the column that a repair code names
+    function automatic logic [13:0] substitute(input logic [16:0] word, input logic [4:0] code);
+        logic [13:0] data;
+        data = word[13:0];
+        if (code[4] && code[3:0] < 14)
+            data[code[3:0]] = word[14];
+        return data;
     endfunction
 
     // Count the rising CLK edges after one time, up to and including another
@@ -160,23 +226,78 @@ module achene_logic_tb;
         return $rtoi((to_time - FIRST_EDGE) / PERIOD) - $rtoi((from_time - FIRST_EDGE) / PERIOD);
     endfunction
 
+    // Read one link of the array
+    // A link between the thresholds reads 1 at the normal tap and 0 at the verify tap, and a
+    // disturbed link reads 1 without having been programmed.
+    function automatic logic link_reads(input int r, input int c, input logic verify_tap);
+        case (links[r][c])
+            LINK_BLOWN, LINK_DISTURBED: return 1'b1;
+            LINK_BETWEEN: return !verify_tap;
+            default: return 1'b0;
+        endcase
+    endfunction
+
     // Answer a read as the array does
     // Below the passing window nothing has developed, so REF1 reads 0; above it REF0 reads 1.
-    function automatic logic [15:0] sense(input int r, input int t, input logic verify_tap);
-        logic [15:0] value;
+    function automatic logic [16:0] sense(input int r, input int t, input logic verify_tap);
+        logic [16:0] value;
+        value = '0;
+        for (int c = 0; c < 15; c++)
+            value[c] = link_reads(r, c, verify_tap);
         if (t < pass_low)
-            value = 16'h0000;
+            value = '0;
         else if (t > pass_high)
-            value = {2'b11, pattern[r]};
+            value[16:15] = 2'b11;
         else
-            value = {2'b10, verify_tap ? pattern[r] & ~marginal[r] : pattern[r]};
+            value[16:15] = 2'b10;
         if (r == bad_ref_row)
-            value[14] = 1'b1;
+            value[15] = 1'b1;
         return value;
     endfunction
 
+    // Blow a link after one full pulse
+    // A weak link needs a second full pulse, and a dead link never blows.
+    task automatic blow(input int r, input int c);
+        link_pulses[r][c]++;
+        full_pulses++;
+        case (links[r][c])
+            LINK_UNBLOWN, LINK_BETWEEN: links[r][c] = LINK_BLOWN;
+            LINK_WEAK: if (link_pulses[r][c] >= 2) links[r][c] = LINK_BLOWN;
+            default: ;
+        endcase
+        blown_row = r;
+        blown_column = c;
+        -> blown;
+    endtask
+
+    // Follow each SL pulse of the full-length instance
+    // The pulse blows its link only if exactly one SL was high for the whole PULSE_CYCLES, with
+    // every other row's WWLb up and no reset.
+    always @(slen) begin
+        if (slen !== '0) begin
+            if (pulse_column >= 0) begin
+                pulse_clean = 1'b0;
+            end else begin
+                pulse_start  = $realtime;
+                pulse_column = column_index(slen);
+                pulse_row    = pulse_row_index(whi);
+                pulse_resets = resets;
+                pulse_clean  = pulse_column >= 0 && pulse_row >= 0 && prog === 1'b1;
+            end
+        end else if (pulse_column >= 0) begin
+            if (pulse_clean && rstn === 1'b1 && resets == pulse_resets
+                && $realtime - pulse_start >= 100.0 * dut.PULSE_CYCLES - 0.01)
+                blow(pulse_row, pulse_column);
+            pulse_column = -1;
+        end
+    end
+
+    always @(whi)
+        if (pulse_column >= 0)
+            pulse_clean = 1'b0;
+
     // Drive the sense latches
-    task automatic set_latches(input logic [15:0] value);
+    task automatic set_latches(input logic [16:0] value);
         realtime since;
         since = $realtime - capture_time;
         if (rstn === 1'b1 && since < CAPTURE_HOLD)
@@ -214,7 +335,7 @@ module achene_logic_tb;
         capture_edge = cap_seen && rstn === 1'b1;
         if (capture_edge) begin
             capture_time = $realtime;
-            capture_value = q[13:0];
+            capture_value = substitute(q, repair);
             check($realtime - latch_time >= CAPTURE_SETUP,
                   $sformatf("latch outputs moved %0.1f ns before the capture edge",
                             $realtime - latch_time));
@@ -245,8 +366,15 @@ module achene_logic_tb;
     always @(negedge rstn)
         resets++;
 
-    always @(posedge en)
+    always @(posedge en) begin
         reads_powered = 0;
+        en_rise_cycle = cycle;
+        fast_cycles = 0;
+    end
+
+    always @(posedge clk)
+        if (fast === 1'b1)
+            fast_cycles++;
 
     always @(posedge dut.reset_n)
         reset_rise = $realtime;
@@ -263,6 +391,8 @@ module achene_logic_tb;
         if (rstn === 1'b1) begin
             if (prog === 1'b1)
                 program_starts++;
+            else if (dut.byte_run === 1'b1)
+                byte_starts++;
             else if (dut.wake_sequence === 1'b1)
                 wake_starts++;
             else
@@ -290,7 +420,7 @@ module achene_logic_tb;
         bit chained;
         precharges++;
         entry.cycle = cycle;
-        entry.row   = 4'(row_index(row));
+        entry.row   = 5'(row_index(row));
         entry.tap   = tap;
         entry.vsel  = vsel;
         if (launch_size < 256)
@@ -302,6 +432,11 @@ module achene_logic_tb;
             check(cycle - last_launch_cycle >= READ_SPACING,
                   $sformatf("launch %0d cycles after the one before", cycle - last_launch_cycle));
         check(chained == capture_edge, "launch off the capture edge of the read before");
+        if (!chained)
+            check(cycle - en_rise_cycle == (dut.wake_sequence ? FAST_CYCLES : 1)
+                  && fast_cycles == cycle - en_rise_cycle,
+                  $sformatf("read from power-down after %0d cycles of EN and %0d of FAST",
+                            cycle - en_rise_cycle, fast_cycles));
         last_launch_cycle = cycle;
         last_launch_resets = resets;
         fork
@@ -316,10 +451,10 @@ module achene_logic_tb;
     endtask
 
     // The first settle_reads reads after en rises return 0 everywhere, as from an unsettled VREF.
-    task automatic follow_read(input logic [15:0] lines, input logic [2:0] delay_tap,
+    task automatic follow_read(input logic [16:0] lines, input logic [2:0] delay_tap,
                                input logic verify_tap, input bit chained);
         int r, start, number, precharge;
-        logic [15:0] sensed;
+        logic [16:0] sensed;
         r = row_index(lines);
         start = resets;
         number = reads_powered;
@@ -415,14 +550,61 @@ module achene_logic_tb;
     always @(posedge clk) begin
         #25;
         check_invariants();
+        follow_pulse_window();
         #50;
         check_invariants();
     end
 
     function automatic logic output_parity();
         return ^{en, fast, vsel, pcg, load, hold, prog, tap, row, whi, slen, dout, busy, valid,
-                 cal_fail, ref_err, cal_tap, trim};
+                 cal_fail, ref_err, pgm_fail, cal_tap, repair, trim};
     endfunction
+
+    // Check the order of every program window
+    // WWLb rises with PROG, SL follows two cycles later for the whole pulse, WWLb is released
+    // HOLD_CYCLES after SL falls, and PROG falls RELEASE_CYCLES after that.
+    task automatic follow_pulse_window();
+        if (rstn !== 1'b1 || resets != window_resets) begin
+            window_sample = -1;
+            window_resets = resets;
+            return;
+        end
+        if (prog === 1'b1 && window_sample < 0) begin
+            window_sample    = 0;
+            window_whi       = whi;
+            window_slen_rise = -1;
+            window_slen_fall = -1;
+            window_whi_fall  = -1;
+            check(pulse_row_index(whi) >= 0, $sformatf("prog rose with whi %h", whi));
+            check(slen === '0, "slen rose with prog");
+        end else if (prog === 1'b1) begin
+            window_sample++;
+            if (slen !== '0 && window_slen_rise < 0)
+                window_slen_rise = window_sample;
+            if (slen === '0 && window_slen_rise >= 0 && window_slen_fall < 0)
+                window_slen_fall = window_sample;
+            if (whi === '0 && window_whi_fall < 0)
+                window_whi_fall = window_sample;
+            check(whi === (window_whi_fall < 0 ? window_whi : 17'd0),
+                  $sformatf("whi %h moved inside a program window", whi));
+            check(slen === '0 || (window_slen_fall < 0 && whi === window_whi),
+                  "slen high after its fall or without whi");
+        end else if (window_sample >= 0) begin
+            window_sample++;
+            if (window_slen_rise >= 0)
+                check(window_slen_rise == 2 && window_slen_fall - window_slen_rise == dut.PULSE_CYCLES
+                      && window_whi_fall - window_slen_fall == HOLD_CYCLES,
+                      $sformatf("pulse window: slen at %0d for %0d cycles, whi %0d after", window_slen_rise,
+                                window_slen_fall - window_slen_rise, window_whi_fall - window_slen_fall));
+            else
+                check(window_whi_fall == 2 + dut.PULSE_CYCLES + HOLD_CYCLES,
+                      $sformatf("program window without slen: whi fell at %0d", window_whi_fall));
+            check(window_sample - window_whi_fall == dut.RELEASE_CYCLES,
+                  $sformatf("prog fell %0d cycles after whi", window_sample - window_whi_fall));
+            windows_checked++;
+            window_sample = -1;
+        end
+    endtask
 
     task automatic check_invariants();
         if (rstn !== 1'b1)
@@ -436,7 +618,7 @@ module achene_logic_tb;
         check(!(prog === 1'b1 && (en | fast | pcg | load | hold | dut.cap) !== 1'b0),
               "read controls during program");
         check(whi === '0 || prog === 1'b1, "whi without prog");
-        check(slen === '0 || (prog === 1'b1 && $countones(slen) == 1 && $countones(whi) == 15),
+        check(slen === '0 || (prog === 1'b1 && $countones(slen) == 1 && $countones(whi) == 16),
               $sformatf("slen %h with whi %h", slen, whi));
         check(busy === 1'b1 || (en | fast | prog | vsel) === 1'b0, "idle but not powered down");
     endtask
@@ -456,9 +638,10 @@ module achene_logic_tb;
         check({en, fast, vsel, pcg, load, hold, prog, tap, dut.cap, row, whi, slen} === '0,
               {where, ": an analog control is not 0"});
         check(dout === '0, {where, ": dout is not 0"});
-        check(busy === 1'b0 && valid === 1'b0 && cal_fail === 1'b0 && ref_err === 1'b0,
-              {where, ": busy or a flag is not 0"});
+        check(busy === 1'b0 && valid === 1'b0 && cal_fail === 1'b0 && ref_err === 1'b0
+              && pgm_fail === 1'b0, {where, ": busy or a flag is not 0"});
         check(cal_tap === 3'd7, {where, ": cal_tap is not 7"});
+        check(repair === 5'd0, {where, ": repair is not 0"});
         check(trim === '0, {where, ": trim is not 0"});
     endtask
 
@@ -603,31 +786,35 @@ module achene_logic_tb;
 
     // Work out what a wake should give
     // A calibration read launched before an earlier tap's result is in passes or fails unseen.
+    // The repair row read follows the last calibration read, and an enabled code naming a
+    // column above 13 is not used.
     task automatic expect_wake(output logic [2:0] tap_out, output logic fail_out,
                                output logic error_out, output logic [223:0] trim_out,
-                               output int cal_reads, output int boot_wait);
+                               output logic [4:0] repair_out, output logic legal_out,
+                               output int cal_reads);
         int first_pass;
-        logic [15:0] value;
+        logic [16:0] value;
+        logic [4:0] code;
         first_pass = -1;
         for (int t = 0; t < 8 && first_pass < 0; t++) begin
             value = t < settle_reads ? '0 : sense(0, t, 1'b0);
-            if (value[15:14] == 2'b10)
+            if (value[16:15] == 2'b10)
                 first_pass = t;
         end
         fail_out = first_pass < 0;
         tap_out = fail_out ? 3'd7 : (first_pass == 7 ? 3'd7 : 3'(first_pass + 1));
         cal_reads = fail_out || first_pass > 5 ? 8 : first_pass + 2;
 
-        // Wait two more cycles for the tap 7 result
-        // When the tap 7 read decides, no later calibration read covers the wait for its result,
-        // so the boot-load starts two cycles later.
-        boot_wait = fail_out || first_pass == 7 ? READ_SPACING : 0;
+        value = cal_reads < settle_reads ? '0 : sense(16, tap_out, 1'b0);
+        error_out = value[16:15] != 2'b10;
+        code = majority(value);
+        legal_out = !code[4] || code[3:0] < 14;
+        repair_out = code[4] && legal_out ? code : 5'd0;
 
-        error_out = 1'b0;
         for (int r = 0; r < 16; r++) begin
-            value = cal_reads + r < settle_reads ? '0 : sense(r, tap_out, 1'b0);
-            trim_out[14*r +: 14] = value[13:0];
-            if (value[15:14] != 2'b10)
+            value = cal_reads + 1 + r < settle_reads ? '0 : sense(r, tap_out, 1'b0);
+            trim_out[14*r +: 14] = substitute(value, repair_out);
+            if (value[16:15] != 2'b10)
                 error_out = 1'b1;
         end
     endtask
@@ -636,17 +823,18 @@ module achene_logic_tb;
     task automatic wake_at_phase(input string name, input realtime offset, input realtime width,
                                  output int cycles);
         logic [2:0] expected_tap;
-        logic expected_fail, expected_error;
+        logic expected_fail, expected_error, expected_legal;
         logic [223:0] expected_trim;
+        logic [4:0] expected_repair;
         logic [2:0] previous_tap;
-        int boot_first, cal_reads, boot_wait, expected_cycles, expected_edges;
+        int boot_first, cal_reads, expected_cycles, expected_edges;
         int wakes, reads, programs, falls, to_valid, to_idle, first;
         bit was_valid;
         sample_t s;
         launch_t entry, prior;
 
-        expect_wake(expected_tap, expected_fail, expected_error, expected_trim, cal_reads,
-                    boot_wait);
+        expect_wake(expected_tap, expected_fail, expected_error, expected_trim, expected_repair,
+                    expected_legal, cal_reads);
         previous_tap = cal_tap;
         was_valid = valid;
         wakes = wake_starts;
@@ -664,9 +852,9 @@ module achene_logic_tb;
 
         // Count the edges from WAKE to VALID
         // They are the synchroniser and the acceptance, the fast start, the reads two cycles
-        // apart and the last read's result. BUSY falls one edge later.
-        expected_edges = SYNC_EDGES + FAST_CYCLES + READ_SPACING * (cal_reads + 15) + boot_wait
-                         + READ_CYCLES;
+        // apart (calibration, the repair row and 16 rows) and the last read's result. BUSY falls
+        // one edge later.
+        expected_edges = SYNC_EDGES + FAST_CYCLES + READ_SPACING * (cal_reads + 16) + READ_CYCLES;
         to_idle = edges_between(request_time, busy_fall);
         check(to_idle == expected_edges + 1 || (offset == 0.0 && to_idle == expected_edges),
               $sformatf("%s: BUSY fell %0d edges after WAKE, expected %0d", name, to_idle,
@@ -687,19 +875,18 @@ module achene_logic_tb;
         end else begin
             last_wake_edges = to_idle - 1;
             $display({"  %s: %0d cycles from WAKE to the last result, %0d busy, cal_tap %0d, ",
-                      "valid %b, cal_fail %b, ref_err %b"}, name, to_idle - 1, cycles, cal_tap,
-                     valid, cal_fail, ref_err);
+                      "valid %b, cal_fail %b, ref_err %b, repair %b"}, name, to_idle - 1, cycles,
+                     cal_tap, valid, cal_fail, ref_err, repair);
         end
 
         // Expect the fast start, every read in turn and the finish cycle
         check(cycles < 200, $sformatf("%s: wake took %0d cycles", name, cycles));
-        expected_cycles = FAST_CYCLES + READ_SPACING * (cal_reads + 15) + boot_wait + READ_CYCLES
-                          + 1;
+        expected_cycles = FAST_CYCLES + READ_SPACING * (cal_reads + 16) + READ_CYCLES + 1;
         check(cycles == expected_cycles,
               $sformatf("%s: wake took %0d cycles, expected %0d", name, cycles, expected_cycles));
-        check(launch_size == cal_reads + 16,
-              $sformatf("%s: %0d reads, expected %0d calibration and 16 boot", name, launch_size,
-                        cal_reads));
+        check(launch_size == cal_reads + 17,
+              $sformatf("%s: %0d reads, expected %0d calibration, the repair row and 16 boot",
+                        name, launch_size, cal_reads));
         first = first_busy();
         s = trace[first];
         check(first < trace_size && s.cal_tap === previous_tap,
@@ -710,13 +897,24 @@ module achene_logic_tb;
                                                   expected_tap));
         check(cal_fail === expected_fail, $sformatf("%s: cal_fail %b", name, cal_fail));
         check(ref_err === expected_error, $sformatf("%s: ref_err %b", name, ref_err));
-        check(valid === (!expected_fail && !expected_error), $sformatf("%s: valid %b", name, valid));
-        check(trim === expected_trim, $sformatf("%s: trim differs from the stored pattern", name));
+        check(valid === (!expected_fail && !expected_error && expected_legal),
+              $sformatf("%s: valid %b", name, valid));
+        check(repair === expected_repair, $sformatf("%s: repair %b, expected %b", name, repair,
+                                                    expected_repair));
+        check(trim === expected_trim, $sformatf("%s: trim differs from the array", name));
 
-        // Calibration reads row 0 at rising taps, then boot-load reads every row at cal_tap
+        // Calibration reads row 0 at rising taps, then the repair row and every data row at cal_tap
         boot_first = launch_size - 16;
-        check(boot_first >= 1, $sformatf("%s: no calibration reads", name));
-        for (int i = 0; i < boot_first && i < 256; i++) begin
+        check(boot_first >= 2, $sformatf("%s: no calibration reads", name));
+        if (boot_first >= 2 && boot_first < 256) begin
+            entry = launches[boot_first - 1];
+            prior = launches[boot_first - 2];
+            check(entry.row == 5'd16 && entry.tap == expected_tap && !entry.vsel
+                  && entry.cycle - prior.cycle == READ_SPACING,
+                  $sformatf("%s: repair row read at row %0d tap %0d, %0d cycles after the read before",
+                            name, entry.row, entry.tap, entry.cycle - prior.cycle));
+        end
+        for (int i = 0; i < boot_first - 1 && i < 256; i++) begin
             entry = launches[i];
             check(entry.row == 0 && entry.tap == 3'(i) && !entry.vsel,
                   $sformatf("%s: calibration read %0d at row %0d tap %0d", name, i, entry.row,
@@ -733,9 +931,9 @@ module achene_logic_tb;
                 continue;
             entry = launches[boot_first + r];
             prior = launches[boot_first + r - 1];
-            check(entry.row == 4'(r) && entry.tap == expected_tap && !entry.vsel,
+            check(entry.row == 5'(r) && entry.tap == expected_tap && !entry.vsel,
                   $sformatf("%s: boot read %0d at row %0d tap %0d", name, r, entry.row, entry.tap));
-            check(entry.cycle - prior.cycle == READ_SPACING + (r == 0 ? boot_wait : 0),
+            check(entry.cycle - prior.cycle == READ_SPACING,
                   $sformatf("%s: boot read %0d %0d cycles after the read before", name, r,
                             entry.cycle - prior.cycle));
         end
@@ -779,7 +977,7 @@ module achene_logic_tb;
     task automatic read_and_check(input string name, input logic [7:0] address,
                                   input logic with_verify, input logic [2:0] expected_tap);
         int cycles;
-        logic [15:0] expected;
+        logic [16:0] expected;
         int r;
         sample_t s;
         launch_t entry;
@@ -795,12 +993,12 @@ module achene_logic_tb;
         check_fast_start(1);
         check_power(1);
         entry = launches[0];
-        check(launch_size == 1 && entry.row == 4'(r) && entry.tap == expected_tap
+        check(launch_size == 1 && entry.row == 5'(r) && entry.tap == expected_tap
               && entry.vsel == with_verify,
               $sformatf("%s: %0d reads, row %0d tap %0d vsel %b", name, launch_size, entry.row,
                         entry.tap, entry.vsel));
-        check(dout === expected[13:0], $sformatf("%s: DOUT %h, expected %h", name, dout,
-                                                 expected[13:0]));
+        check(dout === substitute(expected, repair),
+              $sformatf("%s: DOUT %h, expected %h", name, dout, substitute(expected, repair)));
         for (int i = 0; i < trace_size; i++) begin
             s = trace[i];
             check(s.vsel == (with_verify && s.busy), $sformatf("%s: vsel %b in cycle %0d", name, s.vsel, i));
@@ -812,23 +1010,23 @@ module achene_logic_tb;
     task automatic program_and_check(input string name, input logic [7:0] address, input logic data,
                                      input logic [7:0] late_address, input logic late_data);
         int cycles, first_slen, slen_cycles, whi_after, r, c;
-        logic [15:0] others;
+        logic [16:0] others;
         logic expect_slen;
         sample_t s, prior;
         r = address[7:4];
         c = address[3:0];
-        others = ~(16'(1) << r);
-        expect_slen = data && c < 14;
+        others = ~(17'(1) << r);
+        expect_slen = data && c < 15;
 
         start_trace();
         addr = address;
-        din = data;
+        din = {7'd0, data};
         pgm = 1'b1;
         @(posedge clk);
         #25;
         check(busy === 1'b1 && prog === 1'b1, {name, ": program not started"});
         addr = late_address;
-        din = late_data;
+        din = {~7'd0, late_data};
         cycles = 0;
         while (busy === 1'b1 && cycles < 400) begin
             @(posedge clk);
@@ -856,7 +1054,7 @@ module achene_logic_tb;
                 if (first_slen < 0)
                     first_slen = i;
                 slen_cycles++;
-                check(s.slen == 14'(1) << c, $sformatf("%s: slen %h", name, s.slen));
+                check(s.slen == 15'(1) << c, $sformatf("%s: slen %h", name, s.slen));
             end
             if (s.whi != '0)
                 check(s.whi == others, $sformatf("%s: whi %h, expected %h", name, s.whi, others));
@@ -956,16 +1154,237 @@ module achene_logic_tb;
         $display("  %s: reset ended %0d edges after the release", name, edges);
     endtask
 
+    // Place and preset trim bits in the array model
+    task automatic preset_bit(input int n);
+        links[n / 14][n % 14] = LINK_BLOWN;
+        intended[n] = 1'b1;
+    endtask
+
+    task automatic preset_diagonal();
+        for (int r = 0; r < 16; r++)
+            preset_bit(14 * r + (r + 3) % 14);
+    endtask
+
+    task automatic preset_code(input logic [4:0] code, input int copies);
+        for (int k = 0; k < copies; k++)
+            for (int j = 0; j < 5; j++)
+                if (code[j])
+                    links[16][5 * k + j] = LINK_BLOWN;
+    endtask
+
+    // Kill every link of a column that is not blown, the repair row's included
+    task automatic kill_column(input int c);
+        for (int r = 0; r < 17; r++)
+            if (links[r][c] != LINK_BLOWN)
+                links[r][c] = LINK_DEAD;
+    endtask
+
+    // Find an unblown data link of a column, searching from a row
+    function automatic int free_bit(input int c, input int from_row);
+        for (int r = from_row; r < from_row + 16; r++)
+            if (links[r % 16][c] != LINK_BLOWN)
+                return 14 * (r % 16) + c;
+        return -1;
+    endfunction
+
+    // Start a byte program and leave PGM high
+    // DIN is the whole byte, so the bits that the array already holds are added to the new ones.
+    task automatic start_byte(input string name, input int index, input logic [7:0] ones);
+        int starts;
+        logic [7:0] data;
+        data = ones;
+        for (int i = 0; i < 8; i++)
+            if (8 * index + i < 224 && intended[8 * index + i])
+                data[i] = 1'b1;
+        starts = byte_starts;
+        quiet();
+        byte_mode = 1'b1;
+        addr = 8'(index);
+        din = data;
+        pgm = 1'b1;
+        @(posedge clk);
+        #25;
+        check(busy === 1'b1 && byte_starts == starts + 1, {name, ": byte program not started"});
+        check(pgm_fail === 1'b0, {name, ": PGM_FAIL not cleared at the start"});
+        for (int i = 0; i < 8; i++)
+            if (data[i] && 8 * index + i < 224)
+                intended[8 * index + i] = 1'b1;
+
+        // Change the inputs, which the byte program must not take
+        addr = ~addr;
+        din = ~data;
+        byte_mode = 1'b0;
+    endtask
+
+    // Run the byte program to its end and check that nothing follows BUSY
+    task automatic finish_byte(input string name, input logic expect_fail, output int cycles);
+        int launched;
+        cycles = 0;
+        while (busy === 1'b1 && cycles < BYTE_LIMIT) begin
+            @(posedge clk);
+            #25;
+            cycles++;
+        end
+        check(busy === 1'b0, $sformatf("%s: still busy after %0d cycles", name, cycles));
+        check(pgm_fail === expect_fail, $sformatf("%s: pgm_fail %b, expected %b", name, pgm_fail,
+                                                  expect_fail));
+        launched = precharges;
+        ticks(4);
+        check(precharges == launched && prog === 1'b0 && en === 1'b0 && busy === 1'b0,
+              {name, ": activity after BUSY fell"});
+    endtask
+
+    task automatic program_byte(input string name, input int index, input logic [7:0] ones,
+                                input logic expect_fail);
+        int cycles, pulses_before;
+        logic [7:0] data;
+        pulses_before = full_pulses;
+        start_byte(name, index, ones);
+        data = ~din;
+        finish_byte(name, expect_fail, cycles);
+        quiet();
+        pgm = 1'b0;
+        addr = 8'h00;
+        din = 8'h00;
+        $display("  %s: byte %0d DIN %b, %0d cycles, %0d full pulses, pgm_fail %b, repair %b",
+                 name, index, data, cycles, full_pulses - pulses_before, pgm_fail, repair);
+    endtask
+
+    // Wake and compare the result with what a repair should leave
+    task automatic wake_expect(input string name, input logic [4:0] expected_repair,
+                               input logic expected_valid, input logic [223:0] expected_trim);
+        int cycles;
+        wake_and_check(name, cycles);
+        check(repair === expected_repair,
+              $sformatf("%s: repair %b, expected %b", name, repair, expected_repair));
+        check(valid === expected_valid, $sformatf("%s: valid %b, expected %b", name, valid,
+                                                  expected_valid));
+        check(trim === expected_trim,
+              $sformatf("%s: %0d trim bits differ from the intended ones", name,
+                        $countones(trim ^ expected_trim)));
+    endtask
+
+    // Wait for one link to take a full pulse
+    task automatic wait_blow(input int r, input int c);
+        while (!(blown_row == r && blown_column == c))
+            @(blown);
+    endtask
+
+    // Repair a column whose every free link is dead
+    task automatic dead_column(input int c);
+        int n, index, i, cycles;
+        string name;
+        name = $sformatf("dead_column_%0d", c);
+        clear_array();
+        preset_diagonal();
+        n = free_bit(c, c + 2);
+        kill_column(c);
+        index = n / 8;
+        i = n % 8;
+        program_byte(name, index, 8'(1 << i) | 8'(1 << ((i + 4) % 8)), 1'b0);
+        check(repair === {1'b1, 4'(c)}, $sformatf("%s: repair %b", name, repair));
+        check(link_pulses[n / 14][c] == dut.MAX_PULSES,
+              $sformatf("%s: failed link took %0d pulses", name, link_pulses[n / 14][c]));
+        check(links[n / 14][14] == LINK_BLOWN, $sformatf("%s: S not programmed in the failed row",
+                                                       name));
+        check(link_pulses[16][c] == 0, $sformatf("%s: the code bit in the failed column was pulsed",
+                                                 name));
+        wake_expect({name, "_wake"}, {1'b1, 4'(c)}, 1'b1, intended);
+    endtask
+
+    // Interrupt a repair with RSTN, wake, and retry the byte
+    // Row 10 column 2 is dead with ones in column 2 at rows 1, 4 and 9, and byte 17 programs
+    // rows 9 and 10. The code 1_0010 takes field bits in columns 1, 6 and 11 and enables in
+    // columns 4, 9 and 14.
+    localparam int AT_COPY_PULSE = 0;
+    localparam int AT_COPY_BLOWN = 1;
+    localparam int AT_COMPARE    = 2;
+    localparam int AT_CODE_PULSE = 3;
+    localparam int AT_CODE_BLOWN = 4;
+
+    task automatic reset_in_repair(input string name, input int point, input int column,
+                                   input bit expect_repaired);
+        logic [223:0] unrepaired;
+        int cycles;
+        clear_array();
+        preset_bit(14 * 1 + 2);
+        preset_bit(14 * 4 + 2);
+        preset_bit(14 * 9 + 2);
+        preset_bit(14 * 0 + 7);
+        preset_bit(14 * 12 + 11);
+        links[10][2] = LINK_DEAD;
+        blown_row = -1;
+        blown_column = -1;
+        start_byte(name, 17, 8'h41);
+
+        case (point)
+            AT_COPY_PULSE: begin
+                wait (slen === 15'(1) << 14 && whi === ~(17'(1) << 4));
+                ticks(50);
+            end
+            AT_COPY_BLOWN: begin
+                wait_blow(4, 14);
+                ticks(3);
+            end
+            AT_COMPARE: begin
+                wait (dut.phase == dut.PH_COMPARE && dut.scan_row == 5'd8);
+            end
+            AT_CODE_PULSE: begin
+                wait (slen === 15'(1) << column && whi === ~(17'(1) << 16));
+                ticks(50);
+            end
+            default: begin
+                wait_blow(16, column);
+                ticks(3);
+            end
+        endcase
+
+        // Reset in the middle of the repair
+        quiet();
+        rstn = 1'b0;
+        #0.001;
+        check_reset_state(name);
+        pgm = 1'b0;
+        addr = 8'h00;
+        din = 8'h00;
+        ticks(2);
+        quiet();
+        release_reset();
+
+        unrepaired = intended;
+        unrepaired[142] = 1'b0;
+        wake_expect({name, "_wake"}, expect_repaired ? 5'b1_0010 : 5'd0, 1'b1,
+                    expect_repaired ? intended : unrepaired);
+        program_byte({name, "_retry"}, 17, 8'h41, 1'b0);
+        wake_expect({name, "_retry_wake"}, 5'b1_0010, 1'b1, intended);
+    endtask
+
     task automatic test_done(input string name);
         tests_done++;
         $display("done %s, failures so far %0d", name, failures);
     endtask
 
+    // Clear the array model
+    task automatic clear_array();
+        for (int r = 0; r < 17; r++)
+            for (int c = 0; c < 15; c++) begin
+                links[r][c] = LINK_UNBLOWN;
+                link_pulses[r][c] = 0;
+            end
+        intended = '0;
+    endtask
+
     // Fill the stored pattern
+    // Its marginal bits lie between the two thresholds.
     task automatic load_pattern();
+        clear_array();
         for (int r = 0; r < 16; r++) begin
             pattern[r] = 14'((32'h9E37_79B9 * (r + 3)) >> 9);
             marginal[r] = pattern[r] & 14'(14'h0411 << (r % 4));
+            for (int c = 0; c < 14; c++)
+                if (pattern[r][c])
+                    links[r][c] = marginal[r][c] ? LINK_BETWEEN : LINK_BLOWN;
+            intended[14*r +: 14] = pattern[r];
         end
     endtask
 
@@ -979,6 +1398,7 @@ module achene_logic_tb;
             failures++;
         end
         $display("reads timed = %0d", reads_timed);
+        $display("program windows checked = %0d", windows_checked);
         $display("captures quiet = %0d", captures_quiet);
         $display("captures checked = %0d", captures_checked);
         $display("failures = %0d", failures);
@@ -986,7 +1406,7 @@ module achene_logic_tb;
 
     // Stop a hung run
     initial begin
-        #20ms;
+        #400ms;
         $display("FAIL watchdog stopped the run");
         failures++;
         report();
@@ -995,6 +1415,8 @@ module achene_logic_tb;
 
     initial begin
         int cycles, starts;
+        bit was_valid;
+        logic [223:0] expected;
         sample_t s;
         launch_t entry;
         load_pattern();
@@ -1029,8 +1451,8 @@ module achene_logic_tb;
         pass_low = 0;
         wake_and_check("wake_tap0", cycles);
         check(cal_tap === 3'd1 && valid === 1'b1, "wake_tap0: expected cal_tap 1");
-        check(last_wake_edges == 42,
-              $sformatf("wake_tap0: %0d cycles to VALID, expected 42", last_wake_edges));
+        check(last_wake_edges == 44,
+              $sformatf("wake_tap0: %0d cycles to VALID, expected 44", last_wake_edges));
         pass_low = 6;
         wake_and_check("wake_tap6", cycles);
         check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap6: expected cal_tap 7");
@@ -1130,7 +1552,7 @@ module achene_logic_tb;
         rd = 1'b0;
         verify = 1'b0;
         entry = launches[0];
-        check(launch_size == 1 && entry.row == 4'd5 && !entry.vsel,
+        check(launch_size == 1 && entry.row == 5'd5 && !entry.vsel,
               "busy_inputs: ADDR or VERIFY taken during RD");
         check(dout === pattern[5], "busy_inputs: DOUT not row 5");
         program_and_check("pgm_late_inputs", 8'h34, 1'b1, 8'hA7, 1'b0);
@@ -1139,16 +1561,18 @@ module achene_logic_tb;
 
         // Test the program pulse and its lines
         $display("test pgm_pulse");
-        check(dut.PULSE_CYCLES == 200, "shipped PULSE_CYCLES is not 200");
+        check(dut.PULSE_CYCLES == 200 && dut.MAX_PULSES == 4,
+              "shipped PULSE_CYCLES is not 200 or MAX_PULSES not 4");
         program_and_check("pgm_r0_c0", 8'h00, 1'b1, 8'h00, 1'b1);
         program_and_check("pgm_r15_c13", 8'hFD, 1'b1, 8'hFD, 1'b1);
         program_and_check("pgm_r7_c9", 8'h79, 1'b1, 8'h79, 1'b1);
+        program_and_check("pgm_r2_spare", 8'h2E, 1'b1, 8'h2E, 1'b1);
+        check(links[2][14] == LINK_BLOWN, "pgm_r2_spare: S of row 2 not blown");
         test_done("pgm_pulse");
 
         // Test the operations that raise no SL
         $display("test pgm_no_sl");
         program_and_check("pgm_din0", 8'h62, 1'b0, 8'h62, 1'b0);
-        program_and_check("pgm_c14", 8'h2E, 1'b1, 8'h2E, 1'b1);
         program_and_check("pgm_c15", 8'h2F, 1'b1, 8'h2F, 1'b1);
         test_done("pgm_no_sl");
 
@@ -1190,7 +1614,7 @@ module achene_logic_tb;
         pgm = 1'b1;
         wake = 1'b1;
         ticks(30);
-        check(prog === 1'b1 && slen === 14'(1) << 1, "pgm_blocks: PGM raised with WAKE did not program");
+        check(prog === 1'b1 && slen === 15'(1) << 1, "pgm_blocks: PGM raised with WAKE did not program");
         quiet();
         wake = 1'b0;
         ticks(2);
@@ -1260,8 +1684,9 @@ module achene_logic_tb;
         din = 1'b0;
         verify = 1'b0;
         entry = launches[launch_size - 1];
-        check(launch_size == 20 && entry.row == 4'd15,
-              $sformatf("busy_requests: %0d reads, expected 4 calibration and 16 boot", launch_size));
+        check(launch_size == 21 && entry.row == 5'd15,
+              $sformatf("busy_requests: %0d reads, expected 4 calibration, the repair row and 16 boot",
+                        launch_size));
         check(wake_starts + read_starts + program_starts == starts + 1,
               "busy_requests: a request started a second sequence");
         for (int i = 0; i < trace_size; i++) begin
@@ -1341,6 +1766,247 @@ module achene_logic_tb;
         read_and_check("rd_after_release", 8'h30, 1'b0, 3'd7);
         test_done("reset_release");
 
+        // Test byte programs on good links
+        $display("test byte_good");
+        clear_array();
+        starts = full_pulses;
+        program_byte("byte_0", 0, 8'hA5, 1'b0);
+        check(full_pulses - starts == 4, $sformatf("byte_0: %0d pulses for 4 ones",
+                                                   full_pulses - starts));
+        check(repair === 5'd0, "byte_0: repair set");
+        starts = full_pulses;
+        program_byte("byte_0_again", 0, 8'hA5, 1'b0);
+        program_byte("byte_1_zero", 1, 8'h00, 1'b0);
+        program_byte("byte_27", 27, 8'h81, 1'b0);
+        check(full_pulses - starts == 2, "byte_0_again: pulses on blown links or zeros");
+        wake_expect("byte_good_wake", 5'd0, 1'b1, intended);
+        test_done("byte_good");
+
+        // Test a weak and a dead link in one byte
+        // Byte 5 is row 2 columns 12 and 13 and row 3 columns 0 to 5.
+        $display("test byte_weak_dead");
+        clear_array();
+        preset_diagonal();
+        links[2][13] = LINK_WEAK;
+        links[3][2] = LINK_DEAD;
+        program_byte("byte_5", 5, 8'hFF, 1'b0);
+        check(links[2][13] == LINK_BLOWN && link_pulses[2][13] == 2,
+              $sformatf("byte_5: weak link took %0d pulses", link_pulses[2][13]));
+        check(link_pulses[3][2] == dut.MAX_PULSES,
+              $sformatf("byte_5: dead link took %0d pulses", link_pulses[3][2]));
+        check(repair === 5'b1_0010 && links[3][14] == LINK_BLOWN && links[13][14] == LINK_BLOWN,
+              "byte_5: column 2 not repaired to S");
+        wake_expect("byte_5_wake", 5'b1_0010, 1'b1, intended);
+        read_and_check("byte_5_rd_row3", 8'h30, 1'b0, 3'd3);
+        check(dout === intended[42 +: 14], "byte_5_rd_row3: DOUT not the repaired row");
+        test_done("byte_weak_dead");
+
+        // Test a dead column in every data column
+        $display("test dead_columns");
+        for (int c = 0; c < 14; c++)
+            dead_column(c);
+        test_done("dead_columns");
+
+        // Test a repair in the middle of a byte across two rows
+        // Byte 17 is row 9 columns 10 to 13 and row 10 columns 0 to 3; bit 5 is row 10 column 1.
+        $display("test repair_mid_byte");
+        clear_array();
+        preset_diagonal();
+        links[10][1] = LINK_DEAD;
+        program_byte("byte_17", 17, 8'hFF, 1'b0);
+        check(repair === 5'b1_0001, "byte_17: column 1 not repaired");
+        check(links[10][14] == LINK_BLOWN && links[12][14] == LINK_BLOWN
+              && links[10][2] == LINK_BLOWN && links[10][3] == LINK_BLOWN
+              && links[9][13] == LINK_BLOWN,
+              "byte_17: bits around the repair not programmed in their own columns");
+        wake_expect("byte_17_wake", 5'b1_0001, 1'b1, intended);
+        test_done("repair_mid_byte");
+
+        // Test a link between the thresholds in the failed column
+        // Row 7 column 5 reads 1 only at the normal tap, and row 11 column 5 is dead.
+        $display("test between_in_repair");
+        clear_array();
+        preset_diagonal();
+        links[7][5] = LINK_BETWEEN;
+        intended[14 * 7 + 5] = 1'b1;
+        links[11][5] = LINK_DEAD;
+        wake_expect("between_before", 5'd0, 1'b1, intended);
+        program_byte("byte_19", 19, 8'h81, 1'b0);
+        check(links[7][14] == LINK_BLOWN, "byte_19: S not programmed where the link reads 1 at the normal tap");
+        wake_expect("between_after", 5'b1_0101, 1'b1, intended);
+        check(trim[14 * 7 + 5] === 1'b1, "between_after: the link between the thresholds lost");
+        test_done("between_in_repair");
+
+        // Test failures once a repair is enabled
+        // Row 4 column 9 is dead in a second column, then S is dead at row 13, where byte 23
+        // needs column 5.
+        $display("test second_column");
+        links[4][9] = LINK_DEAD;
+        program_byte("byte_8", 8, 8'h02, 1'b1);
+        check(repair === 5'b1_0101, "byte_8: repair changed");
+        expected = intended;
+        expected[14 * 4 + 9] = 1'b0;
+        wake_expect("byte_8_wake", 5'b1_0101, 1'b1, expected);
+        links[13][14] = LINK_DEAD;
+        program_byte("byte_23", 23, 8'h08, 1'b1);
+        check(link_pulses[13][14] == dut.MAX_PULSES && link_pulses[13][5] == 0,
+              "byte_23: the bit did not go to S");
+        expected[14 * 13 + 5] = 1'b0;
+        wake_expect("byte_23_wake", 5'b1_0101, 1'b1, expected);
+        program_byte("byte_0_after_fail", 0, 8'h01, 1'b0);
+        test_done("second_column");
+
+        // Test a disturbed zero
+        // Row 6 column 4, bit 0 of byte 11, reads 1 without having been programmed.
+        $display("test disturbed_zero");
+        clear_array();
+        preset_diagonal();
+        links[6][4] = LINK_DISTURBED;
+        program_byte("byte_11", 11, 8'hFE, 1'b1);
+        check(link_pulses[6][4] == 0 && repair === 5'd0, "byte_11: disturbed link pulsed or repaired");
+        program_byte("byte_11_one", 11, 8'hFF, 1'b0);
+        test_done("disturbed_zero");
+
+        // Test illegal repair codes
+        $display("test illegal_code");
+        clear_array();
+        preset_diagonal();
+        preset_code(5'b1_1110, 3);
+        wake_expect("code_14", 5'd0, 1'b0, intended);
+        check(ref_err === 1'b0 && cal_fail === 1'b0, "code_14: a flag other than VALID moved");
+        preset_code(5'b1_1111, 3);
+        wake_expect("code_15", 5'd0, 1'b0, intended);
+        links[8][3] = LINK_DEAD;
+        program_byte("byte_14_illegal", 14, 8'h08, 1'b1);
+        check(links[8][14] == LINK_UNBLOWN, "byte_14_illegal: S programmed under an illegal code");
+        clear_array();
+        preset_diagonal();
+        preset_code(5'b1_0011, 2);
+        expected = intended;
+        for (int r = 0; r < 16; r++)
+            expected[14 * r + 3] = 1'b0;
+        wake_expect("code_3_two_copies", 5'b1_0011, 1'b1, expected);
+        test_done("illegal_code");
+
+        // Test a field left without its enables
+        // Column 9's field (1001) in copies 0 and 1 cannot belong to a repair of column 6
+        // (0110), while a field of 0010 can, and that repair is finished.
+        $display("test partial_field");
+        clear_array();
+        preset_diagonal();
+        preset_code(5'b0_1001, 2);
+        wake_expect("field_9_wake", 5'd0, 1'b1, intended);
+        links[5][6] = LINK_DEAD;
+        program_byte("byte_9_field_9", 9, 8'h10, 1'b1);
+        check(links[5][14] == LINK_UNBLOWN && links[16][1] == LINK_UNBLOWN,
+              "byte_9_field_9: repair started over another column's field");
+        clear_array();
+        preset_diagonal();
+        preset_code(5'b0_0010, 2);
+        links[5][6] = LINK_DEAD;
+        program_byte("byte_9_field_6", 9, 8'h10, 1'b0);
+        wake_expect("field_6_wake", 5'b1_0110, 1'b1, intended);
+        test_done("partial_field");
+
+        // Test a dead link of S in the copy
+        $display("test spare_dead");
+        clear_array();
+        preset_diagonal();
+        links[5][7] = LINK_DEAD;
+        links[5][14] = LINK_DEAD;
+        program_byte("byte_9_spare_dead", 9, 8'h20, 1'b1);
+        for (int c = 0; c < 15; c++)
+            check(links[16][c] == LINK_UNBLOWN, "byte_9_spare_dead: code written after S failed");
+        expected = intended;
+        expected[14 * 5 + 7] = 1'b0;
+        wake_expect("spare_dead_wake", 5'd0, 1'b1, expected);
+
+        // Leave a 1 in S where column 7 holds 0, which the compare must find
+        clear_array();
+        preset_diagonal();
+        links[5][7] = LINK_DEAD;
+        links[2][14] = LINK_BLOWN;
+        program_byte("byte_9_spare_used", 9, 8'h20, 1'b1);
+        for (int c = 0; c < 15; c++)
+            check(links[16][c] == LINK_UNBLOWN, "byte_9_spare_used: code written over a used S");
+        test_done("spare_dead");
+
+        // Test a code whose majority cannot be made right
+        // Column 3 (0011) needs bit 0 in columns 0, 5 and 10, and two of those are dead.
+        $display("test code_majority");
+        clear_array();
+        preset_diagonal();
+        links[8][3] = LINK_DEAD;
+        links[16][5] = LINK_DEAD;
+        links[16][10] = LINK_DEAD;
+        program_byte("byte_14_majority", 14, 8'h08, 1'b1);
+        check(links[16][4] == LINK_UNBLOWN && links[16][9] == LINK_UNBLOWN
+              && links[16][14] == LINK_UNBLOWN, "byte_14_majority: enables written");
+        expected = intended;
+        expected[14 * 8 + 3] = 1'b0;
+        wake_expect("code_majority_wake", 5'd0, 1'b1, expected);
+        test_done("code_majority");
+
+        // Test a byte beyond the trim register
+        $display("test byte_range");
+        starts = full_pulses;
+        program_byte("byte_28", 28, 8'hFF, 1'b1);
+        program_byte("byte_31", 31, 8'h01, 1'b1);
+        check(full_pulses == starts, "byte_range: a byte beyond 27 pulsed a link");
+        test_done("byte_range");
+
+        // Test WAKE and RD during a byte program
+        $display("test byte_blocks");
+        clear_array();
+        preset_diagonal();
+        wake_and_check("byte_blocks_before", cycles);
+        starts = wake_starts + read_starts + program_starts;
+        was_valid = valid;
+        start_byte("byte_2_blocked", 2, 8'h3C);
+        ticks(300);
+        quiet();
+        wake = 1'b1;
+        ticks(10);
+        quiet();
+        wake = 1'b0;
+        rd = 1'b1;
+        verify = 1'b1;
+        ticks(3);
+        quiet();
+        rd = 1'b0;
+        verify = 1'b0;
+        finish_byte("byte_2_blocked", 1'b0, cycles);
+        quiet();
+        wake = 1'b1;
+        ticks(6);
+        quiet();
+        wake = 1'b0;
+        ticks(4);
+        check(wake_starts + read_starts + program_starts == starts && busy === 1'b0,
+              "byte_blocks: WAKE or RD taken while PGM was high");
+        check(valid === was_valid, "byte_blocks: valid changed");
+        quiet();
+        pgm = 1'b0;
+        addr = 8'h00;
+        din = 8'h00;
+        wake_expect("byte_blocks_wake", 5'd0, 1'b1, intended);
+        test_done("byte_blocks");
+
+        // Test RSTN at every step of a repair
+        $display("test repair_reset");
+        reset_in_repair("reset_copy_pulse", AT_COPY_PULSE, 14, 1'b0);
+        reset_in_repair("reset_copy_blown", AT_COPY_BLOWN, 14, 1'b0);
+        reset_in_repair("reset_compare", AT_COMPARE, 0, 1'b0);
+        reset_in_repair("reset_field_pulse", AT_CODE_PULSE, 6, 1'b0);
+        reset_in_repair("reset_field_1", AT_CODE_BLOWN, 1, 1'b0);
+        reset_in_repair("reset_field_6", AT_CODE_BLOWN, 6, 1'b0);
+        reset_in_repair("reset_field_11", AT_CODE_BLOWN, 11, 1'b0);
+        reset_in_repair("reset_enable_4", AT_CODE_BLOWN, 4, 1'b0);
+        reset_in_repair("reset_enable_pulse", AT_CODE_PULSE, 9, 1'b0);
+        reset_in_repair("reset_enable_9", AT_CODE_BLOWN, 9, 1'b1);
+        reset_in_repair("reset_enable_14", AT_CODE_BLOWN, 14, 1'b1);
+        test_done("repair_reset");
+
         // Test the read timing over every read so far
         $display("test read_timing");
         ticks(4);
@@ -1349,6 +2015,8 @@ module achene_logic_tb;
               $sformatf("read_timing: only %0d captures quiet", captures_quiet));
         check(captures_checked > 100,
               $sformatf("read_timing: only %0d captures checked", captures_checked));
+        check(windows_checked > 400,
+              $sformatf("read_timing: only %0d program windows checked", windows_checked));
         $display("  read_timing: %0d reads timed, %0d captures quiet, %0d captures checked",
                  reads_timed, captures_quiet, captures_checked);
         test_done("read_timing");

@@ -3,8 +3,8 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_COUNT = 18;
-    localparam int RUN_CYCLES   = 700;
+    localparam int OUTPUT_COUNT = 20;
+    localparam int RUN_CYCLES   = 1400;
 
     logic         clk = 1'b0;
     logic         rstn = 1'b1;
@@ -12,17 +12,19 @@ module reset_tb;
     logic         rd = 1'b0;
     logic         verify = 1'b0;
     logic         pgm = 1'b0;
+    logic         byte_mode = 1'b0;
     logic [7:0]   addr = 8'h00;
-    logic         din = 1'b0;
-    logic [15:0]  q = '0;
+    logic [7:0]   din = 8'h00;
+    logic [16:0]  q = '0;
 
     logic         en, fast, vsel, pcg, load, hold, prog;
     logic [2:0]   tap;
-    logic [15:0]  row, whi;
-    logic [13:0]  slen;
+    logic [16:0]  row, whi;
+    logic [14:0]  slen;
     logic [13:0]  dout;
-    logic         busy, valid, cal_fail, ref_err;
+    logic         busy, valid, cal_fail, ref_err, pgm_fail;
     logic [2:0]   cal_tap;
+    logic [4:0]   repair;
     logic [223:0] trim;
 
     bit [OUTPUT_COUNT-1:0] unknown_seen = '0;
@@ -37,11 +39,11 @@ module reset_tb;
     always #50 clk = ~clk;
 
     // Answer every read with a passing word
-    // The latches take REF0 0, REF1 1 and a fixed data word at SAEN, and reset a few ns after
-    // HOLD falls.
+    // The latches take REF0 0, REF1 1, S 0 and a fixed data word at SAEN, and reset a few ns
+    // after HOLD falls.
     always @(posedge pcg) begin
         #130;
-        q = 16'hAD5A;
+        q = {2'b10, 1'b0, 14'h2D5A};
     end
 
     always @(negedge hold) begin
@@ -69,6 +71,8 @@ module reset_tb;
             15: return "ref_err";
             16: return "cal_tap";
             17: return "trim";
+            18: return "pgm_fail";
+            19: return "repair";
             default: return "?";
         endcase
     endfunction
@@ -102,6 +106,8 @@ module reset_tb;
         mark(15, ^ref_err);
         mark(16, ^cal_tap);
         mark(17, ^trim);
+        mark(18, ^pgm_fail);
+        mark(19, ^repair);
         samples++;
     endtask
 
@@ -157,10 +163,30 @@ module reset_tb;
         wait (busy === 1'b0);
         verify = 1'b0;
         $display("running PGM");
-        din = 1'b1;
+        din = 8'h01;
         pulse(2, 3);
         wait (busy === 1'b0);
-        din = 1'b0;
+        din = 8'h00;
+        $display("running a byte program of zeros");
+        byte_mode = 1'b1;
+        addr = 8'h03;
+        pulse(2, 3);
+        wait (busy === 1'b0);
+        $display("running a byte program cut by reset");
+        din = 8'h10;
+        pulse(2, 3);
+        repeat (300) @(posedge clk);
+        @(negedge clk);
+        #10;
+        rstn = 1'b0;
+        #0.001;
+        sample_outputs();
+        repeat (2) @(posedge clk);
+        @(negedge clk);
+        rstn = 1'b1;
+        byte_mode = 1'b0;
+        din = 8'h00;
+        addr = 8'h35;
         $display("running WAKE cut by reset");
         pulse(0, 3);
         repeat (10) @(posedge clk);
