@@ -4,10 +4,10 @@ create_clock -name CLK -period 100 [get_ports clk]
 
 # Name the port groups
 set sense_outputs [get_ports {q[*]}]
-set chip_inputs [get_ports {wake rd pgm verify addr[*] din rstn}]
+set chip_inputs [get_ports {wake rd pgm byte_mode verify addr[*] din[*] rstn}]
 set strobe_outputs [get_ports {pcg load hold}]
 set analog_outputs [get_ports {en fast vsel prog tap[*] row[*] whi[*] slen[*]}]
-set chip_outputs [get_ports {dout[*] busy valid cal_fail ref_err cal_tap[*] trim[*]}]
+set chip_outputs [get_ports {dout[*] busy valid cal_fail ref_err pgm_fail cal_tap[*] repair[*] trim[*]}]
 
 # Set drivers and loads
 # Each q comes from the kit buffer (buf_1) that receives a down-shifted latch output, and each

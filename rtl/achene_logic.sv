@@ -173,14 +173,14 @@ module achene_logic #(
         for (int j = 0; j < 5; j++)
             vote[j] = (word[j] & word[5 + j]) | (word[j] & word[10 + j])
                       | (word[5 + j] & word[10 + j]);
-        return vote;
+        majority = vote;
     endfunction
 
     // Locate the first bit of a byte
     function automatic logic [7:0] byte_start(input logic [4:0] index);
         logic [7:0] position;
         position = {index, 3'b000};
-        return {4'(position / 8'd14), 4'(position % 8'd14)};
+        byte_start = {4'(position / 8'd14), 4'(position % 8'd14)};
     endfunction
 
     // Compare the byte's bits in one of its rows with DIN
@@ -196,7 +196,7 @@ module achene_logic #(
             if (second_row && offset >= 5'd14 && data[4'(offset - 5'd14)] != expected[i])
                 match = 1'b0;
         end
-        return match;
+        byte_matches = match;
     endfunction
 
     // Synchronise the reset release
@@ -375,7 +375,7 @@ module achene_logic #(
         logic [13:0] data;
         for (int c = 0; c < 14; c++)
             data[c] = column == 4'(c) ? word[14] : word[c];
-        return data;
+        substitute = data;
     endfunction
 
     assign dout = substitute(captured, dout_code);

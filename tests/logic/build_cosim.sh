@@ -4,10 +4,15 @@ set -eu
 
 root=${ROOT:-$(cd "$(dirname "$0")/../.." && pwd)}
 pulse=""
-if [ "${1:-}" = "--pulse" ]; then
-    pulse=$2
+max_pulses=""
+while [ $# -gt 1 ]; do
+    case "$1" in
+        --pulse) pulse=$2 ;;
+        --max-pulses) max_pulses=$2 ;;
+        *) break ;;
+    esac
     shift 2
-fi
+done
 image=${1:-$root/build/rtl/achene_logic.vvp}
 case "$image" in
     /*) ;;
@@ -17,8 +22,9 @@ model="${image%.vvp}.inc"
 mkdir -p "$(dirname "$image")"
 
 # Compile the wrapper and the sequencer
-echo "compiling $image${pulse:+ with PULSE_CYCLES=$pulse}"
+echo "compiling $image${pulse:+ with PULSE_CYCLES=$pulse}${max_pulses:+ with MAX_PULSES=$max_pulses}"
 iverilog -g2012 -Wall -s achene_cosim ${pulse:+-Pachene_cosim.PULSE_CYCLES=$pulse} \
+    ${max_pulses:+-Pachene_cosim.MAX_PULSES=$max_pulses} \
     -o "$image" "$root/rtl/achene_logic.sv" "$root/tests/logic/achene_cosim.sv"
 
 # Write the model line
