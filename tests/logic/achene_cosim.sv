@@ -134,10 +134,10 @@ module achene_cosim #(
                     $display("logic: %0.1f ns: bit %0d failed at row %0d column %0d", $realtime,
                              sequencer.bit_index, sequencer.op_row, sequencer.op_col);
                 if (sequencer.loop_kind == sequencer.LOOP_SPARE)
-                    $display("logic: %0.1f ns: S of row %0d %s", $realtime, sequencer.op_row,
+                    $display("logic: %0.1f ns: S of row %0d %0s", $realtime, sequencer.op_row,
                              sequencer.loop_ok ? "programmed" : "failed");
                 if (sequencer.loop_kind == sequencer.LOOP_CODE)
-                    $display("logic: %0.1f ns: code bit in column %0d %s", $realtime,
+                    $display("logic: %0.1f ns: code bit in column %0d %0s", $realtime,
                              sequencer.op_col, sequencer.loop_ok ? "programmed" : "left at 0");
             end
             sequencer.PH_COPY_ROW:
