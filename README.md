@@ -127,6 +127,7 @@ to fail:
 | `half_bitline_load.patch` | a wiring slip that halves the bitline load, made alike in the schematic and the layout script | read_current |
 | `load_unit_short.patch` | the bitline front end's schematic shorts one of its eight load units, the drawn column unchanged | model_agreement |
 | `no_margin_tap.patch` | calibration keeps the first passing tap without its margin tap | logic_bench |
+| `spare_wrong_column.patch` | the boot-load puts S in the column beside the repaired one | logic_bench |
 | `tap_one_unit_off.patch` | the layout script draws the divider's normal-read tap switch one unit up the string | the sense column's LVS |
 
 The patches are deliberate test bugs and are never part of the macro.
@@ -140,51 +141,99 @@ The patches are deliberate test bugs and are never part of the macro.
 | WAKE | in | core | a rising edge starts calibration and boot-load |
 | RD | in | core | a rising edge reads row ADDR[7:4] into DOUT |
 | VERIFY | in | core | selects the program-verify tap for RD |
-| PGM | in | core | a rising edge starts one program pulse |
-| ADDR[7:0] | in | core | row ADDR[7:4], data column ADDR[3:0] (0 to 13) |
-| DIN | in | core | 1 blows the addressed fuse |
-| DOUT[13:0] | out | core | data of the last row read |
+| PGM | in | core | a rising edge starts one program pulse, or a byte program with BYTE high |
+| BYTE (`byte_mode`) | in | core | selects the byte program for PGM |
+| ADDR[7:0] | in | core | row ADDR[7:4] and column ADDR[3:0] (0 to 13, 14 for S, 15 for none); byte ADDR[4:0] (0 to 27) with BYTE |
+| DIN[7:0] | in | core | the byte to program; DIN[0] alone for a single pulse, where 1 blows the addressed fuse |
+| DOUT[13:0] | out | core | data of the last row read, with S in place of the repaired column |
 | TRIM[223:0] | out | core | trim register, row r and column c at bit 14 r + c |
-| VALID | out | core | TRIM holds data read with a passing calibration and correct reference bits |
+| VALID | out | core | TRIM holds data read with a passing calibration, correct reference bits and a legal repair code |
 | CAL_FAIL | out | core | no delay tap passed |
-| REF_ERR | out | core | a reference bit read wrong during boot-load |
+| REF_ERR | out | core | a reference bit read wrong during boot-load, the repair row's included |
+| PGM_FAIL | out | core | the last byte program left a bit that does not read as DIN |
 | CAL_TAP[2:0] | out | core | tap in use (7 after reset) |
-| BUSY | out | core | a sequence or program pulse is running |
+| REPAIR[4:0] | out | core | repair code in use, REPAIR[4] the enable and REPAIR[3:0] the column that S replaces; 0 with no code or an illegal one |
+| BUSY | out | core | a sequence, a program pulse or a byte program is running |
 | VDDR, VPP, VDDC, VSS | supply | | read, program, core and ground |
 
 WAKE, RD and PGM are accepted on a rising edge only while BUSY is low, and each must be seen low
-after reset before a rise counts. ADDR, DIN and VERIFY are registered at the edge that accepts
-PGM or RD. WAKE, RD and VERIFY are ignored while PGM is high. Outside program mode, tie VPP to
+after reset before a rise counts. ADDR, DIN, BYTE and VERIFY are registered at the edge that
+accepts PGM or RD. WAKE, RD and VERIFY are ignored while PGM is high. Outside program mode, tie VPP to
 VDDR.
 
 ## Operation
 
 WAKE passes a two-flop synchroniser, so it may come from a clock other than CLK. RSTN clears the
 sequencer at once and is released through two flip-flops; hold it low across at least one CLK
-edge, and raise a request only after the third edge that follows its release. RD, PGM, VERIFY,
-ADDR and DIN are synchronous to CLK.
+edge, and raise a request only after the third edge that follows its release. RD, PGM, BYTE,
+VERIFY, ADDR and DIN are synchronous to CLK.
 
 A wake raises the read domain with the VREF divider's fast copy for two cycles, reads row 0 at
-taps 0 to 7 until REF0 reads 0 and REF1 reads 1, keeps the first passing tap plus one (at most 7),
-reads the 16 rows into TRIM, checks every row's reference bits and returns to power-down. It takes
-42 cycles from the WAKE rise to VALID when tap 0 passes and 56 when only tap 7 does. A read
+taps 0 to 7 until REF0 reads 0 and REF1 reads 1, and keeps the first passing tap plus one (at
+most 7). It then reads the repair row (row 16) and takes the bitwise majority of its three copies
+of the repair code, copy k in columns 5k to 5k + 4 with code bit j in column 5k + j and bit 4 the
+enable. The 16 data rows are read into TRIM with S in place of the column that an enabled code
+names, every row's reference bits are checked, and the macro returns to power-down. An enabled
+code that names a column above 13 is illegal: it is not used, REPAIR reads 0 and VALID stays low.
+The wake takes 44 cycles from the WAKE rise to VALID when tap 0 passes and 56 when only tap 7
+does, because the repair row read follows the tap 7 read at once (the kept tap is 7 whatever that
+read gives). RD uses the code of the last wake or byte program for DOUT. A read
 launches on a rising edge: PCG precharges the bitlines for the first half cycle, LOAD then
 connects the 52 kOhm `res_high_po` loads, the replica bitline trips, the selected tap fires SAEN,
 and the latches decide. Each latch output is shifted down to the core supply and received by a
-kit buffer in the logic, whose 16 output flip-flops take it on the second edge after the launch
+kit buffer in the logic, whose 17 output flip-flops take it on the second edge after the launch
 (an enable, not a gated clock). The reads of a wake launch two cycles apart, each at the capture
 edge of the one before. HOLD, from a falling-edge register of the logic, keeps SAEN up from the
 middle of a read's second cycle through the next read's precharge; it falls with the next read's
 LOAD and reaches the SAEN gate through a read-domain delay stage, so the latches reset after that
 LOAD rises and before the replica trips again. An RD keeps BUSY high for four cycles.
 
-A program operation raises WWLb on the 15 unselected rows, drives SL of the addressed column for
+A program operation raises WWLb on the 16 unselected rows, drives SL of the addressed column for
 `PULSE_CYCLES` cycles when DIN is 1, drops SL first and releases WWLb later. The shipped pulse is
 200 cycles (20 us at 10 MHz), the program time given in Table 5 of "Design of an NMOS-Diode eFuse
 OTP Memory IP for CMOS Image Sensors" (Lee, Ha and Kim, Journal of the Korea Institute of
 Information and Communication Engineering, 2016). The memory bench uses a build of the sequencer
 with a 10-cycle pulse (`build/rtl/achene_logic_short.vvp`) and counts a bit as blown only if its
 link carried 10 to 30 mA for that whole pulse while every other link stayed below 100 uA.
+
+A byte program (PGM with BYTE high) writes byte b = ADDR[4:0], whose bit i is trim bit 8 b + i.
+It reads the repair row at the normal tap and takes the code in use. Each 1 of DIN is then read
+at the verify tap and pulsed until it reads 1, up to `MAX_PULSES` pulses (4). A bit that still
+reads 0 is a failed bit. If no code is enabled, its column C is repaired in an order that an RSTN
+or a loss of VDDC at any point leaves as no repair or a complete one:
+
+1. Column C is copied to S. Every data row is read at the normal tap, and S is programmed
+   through the verify loop wherever C reads 1 and in the failed bit's own row.
+2. Every data row is read again at the normal tap, and S must equal C (S must read 1 in the
+   failed row).
+3. The column fields of the three copies are written, then read back at the verify tap, where
+   their majority must equal C.
+4. The three enables are written and read back, and the majority must equal the whole code.
+
+Code bits that lie in column C itself are skipped, and a code bit that does not blow is left,
+because the majority tolerates one wrong copy. The byte then goes on with C mapped to S. After
+the last bit, the byte's rows are read at the normal tap, and every bit must equal DIN, zeros
+too. DIN is the whole byte, so it must hold the byte's bits that are already programmed.
+
+A field written without its enables is what an interrupted repair leaves. Because bits can only be
+added, such a field holds a subset of the bits of the column it was meant for, so a later failed
+bit in column C finishes the repair if the field's majority is a subset of C, and the compare in
+step 2 then shows whether S holds C. PGM_FAIL is cleared when a byte program starts and is set,
+ending the program at once, when:
+
+- the failed bit lies in S, or a code is already enabled (legal or not)
+- the field's majority holds a bit outside the failed column
+- S does not blow in a row of the copy, S differs from C in the compare, or a majority read back
+  does not equal the code
+- a bit of the final check does not equal DIN (a disturbed 0 that reads 1, for example)
+- the byte lies beyond byte 27
+
+Every read of a byte program starts from power-down with one cycle of EN and FAST, and every
+pulse has the single pulse's order, with PROG high only around it. BUSY stays high to the end.
+A byte of k ones on good links takes about k (`PULSE_CYCLES` + 33) cycles (942 cycles for four
+ones at 200-cycle pulses in the logic bench). The logic bench runs
+the loop against its own model of the array (weak, dead, between-threshold and disturbed links,
+a dead column for each of the 14 data columns, and an RSTN at every step of a repair).
 
 ## Repository
 
