@@ -683,6 +683,19 @@ The error rate of blown links at tt against the weight of the distribution's low
 12 kOhm, with the parts of the body and of the tail (model bench at tt). It reaches the row's
 limit of 1e-5 at a weight of about 2.2e-3, some 22 times the assumed 1e-4.
 
+.. image:: programming_yield.png
+   :width: 48 %
+
+The model's programming yield of a trim word of 112 ones, eight in each data column, against the
+probability p that a link fails to blow, with and without the spare column S
+(``model/programming_yield.py``, in closed form, with dead links taken as independent). Without
+S every one of the 112 links must blow, so a part is lost with a probability of about 112 p.
+With S one data column may hold dead links and moves to S, provided that the links of S it needs
+blow and that every 1 of its repair code is written in at least two of the three copies, so the
+loss falls to about 6,900 p squared (0.0068 % in place of 1.1 % at p = 1e-4). S and the repair
+row are not built in this release, and the curve needs no sign-off run. No row gates it, because
+no measured blow-failure rate is at hand.
+
 Stability and start-up
 ----------------------
 

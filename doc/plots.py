@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import fuse_read  # noqa: E402
+import programming_yield  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
@@ -21,6 +22,8 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 def read_values(run):
     """Rows of spec/values.csv as {row: [(where, value)]}."""
     path = os.path.join(run, "spec", "values.csv")
+    if not os.path.exists(path):
+        sys.exit(f"plots: no sign-off values at {path}")
     rows = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
@@ -181,6 +184,32 @@ def tail_weight_plot(run, out):
     figure.savefig(out)
 
 
+def yield_plot(out):
+    """Programming yield of the default word against the chance that a link stays unblown,
+    with and without S, and the loss 1 - Y on a log scale below it."""
+    probability = np.logspace(-6, -2, 81)
+    without = np.array([programming_yield.yield_without_spare(p) for p in probability])
+    spare = np.array([programming_yield.yield_with_spare(p) for p in probability])
+    ones = programming_yield.DEFAULT_ONES
+
+    # Draw the yield and its loss on one probability axis
+    figure, axes = plt.subplots(2, 1, figsize=(4.8, 4.4), dpi=100, sharex=True)
+    axes[0].semilogx(probability, without, color="C0", label="without S")
+    axes[0].semilogx(probability, spare, color="C1", label="with S")
+    axes[0].set_ylim(0, 1.02)
+    axes[0].set_ylabel("programming yield")
+    axes[0].legend(fontsize=7, loc="lower left")
+    axes[1].loglog(probability, 1 - without, color="C0", label="without S")
+    axes[1].loglog(probability, 1 - spare, color="C1", label="with S")
+    axes[1].set_ylim(1e-9, 1)
+    axes[1].set_ylabel("yield loss")
+    axes[1].set_xlabel(f"probability that a link fails to blow ({ones} ones, model)")
+    for row in axes:
+        row.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def math_log10(value):
     return float(np.log10(value))
 
@@ -189,12 +218,21 @@ def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/achene_trim"
     out = argv[2] if len(argv) > 2 else "doc"
     chosen = argv[3:]
-    rows = read_values(run)
-    plots = [("threshold_temperature.png", lambda path: temperature_plot(
-                 rows, "read_threshold", "normal-read threshold (kOhm)", (5, 10), "upper center", path)),
-             ("read_current.png", lambda path: temperature_plot(
-                 rows, "read_current", "read current, unblown fuse (uA)", (None, 100), "lower center",
+    values = {}
+
+    # Read the run only for a curve that needs it, so the yield curve draws without one
+    def rows():
+        if not values:
+            values.update(read_values(run))
+        return values
+
+    plots = [("programming_yield.png", yield_plot),
+             ("threshold_temperature.png", lambda path: temperature_plot(
+                 rows(), "read_threshold", "normal-read threshold (kOhm)", (5, 10), "upper center",
                  path)),
+             ("read_current.png", lambda path: temperature_plot(
+                 rows(), "read_current", "read current, unblown fuse (uA)", (None, 100),
+                 "lower center", path)),
              ("wake_sequence.png", lambda path: wake_plot(run, path)),
              ("bit_error_rate.png", lambda path: error_rate_plot(run, path)),
              ("tail_weight_error_rate.png", lambda path: tail_weight_plot(run, path))]
