@@ -2,8 +2,10 @@ byte programs through the loop, then a read-back of every programmed row
 * The tester in the co-simulation runs the operations of tests/cases/memory_ops.txt, each once
 * the macro is idle. The run stops at the end of every program pulse: a link that carried 10 to
 * 30 mA for the whole pulse while every other link stayed below 100 uA counts one full pulse, and
-* takes the weakest accepted blown value once it has had the pulses that the bench gives it (two
-* for a weak link, never for a dead one). The run then resumes into the loop's verify read.
+* takes its programmed value once it has had the pulses that the bench gives it (two for a weak
+* link, never for a dead one). The run then resumes into the loop's verify read. The programmed
+* value is 30 kOhm, above the verify threshold's 18 kOhm limit, since a link that has blown must
+* pass the loop's verify read; the weakest accepted link, 12 kOhm, reads 1 at the normal tap only.
 .include $ROOT/build/cases/memory_links.spice
 .include $ROOT/build/rtl/memory_cosim.inc
 .include $ROOT/benches/macro.inc
@@ -12,6 +14,7 @@ byte programs through the loop, then a read-back of every programmed row
 * Case 1 is the default run, case 2 runs under its own row
 .param mem_case=1
 .param t_stop={mem_case == 2 ? t_stop_2 : t_stop_1}
+.csparam t_run_end={t_stop}
 
 * supplies: VPP at the program supply throughout, so the read-back runs as the loop's reads do
 vddr vddr 0 pwl(0 0 100n {vdd})
@@ -46,7 +49,7 @@ set num_threads=1
 * Save the current of every link device. Column 0 is the drawn sense column, whose devices
 * extraction renumbers: its links' currents are taken from their programmed parts rgap_r_0, in
 * series with each link, whose shared node carries only wiring capacitance.
-save vddc prog done busy
+save vddc prog done busy program_case
 save @r.xdut.xarray.rgap_0_0[i]
 save @r.xdut.xarray.xcol1.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol2.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -304,6 +307,8 @@ save @r.xdut.xarray.xcol13.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol14.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 
 * The short image of the sequencer drives each pulse for 10 cycles, two cycles after PROG rises.
+* Edges are taken at 1.2 V rising and 0.6 V falling of the 1.8 V core, clear of the 0.9 V that
+* the bridges give an output before reset.
 let pulse = 10 * 100n
 let window = 14 * 100n
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
@@ -314,21 +319,29 @@ end
 
 * Run from pulse to pulse until the tester is done
 set finished = 0
+set started = 0
 set pulses = 0
 let blown_links = 0
 let disturbed_links = 0
 repeat 40
     if $finished eq 0
-        stop when v(prog) > 0.8
-        stop when v(done) > 0.8
-        resume
+        stop when v(prog) > 1.2
+        stop when v(done) > 1.2
+        * resume before any run crashed ngspice in one of two runs started together, so the
+        * first step is a run
+        if $started eq 0
+            set started = 1
+            run
+        else
+            resume
+        end
         delete all
         let last = length(time) - 1
         let t_rise = time[last]
-        if v(done)[last] > 0.8
+        if v(done)[last] > 1.2
             set finished = 1
         else
-            if t_rise > {t_stop} * 0.999
+            if t_rise > t_run_end * 0.999
                 set finished = 2
             end
         end
@@ -379,8 +392,8 @@ repeat 40
                         let had = pulses_{$r}_{$c}
                         let needed = need_{$r}_{$c}
                         if needed gt 0 & had ge needed
-                            * 12 kOhm in all: the programmed part rgap_r_c is 12 kOhm less the drawn 50.44 Ohm
-                            alter @r.xdut.xarray.rgap_{$r}_{$c}[resistance] = 11949.56
+                            * 30 kOhm in all: the programmed part rgap_r_c is 30 kOhm less the drawn 50.44 Ohm
+                            alter @r.xdut.xarray.rgap_{$r}_{$c}[resistance] = 29949.56
                             let blown_links = blown_links + 1
                             echo "memory: pulse $pulses: row $r column $c blown after $&had full pulses, peak $&peak_ma mA"
                         else
@@ -398,8 +411,8 @@ repeat 40
         end
 
         * Run on to the end of the pulse
-        stop when v(prog) < 0.8
-        stop when v(done) > 0.8
+        stop when v(prog) < 0.6
+        stop when v(done) > 1.2
         resume
         delete all
     end
@@ -411,7 +424,7 @@ echo "disturbed_links = $&disturbed_links"
 * Report the flags and the rows read back, only once the tester is done
 if $finished eq 1
     let case_level = v(program_case)[length(time) - 1]
-    let memory_case = 1 + (case_level gt 0.8)
+    let memory_case = 1 + (case_level gt 0.9)
     echo "memory_case = $&memory_case"
     foreach name busy pgm_fail
         let level = xlogic.d_$name

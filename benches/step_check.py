@@ -5,7 +5,7 @@ import sys
 
 # Figures that are decisions: they must agree exactly
 DECISIONS = ("bit_errors", "valid", "cal_fail", "ref_err", "busy", "kept_tap", "blown_links",
-             "disturbed_links")
+             "disturbed_links", "repair", "pgm_fail")
 
 RESULT = re.compile(r"^(\w+) (\w+)(?: ([^:]+))?: (.+)$")
 

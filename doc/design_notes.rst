@@ -1802,3 +1802,65 @@ with its fault's reruns (sampled), program 2.1 and sense_read 0.6. The same deck
 machine's load moves these figures by that much. This run meets the goal of this release (160
 CPU minutes, about 192 here) but not the plan's budget of 150 (about 180 here), and it misses the
 30-minute wall time by 1.7 minutes; its longest run took 8.6 minutes.
+
+The spare column and the repair row
+-----------------------------------
+
+The array is 17 rows by 17 columns. The spare column S is a bit column like the data columns, at
+index 14 of the links (``rf_r_14``), its SL driver and its latch output Q14, so the reference
+columns move to Q15 (REF0) and Q16 (REF1). Row 16, the repair row, has its own RWL and WWLb
+drivers and holds the repair code three times. Every bitline, the replica bitline and the drawn
+sense column carry 17 cells. The bitline wires of the schematic columns are the drawn column's
+16-row extraction scaled to 17 rows (156.7 fF, 0.9 fF of it to VREF), and the row and SL wire
+estimates are scaled the same way.
+
+The wake bench reads the stored pattern through a preset repair: column 6 holds the complement
+of the pattern, S holds the pattern's column 6, and row 16 holds the code 1_0110 three times
+(``benches/pattern.py params ... --repair 6``). A wake that took column 6 itself would read all
+16 of its bits wrong, so function_corners shows the substitution at every corner. At tt on the
+tree of this change (``signoff sim signoff/achene_trim.toml wake --corner tt``) the wake took
+4.384 us (44 cycles), read every bit right with REPAIR at 1_0110 and VALID high, drew 0.665 mA,
+and held its captures for at least 60.6 ns; the case with 2 pF on every bitline kept tap 3 and
+read every bit right in 4.784 us.
+
+A programmed link must pass the verify read
+-------------------------------------------
+
+The first memory run of the byte program loop pulsed its one bit four times and set PGM_FAIL.
+The bench gave a link that had blown the weakest accepted value, 12 kOhm, as the bench before the
+loop did, but the loop reads at the verify tap, whose threshold lies at 14.6 to 17.2 kOhm, so
+the blown link read 0 after every pulse. A link that has blown must pass its verify read, so
+the bench now gives it 30 kOhm, above the verify threshold's limit of 18 kOhm. The weakest
+accepted link of 12 kOhm stays in the wake bench's stored pattern, where the normal tap reads it.
+
+The memory bench drives its pins from a tester
+----------------------------------------------
+
+A byte program takes as long as its pulses and reads, which depend on the links, so the memory
+bench can no longer give each operation a fixed slot of PWL stimulus: a slot long enough for a
+weak link wastes simulated time, at 0.15 to 0.28 CPU minutes an idle microsecond, and one too
+short loses the next operation. A tester module in the same co-simulation as the sequencer
+(``benches/memory_tester.sv``) runs the operations of ``tests/cases/memory_ops.txt``, each once
+BUSY is low, and keeps the DOUT of each read-back. The logic's pins are digital inside the
+co-simulation, so the tester drives them there, one nanosecond after a clock edge. The bench
+stops at each rising PROG, runs to the end of the pulse window, counts a full pulse for each link
+that carried 10 to 30 mA alone for the whole pulse, blows it once it has had the pulses that the
+bench gives it (two for a weak link, none for a dead one), and resumes into the loop's verify
+read.
+
+The operations are in two cases, each its own run under 12 CPU minutes: case 1, the locked row
+function_typical, programs byte 1 (rows 0 and 1) with a WAKE during the byte program, one bit
+that the preset repair (S in place of column 9) sends to S and one weak link, then reads rows 0
+and 1 back; case 2, the own row function_typical_reset, cuts byte 5 by RSTN five cycles into
+its pulse, retries it and reads row 2 back. In case 1 at tt on the tree of this change the byte
+program took 15.0 us and three pulses (S at row 0, and the weak link twice), ended with
+PGM_FAIL low, and the read-back gave rows 0 and 1 as programmed, with no disturbed link. In case
+2 the cut pulse carried 12.03 mA for 0.33 us and was not counted.
+
+Two faults of the bench itself were found on the way. The bridges give a logic output 0.9 V
+before reset, which a stop at PROG above 0.8 V took for a pulse; the bench now takes PROG's
+edges at 1.2 V rising and 0.6 V falling. And one of two memory runs started together by
+``signoff sim`` ended with a general protection fault of ngspice before its first time step, in
+both orders, while runs started by hand a few seconds apart did not. Its control block then
+began with ``resume``, which starts a run when none is in progress; the first step is now
+``run``.
