@@ -512,6 +512,77 @@ other rows of the plan's review belong to the spare column and the program loop.
        apart").
      - ``wake`` (own row wake_capture_hold, every corner); ``access`` (capture_hold)
 
+Review of the plan's redundancy and loop
+----------------------------------------
+
+The spare column, the repair row and the byte program loop were reviewed in the plan by reading
+and hand arithmetic, together with the rows R5-3 and R5-6 of the review of the signed-off macro,
+which concern the program path. The logic figures below are from ``bash tests/logic/run_logic.sh``
+on the tree of this change (35 cases, 4,148 reads timed, 543 program windows checked); the
+transistor figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+R53_ROW
+   * - P2-1
+     - A dead column whose own cell holds a blown bit of the repair code (8 or 9 of the 14
+       columns) failed its repair under the rule that a failed repair-row bit sets PGM_FAIL.
+     - serious
+     - The loop skips a code bit that lies in the failed column and accepts the code once the
+       bitwise majority of the three copies, read back at the verify tap, equals it. The logic
+       bench kills each of the 14 data columns in turn: every repair completes, and a following
+       wake reads TRIM right with VALID high and REPAIR naming the column. A code majority
+       that cannot be made right sets PGM_FAIL (its own case).
+     - ``logic`` (logic_bench); ``make repair-record`` (column 6, whose cell holds a code bit)
+   * - P2-2
+     - An interrupted repair could leave an enabled code over a partly copied S, so a wake read
+       the failed column's ones as 0 from S with VALID high.
+     - serious
+     - The order is the copy to S (S is unused while no code is enabled), the compare of S with
+       C in every data row, the three column fields, and the three enable bits last; a later
+       failed bit in a column finishes a partial field only when the field's majority is a
+       subset of that column's bits. The logic bench asserts RSTN at 11 points of a repair
+       (during an S pulse, after an S bit, during the compare, during a field pulse, after each
+       field bit, after the first enable, during an enable pulse, after the second and third
+       enables), each followed by a wake that finds either no repair with TRIM unrepaired or the
+       whole repair, never VALID high over a blank S, and by a retry of the byte that passes.
+     - ``logic`` (logic_bench); ``memory`` case 2 (own row function_typical_reset: RSTN during a
+       pulse and a retry on transistors)
+   * - P2-4
+     - A link between the two thresholds in the failed column reads 1 in TRIM before the repair
+       and 0 from S after it if the copy reads at the verify tap.
+     - moderate
+     - The copy reads every data row at the normal tap, the level that TRIM sees, programs S
+       through the verify loop wherever C reads 1, and compares S with C at the normal tap. The
+       logic bench's case with such a link in the failed column reads it as 1 in TRIM after the
+       repair.
+     - ``logic`` (logic_bench)
+   * - P2-6
+     - The plan named 16 output flip-flops for 17 columns.
+     - moderate
+     - One capture flip-flop a column, 17, each with an enable and no gated clock (Q14 is S,
+       Q15 and Q16 the references). The flow times the larger logic with the same rows: setup
+       slack 2.282 ns, hold slack 0.101 ns, no routing violation, 2,516 cells (``sh
+       flow/run.sh`` on the tree of this change).
+     - ``logic``; ``flow`` (flow_setup_slack, flow_hold_slack, flow_violations)
+   * - P2-7
+     - For the macro drawn at pitch, keeping only row slice 0 extracted would not say that the
+       shared divider, replica and SAEN delay stay extracted, which the threshold, access and
+       read-current rows need.
+     - moderate
+     - The plan for the drawn macro: every shared block and every row slice is extracted in
+       every bench of the macro's configuration. The macro at pitch is the next work and is not
+       built in this release; the drawn block is still the sense column.
+     - the macro's configuration, once drawn (listed in ``signoff/pending``)
+R56_ROW
+
 Run times
 ---------
 
