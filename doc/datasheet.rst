@@ -83,19 +83,25 @@ Pins
    * - PGM
      - in
      - core
-     - a rising edge starts one program operation
+     - a rising edge starts a byte program with BYTE high, or one program pulse (for test)
+   * - BYTE
+     - in
+     - core
+     - selects the byte program for PGM
    * - ADDR[7:0]
      - in
      - core
-     - row ADDR[7:4], data column ADDR[3:0] (0 to 13)
-   * - DIN
+     - byte ADDR[4:0] (0 to 27) with BYTE; otherwise row ADDR[7:4] and column ADDR[3:0] (0 to
+       13, 14 for the spare column)
+   * - DIN[7:0]
      - in
      - core
-     - 1 blows the addressed fuse, 0 runs the operation without a pulse
+     - the whole byte to program; DIN[0] alone for a single pulse, where 1 blows the addressed
+       fuse
    * - DOUT[13:0]
      - out
      - core
-     - data of the last row read
+     - data of the last row read, with the spare column in place of the repaired column
    * - TRIM[223:0]
      - out
      - core
@@ -103,7 +109,8 @@ Pins
    * - VALID
      - out
      - core
-     - TRIM holds a wake's data, read with a passing calibration and correct reference bits
+     - TRIM holds a wake's data, read with a passing calibration, correct reference bits and a
+       legal repair code
    * - CAL_FAIL
      - out
      - core
@@ -111,7 +118,17 @@ Pins
    * - REF_ERR
      - out
      - core
-     - a reference bit read wrong during boot-load
+     - a reference bit read wrong during boot-load, the repair row's included
+   * - PGM_FAIL
+     - out
+     - core
+     - the last byte program left a bit that does not read as DIN after every pulse and repair
+       it was allowed
+   * - REPAIR[4:0]
+     - out
+     - core
+     - repair code in use: REPAIR[4] enables, REPAIR[3:0] is the data column that the spare
+       column replaces; 0 with no code or an illegal one
    * - CAL_TAP[2:0]
      - out
      - core
@@ -119,7 +136,7 @@ Pins
    * - BUSY
      - out
      - core
-     - a sequence or a program operation is running
+     - a sequence, a program pulse or a byte program is running
    * - VDDR
      - supply
      -
@@ -127,7 +144,7 @@ Pins
    * - VPP
      - supply
      -
-     - program supply; tie to VDDR outside program mode
+     - program supply: 3.8 to 4.0 V while you program, tied to VDDR otherwise
    * - VDDC
      - supply
      -
@@ -160,9 +177,9 @@ Operating conditions
      - 1.98
      - V
    * - Program supply VPP, program mode
-     -
+     - 3.8
      - 3.9
-     -
+     - 4.0
      - V
    * - Program supply VPP, other modes
      -
@@ -209,34 +226,93 @@ Wake
     A rising edge of WAKE raises the read domain with the divider's fast copy for two cycles,
     then reads row 0 at taps 0, 1 and on until REF0 reads 0 and REF1 reads 1. The first passing
     tap plus one, at most 7, is kept in CAL_TAP. If no tap passes, CAL_FAIL is set and tap 7 is
-    used. The 16 rows are then read into TRIM and the reference bits of every row are checked.
-    VALID rises if calibration passed and no reference bit was wrong (otherwise REF_ERR), and
-    the macro returns to power-down. The reads of a wake launch two cycles apart, each at the
-    capture edge of the one before, while HOLD keeps the latches through the next read's
-    precharge. A wake takes 42 cycles from the WAKE rise to VALID when tap 0 passes and 56 when
-    only tap 7 does, three of them in the synchroniser and the edge detector.
+    used. The repair row (row 16) is read next, and the bitwise majority of its three copies of
+    the repair code is taken as the code in use and shown on REPAIR. The 16 data rows are then
+    read into TRIM, with the spare column in place of the column that an enabled code names,
+    and the reference bits of every row are checked. VALID rises if calibration passed, no
+    reference bit was wrong (otherwise REF_ERR) and the code is legal, and the macro returns to
+    power-down. An enabled code that names a column above 13 is illegal: REPAIR reads 0 and
+    VALID stays low. The reads of a wake launch two cycles apart, each at the capture edge of the
+    one before, while HOLD keeps the latches through the next read's precharge. A wake takes 44
+    cycles from the WAKE rise to VALID when tap 0 passes and 56 when only tap 7 does, three of
+    them in the synchroniser and the edge detector.
 
 Read
     A rising edge of RD reads row ADDR[7:4] at CAL_TAP into DOUT, from power-down, in four
     cycles of BUSY. The first cycle charges VREF with the fast copy. The read launches on the
     next edge: the bitlines precharge for half a cycle, the loads switch on, the replica bitline
     trips, the kept tap fires SAEN, and the output flip-flops capture the latches on the second
-    edge after the launch. Before any wake, CAL_TAP is 7.
+    edge after the launch. DOUT takes the spare column in place of the column that the code of
+    the last wake or byte program names. Before any wake, CAL_TAP is 7 and no code is in use.
 
 Verify
     RD with VERIFY high reads at the program-verify tap. A blown fuse that reads 1 in a verify
     read has at least the verify threshold (see the results) and keeps a margin over the normal
     read threshold for drift.
 
-Program
-    Raise VPP to 3.9 V, set ADDR and DIN, and raise PGM. The macro raises WWLb on the 15
-    unselected rows, waits two cycles, drives SL of the addressed column for 200 cycles (20 us)
-    when DIN is 1, drops SL, holds the row lines for 5 cycles and releases WWLb over 8 more.
-    BUSY stays high for the whole operation, about 215 cycles. One operation blows one fuse.
-    Program each fuse of a word, then check it with a verify read before you return VPP to
-    VDDR. The 20 us pulse is the program time of Table 5 in "Design of an NMOS-Diode eFuse OTP
-    Memory IP for CMOS Image Sensors" (Lee, Ha and Kim, 2016). If VDDC is lost during a pulse,
-    SL falls before WWLb is released, so no unselected cell is disturbed (results below).
+Byte program
+    With BYTE high, a rising edge of PGM programs byte ADDR[4:0] with DIN[7:0]. Bit i of byte b
+    is trim bit 8 b + i, in row (8 b + i) div 14 and column (8 b + i) mod 14, so a byte lies in one
+    row or spans two. The macro reads the repair row and takes the code in use. For each 1 of
+    DIN it reads the bit's row at the verify tap and, while the bit reads 0, gives a pulse and
+    reads again, at most four pulses a bit. A bit that still reads 0 is a failed bit, and its
+    column is repaired (below). After the last bit the byte's rows are read at the normal tap,
+    and every bit must equal DIN, zeros too, or PGM_FAIL is set. DIN is the whole byte, so set
+    the bits of the byte that are programmed already. BUSY stays high to the end. A byte of k
+    ones on good links takes about k (200 + 33) cycles, 23.3 us a one at 10 MHz.
+
+Repair
+    A failed bit in data column C, with no code enabled, moves C to the spare column S in an
+    order that an RSTN or a loss of VDDC at any point leaves as either no repair or a complete
+    one. Every data row is read at the normal tap and S is programmed through the loop wherever
+    C reads 1 and in the failed bit's row. Every row is read again and S must equal C. The column
+    fields of the three copies of the code are written, then the three enable bits, each read
+    back at the verify tap until the copies' majority equals the code; a code bit in column C
+    itself is skipped, since the majority needs only two copies. The byte then goes on with C in
+    S. A repair adds at most 16 reads and 17 programs of S, two reads of every row and 15
+    programs of the code, about 0.85 ms. PGM_FAIL is set if a code is already enabled and another
+    column fails, if a bit of S fails, if S differs from C, or if the majority cannot be made
+    right. A field left without its enables by an interrupted repair is finished by the next
+    byte whose failed bit lies in the same column.
+
+Program pulse (for test)
+    With BYTE low, a rising edge of PGM gives one pulse to row ADDR[7:4], column ADDR[3:0] (14
+    for S) when DIN[0] is 1. The macro raises WWLb on the 16 unselected rows, waits two cycles,
+    drives SL of the addressed column for 200 cycles (20 us), drops SL, holds the row lines for
+    5 cycles and releases WWLb over 8 more, about 215 cycles of BUSY. The byte program gives
+    every pulse in the same order. The 20 us pulse is the program time of Table 5 in "Design of
+    an NMOS-Diode eFuse OTP Memory IP for CMOS Image Sensors" (Lee, Ha and Kim, 2016). If VDDC
+    is lost during a pulse, SL falls before WWLb is released, so no unselected cell is disturbed
+    (results below).
+
+Programming the part
+--------------------
+
+Program the trim word once, on the tester or in the application, in this order:
+
+1. Bring up VDDR (3.0 to 3.6 V) and VDDC (1.62 to 1.98 V) with VPP tied to VDDR, and hold RSTN
+   low across at least one rising CLK edge. Release RSTN and wait three CLK edges.
+2. Raise VPP from VDDR to 3.9 V (3.8 to 4.0 V) while the macro is idle and PGM is low. The
+   memory bench raises VPP with the other supplies, from 0 V in 100 ns, and holds it at 3.9 V;
+   no bench moves VPP between VDDR and 3.9 V, and none runs it below VDDR.
+3. For each byte that holds a 1, set ADDR[4:0] to the byte, DIN[7:0] to the whole byte and BYTE
+   high, raise PGM for one cycle, and wait until BUSY falls. Bytes of zeros need no program.
+4. After each byte, read PGM_FAIL. If it is high, the byte could not be programmed even with
+   the spare column: read its rows with RD to see which bits differ. You may repeat the byte
+   once, since a repeat pulses only bits that still read 0, but a second PGM_FAIL means the
+   part cannot hold the word and must be rejected.
+5. Return VPP to VDDR while the macro is idle, then raise WAKE and check that VALID rises with
+   CAL_FAIL and REF_ERR low, that TRIM holds the word, and that REPAIR reads 0 or names the one
+   repaired column.
+
+An RSTN or a loss of VDDC during a byte program ends it with SL down first and leaves any repair
+either absent or complete, so you can start again at the same byte after the supplies are back.
+
+After a wake, CAL_FAIL means that no sense delay read both references right: wake once more, and
+if it repeats, do not use TRIM and reject the part. REF_ERR means that a reference bit read
+wrong in some row, so a bit of that row may be wrong too: wake once more, and reject the part if
+it repeats. VALID low with both flags low means an illegal repair code, which a byte program
+never writes; reject the part.
 
 Timing
 ------
