@@ -2,9 +2,10 @@ achene-trim datasheet
 =====================
 
 achene-trim is a 224-bit one-time-programmable eFuse macro on SKY130 for the trim codes of a
-power-management chip. On each wake from sleep it calibrates its own sense timing, reads all 16
-rows into a trim register, checks two reference columns, raises VALID and returns to a
-power-down state. Each bit is an NMOS-diode eFuse cell: an isolated ``nfet_g5v0d10v5`` in deep
+power-management chip. On each wake from sleep it calibrates its own sense timing, reads its
+repair row and all 16 data rows into a trim register, with a spare column in place of a repaired
+one, checks two reference columns, raises VALID and returns to a power-down state. A byte
+program loop verifies every bit between pulses and repairs a column that will not program. Each bit is an NMOS-diode eFuse cell: an isolated ``nfet_g5v0d10v5`` in deep
 n-well with a ``res_generic_po`` link. A program pulse drives the cell's own n+/p-well source
 junction from its source line, so the transistor's channel is never in the program path, and a
 read uses the channel, so no diode drop sits in the read path.
@@ -21,19 +22,20 @@ Block diagram
 
              VDDC (1.62-1.98 V)              |  VDDR (3.0-3.6 V), VPP (3.9 V in program)
                                              |
-   WAKE RD VERIFY PGM ADDR DIN --> sequencer --> kit buffers --> up-shifters --> RWL drivers (16)
-   CLK RSTN                        (logic)   |                               --> WWLb drivers (16)
-                                             |                               --> SL drivers (14)
+   WAKE RD VERIFY PGM BYTE ------> sequencer --> kit buffers --> up-shifters --> RWL drivers (17)
+   ADDR DIN CLK RSTN               (logic)   |                               --> WWLb drivers (17)
+                                             |                               --> SL drivers (15)
    TRIM[223:0] VALID CAL_FAIL <------+       |                                        |
-   REF_ERR CAL_TAP BUSY              |       |      VREF divider --+          16 x 16 fuse array
-                                     |       |      (fast start)   |   14 data, REF0, REF1 columns
-   DOUT[13:0] <-- 16 flip-flops <-- down-shifters <-- 16 StrongARM latches <-- bitline front ends
+   REF_ERR CAL_TAP BUSY PGM_FAIL     |       |      VREF divider --+          17 x 17 fuse array
+   REPAIR                            |       |      (fast start)   |   14 data, S, REF0, REF1 columns
+   DOUT[13:0] <-- 17 flip-flops <-- down-shifters <-- 17 StrongARM latches <-- bitline front ends
              (in the sequencer)              |                     ^
                                              |      replica bitline --> SAEN delay (8 taps)
 
-The array has 16 rows and 16 columns. Fourteen columns hold data, REF0 holds unblown fuses and
-REF1 a 12 kOhm ``res_high_po`` resistor in each row, which stands for the weakest accepted blown
-fuse. Each column has a bitline front end (precharge to 0 V and a 52 kOhm ``res_high_po`` load),
+The array has 17 rows and 17 columns. Fourteen columns hold data in rows 0 to 15, the spare
+column S can take the place of one of them, and row 16, the repair row, holds the repair code
+three times. REF0 holds unblown fuses and REF1 a 12 kOhm ``res_high_po`` resistor in each row,
+which stands for the weakest accepted blown fuse. Each column has a bitline front end (precharge to 0 V and a 52 kOhm ``res_high_po`` load),
 a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
 VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
 program-verify tap near 0.257 VDDR (divider block run of the ``model`` bench, schematic, CI run of
@@ -45,7 +47,7 @@ line. The sequencer, the output flip-flops and the trim register are synthesised
    :width: 45 %
 
 The drawn sense column, 175.3 by 283.3 um (49,650 um2 in the CI run of commit 339649f): the
-sixteen cells, the front end, the latch, the divider taps and the replica bitline
+seventeen cells, the front end, the latch, the divider taps and the replica bitline
 (``layout/sense_column.tcl``).
 
 Pins

@@ -1,24 +1,27 @@
 # achene-trim
 
-achene-trim is a 16 x 16 NMOS-diode eFuse one-time-programmable macro on SKY130. It holds the
-224 trim bits of a power-management chip, reloads them at every wake from duty-cycled sleep, and
+achene-trim is a 17 x 17 NMOS-diode eFuse one-time-programmable macro on SKY130. It holds the
+224 trim bits of a power-management chip in 14 data columns of 16 rows, with a spare column that
+can replace one data column and a repair row that names it, reloads them at every wake from duty-cycled sleep, and
 then returns to a power-down state that draws almost nothing. Each cell is an isolated
 `nfet_g5v0d10v5` in deep n-well with a `res_generic_po` link drawn as a dog-bone. Programming
 drives SL, the isolated p-well, to 3.9 V and pulls the row line low, so the link current flows
 through the cell's own n+/p-well source junction; reading uses the channel, so no diode drop sits
 in the read path. Two reference columns hold an unblown fuse
-and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blown fuse.
+and a 12 kOhm `res_high_po` resistor, which stands for the weakest accepted blown fuse. A byte
+program loop verifies every bit between pulses and moves a column that will not program to the
+spare column.
 
 ```
            VDDC (1.62-1.98 V)              |  VDDR (3.0-3.6 V), VPP (3.9 V in program)
                                            |
- WAKE RD VERIFY PGM ADDR DIN --> sequencer --> kit buffers --> up-shifters --> RWL drivers (16)
- CLK RSTN                        (rtl/)    |                               --> WWLb drivers (16)
-                                           |                               --> SL drivers (14)
+ WAKE RD VERIFY PGM BYTE ------> sequencer --> kit buffers --> up-shifters --> RWL drivers (17)
+ ADDR DIN CLK RSTN               (rtl/)    |                               --> WWLb drivers (17)
+                                           |                               --> SL drivers (15)
  TRIM[223:0] VALID CAL_FAIL <------+       |                                        |
- REF_ERR CAL_TAP BUSY              |       |      VREF divider --+          16 x 16 fuse array
-                                   |       |      (FAST start)   |    14 data, REF0, REF1 columns
- DOUT[13:0] <-- 16 flip-flops <-- down-shifters <-- 16 StrongARM latches <-- bitline front ends
+ REF_ERR CAL_TAP BUSY PGM_FAIL     |       |      VREF divider --+          17 x 17 fuse array
+ REPAIR                            |       |      (FAST start)   |   14 data, S, REF0, REF1 columns
+ DOUT[13:0] <-- 17 flip-flops <-- down-shifters <-- 17 StrongARM latches <-- bitline front ends
            (in the sequencer)              |                     ^
                                            |      replica bitline --> SAEN delay (8 taps)
 ```
@@ -113,7 +116,7 @@ scripts, the sequencer's self-checking bench and its reset test):
 
 `make signoff` runs every bench at every corner, as CI does. `.ci/run` builds everything, runs
 the tests and the whole sign-off, and prints `signoff/pending`. `make crossings`,
-`make step-check`, `make full-pattern` and `make tail-sweep` are longer records, run outside CI,
+`make step-check`, `make full-pattern`, `make repair-record` and `make tail-sweep` are longer records, run outside CI,
 and `make plots` draws the datasheet's curves from the last `make signoff`. The user guide of
 the macro is `doc/datasheet.rst`.
 
@@ -193,8 +196,9 @@ A program operation raises WWLb on the 16 unselected rows, drives SL of the addr
 200 cycles (20 us at 10 MHz), the program time given in Table 5 of "Design of an NMOS-Diode eFuse
 OTP Memory IP for CMOS Image Sensors" (Lee, Ha and Kim, Journal of the Korea Institute of
 Information and Communication Engineering, 2016). The memory bench uses a build of the sequencer
-with a 10-cycle pulse (`build/rtl/achene_logic_short.vvp`) and counts a bit as blown only if its
-link carried 10 to 30 mA for that whole pulse while every other link stayed below 100 uA.
+with a 10-cycle pulse (`build/rtl/memory_cosim.vvp`, with its tester) and counts a full pulse for
+a link only if it carried 10 to 30 mA for that whole pulse while every other link stayed below
+100 uA.
 
 A byte program (PGM with BYTE high) writes byte b = ADDR[4:0], whose bit i is trim bit 8 b + i.
 It reads the repair row at the normal tap and takes the code in use. Each 1 of DIN is then read
@@ -249,7 +253,7 @@ a dead column for each of the 14 data columns, and an RSTN at every step of a re
 | `tests/` | tests of the project's own scripts, the sequencer's benches, and test inputs in `tests/cases/` |
 | `model/` | the bit-error model, its bench and the block decks that feed it |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and the script that runs and times it |
-| `records/` | configurations of the full 224-bit pattern and the fuse-resistance tail sweeps, run outside CI |
+| `records/` | configurations of the full 224-bit pattern, the repair of a dead link on transistors and the fuse-resistance tail sweeps, run outside CI |
 | `doc/` | the datasheet and its curves, the design review table and the design notes |
 
 ## Benches
@@ -257,11 +261,11 @@ a dead column for each of the 14 data columns, and an RSTN at every step of a re
 | Bench | Figures | Circuit |
 |---|---|---|
 | `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and the core buffer that receives it, read of an unblown cell from an operating point in power-down; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
-| `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open |
+| `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open; the verify threshold with VPP at the read supply and at 3.9 V, as the loop's verify reads see it |
 | `access` | t_row_to_dout_ns, t_setup_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; setup runs from a received latch output settling within 10 % of its rail to the capture edge, hold from the capture edge to its first move out of that band, the worst of every bit at every capture (`benches/capture_margins.py`) |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
-| `wake` | t_wake_us, iboot_mean_ma, bit_errors, kept_tap, t_setup_ns, t_hold_ns | whole macro and sequencer with `tests/cases/stored_pattern.txt`; the run ends once VALID is high; setup and hold as in `access`, at every capture of the wake; `cbl_added` puts capacitance on every bitline (2 pF in the late-tap case, where taps 0 and 1 fail); the run writes `wake_waves.txt` for the datasheet |
-| `memory` | bit_errors, blown_links, disturbed_links | whole macro programs the eight operations of `tests/cases/memory_ops.txt` (six ones on the diagonal, a pulse cut by RSTN, a WAKE during PGM, a DIN = 0 operation), then wakes |
+| `wake` | t_wake_us, iboot_mean_ma, bit_errors, kept_tap, repair, t_setup_ns, t_hold_ns | whole macro and sequencer with `tests/cases/stored_pattern.txt` through a preset repair (column 6 holds the complement of the pattern, S holds its column 6, row 16 the code 1_0110); the run ends once VALID is high; setup and hold as in `access`, at every capture of the wake; `cbl_added` puts capacitance on every bitline (2 pF in the late-tap case, where taps 0 and 1 fail); the run writes `wake_waves.txt` for the datasheet |
+| `memory` | bit_errors, blown_links, disturbed_links | whole macro and sequencer with a tester in the co-simulation (`benches/memory_tester.sv`) that runs `tests/cases/memory_ops.txt`, each operation once BUSY is low, in two runs (`mem_case`): 1, byte 1 across rows 0 and 1 with a bit that the preset repair sends to S, a weak link and a WAKE during the byte program, then RD of rows 0 and 1; 2, byte 5 cut by RSTN during its pulse and retried, then RD of row 2. The run stops at the end of every pulse, counts a full pulse for each link that carried 10 to 30 mA alone for the whole pulse, sets it to 30 kOhm once it has had its pulses (two for a weak link), and resumes. bit_errors counts the bits of the rows read back that differ from `tests/cases/memory_pattern.txt`, all of them if PGM_FAIL is high |
 | `powerdown` | ipd_read_ua | whole macro in two runs: `pd_case` 1 after a VDDR ramp in reset, `pd_case` 2 after a wake and then with VDDC at 0 V |
 | `program` | iprog_ma | program path of one column: row 0's cell with its source junction, the WWLb, SL and RWL drivers, 15 unselected cells, the named parts that extraction drops (`link_series` at each row port: link heads, poly and source contacts; `well_series` on SL: p+ tap and p-well spreading, `spice/link_series.spice`) and estimated wires; it also prints the drop over each part of the 3.9 V and the SL and VPP currents |
 | `vddc_loss` | ilink_other_max_ua, ilink_loss_max_ua, sl_off_vddc_v, wwlb_off_vddc_v | the same program path with VDDC falling to 0 V over 1 us, 10 us or 1 ms during the pulse, the SL driver 50 mV late |
@@ -281,5 +285,5 @@ The sense column of every bench is the drawn column's extracted netlist (`layout
 listed with its layout in `signoff/achene_trim.toml`), so read_current, read_threshold and
 access_time, and the figures of every whole-macro bench, come from the extracted column; the other
 columns, the drivers and the sequencer's interface are schematics. The thirteen schematic data
-columns and the two reference columns carry the drawn column's extracted bitline wiring of
-147.5 fF, 0.9 fF of it to the shared VREF and the rest to VSS.
+columns, S and the two reference columns carry the drawn column's extracted bitline wiring of
+16 rows scaled to 17 rows, 156.7 fF, 0.9 fF of it to the shared VREF and the rest to VSS.
