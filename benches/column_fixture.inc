@@ -158,16 +158,16 @@ cqc0 qc0 0 5f
 
 * columns 1 to 15 as loads: rows 0 and 1, front end, latch on the shared VREF and SAEN,
 * down-shifter and capture buffer. cbl is the drawn sense column's extracted bitline wiring
-* (150.6 fF, signoff extract of layout/sense_column.tcl at 17 rows, less the 0.9 fF to the shared
-* VREF that cvr carries) and the drains of the 15 cells left out (about 3.1 fF each from their
-* junction areas).
+* (150.2 fF, signoff extract of layout/sense_column.tcl at 17 rows, less the 0.9 fF to the shared
+* VREF that cvr carries) and the drains of the 15 cells left out, about 6.4 fF each: 3.1 fF from
+* the junction areas and 3.3 fF of overlap along MN1's two 6 um gate edges (cgdo 0.275 fF/um).
 xn1r0 rwl0 ln1r0 bl1 0 vpp 0 efuse_cell
 xpn1r0 ln1r0 pn1r0 link_series
 rgn1r0 pn1r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn1r1 rwl1 ln1r1 bl1 0 vpp 0 efuse_cell
 xpn1r1 ln1r1 pn1r1 link_series
 rgn1r1 pn1r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl1 bl1 0 196f
+cbl1 bl1 0 245f
 cvr1 bl1 vref 0.9f
 xnf1 bl1 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl1 bl1 vref saen lq1 lqb1 vddr 0 sa_latch
@@ -180,7 +180,7 @@ rgn2r0 pn2r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn2r1 rwl1 ln2r1 bl2 0 vpp 0 efuse_cell
 xpn2r1 ln2r1 pn2r1 link_series
 rgn2r1 pn2r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl2 bl2 0 196f
+cbl2 bl2 0 245f
 cvr2 bl2 vref 0.9f
 xnf2 bl2 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl2 bl2 vref saen lq2 lqb2 vddr 0 sa_latch
@@ -193,7 +193,7 @@ rgn3r0 pn3r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn3r1 rwl1 ln3r1 bl3 0 vpp 0 efuse_cell
 xpn3r1 ln3r1 pn3r1 link_series
 rgn3r1 pn3r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl3 bl3 0 196f
+cbl3 bl3 0 245f
 cvr3 bl3 vref 0.9f
 xnf3 bl3 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl3 bl3 vref saen lq3 lqb3 vddr 0 sa_latch
@@ -206,7 +206,7 @@ rgn4r0 pn4r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn4r1 rwl1 ln4r1 bl4 0 vpp 0 efuse_cell
 xpn4r1 ln4r1 pn4r1 link_series
 rgn4r1 pn4r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl4 bl4 0 196f
+cbl4 bl4 0 245f
 cvr4 bl4 vref 0.9f
 xnf4 bl4 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl4 bl4 vref saen lq4 lqb4 vddr 0 sa_latch
@@ -219,7 +219,7 @@ rgn5r0 pn5r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn5r1 rwl1 ln5r1 bl5 0 vpp 0 efuse_cell
 xpn5r1 ln5r1 pn5r1 link_series
 rgn5r1 pn5r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl5 bl5 0 196f
+cbl5 bl5 0 245f
 cvr5 bl5 vref 0.9f
 xnf5 bl5 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl5 bl5 vref saen lq5 lqb5 vddr 0 sa_latch
@@ -232,7 +232,7 @@ rgn6r0 pn6r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn6r1 rwl1 ln6r1 bl6 0 vpp 0 efuse_cell
 xpn6r1 ln6r1 pn6r1 link_series
 rgn6r1 pn6r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl6 bl6 0 196f
+cbl6 bl6 0 245f
 cvr6 bl6 vref 0.9f
 xnf6 bl6 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl6 bl6 vref saen lq6 lqb6 vddr 0 sa_latch
@@ -245,7 +245,7 @@ rgn7r0 pn7r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn7r1 rwl1 ln7r1 bl7 0 vpp 0 efuse_cell
 xpn7r1 ln7r1 pn7r1 link_series
 rgn7r1 pn7r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl7 bl7 0 196f
+cbl7 bl7 0 245f
 cvr7 bl7 vref 0.9f
 xnf7 bl7 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl7 bl7 vref saen lq7 lqb7 vddr 0 sa_latch
@@ -258,7 +258,7 @@ rgn8r0 pn8r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn8r1 rwl1 ln8r1 bl8 0 vpp 0 efuse_cell
 xpn8r1 ln8r1 pn8r1 link_series
 rgn8r1 pn8r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl8 bl8 0 196f
+cbl8 bl8 0 245f
 cvr8 bl8 vref 0.9f
 xnf8 bl8 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl8 bl8 vref saen lq8 lqb8 vddr 0 sa_latch
@@ -271,7 +271,7 @@ rgn9r0 pn9r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn9r1 rwl1 ln9r1 bl9 0 vpp 0 efuse_cell
 xpn9r1 ln9r1 pn9r1 link_series
 rgn9r1 pn9r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl9 bl9 0 196f
+cbl9 bl9 0 245f
 cvr9 bl9 vref 0.9f
 xnf9 bl9 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl9 bl9 vref saen lq9 lqb9 vddr 0 sa_latch
@@ -284,7 +284,7 @@ rgn10r0 pn10r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn10r1 rwl1 ln10r1 bl10 0 vpp 0 efuse_cell
 xpn10r1 ln10r1 pn10r1 link_series
 rgn10r1 pn10r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl10 bl10 0 196f
+cbl10 bl10 0 245f
 cvr10 bl10 vref 0.9f
 xnf10 bl10 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl10 bl10 vref saen lq10 lqb10 vddr 0 sa_latch
@@ -297,7 +297,7 @@ rgn11r0 pn11r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn11r1 rwl1 ln11r1 bl11 0 vpp 0 efuse_cell
 xpn11r1 ln11r1 pn11r1 link_series
 rgn11r1 pn11r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl11 bl11 0 196f
+cbl11 bl11 0 245f
 cvr11 bl11 vref 0.9f
 xnf11 bl11 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl11 bl11 vref saen lq11 lqb11 vddr 0 sa_latch
@@ -310,7 +310,7 @@ rgn12r0 pn12r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn12r1 rwl1 ln12r1 bl12 0 vpp 0 efuse_cell
 xpn12r1 ln12r1 pn12r1 link_series
 rgn12r1 pn12r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl12 bl12 0 196f
+cbl12 bl12 0 245f
 cvr12 bl12 vref 0.9f
 xnf12 bl12 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl12 bl12 vref saen lq12 lqb12 vddr 0 sa_latch
@@ -323,7 +323,7 @@ rgn13r0 pn13r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn13r1 rwl1 ln13r1 bl13 0 vpp 0 efuse_cell
 xpn13r1 ln13r1 pn13r1 link_series
 rgn13r1 pn13r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl13 bl13 0 196f
+cbl13 bl13 0 245f
 cvr13 bl13 vref 0.9f
 xnf13 bl13 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl13 bl13 vref saen lq13 lqb13 vddr 0 sa_latch
@@ -336,7 +336,7 @@ rgn14r0 pn14r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn14r1 rwl1 ln14r1 bl14 0 vpp 0 efuse_cell
 xpn14r1 ln14r1 pn14r1 link_series
 rgn14r1 pn14r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl14 bl14 0 196f
+cbl14 bl14 0 245f
 cvr14 bl14 vref 0.9f
 xnf14 bl14 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl14 bl14 vref saen lq14 lqb14 vddr 0 sa_latch
@@ -349,7 +349,7 @@ rgn15r0 pn15r0 wwlb0 'max(nb_row0 - 50.44, 1m)'
 xn15r1 rwl1 ln15r1 bl15 0 vpp 0 efuse_cell
 xpn15r1 ln15r1 pn15r1 link_series
 rgn15r1 pn15r1 wwlb1 'max(nb_row1 - 50.44, 1m)'
-cbl15 bl15 0 196f
+cbl15 bl15 0 245f
 cvr15 bl15 vref 0.9f
 xnf15 bl15 pcg_h load_h en_h 0 vddr 0 bl_frontend
 xnl15 bl15 vref saen lq15 lqb15 vddr 0 sa_latch

@@ -1,4 +1,5 @@
-program path of one cell
+Program path of one cell
+.param prog_row=0
 
 * supplies
 vdd_read vddr 0 {vdd}
@@ -19,11 +20,16 @@ vsl_enable sl_enable_in 0 pwl(0 0 300n 0 301n {vcore} 2.2u {vcore} 2.201u 0)
 
 .control
 set num_threads=1
+let row = @vrow_index[dc]
+set row = "$&row"
+echo "program: pulse on row $row"
+
 * keep the link currents, read from the link resistors themselves
 * The drawn part of the link follows the res corner and temperature, so V over rfuse
 * would be off by up to 20 percent away from tt at 27 C.
-save v(sl) i(vpp_array) i(vpp_sl) v(sl_line) v(sl_column) v(xcell0.n1) v(cell_link0) v(link0) v(wwlb0)
-save @m.xwwlb0.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(sl) v(vpp_sl) i(vpp_array) i(vpp_sl) v(sl_outer{$row}) v(well{$row}) v(xcell{$row}.n1)
+save v(cell_link{$row}) v(link{$row}) v(wwlb{$row})
+save @m.xwwlb{$row}.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 save @r.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]
@@ -51,38 +57,41 @@ let ivpp_mid = -1e30
 
 * sample the pulse at its middle
 meas tran run_end find v(sl) at=2.99u
-meas tran ilink_mid find @r.xcell0.xr1.rsky130_fd_pr__res_generic_po[i] at=1.25u
+meas tran ilink_mid find @r.xcell{$row}.xr1.rsky130_fd_pr__res_generic_po[i] at=1.25u
 meas tran isl_mid find i(vpp_sl) at=1.25u
 meas tran ivpp_mid find i(vpp_array) at=1.25u
 
-* split the 3.9 V over the path at the same instant
+* split the supply over the path at the same instant
+meas tran v_pp find v(vpp_sl) at=1.25u
 meas tran v_sl find v(sl) at=1.25u
-meas tran v_line find v(sl_line) at=1.25u
-meas tran v_well find v(sl_column) at=1.25u
-meas tran v_source find v(xcell0.n1) at=1.25u
-meas tran v_body find v(cell_link0) at=1.25u
-meas tran v_row find v(link0) at=1.25u
-meas tran v_drain find v(wwlb0) at=1.25u
-meas tran v_dsat find @m.xwwlb0.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=1.25u
+meas tran v_line find v(sl_outer{$row}) at=1.25u
+meas tran v_well find v(well{$row}) at=1.25u
+meas tran v_source find v(xcell{$row}.n1) at=1.25u
+meas tran v_body find v(cell_link{$row}) at=1.25u
+meas tran v_row find v(link{$row}) at=1.25u
+meas tran v_drain find v(wwlb{$row}) at=1.25u
+meas tran v_dsat find @m.xwwlb{$row}.xmnw.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=1.25u
 
 * find the largest link current of the unselected rows over the run
-let other = vector(16) * 0 - 1
-let other[0] = vecmax(abs(@r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[1] = vecmax(abs(@r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[2] = vecmax(abs(@r.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[3] = vecmax(abs(@r.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[4] = vecmax(abs(@r.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[5] = vecmax(abs(@r.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[6] = vecmax(abs(@r.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[7] = vecmax(abs(@r.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[8] = vecmax(abs(@r.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[9] = vecmax(abs(@r.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[10] = vecmax(abs(@r.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[11] = vecmax(abs(@r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[12] = vecmax(abs(@r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[13] = vecmax(abs(@r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[14] = vecmax(abs(@r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]))
-let other[15] = vecmax(abs(@r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other = vector(17) * 0 - 1
+let other[0] = vecmax(abs(@r.xcell0.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[1] = vecmax(abs(@r.xcell1.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[2] = vecmax(abs(@r.xcell2.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[3] = vecmax(abs(@r.xcell3.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[4] = vecmax(abs(@r.xcell4.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[5] = vecmax(abs(@r.xcell5.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[6] = vecmax(abs(@r.xcell6.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[7] = vecmax(abs(@r.xcell7.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[8] = vecmax(abs(@r.xcell8.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[9] = vecmax(abs(@r.xcell9.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[10] = vecmax(abs(@r.xcell10.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[11] = vecmax(abs(@r.xcell11.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[12] = vecmax(abs(@r.xcell12.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[13] = vecmax(abs(@r.xcell13.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[14] = vecmax(abs(@r.xcell14.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[15] = vecmax(abs(@r.xcell15.xr1.rsky130_fd_pr__res_generic_po[i]))
+let other[16] = vecmax(abs(@r.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]))
+let picked = vector(17) eq row
 
 * report only what was measured
 if run_end > -1e29
@@ -98,7 +107,7 @@ if run_end > -1e29
     let ivpp_ma = -ivpp_mid * 1e3
     echo "ivpp_ma = $&ivpp_ma"
   end
-  let sl_driver_v = 3.9 - v_sl
+  let sl_driver_v = v_pp - v_sl
   let sl_wire_v = v_sl - v_line
   let well_v = v_line - v_well
   let junction_v = v_well - v_source
@@ -117,7 +126,7 @@ if run_end > -1e29
   echo "pulldown_vds_v = $&pulldown_vds_v"
   echo "pulldown_margin_v = $&pulldown_margin_v"
   if vecmin(other) >= 0
-    let ilink_other_max_ua = vecmax(other) * 1e6
+    let ilink_other_max_ua = vecmax(other * (1 - picked)) * 1e6
     echo "ilink_other_max_ua = $&ilink_other_max_ua"
   end
 end

@@ -7,6 +7,8 @@ VDDC lost during a program pulse
 * up-shifter and VDDC monitor trip 50 mV lower than those of every row (the review takes 30 mV).
 .param t_fall=10u
 .param t_loss=1u
+* the pulse is on row 0, so row 1 holds the first raised WWLb
+.param prog_row=0
 .param t_lag={0.05 * t_fall / vcore}
 .param t_end={t_loss + t_fall + t_lag + 3u}
 vdd_read vddr 0 {vdd}

@@ -12,13 +12,13 @@ C {iopin.sym} -600 -310 0 0 {name=p4 lab=SL}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=VPP}
 C {iopin.sym} -600 -250 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
-W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad=1.74 as=1.8 pd=12.58 ps=12.6 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
+W=12 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=1.74 as=3.6 pd=12.58 ps=25.2 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=SL}
-T {6/0.5: 6 um is the length of the butted SL tap edge that the program current crosses; channel about 0.64 kOhm at ss, 85 C, VGS 2.3 V; source 0.3 um, the least butted-tap spacing from the gate, one contact column; nrd, nrs are the 0.06 um from the contacts to the gate} 70 -45 0 0 0.2 0.2 {}
+T {12/0.5 as two 6 um gates on one drain: each source has a p+ SL tap butted along its 6 um outer edge, which the program current crosses; channel about half the 0.64 kOhm of one 6 um gate at ss, 85 C, VGS 2.3 V; each source 0.3 um, the least butted-tap spacing from the gate, one contact column; nrd, nrs are the 0.06 um from the contacts to the gate} 70 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=R1
 W=0.4 L=0.36 model=res_generic_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"

@@ -87,22 +87,26 @@ proc place {cell x y} {
 
 # Fuse array: seventeen cells in one deep n-well on VPP, their channels in one p-well (SL)
 #
-# A cell runs left to right: the link between its two heads, the drain (BL), the gate (RWL),
-# the source (N1) and a p+ tap butted against the source (SL). The link and the transistor are
-# drawn by hand. The kit's link generator puts one contact 1.9 um from each end of the body,
-# about 760 Ohm in series with the link, and its transistor cannot butt a tap. The heads'
-# first contacts sit 0.05 um from the body, the least poly overlap of a contact.
+# A cell runs left to right: the link between its two heads, then MN1 as two gates on one
+# shared drain (BL), each with its source (N1) and a p+ tap butted against the source on the
+# outside (SL). The link and the transistor are drawn by hand. The kit's link generator puts one
+# contact 1.9 um from each end of the body, about 760 Ohm in series with the link, and its
+# transistor cannot butt a tap. The heads' first contacts sit 0.05 um from the body, the least
+# poly overlap of a contact.
 set array_pitch 8.03
 set array_rows 17
 set array_height [expr {$array_rows * $array_pitch}]
-set well_right 6.0
+set well_right 8.25
 set link_x 1.605
 set head_gap 0.05
 set head_rows 6
-set gate_x 2.91
+set gate_x 5.16
+set drain_x [expr {$gate_x - 0.145}]
 set bitline_x [expr {$gate_x - 0.14}]
 set sl_left [expr {$gate_x + 1.24}]
 set sl_right [expr {$well_right + 0.15}]
+set sl_inner_left 2.75
+set sl_inner_right [expr {$drain_x - 1.385}]
 
 # Square 0.17 um cuts of one layer in a grid, from the lower left cut's corner
 proc cuts {layer x y columns rows pitch_x pitch_y} {
@@ -144,10 +148,69 @@ proc link_head {x y side rows} {
     rect m3 [expr {$x - 0.755}] [expr {$y - $half + 0.04}] [expr {$x + 0.755}] [expr {$y + $half - 0.04}]
 }
 
+# Offsets from the drain's centre, mirrored to the left half of the cell for side -1
+proc half_x {side offset} {
+    global drain_x
+    return [expr {$drain_x + $side * $offset}]
+}
+
+proc half_rect {layer side a y1 b y2} {
+    rect $layer [half_x $side $a] $y1 [half_x $side $b] $y2
+}
+
+# Cuts of one half, given by their lower left corners on the right-hand side
+proc half_cuts {layer side a y columns rows pitch_x pitch_y} {
+    if {$side > 0} {
+        cuts $layer [half_x 1 $a] $y $columns $rows $pitch_x $pitch_y
+    } else {
+        set far [expr {$a + ($columns - 1) * $pitch_x + 0.17}]
+        cuts $layer [half_x -1 $far] $y $columns $rows $pitch_x $pitch_y
+    }
+}
+
+# One gate of MN1 with its source and butted tap. The source is 0.3 um long, the least spacing
+# of a butted MV tap from the gate, so that the program current crosses little p-well, and each
+# 6 um edge that a tap butts carries half of it.
+proc cell_half {y side} {
+    set bottom [expr {$y - 3.0}]
+    set top [expr {$y + 3.0}]
+    set first [expr {$bottom + 0.195}]
+
+    # Draw the gate and the tap
+    half_rect poly $side 0.145 [expr {$bottom - 0.13}] 0.645 [expr {$top + 0.44}]
+    half_rect mvpsd $side 0.945 $bottom 2.045 $top
+
+    # Contact the gate under RWL
+    half_rect li $side 0.31 [expr {$top + 0.11}] 0.48 [expr {$top + 0.44}]
+    half_cuts pc $side 0.31 [expr {$top + 0.19}] 1 1 0 0
+    half_cuts mcon $side 0.31 [expr {$top + 0.19}] 1 1 0 0
+
+    # Contact the source in one column, 0.07 um from the butted edge, and stack it to N1 on m3
+    half_rect li $side 0.705 [expr {$first - 0.08}] 0.875 [expr {$first + 5.69}]
+    half_rect m1 $side 0.655 $bottom 1.245 $top
+    half_cuts mvndc $side 0.705 $first 1 17 0.34 0.34
+    half_cuts mcon $side 0.705 [expr {$y - 2.875}] 1 16 0.36 0.36
+    set left [half_x $side 0.66]
+    set right [half_x $side 1.24]
+    via_box 1 [expr {min($left, $right)}] [expr {$bottom + 0.03}] [expr {max($left, $right)}] [expr {$top - 0.03}]
+    half_rect m2 $side 0.66 $bottom 1.24 $top
+    via_box 2 [expr {min($left, $right)}] [expr {$bottom + 0.045}] [expr {max($left, $right)}] [expr {$top - 0.045}]
+    half_rect m3 $side 0.635 [expr {$bottom + 0.02}] 1.265 [expr {$top - 0.02}]
+
+    # Contact the tap in three columns, the first 0.13 um from the butted edge, and take it to
+    # its SL line
+    half_rect li $side 1.055 [expr {$first - 0.08}] 1.945 [expr {$first + 5.69}]
+    half_cuts mvpsc $side 1.075 $first 3 17 0.34 0.34
+    half_cuts mcon $side 1.415 [expr {$y - 2.875}] 2 16 0.36 0.36
+    half_rect m1 $side 1.385 [expr {$bottom + 0.03}] 1.975 [expr {$top - 0.03}]
+    set left [half_x $side 1.385]
+    set right [half_x $side 1.965]
+    via_box 1 [expr {min($left, $right)}] [expr {$bottom + 0.03}] [expr {max($left, $right)}] [expr {$top - 0.03}]
+}
+
 # One cell about its row centre y
 proc fuse_cell {y} {
-    global link_x gate_x head_gap head_rows
-    set source [expr {$gate_x + 0.5}]
+    global link_x gate_x drain_x head_gap head_rows
     set bottom [expr {$y - 3.0}]
     set top [expr {$y + 3.0}]
 
@@ -161,12 +224,10 @@ proc fuse_cell {y} {
     rect mrp1 [expr {$link_x - 0.2}] [expr {$body_y - 0.18}] [expr {$link_x + 0.2}] [expr {$body_y + 0.18}]
     hwire m3 [expr {$y - 2.52}] -0.55 [expr {$link_x + 0.755}] 1.0
 
-    # Draw the diffusions and the gate. The 6 um channel sets the length of the tap's butted
-    # edge, along which the program current crosses the p-well, and the source is 0.3 um long,
-    # the least spacing of a butted MV tap from the gate, so that the p-well path is short.
-    rect mvndiff [expr {$gate_x - 0.29}] $bottom [expr {$source + 0.3}] $top
-    rect mvpsd [expr {$source + 0.3}] $bottom [expr {$source + 1.4}] $top
-    rect poly $gate_x [expr {$bottom - 0.13}] $source [expr {$top + 0.44}]
+    # Draw the diffusion of both sources and the drain, then each gate's half
+    rect mvndiff [half_x -1 0.945] $bottom [half_x 1 0.945] $top
+    cell_half $y 1
+    cell_half $y -1
 
     # Contact the drain and take it to BL
     set first [expr {$bottom + 0.195}]
@@ -176,34 +237,16 @@ proc fuse_cell {y} {
     cuts mcon [expr {$gate_x - 0.23}] [expr {$y - 2.875}] 1 16 0.36 0.36
     via_box 1 [expr {$gate_x - 0.26}] [expr {$bottom + 0.03}] $gate_x [expr {$top - 0.03}]
 
-    # Contact the gate and bring RWL to the left edge
-    rect li [expr {$gate_x + 0.165}] [expr {$top + 0.11}] [expr {$gate_x + 0.335}] [expr {$top + 0.44}]
-    cuts pc [expr {$gate_x + 0.165}] [expr {$top + 0.19}] 1 1 0 0
-    cuts mcon [expr {$gate_x + 0.165}] [expr {$top + 0.19}] 1 1 0 0
+    # Bring RWL over both gate contacts to the left edge
     hwire m1 [expr {$top + 0.275}] -0.55 [expr {$gate_x + 0.395}] 0.23
 
-    # Contact the source in one column, 0.07 um from the butted edge, and stack it to N1 on
-    # m3, across to the link's head
-    rect li [expr {$source + 0.06}] [expr {$first - 0.08}] [expr {$source + 0.23}] [expr {$first + 5.69}]
-    rect m1 [expr {$source + 0.01}] $bottom [expr {$source + 0.6}] $top
-    cuts mvndc [expr {$source + 0.06}] $first 1 17 0.34 0.34
-    cuts mcon [expr {$source + 0.06}] [expr {$y - 2.875}] 1 16 0.36 0.36
-    via_box 1 [expr {$source + 0.015}] [expr {$bottom + 0.03}] [expr {$source + 0.595}] [expr {$top - 0.03}]
-    rect m2 [expr {$source + 0.015}] $bottom [expr {$source + 0.595}] $top
-    via_box 2 [expr {$source + 0.015}] [expr {$bottom + 0.045}] [expr {$source + 0.595}] [expr {$top - 0.045}]
-    rect m3 [expr {$source - 0.01}] [expr {$bottom + 0.02}] [expr {$source + 0.62}] [expr {$top - 0.02}]
-    rect m3 [expr {$link_x - 0.755}] [expr {$n1_head_y - 0.385}] [expr {$source + 0.62}] [expr {$y + 0.6}]
-
-    # Contact the tap in three columns, the first 0.13 um from the butted edge, and take it to
-    # the SL lines
-    rect li [expr {$source + 0.41}] [expr {$first - 0.08}] [expr {$source + 1.3}] [expr {$first + 5.69}]
-    cuts mvpsc [expr {$source + 0.43}] $first 3 17 0.34 0.34
-    cuts mcon [expr {$source + 0.77}] [expr {$y - 2.875}] 2 16 0.36 0.36
-    via_box 1 [expr {$source + 0.74}] [expr {$bottom + 0.03}] [expr {$source + 1.32}] [expr {$top - 0.03}]
+    # Join both sources to the link's head on m3
+    rect m3 [expr {$link_x - 0.755}] [expr {$n1_head_y - 0.385}] [half_x 1 1.265] [expr {$y + 0.6}]
 }
 
 proc efuse_array {name} {
     global array_pitch array_rows array_height well_right bitline_x sl_left sl_right
+    global sl_inner_left sl_inner_right
     edit $name
     set last [expr {($array_rows - 1) * $array_pitch + 4.81}]
 
@@ -224,10 +267,12 @@ proc efuse_array {name} {
         label_at RWL$row m1 -0.35 [expr {$y + 3.275}]
     }
 
-    # Run BL, and SL on m1 over the taps and on m2, down the column
+    # Run BL down the column, and SL on m1 and m2 over the outer taps and on m2 over the inner
+    # taps, where RWL crosses on m1
     vwire m2 $bitline_x -1.4 [expr {$last + 2.0}] 0.3
     rect m1 $sl_left 1.4 [expr {$sl_left + 0.59}] [expr {$array_height - 0.18}]
     rect m2 $sl_left -1.4 $sl_right [expr {$array_height - 0.18}]
+    rect m2 $sl_inner_left -1.4 $sl_inner_right [expr {$array_height - 0.18}]
     label_at BL m2 $bitline_x -1.2
     label_at SL m2 [expr {($sl_left + $sl_right) / 2.0}] -1.2
 
@@ -776,6 +821,7 @@ proc riser_x {block net} {
 
 proc sense_column {} {
     global bus_nets bus_wide routes array_pitch array_rows array_height well_right bitline_x sl_left sl_right out
+    global sl_inner_left sl_inner_right
     frontends
     latch
     shifter
@@ -832,9 +878,11 @@ proc sense_column {} {
     set replica_x [expr {$data_x + $well_right + 6.3}]
     set sl_x [expr {($sl_left + $sl_right) / 2.0}]
     set sl_width [expr {$sl_right - $sl_left}]
+    set sl_inner_x [expr {($sl_inner_left + $sl_inner_right) / 2.0}]
+    set sl_inner_width [expr {$sl_inner_right - $sl_inner_left}]
     foreach {x bl sl} [list $data_x BL SL $replica_x RBL VSS] {
         place efuse_array $x $array_y
-        foreach {line width net} [list $bitline_x 0.3 $bl $sl_x $sl_width $sl] {
+        foreach {line width net} [list $bitline_x 0.3 $bl $sl_x $sl_width $sl $sl_inner_x $sl_inner_width $sl] {
             set lx [expr {$x + $line}]
             set ty [dict get $track $net]
             vwire m2 $lx $ty [expr {$array_y - 1.0}] $width
