@@ -44,9 +44,10 @@ line. The sequencer, the output flip-flops and the trim register are synthesised
 .. image:: layout.png
    :width: 45 %
 
-The drawn sense column, 175.3 by 283.3 um (49,650 um2 in the CI run of commit 339649f): the
-sixteen cells, the front end, the latch, the divider taps and the replica bitline
-(``layout/sense_column.tcl``).
+The drawn sense column, 175.3 by 283.3 um (49,650 um2, ``signoff run
+signoff/sense_column.toml`` on commit 0b8c262): the seventeen cells, each with MN1 as two gates on
+one drain and a butted p+ tap outside each source, the front end, the latch, the divider taps and
+the replica bitline (``layout/sense_column.tcl``).
 
 Pins
 ----

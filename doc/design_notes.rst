@@ -1802,3 +1802,269 @@ with its fault's reruns (sampled), program 2.1 and sense_read 0.6. The same deck
 machine's load moves these figures by that much. This run meets the goal of this release (160
 CPU minutes, about 192 here) but not the plan's budget of 150 (about 180 here), and it misses the
 30-minute wall time by 1.7 minutes; its longest run took 8.6 minutes.
+
+Seventeen rows
+--------------
+
+The array now has 17 rows, rows 0 to 15 for data and row 16 for the repair code, so every bit
+column, both reference columns, the replica bitline and the drawn sense column hold 17 cells
+(``spice/bit_column.spice``, ``spice/sense_column.spice``, ``cells/replica_bl.sch`` and
+``layout/sense_column.tcl``, where the array's row count is one variable). The column fixture,
+``sense_read`` and the program path drive row 16 like the other unselected rows. The drawn
+column stays 175.28 by 283.26 um, because the divider and not the fuse arrays sets its height.
+Its extracted bitline carries 150.6 fF of wiring in place of 147.5 fF, so the fixture's fifteen
+neighbour columns, which hold rows 0 and 1 only, carried 196 fF for the wiring and the fifteen
+cells left out.
+
+On the tree of commit 426be68, ``signoff run signoff/sense_column.toml`` ended ``SIGNOFF PASS``
+with a column threshold of 5.98 to 7.87 kOhm over tt, ss and ff at -40 and 85 C, ``signoff sim
+signoff/achene_trim.toml column_read --corner tt`` read 68.05 and 63.76 uA at -40 and 85 C, and
+``program --corner ss`` gave 10.654 mA, as at 16 rows.
+
+Program current with margin
+---------------------------
+
+The verify loop can repeat a pulse but cannot raise its current, so the program current needs
+margin above the 10 mA floor: at least 12 mA at ss and -40 C with VPP at 3.9 V, and at least
+10 mA with VPP at 3.8 V, in each of 30 mismatch samples at ss and -40 C, and at the crossings.
+The cell of "The program path as drawn" gave 10.65 mA at ss and -40 C, 9.25 mA in its worst
+mismatch sample and 9.29 and 9.66 mA at the hot crossings with high resistors. Its largest terms
+were the p-well side (82.5 Ohm at ss and -40 C, the spreading under the 0.3 um source and the
+butted tap) and the link path (69.6 Ohm, the heads and MN1's source contacts).
+
+Attempt 1, kept. MN1 is now drawn as two 6 um gates on one shared drain (BL), each with its own
+0.3 um source and a p+ tap butted along the source's outer 6 um edge, so that the program current
+crosses the p-well over 12 um of butted edge in place of 6 um. The two sources join on metal 3
+and run to the link's head as before. The outer tap keeps its SL line on metal 1 and metal 2,
+and the inner tap, which lies between the link and the gate where RWL crosses on metal 1, has its
+own 0.88 um SL line on metal 2; the two lines meet on the column's bus. The cell is 2.25 um wider
+(the deep n-well 8.25 um in place of 6.0 um) at the same 8.03 um row pitch, and the column keeps
+its size. MN1 is 12/0.5 um in two gates in ``cells/efuse_cell.sch`` and ``cells/ref12k_cell.sch``,
+with the drawn as 3.6 um2, ps 25.2 um, ad 1.74 um2 and pd 12.58 um, which are the sums of the
+two extracted devices, and LVS merges the two gates into that device. The named parts follow the
+drawing (``spice/link_series.spice``). Each tap's path (``tap_series``: spreading, tap contacts,
+32 mcons and 36 via1) is one resistor, and ``well_series`` is the two paths in parallel. The
+earlier part counted 54 via1 on the tap, where the drawing holds 36, about 0.1 Ohm. The link path
+counts 34 n+ source contacts and both sources' stacks. The heads are unchanged.
+
+The named parts of the new cell, each fed 10 mA in a deck of its own with the kit's corner
+files as signoff writes them for the program bench (ngspice alone, on the tree of commit
+0b8c262):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt, 27 C (Ohm)
+     - ss, -40 C (Ohm)
+     - ff, 85 C (Ohm)
+   * - link path (``link_series``)
+     - 47.07
+     - 60.18
+     - 30.59
+   * - one tap's path (``tap_series``)
+     - 86.65
+     - 82.55
+     - 90.09
+   * - p-well side, both taps (``well_series``)
+     - 43.32
+     - 41.28
+     - 45.04
+   * - SL lines from the port to row 0's taps
+     - 2.30
+     - 2.62
+     - 1.84
+   * - SL lines from the port to row 15's taps
+     - 8.00
+     - 7.91
+     - 7.41
+
+The budget at ss and -40 C, from ``program.sp``'s printout of ``signoff sim
+signoff/achene_trim.toml program --corner ss`` on the tree of commit 0b8c262 (row 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Drop (V)
+     - Resistance at 13.07 mA (Ohm)
+   * - SL pull-up
+     - 0.156
+     - 11.9
+   * - SL lines to row 0 (outer line)
+     - 0.028
+     - 2.2
+   * - p-well side (outer line to the p-well)
+     - 0.545
+     - 41.7
+   * - junction (MN1's sources)
+     - 1.384
+     -
+   * - link body
+     - 0.767
+     - 58.7
+   * - link path (``link_series``)
+     - 0.787
+     - 60.2
+   * - row line
+     - 0.078
+     - 6.0
+   * - WWLb pull-down (VDS)
+     - 0.154
+     - 11.8
+   * - sum
+     - 3.899
+     -
+
+The p-well side fell from 82.5 to 41.7 Ohm and the link path from 69.6 to 60.2 Ohm. Part of the
+gain goes into the junction, whose drop rose from 1.31 to 1.38 V at the higher current. The
+runs, each ``signoff sim signoff/achene_trim.toml program`` on the same tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Program current (mA)
+     - Goal
+   * - ss, -40 C, VPP 3.9 V, row 0 (``--corner ss``)
+     - 13.07
+     - at least 12
+   * - ss, -40 C, VPP 3.8 V, row 0 (``--corner ss --at vpp=3.8``)
+     - 12.62
+     - at least 10
+   * - ss, -40 C, 30 mismatch samples, row 0 (``--corner ss --samples 30``)
+     - 11.34 to 14.77, sigma 0.77
+     - at least 10 in each
+   * - five corners, rows 0 and 15, VPP 3.8 and 3.9 V (``--corner tt,ss,ff,sf,fs --at
+       prog_row=0,15``, stopped in the tt mismatch samples that it also started, after these 20
+       runs)
+     - 12.36 to 16.11
+     - 10 to 30
+   * - ff, 85 C, VPP 4.0 V, rows 0 and 15 (``--corner ff --at vpp=4.0``)
+     - 16.66 and 16.24
+     - at most 30
+
+The largest unselected link current in these runs is 14.3 uA, from the charge of the doubled
+source junctions when the unselected rows' WWLb rise, against 100 uA. At the crossings the
+program bench alone was run (see "Crossing corners of the program path") and gave 11.33 mA at
+the least. The goals are met with the first attempt, so no further attempt was made. The 30
+mismatch samples are a row of their own (program_current_mismatch) and cost about 20 CPU minutes
+of the sign-off.
+
+The read path runs through the same cell. The wider channel lowers MN1's on-resistance by half,
+so the calibrated threshold of the drawn column alone rises by 0.15 to 0.34 kOhm: 6.17 to 8.21
+kOhm over tt, ss and ff at -40 and 85 C (``signoff run signoff/sense_column.toml`` on the tree of
+commit 0b8c262, ``SIGNOFF PASS`` with zero DRC errors and an LVS match), against 5.98 to 7.87
+kOhm at commit 426be68. The read current is 51.55 to 86.77 uA over the five corners at -40 and
+85 C (``signoff sim signoff/achene_trim.toml column_read --corner tt,ss,ff,sf,fs`` on the same
+tree), against 51.3 to 86.2 uA before. The threshold bench, with the neighbours unblown and open,
+gives 7.80 to 8.33 kOhm at ss and 6.28 to 6.86 kOhm at ff at -40 and 85 C, and a verify threshold
+of 17.48 and 17.10 kOhm at ss and 14.92 and 15.13 kOhm at ff (``signoff sim
+signoff/achene_trim.toml threshold --corner ss,ff``, same tree), against 6.14 to 7.98 and 14.60 to
+17.10 kOhm over all corners before. The verify threshold at ss and -40 C is now 0.52 kOhm inside
+its stretch limit of 18 kOhm. Gates of 1.0 um would give back the earlier channel resistance
+(12/1.0 against 6/0.5) without touching the program path, at 1 um more cell width and four times
+the gate area on RWL; that was not drawn. The fixture's neighbour columns now carry 245 fF each: the
+extracted wiring (150.2 fF with the new cell, less the 0.9 fF to VREF) and, for each of the
+fifteen cells left out, 3.1 fF of junction and 3.3 fF of overlap along MN1's two gate edges
+(cgdo 0.275 fF/um). The overlap of the one gate edge of the earlier cell had been left out.
+
+With these loads the mismatch bench read every column right in its 30 samples at ss, with 145.4
+to 152.3 mV of bitline margin (``signoff sim signoff/achene_trim.toml mismatch --corner ss``, same
+tree), against 152.0 to 157.2 mV in the CI run of commit 339649f. The higher threshold takes
+about 6 mV from the 12 kOhm reads, still 14 sigma of the latch's 10 mV. The model bench at tt gave
+1.11 % between the model's threshold and the transistor search (``signoff sim ... model --corner
+tt``), and ``vddc_loss`` at tt with the 1 us fall kept every unselected link at 10.5 uA over the
+run and 4.5 uA after the loss began (``signoff sim ... vddc_loss --corner tt --at t_fall=1u``).
+The other corners of these benches were not run on this tree.
+
+SL carried per row
+------------------
+
+The program path carried SL as 3 Ohm at row 0 alone. It now carries both drawn SL lines from
+the column's SL port up to every row, as kit metal elements that follow the corner and
+temperature (``sl_feed``, ``sl_outer_pitch`` and ``sl_inner_pitch`` in
+``spice/link_series.spice``): the 0.4 um metal 3 bus track from the port to each line, 2 and 5
+via2 onto the inner and outer lines, 16.51 um of each line to row 0's taps and one 8.03 um pitch
+a row above it. Each cell's two taps reach its p-well from their own lines (``tap_series``), and
+each cell has its own p-well node, since the p-well between rows (about 5 kOhm) is left out. The
+program bench takes the selected row as a deck parameter, ``prog_row`` (0 by default), which
+holds that row's WWLb driver input low and reads the figures from that row's devices. The far
+data row, row 15, loses 0.26 to 0.40 mA against row 0 (the runs in the table above), and its own
+row (program_current_far_row, 10 to 30 mA at every corner) holds 12.36 to 15.71 mA at VPP 3.8 and
+3.9 V. The vddc_loss bench, which shares the program path, stays at row 0.
+
+A bound with the cell's vertical NPN
+------------------------------------
+
+N1, the p-well and the deep n-well form a vertical NPN that no model of MN1 holds. It can only
+add link current from VPP, so the program bench, which leaves it out, bounds the current from
+below. ``benches/program_bound.sp`` is the program bench with the kit's fixed ``npn_05v5`` of
+2 um2 (W1p00L2p00) on each of every cell's two sources (1.8 um2 each): emitter N1, base the
+cell's p-well and collector the VPP ring, with no deep n-well resistance, so that it bounds the
+current from above. Its own rows hold the selected link at most 30 mA and the unselected links
+below 100 uA at ff and 85 C. ``signoff sim signoff/achene_trim.toml program_bound --corner ff``
+on the tree of commit 0b8c262 (two runs, 46 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VPP (V)
+     - Link (mA)
+     - From SL (mA)
+     - From VPP, the deep n-well (mA)
+     - Unselected links (uA)
+   * - 3.9
+     - 19.63
+     - 13.14
+     - 6.50
+     - 25.3
+   * - 4.0
+     - 20.30
+     - 13.60
+     - 6.70
+     - 25.1
+
+The program bench at the same corner gives 16.11 and 16.66 mA, so the NPN adds about 3.5 mA,
+and the SL driver's share falls by about 3 mA.
+
+Crossing corners of the program path
+------------------------------------
+
+``make crossings`` runs the access bench, a whole-macro run of about 50 minutes a corner, so it
+was not run. The program bench alone ran at the seven crossings with a copy of
+``crossings/achene_trim_crossings.toml`` that keeps its corners and only the program bench and
+row, kept outside the project (``signoff sim COPY program --corner
+ss_cold_high,ss_hot,ff_hot_low,ss_res_low,ff_res_high,sf_low,fs_high``, and again with ``--at
+prog_row=15``, on the tree of commit 0b8c262, 2.1 minutes on two cores for each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row 0 (mA)
+     - Row 15 (mA)
+   * - ss, 3.6 V, 1.98 V core, -40 C
+     - 13.07
+     - 12.81
+   * - ss, 3.0 V, 1.62 V core, 85 C
+     - 11.62
+     - 11.33
+   * - ff, 3.0 V, 1.62 V core, 85 C
+     - 16.11
+     - 15.71
+   * - ss transistors, low resistors, 3.0 V, -40 C
+     - 17.34
+     - 17.01
+   * - ff transistors, high resistors, 3.6 V, 85 C
+     - 12.20
+     - 11.88
+   * - sf, 3.0 V, 1.62 V core, -40 C
+     - 15.35
+     - 15.03
+   * - fs, 3.6 V, 1.98 V core, 85 C
+     - 13.59
+     - 13.25
+
+The hot crossings with high resistors, 9.29 and 9.66 mA before, now give 11.33 and 11.88 mA at
+the far row. The other benches of the crossings were not run on this tree.
