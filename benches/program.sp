@@ -16,7 +16,11 @@ vsl_enable sl_enable_in 0 pwl(0 0 300n 0 301n {vcore} 2.2u {vcore} 2.201u 0)
 .include $ROOT/benches/program_path.inc
 
 * simulate the pulse and its release
-.tran 1n 3u
+* KLU, and the step left to the truncation-error control: against a 1 ns step cap at ss this
+* ran in 6.4 s in place of 43 s with the link current 0.02 % and the largest unselected link
+* current unchanged (design notes, "The program bench's step")
+.options klu
+.tran 10n 3u
 
 .control
 set num_threads=1

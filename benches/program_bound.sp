@@ -55,7 +55,11 @@ xnpn16a vpp_ring well16 xcell16.n1 0 sky130_fd_pr__npn_05v5_W1p00L2p00
 xnpn16b vpp_ring well16 xcell16.n1 0 sky130_fd_pr__npn_05v5_W1p00L2p00
 
 * simulate the pulse and its release
-.tran 1n 3u
+* KLU, and the step left to the truncation-error control: against a 1 ns step cap at ss this
+* ran in 6.4 s in place of 43 s with the link current 0.02 % and the largest unselected link
+* current unchanged (design notes, "The program bench's step")
+.options klu
+.tran 10n 3u
 
 .control
 set num_threads=1

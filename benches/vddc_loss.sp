@@ -25,6 +25,8 @@ vsl_enable sl_enable_in 0 pwl(0 0 300n 0 301n {vcore})
 .include $ROOT/benches/program_path.inc
 
 * simulate the pulse, the loss of VDDC and the release
+* KLU: at tt with the 1 us fall it took 98 s in place of 114 s, with every figure within 0.1 %
+.options klu
 .tran {t_fall / 2000} {t_end}
 
 .control

@@ -2130,3 +2130,20 @@ prog_row=15``, on the tree of commit 0b8c262, 2.1 minutes on two cores for each)
 
 The hot crossings with high resistors, 9.29 and 9.66 mA before, now give 11.33 and 11.88 mA at
 the far row. The other benches of the crossings were not run on this tree.
+
+The program bench's step
+------------------------
+
+The program bench capped its step at 1 ns over its 3 us transient, so each run took about 3,070
+time points and 43 s, most of it in device evaluation. With the rows of the program path with
+margin it runs 42 times in the sign-off (five corners at rows 0 and 15, VPP 3.8 V, and 30
+mismatch samples at ss), about 30 CPU minutes. It now uses KLU and leaves the step to the
+truncation-error control (``.tran 10n 3u``). At ss, row 0, the run took 6.4 s in place of 43 s,
+the link current moved from 13.0705 to 13.0728 mA and the largest unselected link current stayed
+12.1968 uA (ngspice alone on a copy of the ``signoff sim`` run folder). ``signoff sim
+signoff/achene_trim.toml program --corner ss`` then ran its 33 runs in 254 CPU seconds in place of
+2,023, with the same figures to three digits: 13.07 mA at VPP 3.9 V, 12.61 mA at 3.8 V, 12.81 mA
+at row 15 and 11.34 to 14.77 mA over the 30 samples. The bound run takes the same settings.
+``vddc_loss``, whose step follows its VDDC fall, takes KLU alone: at tt with the 1 us fall it
+ran in 98 s in place of 114 s with every figure within 0.1 % (4.536 against 4.532 uA for the
+largest link current after the loss began, 10.468 uA for the unselected links over the run).
