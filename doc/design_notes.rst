@@ -2147,3 +2147,21 @@ at row 15 and 11.34 to 14.77 mA over the 30 samples. The bound run takes the sam
 ``vddc_loss``, whose step follows its VDDC fall, takes KLU alone: at tt with the 1 us fall it
 ran in 98 s in place of 114 s with every figure within 0.1 % (4.536 against 4.532 uA for the
 largest link current after the loss began, 10.468 uA for the unselected links over the run).
+
+The repair record
+-----------------
+
+``make repair-record`` runs one repair of a dead link on transistors at tt, outside CI
+(``records/repair_record.toml``, operations in ``tests/cases/repair_ops.txt``). Row 4 column 6
+never blows, and column 6 already holds ones in rows 1 and 9. Its run on the tree of commit
+07c0456 (the cell before it was drawn with two gates; 44 minutes on one core) ended ``SIGNOFF
+PASS``, and the co-simulation's log shows each step: byte 7's bit 6 failed after four pulses;
+every data row was read at the normal tap and S was programmed in rows 1, 4 and 9; the compare
+of S with column 6 passed in all 16 rows (S reading 1 in row 4, where column 6 reads 0); the
+column fields 0110 of the three copies were written in columns 1, 2, 7, 11 and 12, the field bit
+in column 6 itself skipped, and read back with a majority of 00110; the enables were written in
+columns 4, 9 and 14 and read back as 10110; the final read of row 4 gave bit 6 through S, and
+PGM_FAIL stayed low. The wake that followed kept tap 1, took the code 1_0110 from the repair row
+and read the trim register with no bit error and VALID high. The run took 15 pulses in 86.5 us
+of programming, and no link beside the pulsed one carried more than 100 uA in any pulse. The
+record was not run again on the redrawn cell.

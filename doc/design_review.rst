@@ -530,7 +530,25 @@ transistor figures name their runs.
      - Severity
      - Fix
      - Covered by
-R53_ROW
+   * - R5-3
+     - The program procedure was incomplete for the integrator (no VPP range, ramp or order, no
+       pulse limit, no action after CAL_FAIL, REF_ERR or a failed verify), the verify read ran
+       only at the read supply, and the program current had no margin: 10.65 mA at ss and
+       -40 C, 9.25 mA in a mismatch sample, 9.29 and 9.66 mA at hot crossings.
+     - serious
+     - The byte program loop with at most four pulses a bit and the repair; the verify threshold
+       searched with VPP at 3.9 V as well as at the read supply (14.60 to 17.17 kOhm at tt, ss
+       and ff before the cell was redrawn, the two searches within their 1.5 % brackets of each
+       other); MN1 redrawn as two gates on one drain with a butted p+ tap outside each source,
+       which halves the p-well side (82.5 to 41.7 Ohm at ss and -40 C), with the named parts
+       computed again from the drawing. At ss and -40 C the program current is 13.07 mA at VPP
+       3.9 V, 12.61 mA at 3.8 V and 11.34 to 14.77 mA over 30 mismatch samples, and 11.33 mA at
+       the worst crossing (program bench alone, design notes, "Program current with margin" and
+       "Crossing corners of the program path"). The datasheet's section "Programming the part"
+       gives the procedure.
+     - ``program`` (own rows program_current_margin, program_current_low_vpp,
+       program_current_mismatch); ``threshold`` (verify_threshold with both searches);
+       ``memory`` (function_typical, function_typical_reset)
    * - P2-1
      - A dead column whose own cell holds a blown bit of the repair code (8 or 9 of the 14
        columns) failed its repair under the rule that a failed repair-row bit sets PGM_FAIL.
@@ -581,7 +599,19 @@ R53_ROW
        every bench of the macro's configuration. The macro at pitch is the next work and is not
        built in this release; the drawn block is still the sense column.
      - the macro's configuration, once drawn (listed in ``signoff/pending``)
-R56_ROW
+   * - R5-6
+     - The SL line was carried as 3 Ohm at row 0 only, and the cell's vertical NPN was in no
+       bench.
+     - moderate
+     - Both drawn SL lines are carried from the column's SL port to every row as kit metal
+       elements, and the program bench takes the selected row as a parameter: row 15, the far
+       data row, loses 0.26 to 0.40 mA against row 0. A bound run puts the kit's npn_05v5 on
+       each source of every cell: at ff and 85 C the link carries 19.63 and 20.30 mA at VPP 3.9
+       and 4.0 V, 6.5 and 6.7 mA of it from the deep n-well's VPP ring, and the unselected links
+       at most 25.3 uA (design notes, "SL carried per row" and "A bound with the cell's vertical
+       NPN").
+     - ``program`` (own row program_current_far_row, every corner); ``program_bound`` (own rows
+       program_bound_current, program_bound_disturb, at ff)
 
 Run times
 ---------
