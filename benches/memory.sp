@@ -306,32 +306,31 @@ save @r.xdut.xarray.xcol12.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol13.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 save @r.xdut.xarray.xcol14.xcell16.xr1.rsky130_fd_pr__res_generic_po[i]
 
+* Run from pulse to pulse until the tester is done
 * The short image of the sequencer drives each pulse for 10 cycles, two cycles after PROG rises.
 * Edges are taken at 1.2 V rising and 0.6 V falling of the 1.8 V core, clear of the 0.9 V that
 * the bridges give an output before reset.
-let pulse = 10 * 100n
-let window = 14 * 100n
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-        let pulses_{$r}_{$c} = 0
-    end
-end
-
-* Run from pulse to pulse until the tester is done
 set finished = 0
 set started = 0
 set pulses = 0
-let blown_links = 0
-let disturbed_links = 0
 repeat 40
     if $finished eq 0
         stop when v(prog) > 1.2
         stop when v(done) > 1.2
-        * resume before any run crashed ngspice in one of two runs started together, so the
-        * first step is a run
         if $started eq 0
             set started = 1
             run
+
+            * Make the bench's vectors in the run's own plot
+            let pulse = 10 * 100n
+            let window = 14 * 100n
+            let blown_links = 0
+            let disturbed_links = 0
+            foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+                foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+                    let pulses_{$r}_{$c} = 0
+                end
+            end
         else
             resume
         end
@@ -390,7 +389,20 @@ repeat 40
                     if full_time ge 0.95 * pulse
                         let pulses_{$r}_{$c} = pulses_{$r}_{$c} + 1
                         let had = pulses_{$r}_{$c}
-                        let needed = need_{$r}_{$c}
+
+                        * A link needs one full pulse unless the bench names it weak or dead
+                        let needed = 1
+                        let k = 0
+                        while k lt special_links
+                            set kk = $&k
+                            * An if takes no {$name} in its condition, so copy the vectors first
+                            let row_k = special_row_{$kk}
+                            let column_k = special_column_{$kk}
+                            if row_k eq $r & column_k eq $c
+                                let needed = special_needed_{$kk}
+                            end
+                            let k = k + 1
+                        end
                         if needed gt 0 & had ge needed
                             * 30 kOhm in all: the programmed part rgap_r_c is 30 kOhm less the drawn 50.44 Ohm
                             alter @r.xdut.xarray.rgap_{$r}_{$c}[resistance] = 29949.56

@@ -164,9 +164,13 @@ def link_lines(operations):
         bits[r][pattern.SPARE] = 0
     values = pattern.link_resistances(bits)
     lines = ["* Written by benches/stimulus.py", pattern.parameter_lines(values).rstrip("\n")]
-    for r in range(pattern.ARRAY_ROWS):
-        words = [f"need_{r}_{c}={operations.links.get((r, c), 1)}" for c in range(pattern.ARRAY_COLUMNS)]
-        lines.append(".csparam " + " ".join(words))
+    # Name only the links that do not blow on one full pulse, since the deck makes a vector of
+    # each control parameter
+    special = sorted(operations.links.items())
+    words = [f"special_links={len(special)}"]
+    for k, ((r, c), needed) in enumerate(special):
+        words += [f"special_row_{k}={r}", f"special_column_{k}={c}", f"special_needed_{k}={needed}"]
+    lines.append(".csparam " + " ".join(words))
     dead = 0 in operations.links.values()
     stops = [stop_time_us(operations.cases[case], dead) for case in CASES]
     lines.append(".param " + " ".join(f"t_stop_{case}={stop:g}u" for case, stop in zip(CASES, stops)))

@@ -39,7 +39,7 @@ which stands for the weakest accepted blown fuse. Each column has a bitline fron
 a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
 VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
 program-verify tap near 0.257 VDDR (divider block run of the ``model`` bench, schematic, CI run of
-commit 339649f), and a copy at a tenth of its resistance that charges VREF
+commit CI_COMMIT), and a copy at a tenth of its resistance that charges VREF
 during the first cycles of a read. SAEN fires from a replica bitline through an eight-tap delay
 line. The sequencer, the output flip-flops and the trim register are synthesised logic on VDDC.
 
@@ -325,7 +325,7 @@ synchronous, so you must meet their setup and hold times. WAKE passes a synchron
 change at any time; its figures below hold for a WAKE launched from CLK. The figures are from
 the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
-339649f).
+CI_COMMIT). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
 
 .. list-table::
    :header-rows: 1
@@ -340,27 +340,27 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      -
      - specification
    * - WAKE setup to CLK, launched from CLK
-     - 0.46 ns
+     - 0.26 ns
      -
      - routed logic
    * - WAKE hold after CLK, launched from CLK
-     - 0.10 ns
+     - 0.33 ns
      -
      - routed logic
    * - RD setup to CLK
-     - 3.80 ns
+     - 4.60 ns
      -
      - routed logic
    * - RD hold after CLK
-     - 0.08 ns
+     - 0.27 ns
      -
      - routed logic
    * - PGM setup to CLK
-     - 3.32 ns
+     - 3.86 ns
      -
      - routed logic
    * - PGM hold after CLK
-     - 0.96 ns
+     - 1.10 ns
      -
      - routed logic
    * - RSTN low, across a rising CLK edge
@@ -371,7 +371,7 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      - 3 edges
      -
      - sequencer
-   * - ADDR, DIN, VERIFY, RSTN release: valid after CLK
+   * - ADDR, DIN, BYTE, VERIFY, RSTN release: valid after CLK
      -
      - 30 ns
      - constraint of the flow, met
@@ -381,28 +381,37 @@ libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of
      - constraint of the flow, met
    * - RD to DOUT (access time), from an RD change just after a CLK edge
      -
-     - 404.22 ns
+     - 404.07 ns
      - extracted column
    * - WAKE to VALID (wake time)
      -
-     - 4.18 us
+     - 4.38 us
      - extracted column
-   * - PGM to BUSY low (program operation)
+   * - PGM to BUSY low, one program pulse
      -
      - 21.5 us
      - sequencer count
+   * - PGM to BUSY low, byte program of k ones on good links
+     -
+     - k x 23.3 us
+     - sequencer count
+   * - PGM to BUSY low, byte program with a repair
+     -
+     - about 1 ms
+     - sequencer count
 
-The hold figures round up the worst of the two corners (0.098 ns for WAKE and 0.074 ns for RD).
-The access time counts one cycle to sample RD, one cycle of VREF fast start and 205 ns from the
-read's launch to DOUT. Because DOUT changes on a clock edge, it is 403.95 ns at every corner and
-temperature but sf at 85 C, where the slowest DOUT bit crossed 0.27 ns later (404.22 ns).
+The setup and hold figures round up the worst of the two corners (0.2561 and 0.3217 ns for WAKE,
+4.5946 and 0.2663 ns for RD, 3.8529 and 1.0957 ns for PGM). The access time counts one cycle to
+sample RD, one cycle of VREF fast start and 205 ns from the read's launch to DOUT. Because DOUT
+changes on a clock edge, it is 403.95 ns at most corners and temperatures; the slowest DOUT bit
+crossed at 404.07 ns at the worst.
 
 Results
 -------
 
-Every figure is from the CI run of commit 339649f (a clean clone with an empty HOME, eight cores,
-31.7 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are over
-the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
+Every figure is from the CI run of commit CI_COMMIT (a clean clone with an empty HOME, eight cores,
+CI_MINUTES minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are
+over the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
 current and the charge of a wake at corners other than tt come from the same run's wake logs,
 where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
 other blocks as schematics, "schematic" the program path from schematics with its named series
@@ -421,65 +430,65 @@ sequencer in Icarus.
      - Limit
      - Source
    * - Read current, unblown fuse
-     - 51.3
-     - 63.8 to 68.0
-     - 86.2
+     - 51.5
+     - 64.2 to 68.4
+     - 86.8
      - uA
      - at most 100
      - extracted
    * - Normal-read threshold
-     - 6.14
-     - 6.99 to 7.37
-     - 7.98
+     - 6.28
+     - 7.15 to 7.64
+     - 8.33
      - kOhm
      - 5 to 10
      - extracted
    * - Normal-read threshold, sense column alone
-     - 5.98
-     - 6.93 to 7.16
-     - 7.87
+     - 6.17
+     - 7.08 to 7.39
+     - 8.21
      - kOhm
      - 5 to 10
      - extracted
-   * - Program-verify threshold (stretch)
-     - 14.60
-     - 16.26 to 16.38
-     - 17.10
+   * - Program-verify threshold (stretch), VPP at the read supply and at 3.9 V
+     - 14.92
+     - 16.50 to 16.62
+     - 17.48
      - kOhm
      - 12 to 18
      - extracted
    * - Access time, RD to DOUT
      - 403.95
      - 403.95
-     - 404.22
+     - 404.07
      - ns
      - at most 500
      - extracted
-   * - Wake to VALID
-     - 4.18
-     - 4.18
-     - 4.18
+   * - Wake to VALID, through the preset repair
+     - 4.38
+     - 4.38
+     - 4.38
      - us
      - at most 20
      - extracted
    * - Mean boot-load current
-     - 0.524
-     - 0.626
-     - 0.756
+     - 0.562
+     - 0.671
+     - 0.811
      - mA
      - at most 2 at tt
      - extracted
    * - Charge of one wake
-     - 2.19
-     - 2.62
-     - 3.16
+     - 2.46
+     - 2.94
+     - 3.56
      - nC
      -
      - extracted
    * - Read-domain power-down current
-     - 0.109
-     -
      - 0.116
+     -
+     - 0.123
      - uA
      - at most 1 at ff
      - extracted
@@ -490,14 +499,21 @@ sequencer in Icarus.
      -
      - 0
      - extracted
-   * - Bit errors, program and read back at tt
+   * - Bit errors, byte programs through the loop and read back at tt (two runs)
      - 0
      - 0
      - 0
      -
      - 0
      - extracted
-   * - Bit errors, wake of the stored pattern
+   * - Links beside the pulsed one above 100 uA, byte programs at tt
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - extracted
+   * - Bit errors, wake of the stored pattern through the preset repair
      - 0
      - 0
      - 0
@@ -512,51 +528,93 @@ sequencer in Icarus.
      - at least 2 at tt
      - extracted
    * - Capture setup at the logic
-     - 30.5
-     - 62.2 to 87.3
-     - 102.0
+     - 33.1
+     - 63.9 to 88.3
+     - 102.4
      - ns
      - at least 20
      - extracted
    * - Capture hold at the logic
      - 106.9
-     - 107.4 to 108.0
-     - 108.9
+     - 107.4 to 108.1
+     - 109.0
      - ns
      - at least 50
      - extracted
    * - Capture hold, every capture of a wake
      - 59.7
-     - 60.6
-     - 62.3
+     - 60.7
+     - 62.4
      - ns
      - at least 50
      - extracted
-   * - Program current at 3.9 V (stretch)
-     - 10.65
-     - 11.62
-     - 12.81
+   * - Program current at 3.9 V, row 0 (stretch)
+     - 13.07
+     - 14.39
+     - 16.11
      - mA
      - 10 to 30
      - schematic
+   * - Program current at ss and -40 C, VPP 3.9 V
+     -
+     - 13.07
+     -
+     - mA
+     - at least 12
+     - schematic
+   * - Program current at ss and -40 C, VPP 3.8 V
+     -
+     - 12.61
+     -
+     - mA
+     - at least 10
+     - schematic
+   * - Program current, 30 mismatch samples at ss and -40 C
+     - 11.34
+     -
+     - 14.77
+     - mA
+     - at least 10
+     - schematic
+   * - Program current, row 15
+     - 12.81
+     - 14.05
+     - 15.71
+     - mA
+     - 10 to 30
+     - schematic
+   * - Link current with the NPN at every cell, ff, VPP 3.9 and 4.0 V
+     - 19.63
+     -
+     - 20.30
+     - mA
+     - at most 30
+     - schematic
+   * - Unselected link current, the same runs
+     - 25.1
+     -
+     - 25.3
+     - uA
+     - at most 100
+     - schematic
    * - Unselected link current, VDDC lost in a pulse
-     - 5.2
-     - 5.4 to 6.5
-     - 7.3
+     - 10.1
+     - 10.5 to 12.6
+     - 14.0
      - uA
      - at most 100
      - schematic
    * - The same, 30 mismatch samples at tt
-     - 5.6
-     - 5.6 to 6.7
-     - 6.7
+     - 10.7
+     -
+     - 12.7
      - uA
      - at most 100
      - schematic
    * - Model threshold against transistors
-     - 0.91
-     - 1.27
-     - 1.83
+     - 0.61
+     - 1.11
+     - 2.02
      - %
      - at most 10
      - model
@@ -568,23 +626,23 @@ sequencer in Icarus.
      - at most 1e-9
      - model
    * - Bit-error rate, stated blown distribution
-     - 9.0e-08
-     - 5.5e-07
-     - 1.8e-06
+     - 1.6e-07
+     - 8.2e-07
+     - 2.5e-06
      -
      - at most 1e-5
      - model
    * - Setup slack, routed logic
-     - 2.667
-     - 2.667
-     - 2.667
+     - 2.282
+     - 2.282
+     - 2.282
      - ns
      - at least 0
      - routed logic
    * - Hold slack, routed logic
-     - 0.111
-     - 0.111
-     - 0.111
+     - 0.101
+     - 0.101
+     - 0.101
      - ns
      - at least 0
      - routed logic
@@ -611,9 +669,10 @@ sequencer in Icarus.
      - RTL
 
 The read threshold holds two values at each place, with the fifteen neighbours of the read cell
-unblown and open. The program current is at 3.9 V at every corner. Mismatch, the program
-current over mismatch and the crossing corners are in the section "What is not met or not
-built".
+unblown and open, and the verify threshold two, with VPP at the read supply and at 3.9 V. The
+program current is at 3.9 V at every corner unless a row says otherwise. The byte programs run
+at tt with a 10-cycle pulse. The crossing corners of the program path are in the design notes
+("Crossing corners of the program path"): 11.33 mA at the least, at ss, 3.0 V and 85 C, row 15.
 
 Bit-error rate
 --------------
@@ -669,65 +728,65 @@ your own process data in its place.
      - Margin at 12 kOhm (sigma)
      - BER, distribution
    * - tt
-     - 7.094
-     - 7.005
-     - 1.27
-     - -1.55
-     - 7.53 / 12.40
-     - 17.0
-     - 5.5e-7
+     - 7.311
+     - 7.231
+     - 1.11
+     - -1.32
+     - 7.54 / 12.41
+     - 16.2
+     - 8.2e-07
    * - ss
-     - 7.778
-     - 7.705
-     - 0.95
-     - -1.16
+     - 7.977
+     - 7.870
+     - 1.36
+     - -1.04
      - 7.51 / 12.35
-     - 12.5
-     - 1.8e-6
+     - 11.9
+     - 2.5e-06
    * - ff
-     - 6.297
-     - 6.236
-     - 0.99
-     - -1.85
-     - 7.44 / 12.24
-     - 23.8
-     - 9.0e-8
+     - 6.526
+     - 6.437
+     - 1.38
+     - -1.61
+     - 7.46 / 12.28
+     - 22.7
+     - 1.6e-07
    * - sf
-     - 7.058
-     - 6.932
-     - 1.83
-     - -2.13
-     - 7.56 / 12.43
-     - 17.9
-     - 5.0e-7
-   * - fs
-     - 7.144
+     - 7.223
      - 7.080
-     - 0.91
-     - -0.97
-     - 7.46 / 12.27
-     - 15.4
-     - 6.2e-7
+     - 2.02
+     - -2.01
+     - 7.57 / 12.46
+     - 17.2
+     - 6.9e-07
+   * - fs
+     - 7.431
+     - 7.386
+     - 0.61
+     - -0.86
+     - 7.46 / 12.28
+     - 14.5
+     - 1.0e-06
 
 The transistor threshold is the sense column's own search on its extracted netlist at the same
 corner and at the corner's temperature, and the latch offset is the drawn latch's (CI run of
-commit 339649f, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
+commit CI_COMMIT, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
 some 40 times below the upper bound of the offset sigma.
 
 The model's threshold agrees with the threshold search on the extracted column to within
-1.83 % at every corner (locked row model_agreement, at most 10 %). A blown fuse at the
-weakest accepted value, 12 kOhm, sits 12.5 (ss) to 23.8 (ff) sigma above the decision level. A
+2.02 % at every corner (locked row model_agreement, at most 10 %). A blown fuse at the
+weakest accepted value, 12 kOhm, sits 11.9 (ss) to 22.7 (ff) sigma above the decision level. A
 normal tail that far out is extrapolated well beyond what ten samples show, so the model states
 any rate below 1e-12 as 1e-12, and ``model.ber_weakest`` is that extrapolated bound at every
 corner. A blown fuse drawn from the distribution above is read wrong with a probability of at
-most 1.8e-6 (``model.ber_tail``, at ss), most of it from the assumed low tail. With 112 blown
-bits in a trim word that is about 2 in 10,000 of parts with a bit error.
+most 2.5e-6 (``model.ber_tail``, at ss), most of it from the assumed low tail. With 112 blown
+bits in a trim word that is about 3 in 10,000 of parts with a bit error.
 
 Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the values, logs and waveforms that
-``signoff run`` wrote in the CI run of commit 339649f.
+``signoff run`` wrote in the CI run of commit CI_COMMIT.
 
 .. image:: threshold_temperature.png
    :width: 48 %
@@ -788,10 +847,9 @@ What is not met or not built
 
 The rows and records below are not met or not covered in this release.
 
-- The program current is met at its nominal rows (10.65 to 12.81 mA at 3.9 V), but with the
-  kit's mismatch, 30 samples at ss and -40 C reached down to 9.25 mA, and at two crossings of
-  the corners outside the locked set, with high resistors at 85 C, the current was 9.29 mA (ss,
-  3.0 V) and 9.66 mA (ff transistors). Program at 3.9 V and verify every fuse.
+- The program current over mismatch, at VPP 3.8 V and at the crossings of the corners outside
+  the locked set comes from the program bench alone (one column's program path from
+  schematics with the named parts of the drawn cell), not from the whole macro.
 - The WWLb pull-down is not in saturation during a pulse at ss and -40 C (0.125 V left against
   a VDSAT of 0.91 V), so the series path, not the pull-down, sets the program current.
 - Only the sense column is drawn. The other columns, the drivers, the level shifters and the
@@ -801,12 +859,16 @@ The rows and records below are not met or not covered in this release.
 - The post-program resistance distribution of the error rates is an assumption, and the noise
   figure is a ``.noise`` estimate without the latch input pair's own noise.
 - The full 224-bit program-and-read pattern ran at tt only, in eight parts, each programming two
-  rows with the rows before it preset as blown at 12 kOhm, outside CI.
+  rows with the rows before it preset as blown at 12 kOhm, outside CI, on the 16-row array
+  before the spare column; it was not run again on this release. The repair of a dead link on
+  transistors ran once, at tt, outside CI, on the cell before it was drawn with two gates.
+- The byte program runs on transistors only at tt, with a 10-cycle pulse in place of 200 cycles,
+  and the repair only in the logic bench and the one record. The macro drawn at pitch, with
+  every shared block and row slice extracted, is not built; the drawn block is the sense column.
 - The couplings of the unshielded tracks under the drawn latch's input risers (about 0.3 to
   1.1 fF from VREF and BL to SAEN, the latch output and RBL) are not carried in the schematic
   columns.
 - The unselected-link current of the VDDC-loss bench moves with the simulator's step (5.37 uA at
   the shipped step and 6.55 uA with a coarser one at the 1 us fall), far inside its 100 uA.
-- No redundancy column and no byte-wide program-verify loop (later work).
 - The sign-off takes longer than the specification's 30-minute aim for CI, and more CPU time
   than the plan's budget, on the machine that made these runs (see the design notes).

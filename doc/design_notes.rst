@@ -1855,15 +1855,24 @@ and 1 back; case 2, the own row function_typical_reset, cuts byte 5 by RSTN five
 its pulse, retries it and reads row 2 back. In case 1 at tt on the tree of this change the byte
 program took 15.0 us and three pulses (S at row 0, and the weak link twice), ended with
 PGM_FAIL low, and the read-back gave rows 0 and 1 as programmed, with no disturbed link. In case
-2 the cut pulse carried 12.03 mA for 0.33 us and was not counted.
+2 the cut pulse carried 12.03 mA for 0.33 us and was not counted. These runs were made before the
+cell was drawn with two gates, which raised the link current in the array to 14.96 mA.
 
-Two faults of the bench itself were found on the way. The bridges give a logic output 0.9 V
-before reset, which a stop at PROG above 0.8 V took for a pulse; the bench now takes PROG's
-edges at 1.2 V rising and 0.6 V falling. And one of two memory runs started together by
-``signoff sim`` ended with a general protection fault of ngspice before its first time step, in
-both orders, while runs started by hand a few seconds apart did not. Its control block then
-began with ``resume``, which starts a run when none is in progress; the first step is now
-``run``.
+Two faults of the bench itself were found on the way. The bridges give a logic output 0.9 V before
+reset, which a stop at PROG above 0.8 V took for a pulse; the bench now takes PROG's edges at 1.2
+V rising and 0.6 V falling. And memory runs ended at random with a general protection fault of
+ngspice before their first time step, always at the same instruction of the binary (offset
+0x645caf in the kernel log, a loop of byte compares along a linked list in its disassembly): one
+of the two runs in each of the first two ``signoff sim`` runs, and case 2 in the CI run of commit
+92704f8, while 16 runs started by hand, with and without ``stdbuf`` and in six parallel ``signoff
+sim`` runs, did not. The deck then made about 510 vectors before its first run: a ``.csparam`` for
+each of the 255 links (the pulses that it needs) and a pulse counter for each. Starting with
+``run`` in place of ``resume`` did not help (the CI run). The links file now names only the weak
+and dead links (``special_links`` and one row, column and count each), and the counters are made
+in the run's own plot after the first step. Since the fault could not be reproduced at will, that
+it is gone rests on the runs made since, listed below. The bench also showed that an ``if`` takes
+no ``{$name}`` in its condition: the first lookup of the weak link compared nothing and blew it on
+its first pulse, so the deck copies the vectors first.
 
 Seventeen rows
 --------------

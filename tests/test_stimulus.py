@@ -75,13 +75,13 @@ class StimulusTest(unittest.TestCase):
         for c in (1, 2, 6, 7, 11, 12):
             self.assertIn(f"rf_16_{c}=50.44", text)
         self.assertIn("rf_0_9=50.44", text)
-        self.assertIn("need_1_1=2", text)
-        self.assertIn("need_0_0=1", text)
+        self.assertIn(".csparam special_links=1 special_row_0=1 special_column_0=1 special_needed_0=2", text)
+        self.assertNotIn("special_row_1", text)
 
     def test_repair_record_has_a_dead_link_and_copies(self):
         operations = stimulus.read_operations(REPAIR)
         text = "\n".join(stimulus.link_lines(operations))
-        self.assertIn("need_4_6=0", text)
+        self.assertIn("special_row_0=4 special_column_0=6 special_needed_0=0", text)
         self.assertIn("rf_1_6=12000", text)
         self.assertNotIn("rf_9_6=50.44", text)
         self.assertIn((4, 6), ones_of(operations, 1))
@@ -141,7 +141,7 @@ class StimulusTest(unittest.TestCase):
             self.assertIn("byte_program", handle.read())
         with open(links) as handle:
             text = handle.read()
-        self.assertIn(" need_16_14=1", text)
+        self.assertIn(".csparam special_links=1 ", text)
         self.assertIn("t_stop_1=", text)
 
     def test_command_fails_on_a_missing_list(self):

@@ -30,66 +30,69 @@ spare column.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit 339649f (a
-clean clone with an empty HOME, eight cores, 31.7 minutes), in which both configurations ended
-`SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same figures
-with their min, typical and max.
+the drawn sense column on its own. Every figure below is from the CI run of commit CI_COMMIT (a
+clean clone with an empty HOME, eight cores, CI_MINUTES minutes), in which both configurations
+ended `SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same
+figures with their min, typical and max.
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
-LVS match, and its normal-read threshold on the extracted netlist.
+LVS match, and its normal-read threshold on the extracted netlist. Its 17 cells each hold MN1 as
+two gates on one drain with a butted p+ tap outside each source.
 
 | Row (sense column) | Limit | Result (extracted) |
 |---|---|---|
-| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 5.98 to 7.87 kOhm, met |
+| column_threshold | 5 to 10 kOhm at tt, ss and ff, -40 and 85 C | 6.17 to 8.21 kOhm, met |
 
 In the macro's benches the sense column is the drawn column's extracted netlist; the other
-columns, the drivers, the level shifters and the core buffers are schematics, and the
-sequencer, with the output flip-flops, is the RTL in co-simulation. `signoff/achene_trim.toml`
-ended `SIGNOFF PASS`: every row is met and all three of its planted faults were caught.
+columns (S among them), the drivers, the level shifters and the core buffers are schematics,
+and the sequencer, with the output flip-flops, is the RTL in co-simulation.
+`signoff/achene_trim.toml` ended `SIGNOFF PASS`: every row is met and all four of its planted
+faults were caught.
 
-| Row | Limit | Result (CI run of commit 339649f) |
+| Row | Limit | Result (CI run of commit CI_COMMIT) |
 |---|---|---|
-| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.3 to 86.2 uA, met |
-| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.14 to 7.98 kOhm with the neighbours unblown and open, met |
-| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 to 404.22 ns, met |
-| wake_time (whole macro, extracted column) | at most 20 us, every corner | 4.18 us at every corner, met |
-| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.626 mA, 2.62 nC a wake, met (0.52 to 0.76 mA over the corners) |
-| function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner, met |
-| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 152.0 to 157.2 mV of bitline margin, met |
-| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.116 uA worst of three cases in two runs (after the VDDR ramp in reset, after a wake, with VDDC at 0 V), met |
-| function_typical (whole macro, extracted column) | no bit error at tt | 0 errors after six blown links, no other link disturbed, met (with the drawn program path) |
-| model_agreement (model against extracted) | at most 10 % | 0.91 to 1.83 %, met (model 6.30 to 7.78 kOhm against 6.24 to 7.71 kOhm) |
-| logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures, 0 unknown outputs, met |
-| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.667 ns setup, 0.111 ns hold, met |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.5 to 86.8 uA, met |
+| read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.28 to 8.33 kOhm with the neighbours unblown and open, met |
+| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 to 404.07 ns, met |
+| wake_time (whole macro, extracted column) | at most 20 us, every corner | 4.38 us (44 cycles) at every corner, through the preset repair, met |
+| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.671 mA, 2.94 nC a wake, met (0.56 to 0.81 mA over the corners) |
+| function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner with S in place of column 6, which holds the complement of the pattern, met |
+| mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 145.4 to 152.3 mV of bitline margin, met |
+| powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.123 uA worst of three cases in two runs, met |
+| function_typical (whole macro, extracted column) | no bit error at tt | byte 1 across rows 0 and 1 through the loop, one bit sent to S by the preset repair, a weak link pulsed twice, a WAKE during the byte program ignored, rows 0 and 1 read back with 0 errors, met |
+| model_agreement (model against extracted) | at most 10 % | 0.61 to 2.02 %, met |
+| logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures in 35 cases (the loop and repair against the bench's array model), 0 unknown outputs, met |
+| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.282 ns setup, 0.101 ns hold, met |
 | flow_violations (routed logic) | 0 | 0, met |
-| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 30.5 to 102.0 ns, met |
-| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.9 to 108.9 ns, met |
-| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 59.7 to 62.3 ns with reads two cycles apart, met |
+| function_typical_reset (own row, whole macro, extracted column) | no bit error at tt | byte 5 cut by RSTN during its pulse, retried and read back with 0 errors, met |
+| memory_disturbed_links, memory_disturbed_links_reset (own rows) | no link beside the pulsed one above 100 uA in a pulse, at tt | 0 in both runs, met |
+| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 33.1 to 102.4 ns, met |
+| capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.9 to 109.0 ns, met |
+| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 59.7 to 62.4 ns, met |
 | calibration_late_tap, calibration_late_tap_errors (own rows, whole macro, extracted column) | with 2 pF on every bitline at tt: kept tap at least 2, no bit error | taps 0 and 1 failed, tap 3 kept, 0 errors, met |
-| powerdown_reset_ramp (own row, whole macro, extracted column) | at most 1 uA at ff, 85 C, after the VDDR ramp in reset | 0.116 uA, met |
-| vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 5.2 to 7.3 uA, met |
-| vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 5.6 to 6.7 uA, met |
-| verify_threshold (stretch, extracted) | 12 to 18 kOhm | 14.60 to 17.10 kOhm, met |
-| program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 10.65 to 12.81 mA (10.65 mA at ss and -40 C), all from SL, with the link heads, contacts and p-well as named parts and estimated wires, met |
-| model_ber_weakest (own row, model) | at most 1e-9 | 1e-12 at every corner, an extrapolated bound (12.5 to 23.8 sigma of margin with the offset sigma's upper 95 % bound), met |
-| model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 9.0e-8 to 1.8e-6, met |
+| powerdown_reset_ramp (own row, whole macro, extracted column) | at most 1 uA at ff, 85 C, after the VDDR ramp in reset | 0.123 uA, met |
+| vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 10.1 to 14.0 uA, met |
+| vddc_loss_mismatch (own row, schematic program path) | the same over 30 samples at tt | 10.7 to 12.7 uA, met |
+| verify_threshold (stretch, extracted) | 12 to 18 kOhm, with VPP at the read supply and at 3.9 V | 14.92 to 17.48 kOhm, met |
+| program_current (stretch, schematic program path) | 10 to 30 mA at 3.9 V | 13.07 to 16.11 mA, all from SL, met |
+| program_current_margin, program_current_low_vpp (own rows, at ss and -40 C) | at least 12 mA at VPP 3.9 V, at least 10 mA at 3.8 V | 13.07 and 12.61 mA, met |
+| program_current_mismatch (own row, 30 samples at ss and -40 C) | at least 10 mA in each | 11.34 to 14.77 mA, met |
+| program_current_far_row (own row, row 15, every corner) | 10 to 30 mA | 12.81 to 15.71 mA, met |
+| program_bound_current, program_bound_disturb (own rows, the kit's npn_05v5 at every cell, ff, VPP 3.9 and 4.0 V) | link at most 30 mA, unselected links below 100 uA | 19.63 and 20.30 mA, 25.3 uA at most, met |
+| model_ber_weakest (own row, model) | at most 1e-9 | 1e-12 at every corner, an extrapolated bound, met |
+| model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 1.6e-7 to 2.5e-6, met |
 
-All four planted faults were caught (three in the macro's configuration, one in the sense
-column's). CI took 31.7 minutes (31.4 for the macro, 16 s for the sense column), over the
-specification's 30-minute aim, and the macro's benches took about 189 CPU minutes with the
-faults' reruns, over the plan's budget (design notes, "Run times of the CI runs of commits
-575e352 and 339649f"). The reads of a wake launch two cycles apart, so the wake takes 4.18 us in place of
-5.68 us, and the drawn latch's systematic offset of about -20 mV is gone (within 1.6 mV of the
-schematic latch at every corner), which raised the normal-read thresholds by about 6 %. The
-program path is the drawn one: dog-bone links, the cell's own source junction as the program
-diode, and the series resistance that extraction drops carried as named parts. program_current
-is met at every corner, but with the WWLb pull-down in triode, not in the saturation that the
-plan asks for; the analysis and three attempts are in the design notes ("The program path as
-drawn"). With the kit's mismatch, 30 samples at ss and -40 C reached down to 9.25 mA (design
-notes, "The memory and VDDC-loss benches on the drawn program path"). `make crossings`, outside
-CI, on commit 5bd80d2 held every binding row at its seven crossings and missed the stretch row
-program_current where the resistors are high and hot: 9.29 mA at ss and 85 C and 9.66 mA with
-ff transistors and high resistors at 85 C (design notes, "Crossing corners").
+All five planted faults were caught (four in the macro's configuration, one in the sense
+column's). CI_BUDGET
+
+The cell now draws MN1 as two 6 um gates on one drain, each source with its own butted p+ tap,
+which halves the p-well side of the program path, so the program current has the plan's margin
+at ss and -40 C. The wider channel raised the normal-read thresholds by 0.15 to 0.34 kOhm and
+the verify threshold to 17.48 kOhm at ss and -40 C. The WWLb pull-down is still in triode during
+a pulse (0.154 V against a VDSAT of 0.91 V at ss and -40 C), so the series path sets the current.
+The byte program and the repair run on transistors at tt with a 10-cycle pulse; the repair of a
+dead column runs in the logic bench for each of the 14 data columns and once on transistors in
+`make repair-record` (design notes, "The repair record").
 
 ## Getting started
 
