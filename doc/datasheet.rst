@@ -39,7 +39,7 @@ which stands for the weakest accepted blown fuse. Each column has a bitline fron
 a StrongARM latch that compares its bitline with VREF, and a down-shifter into the core domain.
 VREF comes from a gated ``res_high_po`` string with a normal-read tap near 0.128 VDDR and a
 program-verify tap near 0.257 VDDR (divider block run of the ``model`` bench, schematic, CI run of
-commit CI_COMMIT), and a copy at a tenth of its resistance that charges VREF
+commit d1fc8dd), and a copy at a tenth of its resistance that charges VREF
 during the first cycles of a read. SAEN fires from a replica bitline through an eight-tap delay
 line. The sequencer, the output flip-flops and the trim register are synthesised logic on VDDC.
 
@@ -325,7 +325,7 @@ synchronous, so you must meet their setup and hold times. WAKE passes a synchron
 change at any time; its figures below hold for a WAKE launched from CLK. The figures are from
 the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
-CI_COMMIT). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
+d1fc8dd). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
 
 .. list-table::
    :header-rows: 1
@@ -409,8 +409,8 @@ crossed at 404.07 ns at the worst.
 Results
 -------
 
-Every figure is from the CI run of commit CI_COMMIT (a clean clone with an empty HOME, eight cores,
-CI_MINUTES minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are
+Every figure is from the CI run of commit d1fc8dd (a clean clone with an empty HOME, eight cores,
+44.4 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are
 over the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
 current and the charge of a wake at corners other than tt come from the same run's wake logs,
 where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
@@ -770,7 +770,7 @@ your own process data in its place.
 
 The transistor threshold is the sense column's own search on its extracted netlist at the same
 corner and at the corner's temperature, and the latch offset is the drawn latch's (CI run of
-commit CI_COMMIT, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
+commit d1fc8dd, ``model`` bench). The noise estimate at the latch inputs is 0.23 to 0.32 mV rms,
 some 40 times below the upper bound of the offset sigma.
 
 The model's threshold agrees with the threshold search on the extracted column to within
@@ -786,7 +786,7 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the values, logs and waveforms that
-``signoff run`` wrote in the CI run of commit CI_COMMIT.
+``signoff run`` wrote in the CI run of commit d1fc8dd.
 
 .. image:: threshold_temperature.png
    :width: 48 %
@@ -804,9 +804,9 @@ ended on the same bracket, so the two threshold lines lie on each other.
 A wake at tt, from the wake bench's own waveforms: WAKE, EN and VALID in the core domain, SAEN,
 the bitline of column 0 (the drawn column) against VREF, that column's latch output as the core
 receives it, and CAL_TAP. After the synchroniser and two cycles of VREF fast start, two
-calibration reads (taps 0 and 1) and sixteen boot reads follow two cycles apart, and SAEN stays
+calibration reads (taps 0 and 1), the repair row and sixteen boot reads follow two cycles apart, and SAEN stays
 up between them until each next read's LOAD has risen. Calibration keeps tap 1, and VALID rises
-at 4.18 us.
+at 4.38 us.
 
 .. image:: bit_error_rate.png
    :width: 48 %
@@ -850,8 +850,8 @@ The rows and records below are not met or not covered in this release.
 - The program current over mismatch, at VPP 3.8 V and at the crossings of the corners outside
   the locked set comes from the program bench alone (one column's program path from
   schematics with the named parts of the drawn cell), not from the whole macro.
-- The WWLb pull-down is not in saturation during a pulse at ss and -40 C (0.125 V left against
-  a VDSAT of 0.91 V), so the series path, not the pull-down, sets the program current.
+- The WWLb pull-down is not in saturation during a pulse at ss and -40 C (0.154 V across it
+  against a VDSAT of 0.91 V), so the series path, not the pull-down, sets the program current.
 - Only the sense column is drawn. The other columns, the drivers, the level shifters and the
   core buffers are simulated from schematics with estimated wire loads, and the sequencer is
   the RTL in co-simulation. The routed sequencer is timed in the flow but not simulated with the

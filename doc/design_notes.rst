@@ -1870,7 +1870,8 @@ each of the 255 links (the pulses that it needs) and a pulse counter for each. S
 ``run`` in place of ``resume`` did not help (the CI run). The links file now names only the weak
 and dead links (``special_links`` and one row, column and count each), and the counters are made
 in the run's own plot after the first step. Since the fault could not be reproduced at will, that
-it is gone rests on the runs made since, listed below. The bench also showed that an ``if`` takes
+it is gone rests on the runs made since, listed in "Run times of the CI runs of commits 92704f8 and
+d1fc8dd". The bench also showed that an ``if`` takes
 no ``{$name}`` in its condition: the first lookup of the weak link compared nothing and blew it on
 its first pulse, so the deck copies the vectors first.
 
@@ -2174,3 +2175,101 @@ PGM_FAIL stayed low. The wake that followed kept tap 1, took the code 1_0110 fro
 and read the trim register with no bit error and VALID high. The run took 15 pulses in 86.5 us
 of programming, and no link beside the pulsed one carried more than 100 uA in any pulse. The
 record was not run again on the redrawn cell.
+
+Run times of the CI runs of commits 92704f8 and d1fc8dd
+-------------------------------------------------------
+
+Both runs were made as CI runs them: a clean clone with ../shared beside it as a read-only copy,
+an empty HOME and eight cores, nothing else running. The CPU time of each run was sampled from
+``/proc`` every 5 s for every process whose folder lies in the clone, so the flow, which runs in
+the flow scripts' own folder, is not counted (about 6 minutes on two cores in earlier runs).
+
+The run of commit 92704f8 took 46.7 minutes and ended ``SIGNOFF FAIL`` on the macro: case 2 of
+the memory bench ended with ngspice's general protection fault before its first time step, so
+function_typical_reset and memory_disturbed_links_reset had no value (see "The memory bench
+drives its pins from a tester"). Every other row was met, all four planted faults were caught,
+and the sense column's configuration ended ``SIGNOFF PASS``. The run of commit d1fc8dd, whose
+only change to a bench is that fix of the memory bench, took 44.4 minutes (43.9 for the macro,
+20 s for the sense column) and ended ``SIGNOFF PASS`` on both configurations. Every figure of the
+other benches was the same as in the run of commit 92704f8 to the printed digit.
+
+CPU minutes of the run of commit d1fc8dd, by bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes
+     - Runs
+     - Longest run
+   * - wake
+     - 60.0
+     - 6
+     - 10.4 (sf)
+   * - threshold
+     - 46.2
+     - 10
+     - 5.0 (ss, -40 C)
+   * - vddc_loss
+     - 32.0
+     - 45
+     - 1.7
+   * - access
+     - 29.8
+     - 10
+     - 3.1
+   * - mismatch
+     - 22.7
+     - 30
+     - 0.9
+   * - memory
+     - 16.0
+     - 2
+     - 9.5 (case 1)
+   * - powerdown
+     - 11.5
+     - 2
+     - 10.6 (the wake case)
+   * - column_read, with the load fault's reruns
+     - 11.4
+     - 20
+     - 0.8
+   * - model, with its fault's reruns
+     - 6.9
+     - 10 and their block runs
+     - 0.5
+   * - program
+     - 4.8
+     - 41
+     - 0.2
+   * - sense_read, program_bound, logic and the rest
+     - 1.9
+     -
+     -
+
+That is about 243 CPU minutes with the faults, about 249 with the flow. On this machine the tt
+access bench of commit 49ac1e7 took 4.8 CPU minutes against the plan's 4, so the budget of 180
+CPU minutes scales to about 216 here and the cap of 12 minutes a run to about 14. The longest
+run, 10.6 minutes, meets the cap; the whole sign-off misses the CPU budget by about 13 % and the
+30-minute wall time by 14 minutes. Against the CI run of commit 339649f (about 189 CPU minutes,
+31.7 minutes), the spare column and the repair row add a read to every wake and a column to
+every read (wake 47.7 to 60.0), the verify search at VPP 3.9 V adds three trials to each
+threshold run (30.5 to 46.2, with the extra column), the byte program loop's second memory run
+adds 6.5, and vddc_loss rose from 23.0 to 32.0 with KLU, its runs carrying the 17th row and the
+redrawn cell; no run isolates the cause. The program bench's step (this change) keeps its 41
+runs at 4.8 CPU minutes, where they would have taken about 30.
+
+The runs of the CI, sharing eight cores, take more CPU time than the same decks run alone: case
+1 of the memory bench took 9.5 minutes here and 17.3 in the run of commit 92704f8, where the
+deck differed only in its control parameters and the vectors made before its first step, and about 8.5 minutes in a ``signoff sim`` beside
+two other runs before the cell was redrawn. The wake runs took 9.6 to 10.4 minutes against 6.0
+to 8.6 in the run of commit 339649f.
+
+After the fix of commit d1fc8dd the memory deck ran in six runs with no fault: both cases in
+two ``signoff sim signoff/achene_trim.toml memory --corner tt`` runs, each stopped a few pulses in
+(the first with the weak-link lookup still wrong), and both cases in the CI run of commit
+d1fc8dd.
+
+The attempts on the budget are the four of "Run times of the CI runs of commits 575e352 and
+339649f" and a fifth, the program bench's step and KLU for the program and VDDC-loss benches
+("The program bench's step"), kept.

@@ -30,8 +30,8 @@ spare column.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit CI_COMMIT (a
-clean clone with an empty HOME, eight cores, CI_MINUTES minutes), in which both configurations
+the drawn sense column on its own. Every figure below is from the CI run of commit d1fc8dd (a
+clean clone with an empty HOME, eight cores, 44.4 minutes), in which both configurations
 ended `SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same
 figures with their min, typical and max.
 
@@ -49,7 +49,7 @@ and the sequencer, with the output flip-flops, is the RTL in co-simulation.
 `signoff/achene_trim.toml` ended `SIGNOFF PASS`: every row is met and all four of its planted
 faults were caught.
 
-| Row | Limit | Result (CI run of commit CI_COMMIT) |
+| Row | Limit | Result (CI run of commit d1fc8dd) |
 |---|---|---|
 | read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.5 to 86.8 uA, met |
 | read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.28 to 8.33 kOhm with the neighbours unblown and open, met |
@@ -83,7 +83,11 @@ faults were caught.
 | model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 1.6e-7 to 2.5e-6, met |
 
 All five planted faults were caught (four in the macro's configuration, one in the sense
-column's). CI_BUDGET
+column's). CI took 44.4 minutes (43.9 for the macro, 20 s for the sense
+column), over the specification's 30-minute aim, and the macro's benches took about 243 CPU
+minutes with the faults' reruns, over the plan's budget of 180 (about 216 on this machine);
+the longest run, a wake at sf, took 10.4 minutes (design notes, "Run times of the CI runs of
+commits 92704f8 and d1fc8dd").
 
 The cell now draws MN1 as two 6 um gates on one drain, each source with its own butted p+ tap,
 which halves the p-well side of the program path, so the program current has the plan's margin
