@@ -544,8 +544,9 @@ transistor figures name their runs.
        computed again from the drawing. At ss and -40 C the program current is 13.07 mA at VPP
        3.9 V, 12.61 mA at 3.8 V and 11.34 to 14.77 mA over 30 mismatch samples, and 11.33 mA at
        the worst crossing (program bench alone, design notes, "Program current with margin" and
-       "Crossing corners of the program path"). The datasheet's section "Programming the part"
-       gives the procedure.
+       "Crossing corners of the program path"). In the CI run of commit d1fc8dd the verify
+       threshold holds 14.92 to 17.48 kOhm over both searches at every corner and temperature.
+       The datasheet's section "Programming the part" gives the procedure.
      - ``program`` (own rows program_current_margin, program_current_low_vpp,
        program_current_mismatch); ``threshold`` (verify_threshold with both searches);
        ``memory`` (function_typical, function_typical_reset)
