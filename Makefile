@@ -43,15 +43,21 @@ rtl: $(BUILD)/rtl/achene_logic.vvp $(BUILD)/rtl/memory_cosim.vvp
 $(BUILD)/rtl/achene_logic.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv tests/logic/build_cosim.sh
 	sh tests/logic/build_cosim.sh $@
 
-# The memory bench's tester around the sequencer, with its program and a 10-cycle pulse (README)
+# The memory bench's tester around the sequencer, with its program and a 10-cycle pulse (README):
+# $(1) the folder of memory_program.svh, $(2) the image, written with its model line beside it
 MEMORY_PULSE := 10
-$(BUILD)/rtl/memory_cosim.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv benches/memory_tester.sv   $(BUILD)/cases/memory_program.svh
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s memory_cosim -Pmemory_cosim.PULSE_CYCLES=$(MEMORY_PULSE) \
-	  -I $(BUILD)/cases -o $@ $(filter %.sv,$^)
+define memory_image
+	@mkdir -p $(dir $(2))
+	iverilog -g2012 -Wall -s memory_cosim -Pmemory_cosim.PULSE_CYCLES=$(MEMORY_PULSE) -I $(1) \
+	  -o $(2) rtl/achene_logic.sv tests/logic/achene_cosim.sv benches/memory_tester.sv
 	printf '%s\n' '* d_cosim model of the memory tester and the logic' \
 	  '.model memory_cosim d_cosim simulation="ivlng" delay=3n irreversible=1' \
-	  '+ sim_args=["$(abspath $@)"]' > $(@:.vvp=.inc)
+	  '+ sim_args=["$(abspath $(2))"]' > $(2:.vvp=.inc)
+endef
+
+$(BUILD)/rtl/memory_cosim.vvp: rtl/achene_logic.sv tests/logic/achene_cosim.sv benches/memory_tester.sv \
+  $(BUILD)/cases/memory_program.svh
+	$(call memory_image,$(BUILD)/cases,$@)
 
 # Write the stored and programmed patterns as parameters
 cases: $(BUILD)/cases/stored_pattern.spice $(BUILD)/cases/memory_links.spice
@@ -126,11 +132,7 @@ crossings: all
 define memory_deck
 	@mkdir -p $(2)
 	$(PYTHON) benches/stimulus.py $(1) $(2)/memory_program.svh $(2)/links.spice
-	iverilog -g2012 -Wall -s memory_cosim -Pmemory_cosim.PULSE_CYCLES=$(MEMORY_PULSE) -I $(2) \
-	  -o $(2)/memory_cosim.vvp rtl/achene_logic.sv tests/logic/achene_cosim.sv benches/memory_tester.sv
-	printf '%s\n' '* d_cosim model of the memory tester and the logic' \
-	  '.model memory_cosim d_cosim simulation="ivlng" delay=3n irreversible=1' \
-	  '+ sim_args=["$(abspath $(2))/memory_cosim.vvp"]' > $(2)/memory_cosim.inc
+	$(call memory_image,$(2),$(2)/memory_cosim.vvp)
 	sed -e "s|build/cases/memory_links.spice|$(2)/links.spice|" \
 	  -e "s|build/rtl/memory_cosim.inc|$(2)/memory_cosim.inc|" benches/memory.sp > $(2)/$(3).sp
 	@if [ $$(grep -c "$(2)/" $(2)/$(3).sp) -ne 2 ]; then \

@@ -71,6 +71,33 @@ module memory_cosim #(
         cycles(2);
     endtask
 
+    // Interrupt a program operation while PGM is high
+    // A reset comes five cycles into the pulse. A single pulse has PROG high already here; a byte
+    // program raises it only after its first reads, so the reset waits for it.
+    task automatic interrupt(input int event_kind);
+        case (event_kind)
+            EVENT_RESET: begin
+                if (!prog)
+                    @(posedge prog);
+                cycles(5);
+                $display("tester: %0.1f ns: RSTN asserted during the pulse", $realtime);
+                rstn = 1'b0;
+                cycles(2);
+                rstn = 1'b1;
+                cycles(4);
+            end
+            EVENT_WAKE: begin
+                cycles(3);
+                $display("tester: %0.1f ns: WAKE raised during PGM", $realtime);
+                wake = 1'b1;
+                cycles(2);
+                wake = 1'b0;
+                cycles(8);
+            end
+            default: cycles(1);
+        endcase
+    endtask
+
     // Program a byte through the loop
     // The address and data change two cycles after PGM, while the macro is busy, so the
     // registered command must stand.
@@ -83,26 +110,7 @@ module memory_cosim #(
         cycles(2);
         addr = ~addr;
         din  = ~data;
-        case (event_kind)
-            EVENT_RESET: begin
-                @(posedge prog);
-                cycles(5);
-                $display("tester: %0.1f ns: RSTN asserted during the pulse", $realtime);
-                rstn = 1'b0;
-                cycles(2);
-                rstn = 1'b1;
-                cycles(4);
-            end
-            EVENT_WAKE: begin
-                cycles(3);
-                $display("tester: %0.1f ns: WAKE raised during the byte program", $realtime);
-                wake = 1'b1;
-                cycles(2);
-                wake = 1'b0;
-                cycles(8);
-            end
-            default: cycles(1);
-        endcase
+        interrupt(event_kind);
         pgm       = 1'b0;
         byte_mode = 1'b0;
         idle();
@@ -121,23 +129,7 @@ module memory_cosim #(
         cycles(2);
         addr = ~addr;
         din  = ~din;
-        case (event_kind)
-            EVENT_RESET: begin
-                cycles(5);
-                rstn = 1'b0;
-                cycles(2);
-                rstn = 1'b1;
-                cycles(4);
-            end
-            EVENT_WAKE: begin
-                cycles(3);
-                wake = 1'b1;
-                cycles(2);
-                wake = 1'b0;
-                cycles(8);
-            end
-            default: cycles(1);
-        endcase
+        interrupt(event_kind);
         pgm = 1'b0;
         idle();
     endtask

@@ -2249,9 +2249,11 @@ CPU minutes of the run of commit d1fc8dd, by bench:
 
 That is about 243 CPU minutes with the faults, about 249 with the flow. On this machine the tt
 access bench of commit 49ac1e7 took 4.8 CPU minutes against the plan's 4, so the budget of 180
-CPU minutes scales to about 216 here and the cap of 12 minutes a run to about 14. The longest
-run, 10.6 minutes, meets the cap; the whole sign-off misses the CPU budget by about 13 % and the
-30-minute wall time by 14 minutes. Against the CI run of commit 339649f (about 189 CPU minutes,
+CPU minutes with the spare column and the loop scales to about 216 here and its cap of 12
+minutes a run to about 14; the earlier budget of 150 minutes and 10 a run scales to 180 and 12.
+The longest run, 10.6 minutes, is within either scaled cap but over the unscaled 10. The whole
+sign-off misses the CPU budget (by about 13 % against 216, 35 % against 180) and the 30-minute
+wall time by 14 minutes. Against the CI run of commit 339649f (about 189 CPU minutes,
 31.7 minutes), the spare column and the repair row add a read to every wake and a column to
 every read (wake 47.7 to 60.0), the verify search at VPP 3.9 V adds three trials to each
 threshold run (30.5 to 46.2, with the extra column), the byte program loop's second memory run
