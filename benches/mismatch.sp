@@ -11,18 +11,18 @@ vddr vddr 0 {vdd}
 vpp vpp 0 {vdd}
 vddc vddc 0 {vcore}
 
-* EN and FAST one cycle ahead, then reads launched at 400 ns (row 0) and 600 ns (row 1)
-ven en_s 0 pwl(0 0 300n 0 301n {vcore} 900n {vcore} 901n 0)
+* EN and FAST one cycle ahead, then reads launched at 150 ns (row 0) and 350 ns (row 1)
+ven en_s 0 pwl(0 0 50n 0 51n {vcore} 650n {vcore} 651n 0)
 ren en_s en_c 100
-vfast fast_s 0 pwl(0 0 300n 0 301n {vcore} 400n {vcore} 401n 0)
+vfast fast_s 0 pwl(0 0 50n 0 51n {vcore} 150n {vcore} 151n 0)
 rfast fast_s fast_c 100
-vpcg pcg_s 0 pwl(0 0 400n 0 401n {vcore} 450n {vcore} 451n 0 600n 0 601n {vcore} 650n {vcore} 651n 0)
+vpcg pcg_s 0 pwl(0 0 150n 0 151n {vcore} 200n {vcore} 201n 0 350n 0 351n {vcore} 400n {vcore} 401n 0)
 rpcg pcg_s pcg_c 100
-vload load_s 0 pwl(0 0 450n 0 451n {vcore} 600n {vcore} 601n 0 650n 0 651n {vcore} 800n {vcore} 801n 0)
+vload load_s 0 pwl(0 0 200n 0 201n {vcore} 350n {vcore} 351n 0 400n 0 401n {vcore} 550n {vcore} 551n 0)
 rload load_s load_c 100
-vsel0 sel0_s 0 pwl(0 0 400n 0 401n {vcore} 600n {vcore} 601n 0)
+vsel0 sel0_s 0 pwl(0 0 150n 0 151n {vcore} 350n {vcore} 351n 0)
 rsel0 sel0_s sel0_c 100
-vsel1 sel1_s 0 pwl(0 0 600n 0 601n {vcore} 800n {vcore} 801n 0)
+vsel1 sel1_s 0 pwl(0 0 350n 0 351n {vcore} 550n {vcore} 551n 0)
 rsel1 sel1_s sel1_c 100
 vvsel vsel_s 0 0
 rvsel vsel_s vsel_c 100
@@ -37,7 +37,7 @@ rtap2 tap2_s tap2_c 100
 * without it, with margins within 0.05 mV (design notes).
 .options bypass=1
 
-.tran 5n 850n
+.tran 5n 600n
 .control
 set num_threads=1
 save vddr vddc vref saen bl0 q0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
@@ -52,11 +52,11 @@ let read_errors = 0
 let margin_mv = 1e3
 foreach read 0 1
     if $read eq 0
-        let t_check = 590n
-        meas tran t_saen when v(saen)=$&vhigh rise=1 from=450n
+        let t_check = 340n
+        meas tran t_saen when v(saen)=$&vhigh rise=1 from=200n
     else
-        let t_check = 790n
-        meas tran t_saen when v(saen)=$&vhigh rise=1 from=650n
+        let t_check = 540n
+        meas tran t_saen when v(saen)=$&vhigh rise=1 from=400n
     end
     meas tran vref_at find v(vref) at=$&t_saen
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -3,21 +3,22 @@
 
 * Supplies, VPP tied to the read supply outside program mode. They stand at their levels from
 * the operating point on, with EN low, so that every run starts in power-down without simulating
-* a supply ramp, which took a fifth of a read's time points.
+* a supply ramp, which took a fifth of a read's time points. Nothing moves before EN, so EN rises
+* at 50 ns, 250 ns earlier than it used to (design notes, "The read sequence 250 ns earlier").
 vddr vddr 0 {vdd}
 vpp vpp 0 {vdd}
 vddc vddc 0 {vcore}
 
-* EN and FAST one cycle ahead of the launch at 400 ns, 1 ns edges through 100 Ohm
-ven en_s 0 pwl(0 0 300n 0 301n {vcore} 700n {vcore} 701n 0)
+* EN and FAST one cycle ahead of the launch at 150 ns, 1 ns edges through 100 Ohm
+ven en_s 0 pwl(0 0 50n 0 51n {vcore} 450n {vcore} 451n 0)
 ren en_s en_c 100
-vfast fast_s 0 pwl(0 0 300n 0 301n {vcore} 400n {vcore} 401n 0)
+vfast fast_s 0 pwl(0 0 50n 0 51n {vcore} 150n {vcore} 151n 0)
 rfast fast_s fast_c 100
-vpcg pcg_s 0 pwl(0 0 400n 0 401n {vcore} 450n {vcore} 451n 0)
+vpcg pcg_s 0 pwl(0 0 150n 0 151n {vcore} 200n {vcore} 201n 0)
 rpcg pcg_s pcg_c 100
-vload load_s 0 pwl(0 0 450n 0 451n {vcore} 600n {vcore} 601n 0)
+vload load_s 0 pwl(0 0 200n 0 201n {vcore} 350n {vcore} 351n 0)
 rload load_s load_c 100
-vsel0 sel0_s 0 pwl(0 0 400n 0 401n {vcore} 600n {vcore} 601n 0)
+vsel0 sel0_s 0 pwl(0 0 150n 0 151n {vcore} 350n {vcore} 351n 0)
 rsel0 sel0_s sel0_c 100
 vsel1 sel1_c 0 0
 vvsel vsel_s 0 {vsel_level*vcore}

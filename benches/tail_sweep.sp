@@ -10,7 +10,7 @@ read decisions at fixed links over the fuse tails
 * Skip devices whose terminals have not moved, as the threshold bench does
 .options bypass=1
 
-.tran 5n 600n
+.tran 5n 350n
 .control
 set num_threads=1
 save v(q0) v(vddc) v(vddr) v(saen) v(bl0) v(vref)
@@ -30,12 +30,12 @@ foreach name 50p44 100 200 500 1000 2000 3000 4000 5000 6000 7000 8000 9000 1000
     * Decide the bit from the latch output, captured as the sequencer does
     let vcore_half = v(vddc)[length(v(vddc)) - 1] / 2
     let vread_half = v(vddr)[length(v(vddr)) - 1] / 2
-    meas tran q_read find v(q0) at=590n
+    meas tran q_read find v(q0) at=340n
     let settled = abs(q_read - vcore_half) gt 0.8 * vcore_half
     let bit = q_read gt vcore_half
 
     * Bitline and VREF when SAEN fires
-    meas tran t_saen when v(saen)=$&vread_half rise=1 from=400n
+    meas tran t_saen when v(saen)=$&vread_half rise=1 from=150n
     meas tran bl_saen find v(bl0) at=t_saen
     meas tran vref_saen find v(vref) at=t_saen
     let bl_mv = bl_saen * 1000

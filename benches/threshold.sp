@@ -14,7 +14,7 @@ read and verify thresholds of a cell read from power-down
 * tt, ff and ss (design notes).
 .options bypass=1
 
-.tran 5n 600n
+.tran 5n 350n
 .control
 set num_threads=1
 save v(q0) v(vddc)
@@ -95,7 +95,7 @@ foreach search 0 1 2 3
             run
             let vh = v(vddc)[length(v(vddc)) - 1] / 2
             set vhalf = $&vh
-            meas tran q_read find v(q0) at=590n
+            meas tran q_read find v(q0) at=340n
             if q_read gt $vhalf
                 set high = $trial
                 set bit = 1
