@@ -410,7 +410,11 @@ Results
 -------
 
 Every figure is from the CI run of commit d1fc8dd (a clean clone with an empty HOME, eight cores,
-44.4 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are
+44.4 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. The CI run of commit
+26dfc15, whose bench changes are the column fixture's read sequence 250 ns earlier and device
+bypass in the column-read bench, ended ``SIGNOFF PASS`` too; its read, verify and column
+thresholds, mismatch margins and the rows of the README's table were the same to the printed
+digit, except the lowest read current, 51.57 against 51.55 uA. Min and max are
 over the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
 current and the charge of a wake at corners other than tt come from the same run's wake logs,
 where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the

@@ -2275,3 +2275,139 @@ d1fc8dd.
 The attempts on the budget are the four of "Run times of the CI runs of commits 575e352 and
 339649f" and a fifth, the program bench's step and KLU for the program and VDDC-loss benches
 ("The program bench's step"), kept.
+
+The read sequence 250 ns earlier
+--------------------------------
+
+The column fixture's benches (threshold, mismatch, column_read and the tail sweep) start each
+read from an operating point in power-down, and nothing moves before EN rises. EN rose at 300 ns,
+so every trial began with 300 ns of idle time at the 5 ns step. Their read sequences now run
+250 ns earlier (EN at 50 ns, the launch at 150 ns, the decision taken at 340 ns in place of
+590 ns) and each transient ends 250 ns sooner. The column-read bench also takes device bypass, as
+the threshold and mismatch benches do.
+
+Runs on the tree of commit 26dfc15 against that of commit d077332, both benches' runs side by side
+(four at a time for the threshold, four for the column read):
+
+- ``signoff sim signoff/achene_trim.toml threshold --corner tt``: 9.8 CPU minutes before, 9.2
+  after, with every threshold the same to the printed digit (read 7.1481 to 7.6391 kOhm, verify
+  16.499 to 16.617 kOhm). The idle time was about 5 % of a trial's time points.
+- ``column_read --corner tt``: 96.5 CPU seconds before, 70.4 after. The peak read current moved
+  from 68.35 to 68.389 uA at -40 C and from 64.156 to 64.157 uA at 85 C; SAEN fired 249.99 and
+  250.02 ns earlier, as the shift puts it.
+- ``mismatch --corner ss`` (30 samples, seven at a time, after the change only): every column read
+  right in every sample, with 145.36 to 152.31 mV of bitline margin, as in the CI run of commit
+  d1fc8dd (145.4 to 152.3 mV).
+
+Probes of the same session that were dropped:
+
+- Device bypass in the VDDC-loss bench (one run of each fall at tt): the 1 us case took 91.2 in
+  place of 81.6 CPU seconds, and its largest link current after the loss moved from 4.54 to
+  9.19 uA. Dropped.
+- A coarser step for the 1 ms fall (``.tran`` step t_fall/500, or a maximum step of t_fall/200):
+  22 CPU seconds became 11 and 8, but VDDC at WWLb's fall moved from 0.636 to 0.705 and 0.579 V.
+  Dropped, as the third attempt was.
+- One threshold trial with a maximum step of 1 or 2 ns: 20.8 CPU seconds became 21.8 and 22.4,
+  with 128 and 135 rejected time points against 131. No gain.
+- Eight copies of that trial at once took 21.4 to 24.2 CPU seconds each, against 18.2 s for one
+  alone: eight runs side by side cost about a quarter more CPU than the same runs one at a time.
+- The access bench at tt and 27 C, run to 600, 1200 and 1900 ns: netlist expansion and parsing
+  take 13 s, the first 600 ns (supply ramp, reset and the first RD edge) 17.5 s of transient, and
+  the next two windows of 600 and 700 ns, each with one read from power-down, 44 and 51 s.
+
+Run times of the CI run of commit 26dfc15
+-----------------------------------------
+
+Commit 26dfc15 carries the earlier read sequence and a new order of the configuration's own
+rows: the late-tap wake and the memory bench's case 2, the longest of their runs, come first
+among them, and the many short runs (VDDC loss, power-down in reset, program current) last. The
+locked rows keep the order of the lock.
+
+Its CI run was made as the earlier ones: a clean clone with ../shared beside it as a read-only
+copy, an empty HOME, eight cores, nothing else running, and the CPU time of each process in the
+clone sampled from ``/proc`` every 5 s (the flow, which runs in the flow scripts' folder, is not
+counted). It took 40.9 minutes and ended ``SIGNOFF PASS`` on both configurations: 2415 s for the
+macro (2216 s of spec runs and 199 s for the four faults) and 27 s for the sense column. Every
+figure in the README's table was the same as in the run of commit d1fc8dd to the printed digit,
+and so were the threshold, verify and mismatch figures of the datasheet, except the lowest read
+current, 51.57 uA at ss and 85 C against 51.55 uA.
+
+CPU minutes of the run of commit 26dfc15, by bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes
+     - Runs
+     - Longest run
+   * - wake
+     - 65.8
+     - 6
+     - 12.1 (tt, 2 pF added)
+   * - threshold
+     - 44.9
+     - 10
+     - 4.8 (sf, -40 C)
+   * - vddc_loss
+     - 31.2
+     - 45
+     - 1.8 (ss, 1 us fall)
+   * - access
+     - 29.1
+     - 10
+     - 3.0
+   * - mismatch
+     - 24.0
+     - 30
+     - 0.9
+   * - memory
+     - 18.2
+     - 2
+     - 10.3 (case 1)
+   * - powerdown
+     - 12.7
+     - 2
+     - 11.8 (the wake case)
+   * - column_read, with the load fault's reruns
+     - 9.8
+     - 20
+     - 0.6
+   * - model, with its fault's reruns
+     - 7.0
+     - 10 and their block runs
+     - 0.8
+   * - program and program_bound
+     - 4.5
+     - 43
+     - 0.2
+   * - logic, sense column and the rest
+     - 2.1
+     -
+     -
+
+That is about 249 CPU minutes with the faults, against about 243 in the run of commit d1fc8dd.
+The column-read bench with its fault's reruns fell from 11.4 to 9.8 minutes and the threshold
+bench from 46.2 to 44.9, while the wake runs of the first minutes took 10.4 to 11.0 minutes each
+against 9.6 to 10.4 and the memory bench's case 1 10.3 against 9.5; the runs of a CI vary by this
+much with what runs beside them. The flow took 6.7 minutes (173 to 179 s in earlier runs), since
+it shared the machine with seven whole-macro runs.
+
+The run's schedule: the five wakes, the memory and power-down runs of the locked rows and the
+flow started at once and ended between 6.9 and 12.7 minutes; the threshold, access, mismatch, column
+read and model runs followed; the late-tap wake started at 24.9 minutes, when the last run of a
+locked row had started, and ended at 37.0 minutes, alone on the machine from 33 minutes on; the
+faults ran from 37.2 to 39.3 minutes. The wall time fell by 3.5 minutes from the 44.4 of the run
+of commit d1fc8dd, where the order of the configuration put the 45 VDDC-loss runs ahead of the
+late-tap wake.
+
+Against the plan's budget, scaled by 1.2 to this machine: about 249 CPU minutes against 216 (180
+unscaled), 40.9 minutes of wall time against 30 (about 36 scaled), and a longest run of 12.1
+minutes, the late-tap wake, within 14.4 (over the unscaled 12). The wall time is now set by the
+locked rows' runs, which take about 25 minutes on eight cores before the late-tap wake can
+start, that wake's 12 minutes, and the faults' 3. The budget stays open in ``signoff/pending``
+after seven attempts: the four of "Run times of the CI runs of commits 575e352 and 339649f", the
+program bench's step (fifth), the earlier read sequence (sixth, kept) and the order of the own
+rows (seventh, kept). The benches' reads are what the rows ask for (every threshold trial, sample
+and wake read is a read from power-down or a boot-load read), and no further cut was found that
+leaves the figures and the coverage as they are.

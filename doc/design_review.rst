@@ -500,6 +500,10 @@ other rows of the plan's review belong to the spare column and the program loop.
        longest runs, and 40.1 and 31.7 minutes of wall time against 30. The plan's budget and the
        wall-time goal are not met; the four attempts and the best figures are in the design notes
        ("Run times of the CI runs of commits 575e352 and 339649f") and in ``signoff/pending``.
+       With the spare column, the repair row and the loop in, the CI runs of commits d1fc8dd and
+       26dfc15 took about 243 and 249 CPU minutes and 44.4 and 40.9 minutes, against the plan's
+       180 (216 scaled) and 30; three more attempts are recorded ("Run times of the CI run of
+       commit 26dfc15").
      - CPU minutes of each bench in the CI run (design notes)
    * - P2-5
      - HOLD released at the falling edge would give 50 ns plus the reset delay against the 50 ns

@@ -32,7 +32,10 @@ Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two config
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
 the drawn sense column on its own. Every figure below is from the CI run of commit d1fc8dd (a
 clean clone with an empty HOME, eight cores, 44.4 minutes), in which both configurations
-ended `SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same
+ended `SIGNOFF PASS`. The CI run of commit 26dfc15, whose changes to the benches are the column
+fixture's read sequence 250 ns earlier and device bypass in the column-read bench, also ended
+`SIGNOFF PASS` on both and gave every figure of the table below to the printed digit, except the
+lowest read current, 51.6 uA (51.57 against 51.55 uA). `doc/datasheet.rst` is the user guide of the macro and holds the same
 figures with their min, typical and max.
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
@@ -83,11 +86,12 @@ faults were caught.
 | model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 1.6e-7 to 2.5e-6, met |
 
 All five planted faults were caught (four in the macro's configuration, one in the sense
-column's). CI took 44.4 minutes (43.9 for the macro, 20 s for the sense
-column), over the specification's 30-minute aim, and the macro's benches took about 243 CPU
-minutes with the faults' reruns, over the plan's budget of 180 (about 216 on this machine);
-the longest run, a wake at sf, took 10.4 minutes (design notes, "Run times of the CI runs of
-commits 92704f8 and d1fc8dd").
+column's). CI took 44.4 minutes in the run of commit d1fc8dd and 40.9 minutes in that of commit
+26dfc15 (40.3 for the macro, 27 s for the sense column), over the specification's 30-minute
+aim. The macro's benches took about 243 and 249 CPU minutes with the faults' reruns, over the
+plan's budget of 180 (about 216 on this machine), and the longest run of the later run, the
+wake with 2 pF on every bitline, took 12.1 minutes against the plan's 12 a run (about 14 here)
+(design notes, "Run times of the CI run of commit 26dfc15").
 
 The cell now draws MN1 as two 6 um gates on one drain, each source with its own butted p+ tap,
 which halves the p-well side of the program path, so the program current has the plan's margin
