@@ -1293,6 +1293,14 @@ its 14 links inside the criterion (10 to 30 mA for the whole pulse, every other 
 100 uA), disturbed no other link, and its wake read every programmed row and the unprogrammed
 rows without a bit error, with VALID high and neither CAL_FAIL nor REF_ERR.
 
+The target now drives the memory bench's tester with single pulses on the 17-row array with the
+spare column. Its run on the tree of commit 26dfc15 (``make full-pattern FULL_JOBS=8``, all eight
+parts at once beside the repair record, 26 minutes of wall time and about 180 CPU minutes)
+ended ``SIGNOFF PASS`` with 24 of 24 items: every part blew its 14 links inside the criterion,
+each after one full pulse (peak 14.96 mA, one link 16.10 mA), no other link carried more than
+100 uA, and each part's wake kept tap 1, found no repair code and read rows 0 to 15 of the
+pattern so far with no bit error, VALID high and CAL_FAIL, REF_ERR and PGM_FAIL low.
+
 ``make tail-sweep`` reads row 0 of the column fixture (sixteen columns, each read from power-down
 at tap 1, as the threshold bench does) with the link at fixed values over the tails of the
 distributions: 50.44 Ohm to 3 kOhm for unblown links and 4 to 20 kOhm for blown ones, at the
@@ -2173,8 +2181,16 @@ in column 6 itself skipped, and read back with a majority of 00110; the enables 
 columns 4, 9 and 14 and read back as 10110; the final read of row 4 gave bit 6 through S, and
 PGM_FAIL stayed low. The wake that followed kept tap 1, took the code 1_0110 from the repair row
 and read the trim register with no bit error and VALID high. The run took 15 pulses in 86.5 us
-of programming, and no link beside the pulsed one carried more than 100 uA in any pulse. The
-record was not run again on the redrawn cell.
+of programming, and no link beside the pulsed one carried more than 100 uA in any pulse.
+
+On the redrawn cell (tree of commit 26dfc15, beside the full pattern and the step check, 73
+minutes of wall time and 70 CPU minutes) the record ended ``SIGNOFF PASS`` again, 4 of 4 items,
+with the same steps: bit 6 of byte 7 failed after four pulses at 15.9 us, S
+was programmed in rows 1, 4 and 9, the compare passed in all 16 rows, the fields read back with
+a majority of 00110 and the enables with 10110, the final read of row 4 gave DOUT 0040, the
+byte program ended with PGM_FAIL low and REPAIR 10110 at 86.2 us after 15 pulses, and the wake
+kept tap 1, took the code 1_0110 and read the trim register with no bit error and VALID high.
+No link beside the pulsed one carried more than 100 uA.
 
 Run times of the CI runs of commits 92704f8 and d1fc8dd
 -------------------------------------------------------
