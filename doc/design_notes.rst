@@ -846,6 +846,21 @@ REF_ERR low and the same trim words, and no run reported a time reversal. The fi
 at most 0.12 % (boot current) and 0.5 ns (setup). Run times are wall times of each run from its
 folder's write times, with eight runs sharing the cores.
 
+Its run on the tree of commit 26dfc15 (the 17-row array with S and the loop; 87 minutes on eight
+cores, the first 40 beside the full pattern and the repair record) ran the wake at the five
+corners with and without 2 pF on every bitline (``signoff sim`` with every corner also runs the
+late-tap point at each) and the memory bench at tt. In all ten wakes every decision agreed: the
+same trim words, kept tap (1, and 2 or 3 with 2 pF), REPAIR, VALID, CAL_FAIL and REF_ERR, and
+the same wake time to the printed digit (4.3842 us, and 4.5839 to 5.184 us with 2 pF). The boot
+current moved by at most 0.083 %, the setup margin by at most 0.82 ns (86.055 to 85.240 ns, ss
+with 2 pF) and the hold margin by at most 0.38 ns (59.692 to 59.317 ns, sf with 2 pF). The memory
+bench's case 1 gave the same blown links, read-back rows, REPAIR and bit errors with both
+settings; it took 11 minutes shipped and 49 at trtol=1 without bypass, the wakes 11 to 13 and 26
+to 33. ``benches/step_check.py`` nevertheless ended with "decisions that disagree" and make with
+exit 1, because case 2 of the memory bench ran only with the shipped settings: the tight
+configuration lacked the row function_typical_reset that runs it. The row is now in
+``stepcheck/achene_trim_tight.toml``; case 2 at trtol=1 was not run.
+
 The program path as drawn
 -------------------------
 
