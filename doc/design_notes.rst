@@ -855,8 +855,8 @@ the same wake time to the printed digit (4.3842 us, and 4.5839 to 5.184 us with 
 current moved by at most 0.083 %, the setup margin by at most 0.82 ns (86.055 to 85.240 ns, ss
 with 2 pF) and the hold margin by at most 0.38 ns (59.692 to 59.317 ns, sf with 2 pF). The memory
 bench's case 1 gave the same blown links, read-back rows, REPAIR and bit errors with both
-settings; it took 11 minutes shipped and 49 at trtol=1 without bypass, the wakes 11 to 13 and 26
-to 33. ``benches/step_check.py`` nevertheless ended with "decisions that disagree" and make with
+settings; it took 11 minutes shipped and 24 at trtol=1 without bypass, the wakes 11 to 14 and 25
+to 34. ``benches/step_check.py`` nevertheless ended with "decisions that disagree" and make with
 exit 1, because case 2 of the memory bench ran only with the shipped settings: the tight
 configuration lacked the row function_typical_reset that runs it. The row is now in
 ``stepcheck/achene_trim_tight.toml``; case 2 at trtol=1 was not run.
