@@ -1319,7 +1319,11 @@ pattern so far with no bit error, VALID high and CAL_FAIL, REF_ERR and PGM_FAIL 
 ``make tail-sweep`` reads row 0 of the column fixture (sixteen columns, each read from power-down
 at tap 1, as the threshold bench does) with the link at fixed values over the tails of the
 distributions: 50.44 Ohm to 3 kOhm for unblown links and 4 to 20 kOhm for blown ones, at the
-five corners and at -40 and 85 C (``records/tail_sweep.toml``). The run on the tree of commit
+five corners and at -40 and 85 C (``records/tail_sweep.toml``). After its read sequence moved
+250 ns earlier (commit 26dfc15), only tt was run again (``signoff sim records/tail_sweep.toml
+tail_sweep --corner tt``, 9.7 CPU minutes): every row met at -40 and 85 C, every latch output
+settled to a rail, and the read changed from 0 to 1 between 7 and 8 kOhm at both temperatures,
+beside the threshold bench's 7.15 to 7.64 kOhm at tt on the redrawn cell. The run on the tree of commit
 3b2dde3 (one run at a time, 124 minutes of wall time beside the full pattern) ended
 ``SIGNOFF PASS``: every value up to 3 kOhm read 0 and every value from 12 kOhm read 1 at every
 corner and temperature, and every latch output settled to a rail. The nearest cases were an
@@ -2442,3 +2446,12 @@ program bench's step (fifth), the earlier read sequence (sixth, kept) and the or
 rows (seventh, kept). The benches' reads are what the rows ask for (every threshold trial, sample
 and wake read is a read from power-down or a boot-load read), and no further cut was found that
 leaves the figures and the coverage as they are.
+
+The CI run of commit 4d4c415, whose changes since commit 26dfc15 are documents, a comment of the
+configuration, the removed full-pattern row of ``signoff/pending`` and the step check's own
+configuration, was made in the same way. It took 40.4 minutes and ended ``SIGNOFF PASS`` on both
+configurations (2387 s for the macro, of which 2182 s of spec runs and 205 s of faults, and 27 s
+for the sense column), with a ``spec/values.csv`` identical to that of the run of commit 26dfc15
+in both. Sampled in the same way it took about 247 CPU minutes; its longest runs were the
+power-down wake case (11.7 minutes) and the late-tap wake (11.5), which again started at 25.0
+minutes and ended at 36.5.

@@ -86,12 +86,13 @@ faults were caught.
 | model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 1.6e-7 to 2.5e-6, met |
 
 All five planted faults were caught (four in the macro's configuration, one in the sense
-column's). CI took 44.4 minutes in the run of commit d1fc8dd and 40.9 minutes in that of commit
-26dfc15 (40.3 for the macro, 27 s for the sense column), over the specification's 30-minute
-aim. The macro's benches took about 243 and 249 CPU minutes with the faults' reruns, over the
-plan's budget of 180 (about 216 on this machine), and the longest run of the later run, the
-wake with 2 pF on every bitline, took 12.1 minutes against the plan's 12 a run (about 14 here)
-(design notes, "Run times of the CI run of commit 26dfc15").
+column's). CI took 44.4 minutes in the run of commit d1fc8dd, 40.9 minutes in that of commit
+26dfc15 and 40.4 minutes in that of commit 4d4c415 (39.8 for the macro, 27 s for the sense
+column), over the specification's 30-minute aim; the last two gave identical figures. The
+macro's benches took about 243, 249 and 247 CPU minutes with the faults' reruns, over the
+plan's budget of 180 (about 216 on this machine), and the longest run of the run of commit
+26dfc15, the wake with 2 pF on every bitline, took 12.1 minutes against the plan's 12 a run
+(about 14 here) (design notes, "Run times of the CI run of commit 26dfc15").
 
 The cell now draws MN1 as two 6 um gates on one drain, each source with its own butted p+ tap,
 which halves the p-well side of the program path, so the program current has the plan's margin
