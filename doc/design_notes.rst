@@ -2322,7 +2322,8 @@ so every trial began with 300 ns of idle time at the 5 ns step. Their read seque
 the threshold and mismatch benches do.
 
 Runs on the tree of commit 26dfc15 against that of commit d077332, both benches' runs side by side
-(four at a time for the threshold, four for the column read):
+(four at a time for the threshold, four for the column read), all on the column fixture with the
+drawn column extracted:
 
 - ``signoff sim signoff/achene_trim.toml threshold --corner tt``: 9.8 CPU minutes before, 9.2
   after, with every threshold the same to the printed digit (read 7.1481 to 7.6391 kOhm, verify
@@ -2438,7 +2439,8 @@ late-tap wake.
 
 Against the plan's budget, scaled by 1.2 to this machine: about 249 CPU minutes against 216 (180
 unscaled), 40.9 minutes of wall time against 30 (about 36 scaled), and a longest run of 12.1
-minutes, the late-tap wake, within 14.4 (over the unscaled 12). The wall time is now set by the
+minutes, the late-tap wake, within 14.4 (over the unscaled 12). Against the earlier budget of 150
+CPU minutes and 10 a run (180 and 12 scaled) the CPU time and the longest run are missed too. The wall time is now set by the
 locked rows' runs, which take about 25 minutes on eight cores before the late-tap wake can
 start, that wake's 12 minutes, and the faults' 3. The budget stays open in ``signoff/pending``
 after seven attempts: the four of "Run times of the CI runs of commits 575e352 and 339649f", the
