@@ -416,8 +416,9 @@ bypass in the column-read bench, ended ``SIGNOFF PASS`` too; its read, verify an
 thresholds, mismatch margins and the rows of the README's table were the same to the printed
 digit, except the lowest read current, 51.57 against 51.55 uA. Min and max are
 over the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
-current and the charge of a wake at corners other than tt come from the same run's wake logs,
-where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
+current and the charge of a wake are with the wake bench's pattern, blown links at 12 kOhm,
+30 kOhm, 100 kOhm and 1 MOhm in turn; blown links near 12 kOhm draw more. At corners other than
+tt they come from the same run's wake logs, where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
 other blocks as schematics, "schematic" the program path from schematics with its named series
 parts, "model" the bit-error model, "routed logic" the sequencer after the flow, and "RTL" the
 sequencer in Icarus.

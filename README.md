@@ -58,7 +58,7 @@ faults were caught.
 | read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.28 to 8.33 kOhm with the neighbours unblown and open, met |
 | access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 to 404.07 ns, met |
 | wake_time (whole macro, extracted column) | at most 20 us, every corner | 4.38 us (44 cycles) at every corner, through the preset repair, met |
-| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.671 mA, 2.94 nC a wake, met (0.56 to 0.81 mA over the corners) |
+| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.671 mA, 2.94 nC a wake, met (0.56 to 0.81 mA over the corners), with the wake bench's pattern, blown links at 12 kOhm, 30 kOhm, 100 kOhm and 1 MOhm in turn; blown links near 12 kOhm draw more |
 | function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner with S in place of column 6, which holds the complement of the pattern, met |
 | mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 145.4 to 152.3 mV of bitline margin, met |
 | powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.123 uA worst of three cases in two runs, met |
