@@ -1,30 +1,59 @@
-column read of an unblown cell
-.param rf_row0=50.44 rf_row1=50.44 nb_row0=50.44 nb_row1=50.44
-.param vsel_level=0 tap0_level=1 tap1_level=1 tap2_level=1
+column read of an unblown cell, from power-down and right after a blown cell
+.param rf_row0=50.44 rf_row1=100k nb_row0=50.44 nb_row1=50.44
 .include $ROOT/benches/column_fixture.inc
-.include $ROOT/benches/read_sequence.inc
+
+* Supplies at their levels from the operating point on, with EN low, as in the other fixture benches
+vddr vddr 0 {vdd}
+vpp vpp 0 {vdd}
+vddc vddc 0 {vcore}
+
+* Three reads at the sequencer's timing, 1 ns edges through 100 Ohm: row 0 from power-down, then
+* row 1 (100 kOhm) and row 0 again, each launched at the capture edge of the read before
+ven en_s 0 pwl(0 0 50n 0 51n {vcore} 850n {vcore} 851n 0)
+ren en_s en_c 100
+vfast fast_s 0 pwl(0 0 50n 0 51n {vcore} 150n {vcore} 151n 0)
+rfast fast_s fast_c 100
+vpcg pcg_s 0 pwl(0 0 150n 0 151n {vcore} 200n {vcore} 201n 0 350n 0 351n {vcore} 400n {vcore} 401n 0
++ 550n 0 551n {vcore} 600n {vcore} 601n 0)
+rpcg pcg_s pcg_c 100
+vload load_s 0 pwl(0 0 200n 0 201n {vcore} 350n {vcore} 351n 0 400n 0 401n {vcore} 550n {vcore} 551n 0
++ 600n 0 601n {vcore} 750n {vcore} 751n 0)
+rload load_s load_c 100
+vsel0 sel0_s 0 pwl(0 0 150n 0 151n {vcore} 350n {vcore} 351n 0 550n 0 551n {vcore} 750n {vcore} 751n 0)
+rsel0 sel0_s sel0_c 100
+vsel1 sel1_s 0 pwl(0 0 350n 0 351n {vcore} 550n {vcore} 551n 0)
+rsel1 sel1_s sel1_c 100
+vvsel vsel_s 0 0
+rvsel vsel_s vsel_c 100
+vtap0 tap0_s 0 {vcore}
+rtap0 tap0_s tap0_c 100
+vtap1 tap1_s 0 {vcore}
+rtap1 tap1_s tap1_c 100
+vtap2 tap2_s 0 {vcore}
+rtap2 tap2_s tap2_c 100
 
 * Skip devices whose terminals have not moved, as the threshold bench does. The peak read current
 * at tt moved by less than 0.1 % (design notes, "The read sequence 250 ns earlier").
 .options bypass=1
 
-.tran 5n 550n
+.tran 5n 800n
 .control
 set num_threads=1
-save @rgap0[i] v(saen)
+save @rgap0[i] v(saen) v(bl0)
 run
 
-* Peak current of the row 0 link over the whole read, EN high from 50 to 450 ns, latch kickback
-* at SAEN included. It is taken from rgap0, the link's programmed part in series with it, because
-* the drawn column's devices are renumbered by extraction; the link end between them carries only
-* its wiring capacitance.
+* Peak current of the row 0 link over each of its reads, latch kickback at SAEN included. It is
+* taken from rgap0, the link's programmed part in series with it, because the drawn column's
+* devices are renumbered by extraction; the link end between them carries only its wiring
+* capacitance.
 let ilink = abs(@rgap0[i])
-meas tran ilink_max max ilink from=50n to=500n
-meas tran ilink_before_saen max ilink from=50n to=220n
-meas tran t_saen when v(saen)=1.5 rise=1 from=200n
-let iread_unblown_ua = ilink_max * 1e6
-let ibefore_ua = ilink_before_saen * 1e6
-echo "column_read: SAEN at $&t_saen s, link current before 220 ns $&ibefore_ua uA"
+meas tran ilink_first max ilink from=50n to=350n
+meas tran ilink_after_blown max ilink from=550n to=800n
+meas tran bl_at_launch find v(bl0) at=550n
+let iread_first_ua = ilink_first * 1e6
+let iread_after_blown_ua = ilink_after_blown * 1e6
+echo "column_read: row 0 from power-down $&iread_first_ua uA, after row 1 $&iread_after_blown_ua uA (bitline at $&bl_at_launch V at its launch)"
+let iread_unblown_ua = max(ilink_first, ilink_after_blown) * 1e6
 echo "iread_unblown_ua = $&iread_unblown_ua"
 .endc
 .end
