@@ -7,8 +7,8 @@ read-domain power-down current in three cases, two runs
 * too, wakes, returns to power-down and then removes VDDC with the read supply still up.
 .param pd_case=2
 .param t_release={pd_case == 1 ? 20u : 1451n}
-.param t_core_off={pd_case == 1 ? 20u : 8u}
-.param t_end={pd_case == 1 ? 3u : 11u}
+.param t_core_off={pd_case == 1 ? 20u : 9.8u}
+.param t_end={pd_case == 1 ? 3u : 12.8u}
 vcase pd_case 0 {pd_case}
 rcase pd_case 0 1meg
 vddc vddc 0 pwl(0 0 100n {vcore} {t_core_off} {vcore} {t_core_off + 1u} 0)
@@ -68,8 +68,8 @@ if pd_case lt 1.5
     echo "ipd_read_ua = $&ipd_reset_ua"
 else
     meas tran t_valid when v(valid)=0.9 rise=1
-    meas tran ipd_wake avg iread from=7u to=7.9u
-    meas tran ipd_core_off avg iread from=10.5u to=11u
+    meas tran ipd_wake avg iread from=8.8u to=9.7u
+    meas tran ipd_core_off avg iread from=12.3u to=12.8u
     let ipd_wake_ua = ipd_wake * 1e6
     let ipd_core_off_ua = ipd_core_off * 1e6
     echo "ipd_wake_ua = $&ipd_wake_ua"
@@ -80,7 +80,7 @@ else
     if ipd_core_off_ua gt ipd_read_ua
         let ipd_read_ua = ipd_core_off_ua
     end
-    if t_valid lt 6.6u
+    if t_valid lt 8.4u
         echo "ipd_read_ua = $&ipd_read_ua"
     else
         echo "powerdown: VALID rose at $&t_valid s, too late for the window after the wake"

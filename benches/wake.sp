@@ -48,14 +48,14 @@ raddr0 user_low addr0 100
 * bypass (design notes).
 .options klu method=gear xtrtol=7 bypass=1
 
-.tran 10n 7.5u
+.tran 10n 9u
 .control
 set num_threads=1
 save vddr vpp vddc valid wake cal_fail ref_err busy i(vddr) i(vpp) i(vddc) clk capture
 save qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15 qc16
 save en cal_tap2 cal_tap1 cal_tap0 xdut.saen xdut.vref xdut.xarray.bl0
 * Nothing is measured after VALID, so the run ends once VALID is high at the lowest core supply
-* (1.4 V is above half of the highest); a wake that never sets VALID runs to 7.5 us and fails.
+* (1.4 V is above half of the highest); a wake that never sets VALID runs to 9 us and fails.
 stop when v(valid) > 1.4
 run
 

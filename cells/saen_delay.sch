@@ -431,7 +431,7 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l400 sel=true lab=VDDR}
 C {lab_pin.sym} 3980 0 0 0 {name=l401 sel=true lab=HOLD}
 C {lab_pin.sym} 4020 30 0 1 {name=l402 sel=true lab=mh}
 C {lab_pin.sym} 4020 0 0 1 {name=l403 sel=true lab=VDDR}
-T {one delay stage stretches the fall of HOLD past LOAD} 4060 -20 0 0 0.2 0.2 {}
+T {one delay stage on HOLD} 4060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 140 0 0 {name=MH0N W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4020 110 0 1 {name=l404 sel=true lab=mh}
 C {lab_pin.sym} 3980 140 0 0 {name=l405 sel=true lab=HOLD}

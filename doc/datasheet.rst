@@ -235,17 +235,19 @@ Wake
     and the reference bits of every row are checked. VALID rises if calibration passed, no
     reference bit was wrong (otherwise REF_ERR) and the code is legal, and the macro returns to
     power-down. An enabled code that names a column above 13 is illegal: REPAIR reads 0 and
-    VALID stays low. The reads of a wake launch two cycles apart, each at the capture edge of the
-    one before, while HOLD keeps the latches through the next read's precharge. A wake takes 44
-    cycles from the WAKE rise to VALID when tap 0 passes and 56 when only tap 7 does, three of
-    them in the synchroniser and the edge detector.
+    VALID stays low. The reads of a wake launch three cycles apart, one cycle after the capture
+    edge of the one before. In that cycle every row line is low and the bitlines are precharged
+    to 0 V, so that no cell is selected onto a bitline still charged by the last read, and HOLD
+    keeps the latches across the capture edge. A wake takes 62 cycles from the WAKE rise to VALID
+    when tap 0 passes and 80 when only tap 7 does, three of them in the synchroniser and the edge
+    detector.
 
 Read
     A rising edge of RD reads row ADDR[7:4] at CAL_TAP into DOUT, from power-down, in four
     cycles of BUSY. The first cycle charges VREF with the fast copy. The read launches on the
     next edge: the bitlines precharge for half a cycle, the loads switch on, the replica bitline
     trips, the kept tap fires SAEN, and the output flip-flops capture the latches on the second
-    edge after the launch. DOUT takes the spare column in place of the column that the code of
+    edge after the launch, where the row line falls. DOUT takes the spare column in place of the column that the code of
     the last wake or byte program names. Before any wake, CAL_TAP is 7 and no code is in use.
 
 Verify

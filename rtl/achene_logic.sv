@@ -116,7 +116,7 @@ module achene_logic #(
     logic accept_wake, accept_rd, accept_pgm;
 
     logic first, second, pending, half;
-    logic sensing;
+    logic sensing, gap, precharge;
     logic cap;
     logic [16:0] captured;
     kind_t first_kind, second_kind, pending_kind;
@@ -247,10 +247,12 @@ module achene_logic #(
     assign repair     = code_use ? code : 5'd0;
     assign read_code  = majority(captured);
 
-    // Launch reads two cycles apart
-    // Read k + 1 launches at read k's capture edge. HOLD keeps SAEN, and so the latch outputs,
-    // up through read k + 1's precharge, so the capture needs no idle cycle.
-    assign sensing = first;
+    // Launch reads three cycles apart
+    // Read k + 1 launches one cycle after read k's capture edge. In that cycle every row is off
+    // and the bitlines precharge, because a cell selected while its bitline still holds read k's
+    // level (up to 2.6 V behind a blown link) empties it through its link at over 1 mA.
+    assign sensing = first || second;
+    assign gap     = second && (state == CALIBRATE || state == BOOT);
 
     // Choose the next read launch
     // Once the tap 7 read has launched, the kept tap is 7 whatever it reads, so the repair row
@@ -317,6 +319,7 @@ module achene_logic #(
             second_index  <= '0;
             pending_index <= '0;
             row           <= '0;
+            precharge     <= 1'b0;
         end else begin
             first         <= launch;
             second        <= first;
@@ -328,17 +331,20 @@ module achene_logic #(
             second_index  <= first_index;
             pending_index <= second_index;
 
+            precharge     <= launch || gap;
+
             if (launch)
                 row <= 17'(1) << launch_row;
-            else if (!first && !second)
+            else if (!first)
                 row <= '0;
         end
     end
 
     // Mark the second half of the launch cycle, and hold SAEN
-    // HOLD rises in the middle of a read's second cycle, after its SAEN has fired, and falls
-    // with the next read's LOAD. The SAEN delay passes it through one delay stage, so the latches
-    // reset only after that precharge and before the replica trips again.
+    // HOLD rises in the middle of a read's second cycle, after its SAEN has fired, and keeps SAEN
+    // up past the capture edge, where the precharge of a sequence's next read drops the replica's
+    // trip. It falls half a cycle after the capture edge, and the latches then reset within that
+    // precharge.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             half <= 1'b0;
@@ -352,7 +358,7 @@ module achene_logic #(
     // Drive the read strobes
     // pcg and load combine flip-flops of both clock edges, which change at different times, so
     // neither output can glitch.
-    assign pcg  = first && !half;
+    assign pcg  = precharge && !half;
     assign load = half || second;
     assign cap  = second;
 

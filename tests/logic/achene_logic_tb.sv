@@ -6,7 +6,7 @@ module achene_logic_tb;
     localparam int SHORT_PULSE  = 7;
     localparam int TEST_COUNT   = 35;
     localparam int READ_CYCLES  = 3;
-    localparam int READ_SPACING = 2;
+    localparam int READ_SPACING = 3;
     localparam int FAST_CYCLES  = 2;
     localparam int SYNC_EDGES   = 3;
     localparam int RELEASE_EDGES = 2;
@@ -101,6 +101,11 @@ module achene_logic_tb;
     int launch_size = 0;
     int last_launch_cycle = -100;
     int last_launch_resets = -1;
+    int capture_resets = -1;
+    logic [16:0] last_row = '0;
+    bit bitlines_charged = 1'b0;
+    int discharge_samples = 0;
+    int launches_checked = 0;
 
     logic [13:0] pattern [16];
     logic [13:0] marginal [16];
@@ -335,6 +340,7 @@ module achene_logic_tb;
         capture_edge = cap_seen && rstn === 1'b1;
         if (capture_edge) begin
             capture_time = $realtime;
+            capture_resets = resets;
             capture_value = substitute(q, repair);
             check($realtime - latch_time >= CAPTURE_SETUP,
                   $sformatf("latch outputs moved %0.1f ns before the capture edge",
@@ -414,34 +420,61 @@ module achene_logic_tb;
     end
 
     // Follow every read launch
-    // Reads of a sequence launch two cycles apart, each at the capture edge of the one before.
-    always @(posedge pcg) begin : launch_monitor
-        launch_t entry;
-        bit chained;
+    // A read launches when a row rises, or when the selection moves to another row. Reads of a
+    // sequence launch three cycles apart, one
+    // cycle after the capture edge of the read before, and the bitlines precharge in that cycle.
+    always @(posedge pcg)
         precharges++;
-        entry.cycle = cycle;
-        entry.row   = 5'(row_index(row));
-        entry.tap   = tap;
-        entry.vsel  = vsel;
-        if (launch_size < 256)
-            launches[launch_size] = entry;
-        launch_size++;
-        check(row_index(row) >= 0, $sformatf("launch with row %h not one-hot", row));
-        chained = resets == last_launch_resets && cycle - last_launch_cycle == READ_SPACING;
-        if (resets == last_launch_resets)
-            check(cycle - last_launch_cycle >= READ_SPACING,
-                  $sformatf("launch %0d cycles after the one before", cycle - last_launch_cycle));
-        check(chained == capture_edge, "launch off the capture edge of the read before");
-        if (!chained)
-            check(cycle - en_rise_cycle == (dut.wake_sequence ? FAST_CYCLES : 1)
-                  && fast_cycles == cycle - en_rise_cycle,
-                  $sformatf("read from power-down after %0d cycles of EN and %0d of FAST",
-                            cycle - en_rise_cycle, fast_cycles));
-        last_launch_cycle = cycle;
-        last_launch_resets = resets;
-        fork
-            follow_read(row, tap, vsel, chained);
-        join_none
+
+    always @(row) begin : launch_monitor
+        launch_t entry;
+        bit chained, rising;
+        rising = rstn === 1'b1 && row !== '0 && row !== last_row;
+        last_row = row;
+        if (rising) begin
+            entry.cycle = cycle;
+            entry.row   = 5'(row_index(row));
+            entry.tap   = tap;
+            entry.vsel  = vsel;
+            if (launch_size < 256)
+                launches[launch_size] = entry;
+            launch_size++;
+            check(row_index(row) >= 0, $sformatf("launch with row %h not one-hot", row));
+            chained = resets == last_launch_resets && cycle - last_launch_cycle == READ_SPACING;
+            if (resets == last_launch_resets)
+                check(cycle - last_launch_cycle >= READ_SPACING,
+                      $sformatf("launch %0d cycles after the one before", cycle - last_launch_cycle));
+            check(chained == (resets == capture_resets && $realtime == capture_time + PERIOD),
+                  "launch not one cycle after the capture edge of the read before");
+            check(!bitlines_charged, "row rose on bitlines that the read before left charged");
+            if (!chained)
+                check(cycle - en_rise_cycle == (dut.wake_sequence ? FAST_CYCLES : 1)
+                      && fast_cycles == cycle - en_rise_cycle,
+                      $sformatf("read from power-down after %0d cycles of EN and %0d of FAST",
+                                cycle - en_rise_cycle, fast_cycles));
+            launches_checked++;
+            last_launch_cycle = cycle;
+            last_launch_resets = resets;
+            fork
+                follow_read(row, tap, vsel);
+            join_none
+        end
+    end
+
+    // Follow the bitline charge
+    // LOAD may leave a bitline charged. Two samples in a row, half a cycle apart, with every row
+    // off and the bitlines held low (PCG high or EN low) count as a discharge.
+    always @(posedge load)
+        bitlines_charged = 1'b1;
+
+    always @(clk) begin : discharge_monitor
+        #25;
+        if (row === '0 && load === 1'b0 && (pcg === 1'b1 || en === 1'b0))
+            discharge_samples++;
+        else
+            discharge_samples = 0;
+        if (discharge_samples >= 2)
+            bitlines_charged = 1'b0;
     end
 
     // Check a read step unless a reset has ended the read
@@ -452,18 +485,20 @@ module achene_logic_tb;
 
     // The first settle_reads reads after en rises return 0 everywhere, as from an unsettled VREF.
     task automatic follow_read(input logic [16:0] lines, input logic [2:0] delay_tap,
-                               input logic verify_tap, input bit chained);
+                               input logic verify_tap);
         int r, start, number, precharge;
         logic [16:0] sensed;
         r = row_index(lines);
         start = resets;
         number = reads_powered;
-        precharge = precharges;
         reads_powered++;
 
+        // Count this read's own precharge, which may rise in the same step as its row
         #1;
-        check_read(start, load === 1'b0 && dut.cap === 1'b0, "load or cap high at launch");
-        check_read(start, hold === chained, "hold of the read before not high through the launch");
+        precharge = precharges;
+        check_read(start, load === 1'b0 && dut.cap === 1'b0 && pcg === 1'b1,
+                   "load or cap high, or pcg low, at launch");
+        check_read(start, hold === 1'b0, "hold of the read before still high at launch");
 
         #39;
         check_read(start, row === lines && tap === delay_tap && vsel === verify_tap,
@@ -476,12 +511,11 @@ module achene_logic_tb;
             sensed = 'x;
 
         #9;
-        check_read(start, pcg === 1'b1 && load === 1'b0 && dut.cap === 1'b0 && hold === chained,
-                   "pcg low, load high or hold wrong before t0+50");
+        check_read(start, pcg === 1'b1 && load === 1'b0 && dut.cap === 1'b0 && hold === 1'b0,
+                   "pcg low, load high or hold high before t0+50");
         #2;
         check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0,
                    "pcg or load wrong after t0+50");
-        check_read(start, hold === 1'b0, "hold did not fall with load's rise at t0+50");
         #48;
         check_read(start, pcg === 1'b0 && load === 1'b1 && dut.cap === 1'b0 && hold === 1'b0,
                    "cap or hold high before t0+100");
@@ -508,6 +542,7 @@ module achene_logic_tb;
         #2;
         check_read(start, load === 1'b0 && dut.cap === 1'b0, "load or cap still high after t0+200");
         check_read(start, hold === 1'b1, "hold fell at the capture edge");
+        check_read(start, row === '0, "row still high after the capture edge");
 
         // Check the latches are held past the capture edge
         #48;
@@ -518,8 +553,8 @@ module achene_logic_tb;
         // Check the last read of a sequence holds its controls to the end
         #45;
         if (precharges == precharge)
-            check_read(start, row === lines && tap === delay_tap && vsel === verify_tap
-                              && en === 1'b1, "row, tap, vsel or en moved before t0+300");
+            check_read(start, tap === delay_tap && vsel === verify_tap && en === 1'b1,
+                       "tap, vsel or en moved before t0+300");
         reads_timed++;
     endtask
 
@@ -851,7 +886,7 @@ module achene_logic_tb;
               $sformatf("%s: valid fell %0d times", name, valid_falls - falls));
 
         // Count the edges from WAKE to VALID
-        // They are the synchroniser and the acceptance, the fast start, the reads two cycles
+        // They are the synchroniser and the acceptance, the fast start, the reads three cycles
         // apart (calibration, the repair row and 16 rows) and the last read's result. BUSY falls
         // one edge later.
         expected_edges = SYNC_EDGES + FAST_CYCLES + READ_SPACING * (cal_reads + 16) + READ_CYCLES;
@@ -1451,16 +1486,16 @@ module achene_logic_tb;
         pass_low = 0;
         wake_and_check("wake_tap0", cycles);
         check(cal_tap === 3'd1 && valid === 1'b1, "wake_tap0: expected cal_tap 1");
-        check(last_wake_edges == 44,
-              $sformatf("wake_tap0: %0d cycles to VALID, expected 44", last_wake_edges));
+        check(last_wake_edges == 62,
+              $sformatf("wake_tap0: %0d cycles to VALID, expected 62", last_wake_edges));
         pass_low = 6;
         wake_and_check("wake_tap6", cycles);
         check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap6: expected cal_tap 7");
         pass_low = 7;
         wake_and_check("wake_tap7", cycles);
         check(cal_tap === 3'd7 && valid === 1'b1, "wake_tap7: expected cal_tap 7");
-        check(last_wake_edges == 56,
-              $sformatf("wake_tap7: %0d cycles to VALID, expected 56", last_wake_edges));
+        check(last_wake_edges == 80,
+              $sformatf("wake_tap7: %0d cycles to VALID, expected 80", last_wake_edges));
         pass_low = 2;
         test_done("wake_taps");
 

@@ -190,18 +190,21 @@ of the repair code, copy k in columns 5k to 5k + 4 with code bit j in column 5k 
 enable. The 16 data rows are read into TRIM with S in place of the column that an enabled code
 names, every row's reference bits are checked, and the macro returns to power-down. An enabled
 code that names a column above 13 is illegal: it is not used, REPAIR reads 0 and VALID stays low.
-The wake takes 44 cycles from the WAKE rise to VALID when tap 0 passes and 56 when only tap 7
+The wake takes 62 cycles from the WAKE rise to VALID when tap 0 passes and 80 when only tap 7
 does, because the repair row read follows the tap 7 read at once (the kept tap is 7 whatever that
 read gives). RD uses the code of the last wake or byte program for DOUT. A read
 launches on a rising edge: PCG precharges the bitlines for the first half cycle, LOAD then
 connects the 52 kOhm `res_high_po` loads, the replica bitline trips, the selected tap fires SAEN,
 and the latches decide. Each latch output is shifted down to the core supply and received by a
 kit buffer in the logic, whose 17 output flip-flops take it on the second edge after the launch
-(an enable, not a gated clock). The reads of a wake launch two cycles apart, each at the capture
-edge of the one before. HOLD, from a falling-edge register of the logic, keeps SAEN up from the
-middle of a read's second cycle through the next read's precharge; it falls with the next read's
-LOAD and reaches the SAEN gate through a read-domain delay stage, so the latches reset after that
-LOAD rises and before the replica trips again. An RD keeps BUSY high for four cycles.
+(an enable, not a gated clock). The row line falls at that capture edge. The reads of a wake
+launch three cycles apart, one cycle after the capture edge of the one before. In that cycle
+every row line is low and PCG holds the bitlines at 0 V, so that no cell is selected onto a
+bitline that the last read left charged (up to 2.6 V behind a blown link, which would drive over
+1 mA through an unblown link). HOLD, from a falling-edge register of the logic, keeps SAEN up
+from the middle of a read's second cycle until half a cycle after its capture edge, through a
+read-domain delay stage, so the latch outputs stay put across the capture edge although the
+next read's precharge has dropped the replica's trip. An RD keeps BUSY high for four cycles.
 
 A program operation raises WWLb on the 16 unselected rows, drives SL of the addressed column for
 `PULSE_CYCLES` cycles when DIN is 1, drops SL first and releases WWLb later. The shipped pulse is
@@ -272,7 +275,7 @@ a dead column for each of the 14 data columns, and an RSTN at every step of a re
 
 | Bench | Figures | Circuit |
 |---|---|---|
-| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and the core buffer that receives it, read of an unblown cell from an operating point in power-down; the figure is the peak current of the row 0 link over the whole read, taken from its programmed part `rgap0` in series with it |
+| `column_read` | iread_unblown_ua | sense column with every row driven and the other columns as loads, each latch with its down-shifter and the core buffer that receives it, reads of the unblown row 0 from an operating point in power-down and again right after row 1 at 100 kOhm, at the sequencer's timing of a wake; the figure is the peak current of the row 0 link over the whole of either read, the worse of the two, taken from its programmed part `rgap0` in series with it |
 | `threshold` | rth_read_kohm, rth_verify_kohm | same fixture, bisection on the selected link from power-down, with the neighbours unblown and open; the verify threshold with VPP at the read supply and at 3.9 V, as the loop's verify reads see it |
 | `access` | t_row_to_dout_ns, t_setup_ns, t_hold_ns | whole macro and sequencer, three reads at tap 7 from power-down, rows of opposite data; setup runs from a received latch output settling within 10 % of its rail to the capture edge, hold from the capture edge to its first move out of that band, the worst of every bit at every capture (`benches/capture_margins.py`) |
 | `mismatch` | read_errors, margin_mv | same fixture as `column_read`, 500 Ohm and 12 kOhm links, 30 fixed-seed samples at ss |
