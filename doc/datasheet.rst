@@ -327,7 +327,7 @@ synchronous, so you must meet their setup and hold times. WAKE passes a synchron
 change at any time; its figures below hold for a WAKE launched from CLK. The figures are from
 the routed sequencer, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5 % derate, the worse corner of each (``flow`` bench, CI run of commit
-d1fc8dd). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
+0991370). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
 
 .. list-table::
    :header-rows: 1
@@ -342,27 +342,27 @@ d1fc8dd). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
      -
      - specification
    * - WAKE setup to CLK, launched from CLK
-     - 0.26 ns
+     - 0.29 ns
      -
      - routed logic
    * - WAKE hold after CLK, launched from CLK
-     - 0.33 ns
+     - 0.29 ns
      -
      - routed logic
    * - RD setup to CLK
-     - 4.60 ns
+     - 5.56 ns
      -
      - routed logic
    * - RD hold after CLK
-     - 0.27 ns
+     - 0.29 ns
      -
      - routed logic
    * - PGM setup to CLK
-     - 3.86 ns
+     - 4.96 ns
      -
      - routed logic
    * - PGM hold after CLK
-     - 1.10 ns
+     - 1.14 ns
      -
      - routed logic
    * - RSTN low, across a rising CLK edge
@@ -383,11 +383,11 @@ d1fc8dd). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
      - constraint of the flow, met
    * - RD to DOUT (access time), from an RD change just after a CLK edge
      -
-     - 404.07 ns
+     - 404.14 ns
      - extracted column
    * - WAKE to VALID (wake time)
      -
-     - 4.38 us
+     - 6.18 us
      - extracted column
    * - PGM to BUSY low, one program pulse
      -
@@ -402,21 +402,17 @@ d1fc8dd). BYTE and DIN[7:0] are constrained as RD, PGM and ADDR are.
      - about 1 ms
      - sequencer count
 
-The setup and hold figures round up the worst of the two corners (0.2561 and 0.3217 ns for WAKE,
-4.5946 and 0.2663 ns for RD, 3.8529 and 1.0957 ns for PGM). The access time counts one cycle to
+The setup and hold figures round up the worst of the two corners (0.2837 and 0.2869 ns for WAKE,
+5.5596 and 0.2866 ns for RD, 4.9551 and 1.1330 ns for PGM). The access time counts one cycle to
 sample RD, one cycle of VREF fast start and 205 ns from the read's launch to DOUT. Because DOUT
 changes on a clock edge, it is 403.95 ns at most corners and temperatures; the slowest DOUT bit
-crossed at 404.07 ns at the worst.
+crossed at 404.14 ns at the worst (sf, 85 C).
 
 Results
 -------
 
-Every figure is from the CI run of commit d1fc8dd (a clean clone with an empty HOME, eight cores,
-44.4 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. The CI run of commit
-26dfc15, whose bench changes are the column fixture's read sequence 250 ns earlier and device
-bypass in the column-read bench, ended ``SIGNOFF PASS`` too; its read, verify and column
-thresholds, mismatch margins and the rows of the README's table were the same to the printed
-digit, except the lowest read current, 51.57 against 51.55 uA. Min and max are
+Every figure is from the CI run of commit 0991370 (a clean clone with an empty HOME, eight cores,
+60.1 minutes), in which both sign-off configurations ended ``SIGNOFF PASS``. Min and max are
 over the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
 current and the charge of a wake are with the wake bench's pattern, blown links at 12 kOhm,
 30 kOhm, 100 kOhm and 1 MOhm in turn; blown links near 12 kOhm draw more. At corners other than
@@ -436,8 +432,8 @@ sequencer in Icarus.
      - Unit
      - Limit
      - Source
-   * - Read current, unblown fuse
-     - 51.5
+   * - Read current, unblown fuse, from power-down and right after a 100 kOhm row
+     - 51.6
      - 64.2 to 68.4
      - 86.8
      - uA
@@ -467,28 +463,28 @@ sequencer in Icarus.
    * - Access time, RD to DOUT
      - 403.95
      - 403.95
-     - 404.07
+     - 404.14
      - ns
      - at most 500
      - extracted
    * - Wake to VALID, through the preset repair
-     - 4.38
-     - 4.38
-     - 4.38
+     - 6.18
+     - 6.18
+     - 6.18
      - us
      - at most 20
      - extracted
    * - Mean boot-load current
-     - 0.562
-     - 0.671
-     - 0.811
+     - 0.403
+     - 0.482
+     - 0.582
      - mA
      - at most 2 at tt
      - extracted
    * - Charge of one wake
-     - 2.46
-     - 2.94
-     - 3.56
+     - 2.49
+     - 2.98
+     - 3.60
      - nC
      -
      - extracted
@@ -536,8 +532,8 @@ sequencer in Icarus.
      - extracted
    * - Capture setup at the logic
      - 33.1
-     - 63.9 to 88.3
-     - 102.4
+     - 63.9 to 88.4
+     - 102.5
      - ns
      - at least 20
      - extracted
@@ -549,8 +545,8 @@ sequencer in Icarus.
      - at least 50
      - extracted
    * - Capture hold, every capture of a wake
-     - 59.7
-     - 60.7
+     - 58.6
+     - 58.6
      - 62.4
      - ns
      - at least 50
@@ -640,16 +636,16 @@ sequencer in Icarus.
      - at most 1e-5
      - model
    * - Setup slack, routed logic
-     - 2.282
-     - 2.282
-     - 2.282
+     - 2.266
+     - 2.266
+     - 2.266
      - ns
      - at least 0
      - routed logic
    * - Hold slack, routed logic
-     - 0.101
-     - 0.101
-     - 0.101
+     - 0.116
+     - 0.116
+     - 0.116
      - ns
      - at least 0
      - routed logic
@@ -793,7 +789,7 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the values, logs and waveforms that
-``signoff run`` wrote in the CI run of commit d1fc8dd.
+``signoff run`` wrote in the CI run of commit 0991370.
 
 .. image:: threshold_temperature.png
    :width: 48 %
@@ -811,9 +807,9 @@ ended on the same bracket, so the two threshold lines lie on each other.
 A wake at tt, from the wake bench's own waveforms: WAKE, EN and VALID in the core domain, SAEN,
 the bitline of column 0 (the drawn column) against VREF, that column's latch output as the core
 receives it, and CAL_TAP. After the synchroniser and two cycles of VREF fast start, two
-calibration reads (taps 0 and 1), the repair row and sixteen boot reads follow two cycles apart, and SAEN stays
-up between them until each next read's LOAD has risen. Calibration keeps tap 1, and VALID rises
-at 4.38 us.
+calibration reads (taps 0 and 1), the repair row and sixteen boot reads follow three cycles
+apart. SAEN stays up until half a cycle after each capture edge, and the bitline is back at 0 V
+for a cycle before each next row rises. Calibration keeps tap 1, and VALID rises at 6.18 us.
 
 .. image:: bit_error_rate.png
    :width: 48 %

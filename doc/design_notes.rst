@@ -2457,3 +2457,138 @@ for the sense column), with a ``spec/values.csv`` identical to that of the run o
 in both. Sampled in the same way it took about 247 CPU minutes; its longest runs were the
 power-down wake case (11.7 minutes) and the late-tap wake (11.5), which again started at 25.0
 minutes and ended at 36.5.
+
+A cell selected onto a charged bitline
+--------------------------------------
+
+The reads of a wake launched at the capture edge of the read before. At that edge the sequencer
+switched the row lines to the new row and raised PCG together, while the bitline still held the
+last read's level, about 2 to 2.6 V behind a blown link. The newly selected cell's 12 um channel
+then emptied the bitline through its link much faster than the 1 um precharge device of the
+front end (MN6) could, and an unblown link carried a pulse of well over 1 mA. The current at the
+end of the read, which the column-read bench took from a read from power-down, stayed at 52 to
+87 uA, so CI passed: that bench began each read with the bitline held at 0 V by EN, and the wake
+and memory benches, which read back to back, measure no link current during reads.
+
+The column-read bench now reads row 0 from power-down, then row 1 at 100 kOhm and row 0 again,
+back to back at the sequencer's timing, and gives the worse of the two row-0 reads. Run at the
+timing of commit ee949f2 (``signoff sim signoff/achene_trim.toml column_read --corner ff --at
+temp=-40``, tree of commit 0d599f8), the read after row 1 took 1691.9 uA through the unblown link,
+with the bitline at 2.574 V at its launch, against 86.77 uA from power-down.
+
+Ways of ordering the read that were weighed:
+
+- The row rising at the falling edge in the middle of the precharge, with LOAD a cycle after the
+  launch. This keeps reads two cycles apart but shortens LOAD from 150 to 100 ns, and the tap 7
+  reads of the access bench capture only 33.1 ns after their latch outputs settle. Dropped.
+- A delay on the rise of every RWL, or on the release of the precharge device. Both race an
+  analog delay against the row driver over the corners, and once LOAD is on the bitline climbs
+  at about 0.26 V/ns (63 uA into 245 fF) until the cell conducts. Dropped.
+- An idle cycle between the reads of a sequence, with every row low and PCG high. Kept.
+
+Every row line now falls at its read's capture edge, and a read of a sequence launches one
+cycle after that edge. A new flip-flop, ``precharge``, is set by the capture edge of a sequence's
+read and by every launch, and PCG is ``precharge && !half``; in the idle cycle the bitlines are
+therefore held at 0 V for a whole cycle before the next row rises, and for half a cycle more
+with the row up, as in every read from power-down. Reads from power-down keep their timing, so
+RD's access time and the fixture benches' single reads do not move. HOLD still falls half a
+cycle after the capture edge and keeps the latch outputs across it. A wake takes 62 cycles to
+VALID when tap 0 passes and 80 when only tap 7 does, against 44 and 56. The wake bench now stops
+at 9 us at most (7.5 us before), and the power-down bench's windows after its wake move 1.8 us
+later.
+
+Runs on the tree of commit 0991370 (one corner each while working):
+
+- ``column_read --corner tt,ss,ff,sf,fs`` (both temperatures): 51.41 to 86.57 uA right after the
+  blown row and 51.57 to 86.77 uA from power-down, with the bitline within 9 uV of 0 V at the
+  launch after having been at 1.93 to 2.57 V at row 1's capture. The reads from power-down moved
+  by at most 0.05 % (68.354 against 68.389 uA at tt and -40 C), row 1 of the column being 100 kOhm
+  now in place of unblown.
+- ``bash tests/logic/run_logic.sh``: failures 0, reset_unknown_outputs 0 (4,177 reads timed). The
+  bench takes a launch at the row lines and checks that no row rises on bitlines that LOAD has
+  charged without a whole cycle of rows low and PCG high or EN low since; against the RTL of
+  commit 0d599f8 that check alone fails 1411 times. The planted faults no_margin_tap (1411
+  failures) and spare_wrong_column (68) are still caught.
+- ``wake --corner tt``: 6.184 us, 0 bit errors, tap 1, REPAIR 22, boot current 0.482 mA (2.98 nC
+  a wake, against 0.671 mA and 2.94 nC over the 4.38 us of two-cycle reads), hold 58.6 ns, setup
+  105.9 ns; with 2 pF, taps 0 and 1 fail, tap 3 kept, 0 errors, 6.784 us.
+- ``access --corner tt``: 403.95 ns, hold 107.45 to 108.07 ns, setup 63.87 to 88.37 ns.
+- ``memory --corner tt``: both cases 0 errors and 0 disturbed links.
+- ``powerdown --corner ff``: VALID at 7.904 us, 0.123 uA after the wake, 0.116 uA with VDDC off,
+  0.123 uA after the ramp in reset.
+
+Run times of the CI run of commit 0991370
+-----------------------------------------
+
+The CI run of commit 0991370, which carries the reads three cycles apart and the column-read
+bench's three reads, was made as the earlier ones: a clean clone with ../shared beside it as a
+read-only copy, an empty HOME, eight cores, nothing else running, and the CPU time of each
+process in the clone sampled from ``/proc`` every 5 s (the flow not counted). It took 60.1
+minutes and ended ``SIGNOFF PASS`` on both configurations: 3146 s of spec runs and 410 s of
+faults for the macro (34 of 34 spec items, 4 of 4 faults) and 25 s for the sense column.
+
+CPU minutes of the run of commit 0991370, by bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes
+     - Runs
+     - Longest run
+   * - wake
+     - 102.9
+     - 6
+     - 17.7 (sf)
+   * - threshold
+     - 55.4
+     - 10
+     - 6.4 (tt, -40 C)
+   * - vddc_loss
+     - 39.5
+     - 45
+     - 2.2 (ff, 1 us fall)
+   * - access
+     - 36.4
+     - 10
+     - 4.1
+   * - mismatch
+     - 31.2
+     - 30
+     - 1.4
+   * - memory
+     - 24.6
+     - 2
+     - 14.7 (case 1)
+   * - powerdown
+     - 19.5
+     - 2
+     - 18.5 (the wake case)
+   * - column_read, with the load fault's reruns
+     - 27.4
+     - 20
+     - 1.6
+   * - model, with its fault's reruns
+     - 10.8
+     - 10 and their block runs
+     - 1.4
+   * - program and program_bound
+     - 5.7
+     - 43
+     - 0.2
+   * - sense_read and the rest
+     - 2.9
+     -
+     -
+
+That is about 357 CPU minutes with the faults, against about 249 in the run of commit 26dfc15.
+Part of it is this change: a wake now simulates 62 cycles in place of 44 and the power-down
+bench 1.8 us more, and the column-read bench three reads over 1000 ns in place of one over
+550 ns. The benches whose decks did not change took longer too: threshold 55.4 against 44.9
+CPU minutes, mismatch 31.2 against 24.0 and VDDC loss 39.5 against 31.2, about a quarter more,
+with the same figures to the printed digit; no run here isolates whether the machine or the load
+caused that. The late-tap wake, an own row, started at 35.7 minutes, once the last run of a
+locked row had started, and ended at 52.6 minutes; the faults ran from 52.8 to 59.5 minutes.
+Against the budget (150 CPU minutes, 10 a run and 30 minutes; the plan's 180 and 12 a run, 216
+and 14.4 scaled to this machine) every figure is missed, and the row stays open in
+``signoff/pending``.

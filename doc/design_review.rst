@@ -510,11 +510,16 @@ other rows of the plan's review belong to the spare column and the program loop.
        rows, partly on the co-simulation's interface delays.
      - moderate
      - HOLD and LOAD leave the same falling-edge register, and HOLD reaches the SAEN gate
-       through a read-domain delay stage (about 6 ns), so the latches reset after the next
-       read's LOAD rises and before its replica trips. The wake's worst hold margin is 59.7 to
-       62.3 ns at the five corners (CI run of commit 575e352; design notes, "Reads two cycles
-       apart").
+       through a read-domain delay stage (about 6 ns), so the latches reset only half a cycle
+       after the capture edge. The wake's worst hold margin is 59.7 to 62.3 ns at the five
+       corners (CI run of commit 575e352; design notes, "Reads two cycles apart").
      - ``wake`` (own row wake_capture_hold, every corner); ``access`` (capture_hold)
+   * - R5-9
+     - A cell selected at the capture edge emptied the last read's charged bitline through its
+       unblown link, at 1.7 mA.
+     - critical
+     - Reads of a wake launch three cycles apart, rows off and bitlines precharged between.
+     - ``column_read`` (read_current); ``logic``
 
 Review of the plan's redundancy and loop
 ----------------------------------------

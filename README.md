@@ -30,12 +30,9 @@ spare column.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The project has two configurations:
 `signoff/achene_trim.toml` holds every row of the macro, and `signoff/sense_column.toml` holds
-the drawn sense column on its own. Every figure below is from the CI run of commit d1fc8dd (a
-clean clone with an empty HOME, eight cores, 44.4 minutes), in which both configurations
-ended `SIGNOFF PASS`. The CI run of commit 26dfc15, whose changes to the benches are the column
-fixture's read sequence 250 ns earlier and device bypass in the column-read bench, also ended
-`SIGNOFF PASS` on both and gave every figure of the table below to the printed digit, except the
-lowest read current, 51.6 uA (51.57 against 51.55 uA). `doc/datasheet.rst` is the user guide of the macro and holds the same
+the drawn sense column on its own. Every figure below is from the CI run of commit 0991370 (a
+clean clone with an empty HOME, eight cores, 60.1 minutes), in which both configurations
+ended `SIGNOFF PASS`. `doc/datasheet.rst` is the user guide of the macro and holds the same
 figures with their min, typical and max.
 
 The drawn sense column ended `SIGNOFF PASS`: zero DRC errors in KLayout's and Magic's rules, an
@@ -52,26 +49,26 @@ and the sequencer, with the output flip-flops, is the RTL in co-simulation.
 `signoff/achene_trim.toml` ended `SIGNOFF PASS`: every row is met and all four of its planted
 faults were caught.
 
-| Row | Limit | Result (CI run of commit d1fc8dd) |
+| Row | Limit | Result (CI run of commit 0991370) |
 |---|---|---|
-| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.5 to 86.8 uA, met |
+| read_current (extracted) | at most 100 uA, every corner, -40 and 85 C | 51.6 to 86.8 uA, the worse of a read from power-down and one right after a 100 kOhm row, met |
 | read_threshold (extracted) | 5 to 10 kOhm, every corner, -40 and 85 C | 6.28 to 8.33 kOhm with the neighbours unblown and open, met |
-| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 to 404.07 ns, met |
-| wake_time (whole macro, extracted column) | at most 20 us, every corner | 4.38 us (44 cycles) at every corner, through the preset repair, met |
-| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.671 mA, 2.94 nC a wake, met (0.56 to 0.81 mA over the corners), with the wake bench's pattern, blown links at 12 kOhm, 30 kOhm, 100 kOhm and 1 MOhm in turn; blown links near 12 kOhm draw more |
+| access_time (extracted) | at most 500 ns, every corner, -40 and 85 C | 403.95 to 404.14 ns, met |
+| wake_time (whole macro, extracted column) | at most 20 us, every corner | 6.18 us (62 cycles) at every corner, through the preset repair, met |
+| boot_current (whole macro, extracted column) | at most 2 mA at tt | 0.482 mA, 2.98 nC a wake, met (0.40 to 0.58 mA over the corners), with the wake bench's pattern, blown links at 12 kOhm, 30 kOhm, 100 kOhm and 1 MOhm in turn; blown links near 12 kOhm draw more |
 | function_corners (whole macro, extracted column) | no bit error, every corner | 0 errors at every corner with S in place of column 6, which holds the complement of the pattern, met |
 | mismatch_read (column fixture, extracted column) | no read error, 30 samples at ss | 0 errors in every sample, 145.4 to 152.3 mV of bitline margin, met |
 | powerdown_current (whole macro, extracted column) | at most 1 uA at ff, 85 C | 0.123 uA worst of three cases in two runs, met |
 | function_typical (whole macro, extracted column) | no bit error at tt | byte 1 across rows 0 and 1 through the loop, one bit sent to S by the preset repair, a weak link pulsed twice, a WAKE during the byte program ignored, rows 0 and 1 read back with 0 errors, met |
 | model_agreement (model against extracted) | at most 10 % | 0.61 to 2.02 %, met |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 failures in 35 cases (the loop and repair against the bench's array model), 0 unknown outputs, met |
-| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.282 ns setup, 0.101 ns hold, met |
+| flow_setup_slack, flow_hold_slack (routed logic) | at least 0 ns, slow and fast corners, 5 % derate | 2.266 ns setup, 0.116 ns hold, met |
 | flow_violations (routed logic) | 0 | 0, met |
 | function_typical_reset (own row, whole macro, extracted column) | no bit error at tt | byte 5 cut by RSTN during its pulse, retried and read back with 0 errors, met |
 | memory_disturbed_links, memory_disturbed_links_reset (own rows) | no link beside the pulsed one above 100 uA in a pulse, at tt | 0 in both runs, met |
-| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 33.1 to 102.4 ns, met |
+| capture_setup (own row, whole macro, extracted column) | at least 20 ns, every corner, -40 and 85 C | 33.1 to 102.5 ns, met |
 | capture_hold (own row, whole macro, extracted column) | at least 50 ns, every corner, -40 and 85 C | 106.9 to 109.0 ns, met |
-| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 59.7 to 62.4 ns, met |
+| wake_capture_hold (own row, whole macro, extracted column) | at least 50 ns at every capture of a wake, every corner | 58.6 to 62.4 ns, met |
 | calibration_late_tap, calibration_late_tap_errors (own rows, whole macro, extracted column) | with 2 pF on every bitline at tt: kept tap at least 2, no bit error | taps 0 and 1 failed, tap 3 kept, 0 errors, met |
 | powerdown_reset_ramp (own row, whole macro, extracted column) | at most 1 uA at ff, 85 C, after the VDDR ramp in reset | 0.123 uA, met |
 | vddc_loss_disturb (own row, schematic program path) | at most 100 uA in an unselected link | 10.1 to 14.0 uA, met |
@@ -86,13 +83,14 @@ faults were caught.
 | model_ber_tail (own row, model, assumed post-program distribution) | at most 1e-5 | 1.6e-7 to 2.5e-6, met |
 
 All five planted faults were caught (four in the macro's configuration, one in the sense
-column's). CI took 44.4 minutes in the run of commit d1fc8dd, 40.9 minutes in that of commit
-26dfc15 and 40.4 minutes in that of commit 4d4c415 (39.8 for the macro, 27 s for the sense
-column), over the specification's 30-minute aim; the last two gave identical figures. The
-macro's benches took about 243, 249 and 247 CPU minutes with the faults' reruns, over the
-plan's budget of 180 (about 216 on this machine), and the longest run of the run of commit
-26dfc15, the wake with 2 pF on every bitline, took 12.1 minutes against the plan's 12 a run
-(about 14 here) (design notes, "Run times of the CI run of commit 26dfc15").
+column's). CI took 60.1 minutes in the run of commit 0991370 (52.4 minutes of the macro's rows,
+6.8 of its faults, 25 s for the sense column), over the specification's 30-minute aim. The
+macro's benches took about 357 CPU minutes with the faults' reruns, over the plan's budget of
+180 (about 216 on this machine), and its longest run, the power-down bench's wake case, 18.5
+CPU minutes against the plan's 12 a run (about 14 here). Wakes of 62 cycles in place of 44 and
+the column-read bench's three reads account for part of the growth; the benches that did not
+change took about a quarter more CPU time than in the run of commit 26dfc15 (design notes,
+"Run times of the CI run of commit 0991370").
 
 The cell now draws MN1 as two 6 um gates on one drain, each source with its own butted p+ tap,
 which halves the p-well side of the program path, so the program current has the plan's margin
@@ -252,7 +250,9 @@ pulse has the single pulse's order, with PROG high only around it. BUSY stays hi
 A byte of k ones on good links takes about k (`PULSE_CYCLES` + 33) cycles (942 cycles for four
 ones at 200-cycle pulses in the logic bench). The logic bench runs
 the loop against its own model of the array (weak, dead, between-threshold and disturbed links,
-a dead column for each of the 14 data columns, and an RSTN at every step of a repair).
+a dead column for each of the 14 data columns, and an RSTN at every step of a repair). It also
+times every read and fails any row line that rises on bitlines that LOAD has charged, unless a
+whole cycle with every row line low and PCG high or EN low has passed since.
 
 ## Repository
 
