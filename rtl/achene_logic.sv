@@ -343,8 +343,8 @@ module achene_logic #(
     // Mark the second half of the launch cycle, and hold SAEN
     // HOLD rises in the middle of a read's second cycle, after its SAEN has fired, and keeps SAEN
     // up past the capture edge, where the precharge of a sequence's next read drops the replica's
-    // trip. It falls half a cycle after the capture edge, and the latches then reset within that
-    // precharge.
+    // trip. It falls half a cycle after the capture edge, so in a sequence the latches reset
+    // within that precharge.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             half <= 1'b0;

@@ -105,7 +105,6 @@ module achene_logic_tb;
     logic [16:0] last_row = '0;
     bit bitlines_charged = 1'b0;
     int discharge_samples = 0;
-    int launches_checked = 0;
 
     logic [13:0] pattern [16];
     logic [13:0] marginal [16];
@@ -421,8 +420,8 @@ module achene_logic_tb;
 
     // Follow every read launch
     // A read launches when a row rises, or when the selection moves to another row. Reads of a
-    // sequence launch three cycles apart, one
-    // cycle after the capture edge of the read before, and the bitlines precharge in that cycle.
+    // sequence launch three cycles apart, one cycle after the capture edge of the read before,
+    // and the bitlines precharge in that cycle.
     always @(posedge pcg)
         precharges++;
 
@@ -452,7 +451,6 @@ module achene_logic_tb;
                       && fast_cycles == cycle - en_rise_cycle,
                       $sformatf("read from power-down after %0d cycles of EN and %0d of FAST",
                                 cycle - en_rise_cycle, fast_cycles));
-            launches_checked++;
             last_launch_cycle = cycle;
             last_launch_resets = resets;
             fork
