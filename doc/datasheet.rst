@@ -247,8 +247,9 @@ Read
     cycles of BUSY. The first cycle charges VREF with the fast copy. The read launches on the
     next edge: the bitlines precharge for half a cycle, the loads switch on, the replica bitline
     trips, the kept tap fires SAEN, and the output flip-flops capture the latches on the second
-    edge after the launch, where the row line falls. DOUT takes the spare column in place of the column that the code of
-    the last wake or byte program names. Before any wake, CAL_TAP is 7 and no code is in use.
+    edge after the launch, where the row line falls. DOUT takes the spare column in place of the
+    column that the code of the last wake or byte program names. Before any wake, CAL_TAP is 7
+    and no code is in use.
 
 Verify
     RD with VERIFY high reads at the program-verify tap. A blown fuse that reads 1 in a verify
@@ -416,10 +417,10 @@ Every figure is from the CI run of commit 0991370 (a clean clone with an empty H
 over the five corners and, where a row asks for them, over -40 and 85 C; typical is tt. The boot
 current and the charge of a wake are with the wake bench's pattern, blown links at 12 kOhm,
 30 kOhm, 100 kOhm and 1 MOhm in turn; blown links near 12 kOhm draw more. At corners other than
-tt they come from the same run's wake logs, where no row holds them. "Extracted" means the drawn sense column's extracted netlist with the
-other blocks as schematics, "schematic" the program path from schematics with its named series
-parts, "model" the bit-error model, "routed logic" the sequencer after the flow, and "RTL" the
-sequencer in Icarus.
+tt they come from the same run's wake logs, where no row holds them. "Extracted" means the
+drawn sense column's extracted netlist with the other blocks as schematics, "schematic" the
+program path from schematics with its named series parts, "model" the bit-error model, "routed
+logic" the sequencer after the flow, and "RTL" the sequencer in Icarus.
 
 .. list-table::
    :header-rows: 1
